@@ -1,0 +1,1 @@
+"""Layout primitives and cells drawn with gdstk."""

@@ -1,0 +1,20 @@
+# kit file whose diff layer lacks its datatype
+name = "sky130"
+signoff_kit = "sky130"
+pdk = "$PDK_ROOT/sky130A"
+supply = 1.8
+grid = 0.005
+
+[models]
+library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+corners = { tt = "tt" }
+
+[devices]
+nmos = "sky130_fd_pr__nfet_01v8"
+pmos = "sky130_fd_pr__pfet_01v8"
+mim = "sky130_fd_pr__cap_mim_m3_1"
+
+[layers]
+diff = [65]
+
+[rules]

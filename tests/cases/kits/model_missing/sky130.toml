@@ -1,0 +1,10 @@
+# kit file whose model library does not exist
+name = "sky130"
+signoff_kit = "sky130"
+pdk = "$PDK_ROOT/sky130A"
+supply = 1.8
+grid = 0.005
+
+[models]
+library = "$PDK_ROOT/sky130A/libs.tech/combined/no_such_library.spice"
+corners = { tt = "tt" }

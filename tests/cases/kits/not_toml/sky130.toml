@@ -1,0 +1,3 @@
+# kit file with a broken line
+name = "sky130
+supply = 1.8
