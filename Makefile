@@ -6,10 +6,11 @@ BUILD := build
 STAMP := $(BUILD)/.installed
 SOURCES := $(shell find paltrim -name '*.py' -o -name '*.toml' -o -name '*.j2') designs/ota_sky130.toml
 
-SKY130_GDS := $(BUILD)/sky130/gds/unit_stage.gds $(BUILD)/sky130/gds/unit_tile.gds
-SKY130_SPICE := $(BUILD)/sky130/unit_stage.spice $(BUILD)/sky130/unit_tile.spice
+SKY130_CELLS := unit_stage unit_tile primitives
+SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)
+SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice)
 
-.PHONY: all install build test pytest signoff clean
+.PHONY: all install build test pytest signoff characterise mismatch clean
 
 all: install build
 
@@ -39,6 +40,14 @@ pytest: | $(STAMP)
 
 signoff: build
 	$(TIMED) "signoff ota_sky130" signoff run signoff/ota_sky130.toml
+
+# Unit stage after extraction at every corner, at the low and the typical unit current
+characterise: build
+	$(TIMED) "unit stage characterisation" signoff sim signoff/ota_sky130.toml unit --at iunit=0.25u,1u
+
+# The same bench over 300 mismatch samples at tt, for the sizing of the unit stage
+mismatch: build
+	$(TIMED) "unit stage mismatch" signoff sim signoff/ota_sky130.toml unit --corner tt --samples 300 --at iunit=0.25u,1u
 
 clean:
 	rm -rf $(BUILD)

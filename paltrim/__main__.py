@@ -8,9 +8,10 @@ from pathlib import Path
 from .design import load_design
 from .errors import PaltrimError
 from .kit import load_kit
+from .layout import sampler
 from .layout.ports import require_ports
 from .layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
-from .netlist import unit_stage_netlist, unit_tile_netlist
+from .netlist import sampler_netlist, unit_stage_netlist, unit_tile_netlist
 
 STEPS = ("netlist", "layout")
 
@@ -45,12 +46,14 @@ def main(argv=None):
             raise PaltrimError(f"{design_path} is a design for kit '{design['kit']}', not '{kit.name}'")
         out = Path(options.build) / kit.name
         if options.step == "netlist":
-            texts = {"unit_stage": unit_stage_netlist(kit, design), "unit_tile": unit_tile_netlist(kit, design)}
+            texts = {"unit_stage": unit_stage_netlist(kit, design), "unit_tile": unit_tile_netlist(kit, design),
+                     "primitives": sampler_netlist(kit)}
             for name, text in texts.items():
                 _write(out / f"{name}.spice", lambda path, text=text: path.write_text(text))
         else:
             libraries = {"unit_stage": (unit_stage(kit, design["unit_stage"]), PORTS),
-                         "unit_tile": (unit_tile(kit, design["unit_stage"]), tile_ports())}
+                         "unit_tile": (unit_tile(kit, design["unit_stage"]), tile_ports()),
+                         "primitives": (sampler.sampler(kit), sampler.PORTS)}
             for name, (library, ports) in libraries.items():
                 def write(path, library=library, name=name, ports=ports):
                     library.write_gds(str(path))

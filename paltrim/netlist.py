@@ -4,6 +4,7 @@ from pathlib import Path
 
 import jinja2
 
+from .layout import sampler
 from .layout.primitives import check_mosfet
 from .layout.unit_stage import tile_ports
 
@@ -27,3 +28,7 @@ def unit_stage_netlist(kit, design, name="unit_stage"):
 def unit_tile_netlist(kit, design, columns=2, rows=2, name="unit_tile"):
     return render("unit_tile.spice.j2", name=name, kit=kit, columns=columns, rows=rows,
                   ports=tile_ports(columns, rows), design=Path(design["path"]).as_posix())
+
+
+def sampler_netlist(kit, name="primitives"):
+    return render("primitives.spice.j2", name=name, kit=kit, ports=sampler.PORTS, sizes=sampler.SIZES)

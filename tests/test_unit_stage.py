@@ -1,15 +1,14 @@
 # Unit output stage cell
 
-import shutil
-
 import gdstk
 import pytest
 
 from paltrim.design import load_design
 from paltrim.errors import PaltrimError
+from paltrim.layout import sampler
 from paltrim.layout.ports import port_labels, require_ports
 from paltrim.layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
-from paltrim.netlist import unit_stage_netlist
+from paltrim.netlist import sampler_netlist, unit_stage_netlist
 
 from conftest import ROOT
 
@@ -104,6 +103,15 @@ def test_schematic_matches_design(sky130, design):
     text = unit_stage_netlist(sky130, design)
     print(text)
     assert ".subckt unit_stage GATE CASC OUT VSS" in text
-    assert f"{sky130.devices['nmos']} w=4.0 l=2.0" in text
+    assert f"{sky130.devices['nmos']} w=4.0 l=4.0" in text
     assert f"{sky130.devices['nmos']} w=4.0 l=0.5" in text
     assert " m=" not in text
+
+
+def test_sampler_holds_every_port(sky130, tmp_path):
+    path = tmp_path / "primitives.gds"
+    sampler.sampler(sky130).write_gds(str(path))
+    found = require_ports(path, "primitives", sampler.PORTS, sky130)
+    print(f"primitives ports: {found}")
+    assert found["ND"] == "met3"
+    assert sampler_netlist(sky130).count(" w=") == 2

@@ -160,32 +160,34 @@ def tap(kit, kind, width, height, name=None):
         raise RuleError(f"tap kind must be ptap or ntap, not {kind!r}")
     what = f"{kind} {width:g} x {height:g}"
     painter = Painter(kit, name or _name(kind, w=width, h=height))
-    box = _tap_box(painter, kit, kind, Box(0, 0, width, height), what)
+    box = Box(0, 0, width, height)
+    _check_tap(kit, box, what)
+    _tap_strip(painter, kit, box, box)
     _implant_and_well(painter, kit, kind, box)
     return painter.cell
 
 
-def _tap_box(painter, kit, kind, box, what):
-    contact = kit.rule("licon_size")
-    long_x = box.width >= box.height
-    end = kit.rule("tap_licon_enclosure_end")
-    side = kit.rule("diff_licon_enclosure")
-    short = box.height if long_x else box.width
+def _check_tap(kit, box, what):
+    short = min(box.width, box.height)
     fits_or_refuse(kit, "tap width", short, "diff_width", what)
-    if short < contact + 2 * side - 1e-9:
-        raise RuleError(f"{what}: a tap narrower than {contact + 2 * side:g} um holds no contact")
+    least = kit.rule("licon_size") + 2 * kit.rule("diff_licon_enclosure")
+    if short < least - 1e-9:
+        raise RuleError(f"{what}: a tap narrower than {least:g} um holds no contact")
+
+
+def _tap_strip(painter, kit, box, contacts):
+    """Tap, li1 and met1 over BOX, with licon and mcon rows along the long side of CONTACTS."""
+    long_x = contacts.width >= contacts.height
     painter.rect("tap", box)
-    _contacts(painter, kit, box, "licon", contact, kit.rule("licon_space"),
-              end if long_x else side, side if long_x else end)
     painter.rect("li1", box)
-    mcon = kit.rule("mcon_size")
-    enclosure = kit.rule("met1_mcon_enclosure")
-    enclosure_end = kit.rule("met1_mcon_enclosure_end")
-    _contacts(painter, kit, box, "mcon", mcon, kit.rule("mcon_space"),
-              enclosure_end if long_x else enclosure, enclosure if long_x else enclosure_end)
     painter.rect("met1", box)
     painter.terminal("B", "met1", box)
-    return box
+    cuts = (("licon", "licon_size", "licon_space", "tap_licon_enclosure_end", "diff_licon_enclosure"),
+            ("mcon", "mcon_size", "mcon_space", "met1_mcon_enclosure_end", "met1_mcon_enclosure"))
+    for layer, size, space, end, side in cuts:
+        end, side = kit.rule(end), kit.rule(side)
+        _contacts(painter, kit, contacts, layer, kit.rule(size), kit.rule(space),
+                  end if long_x else side, side if long_x else end)
 
 
 def guard_ring(kit, kind, inner_width, inner_height, ring_width, name=None):
@@ -200,24 +202,21 @@ def guard_ring(kit, kind, inner_width, inner_height, ring_width, name=None):
         raise RuleError(f"{what}: the opening must have a positive size")
     painter = Painter(kit, name or _name(f"ring_{kind}", w=inner_width, h=inner_height, r=ring_width))
     w, h, r = inner_width, inner_height, ring_width
-    sides = [Box(-r, -r, w + r, 0), Box(-r, h, w + r, h + r), Box(-r, 0, 0, h), Box(w, 0, w + r, h)]
-    contact = kit.rule("licon_space") + kit.rule("tap_licon_enclosure_end")
-    for index, side in enumerate(sides):
-        if index >= 2:
-            # the side strips keep their contacts clear of the ones in the top and bottom strips
-            side_contacts = Box(side.x0, side.y0 + contact / 2, side.x1, side.y1 - contact / 2)
-            if side_contacts.height > kit.rule("licon_size") + 2 * kit.rule("tap_licon_enclosure_end"):
-                _tap_box(painter, kit, kind, side_contacts, what)
-            painter.rect("tap", side)
-            painter.rect("li1", side)
-            painter.rect("met1", side)
-            painter.terminal("B", "met1", side)
-        else:
-            _tap_box(painter, kit, kind, side, what)
-    enclosure = kit.rule("implant_enclosure")
+    _check_tap(kit, Box(0, 0, r, r), what)
+
+    # Bottom and top strips run over the corners, the sides between them
+    clear = kit.rule("mcon_space")
+    across = [Box(-r, -r, w + r, 0), Box(-r, h, w + r, h + r)]
+    sides = [Box(-r, 0, 0, h), Box(w, 0, w + r, h)]
+    for strip in across:
+        _tap_strip(painter, kit, strip, strip)
+    for strip in sides:
+        _tap_strip(painter, kit, strip, Box(strip.x0, strip.y0 + clear, strip.x1, strip.y1 - clear))
+
+    # Implant over the ring only, and n-well over the whole of an ntap ring
     implant = "psdm" if kind == "ptap" else "nsdm"
-    for side in sides:
-        painter.rect(implant, side.grown(enclosure))
+    for strip in across + sides:
+        painter.rect(implant, strip.grown(kit.rule("implant_enclosure")))
     if kind == "ntap":
         painter.rect("nwell", Box(-r, -r, w + r, h + r).grown(kit.rule("nwell_ntap_enclosure")))
     return painter.cell

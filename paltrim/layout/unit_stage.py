@@ -12,6 +12,9 @@ PORTS = ("GATE", "CASC", "OUT", "VSS")
 def unit_stage(kit, unit, name="unit_stage"):
     """Mirror device M7a under cascode M7b, between VSS rails on the cell's top and bottom edges.
 
+    Both devices have an even finger count. The outer columns of M7a are its sources on the
+    bottom rail, and the inner columns of M7b are its drains on the output bus.
+
     The rails and their substrate ties are centred on the edges and run the full width, so the
     cell abuts itself in x and in y. Returns a gdstk library whose top cell is NAME.
     """
@@ -78,19 +81,24 @@ def unit_stage(kit, unit, name="unit_stage"):
         painter.rect("met1", Box(box.x0, 0, box.x1, box.y1))
 
     # Shared node: mirror drains up, cascode sources down, joined by a bus
-    inner = terminal_boxes(mirror_terms, "D") + terminal_boxes(cascode_terms, "D")
-    shared = Box(min(box.x0 for box in inner), shared_y, max(box.x1 for box in inner), shared_y + bus_height)
+    # The cascode's outer columns are its sources, so the output line carries
+    # only the inner drain columns of each unit.
+    lower = terminal_boxes(mirror_terms, "D")
+    upper = terminal_boxes(cascode_terms, "S")
+    shared = Box(min(box.x0 for box in lower + upper), shared_y,
+                 max(box.x1 for box in lower + upper), shared_y + bus_height)
     painter.rect("met1", shared)
-    for box in terminal_boxes(mirror_terms, "D"):
+    for box in lower:
         painter.rect("met1", Box(box.x0, box.y0, box.x1, shared.y1))
-    for box in terminal_boxes(cascode_terms, "D"):
+    for box in upper:
         painter.rect("met1", Box(box.x0, shared.y0, box.x1, box.y1))
 
     # Cascode drains up to the output bus
-    outer = terminal_boxes(cascode_terms, "S")
-    out = Box(min(box.x0 for box in outer), out_y, max(box.x1 for box in outer), out_y + bus_height)
+    drains = terminal_boxes(cascode_terms, "D")
+    out = Box(min(box.x0 for box in drains) - 0.2, out_y, max(box.x1 for box in drains) + 0.2,
+              out_y + bus_height)
     painter.rect("met1", out)
-    for box in outer:
+    for box in drains:
         painter.rect("met1", Box(box.x0, box.y0, box.x1, out.y1))
 
     # Ports and boundary
@@ -100,7 +108,7 @@ def unit_stage(kit, unit, name="unit_stage"):
     painter.pin("VSS", "met1", Box(0, -rail_height / 2, pitch_x, rail_height / 2))
     painter.rect("boundary", Box(0, 0, pitch_x, pitch_y))
 
-    return _library(painter.cell)
+    return library_of(painter.cell)
 
 
 def unit_tile(kit, unit, columns=2, rows=2, name="unit_tile"):
@@ -124,7 +132,7 @@ def unit_tile(kit, unit, columns=2, rows=2, name="unit_tile"):
             if row == 0 and column == 0:
                 painter.pin("VSS", "met1", terminal_boxes(placed, "VSS")[0])
     painter.rect("boundary", Box(0, 0, columns * (x1 - x0), rows * (y1 - y0)))
-    return _library(painter.cell)
+    return library_of(painter.cell)
 
 
 def tile_ports(columns=2, rows=2):
@@ -132,7 +140,7 @@ def tile_ports(columns=2, rows=2):
             for port in ("GATE", "CASC", "OUT")] + ["VSS"]
 
 
-def _library(top):
+def library_of(top):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
     return library

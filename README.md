@@ -26,7 +26,7 @@ make            # installs the Python packages and builds every view into build/
 make test       # builds, runs pytest, then signoff run on signoff/ota_sky130.toml
 ```
 
-`make` writes `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell. `make test` fails when a test fails or when `signoff` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). `make test` fails when a test fails or when `signoff` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
@@ -39,8 +39,10 @@ python -m paltrim layout --kit sky130
 
 | Step | Writes |
 |---|---|
-| `netlist` | `build/KIT/unit_stage.spice` and `build/KIT/unit_tile.spice`, the schematics for LVS |
-| `layout` | `build/KIT/gds/unit_stage.gds` and `build/KIT/gds/unit_tile.gds` |
+| `netlist` | `build/KIT/CELL.spice`, the schematics for LVS |
+| `layout` | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
+
+The cells are `unit_stage`, `unit_tile` and `primitives`.
 
 `--design FILE` reads another design file (the default is `designs/ota_KIT.toml`), and `--build DIR` writes into another folder. Every input is read and checked before anything is written, and a file is replaced only once its new version is complete, so a refused input leaves what was built before. An unknown kit, a missing or garbled kit or design file, and a device below a minimum rule of the kit are refused with a message and exit status 2.
 
@@ -59,17 +61,33 @@ The ports are labelled on met1 in the top cell. M7a sits at the bottom with its 
 
 The VSS rails and their substrate ties are centred on the bottom and top edges of the cell's boundary and run its full width, so the cell abuts itself in x and in y with shared rails. A met1 strap on the right edge joins the two rails, because a row placed on the top rail would otherwise reach VSS only through the substrate. The cell `unit_tile` places 2 x 2 of them on the pitch, and `signoff` checks it like the cell itself.
 
-| Figure | Value |
-|---|---|
-| pitch (boundary) | 6.65 um x 6.75 um |
-| drawn area (`unit_stage.area_um2` from `signoff run`) | 50.6 um2 |
-
 The sizes come from `designs/ota_sky130.toml`:
 
 | Device | W | L | Fingers |
 |---|---|---|---|
-| M7a | 4 um | 2 um | 2 |
+| M7a | 4 um | 4 um | 2 |
 | M7b | 4 um | 0.5 um | 2 |
+
+The pitch (the cell's boundary) is 10.66 um x 6.75 um, and `signoff run` reports a drawn area (`unit_stage.area_um2`) of 80.1 um2.
+
+## Characterising the unit stage
+
+The bench `benches/sky130/unit_stage.sp` drives one unit stage from a cascoded diode made of another, with the unit current `iunit` into the diode and 0.9 V on CASC and OUT. It prints the mirror error at 0.9 V (`ratio_err_pct`), the output resistance from a 10 Hz small-signal point (`rout_mohm`, in MOhm) and the lowest output voltage that keeps the current within 1 % of its value at 0.9 V (`vout_min_v`). No row of the specification reads these figures, so `signoff run` does not run the bench. You run it on the extracted cell with
+
+```
+make characterise    # every corner, at 0.25 uA and 1 uA
+make mismatch        # 300 mismatch samples at tt, at 0.25 uA and 1 uA
+```
+
+which call `signoff sim`. `make characterise` gave these figures, over the seven corners of the specification:
+
+| Figure | 0.25 uA | 1 uA |
+|---|---|---|
+| `rout_mohm` | 5,030 to 5,920 | 1,100 to 1,540 |
+| `vout_min_v` | 0.21 to 0.27 V | 0.19 to 0.24 V |
+| `ratio_err_pct` | 0.027 to 0.041 | 0.023 to 0.025 |
+
+`make mismatch` gave a standard deviation of the output current between the two unit stages of 2.9 % at 0.25 uA and 2.3 % at 1 uA. With an equal share from each stage, one unit spreads by 2.1 % and 1.6 %. The 15 to 16 code step exchanges 31 units, so keeping it within 0.5 LSB at 3.7 sigma allows 2.4 % for one unit. The mirror device was lengthened from 2 um to 4 um on this measurement, which at 0.25 uA had given 3.1 % for one unit. The unit current at the low Vctrl point is not known until the sizer exists.
 
 ## The design file
 
@@ -85,7 +103,7 @@ reason = "long channel for output resistance and matching at a unit current near
 
 `paltrim/kits/KIT.toml` holds the supply, the model library and its corner sections, the device names, the GDS layer table and the design rules that the primitives use. Each rule gives its value in um and the title and section of the kit document that it comes from. No other file names a layer number or a device.
 
-The layout primitives in `paltrim/layout/primitives.py` are plain functions of their parameters that return a gdstk cell: `mosfet` (nmos or pmos with W, L and fingers, shared diffusion, contacts up to met1 and a gate contact head), `tap` (substrate or n-well tie), `guard_ring` (a closed tap ring with contacts and met1) and `via_stack` (li1 up to met3). A request below a minimum rule of the kit file is refused with the rule's name and source.
+The layout primitives in `paltrim/layout/primitives.py` are plain functions of their parameters that return a gdstk cell: `mosfet` (nmos or pmos with W, L and fingers, shared diffusion, contacts up to met1 and a gate contact head), `tap` (substrate or n-well tie), `guard_ring` (a closed tap ring with contacts and met1) and `via_stack` (li1 up to met3). A request below a minimum rule of the kit file is refused with the rule's name and source. The cell `primitives` holds a pfet in an n-well guard ring and an nfet in a substrate guard ring with its drain lifted to met3 through a via stack, so that `signoff` proves every primitive in DRC, LVS and extraction before the OTA uses it.
 
 ## Sign-off and open items
 
