@@ -21,7 +21,7 @@ def _hand_value(table, key, kind, where):
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise DesignError(f"{where}: '{key}' must be a {kind.__name__}, not {value!r}")
+        raise DesignError(f"{where}: '{key}' must be {'a whole number' if kind is int else 'a number'}, not {value!r}")
     if value <= 0:
         raise DesignError(f"{where}: '{key}' must be positive, not {value}")
     if not isinstance(reason, str) or not reason.strip():

@@ -10,6 +10,7 @@ from .errors import KitError
 
 KIT_DIR = Path(__file__).parent / "kits"
 DEVICE_ROLES = ("nmos", "pmos", "mim")
+KINDS = {float: "a number", str: "a string", dict: "a table"}
 
 
 @dataclass(frozen=True)
@@ -21,7 +22,6 @@ class Rule:
 @dataclass(frozen=True)
 class Kit:
     name: str
-    signoff_kit: str
     pdk: Path
     supply: float
     grid: float
@@ -68,7 +68,7 @@ def _need(table, key, kind, where):
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
-        raise KitError(f"{where}: entry '{key}' must be a {kind.__name__}, not {value!r}")
+        raise KitError(f"{where}: entry '{key}' must be {KINDS[kind]}, not {value!r}")
     return value
 
 
@@ -137,6 +137,6 @@ def load_kit(name, directory=KIT_DIR):
             raise KitError(f"{rule_where}: unknown keys {sorted(extra)}")
         rules[rule] = Rule(value, source)
 
-    return Kit(name=name, signoff_kit=_need(data, "signoff_kit", str, where), pdk=pdk,
+    return Kit(name=name, pdk=pdk,
                supply=supply, grid=grid, model_library=library, corners=dict(corners),
                devices=dict(devices), layers=layers, rules=rules, path=path)

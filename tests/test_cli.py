@@ -78,6 +78,11 @@ def test_hand_value_needs_a_reason():
         load_design(CASES / "designs" / "reason_missing.toml")
 
 
+def test_finger_count_must_be_whole():
+    with pytest.raises(DesignError, match="'mirror_fingers' must be a whole number"):
+        load_design(CASES / "designs" / "fingers_fraction.toml")
+
+
 def test_every_hand_value_has_a_reason():
     design = load_design(ROOT / "designs" / "ota_sky130.toml")
     assert design["kit"] == "sky130"

@@ -46,6 +46,7 @@ def test_missing_kit_file(tmp_path):
     ("rule_without_source", "missing entry 'source'"),
     ("model_missing", "model library .* does not exist"),
     ("wrong_name", "names kit 'other'"),
+    ("supply_text", "'supply' must be a number"),
 ])
 def test_garbled_kit_file(case, message):
     with pytest.raises(KitError, match=message) as error:

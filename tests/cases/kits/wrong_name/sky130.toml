@@ -1,6 +1,5 @@
 # kit file that names another kit
 name = "other"
-signoff_kit = "sky130"
 pdk = "$PDK_ROOT/sky130A"
 supply = 1.8
 grid = 0.005
