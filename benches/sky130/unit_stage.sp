@@ -22,7 +22,7 @@ meas dc imid find iout at=0.9
 let target = 0.99 * imid
 meas dc vout_min_v when iout=target rise=1
 let ratio_err_pct = 100 * (imid / iunit - 1)
-print ratio_err_pct vout_min_v
+print ratio_err_pct
 
 * output resistance from a low-frequency small-signal point, not a DC difference
 ac lin 1 10 10

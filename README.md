@@ -87,6 +87,8 @@ which call `signoff sim`. `make characterise` gave these figures, over the seven
 | `vout_min_v` | 0.21 to 0.27 V | 0.19 to 0.24 V |
 | `ratio_err_pct` | 0.027 to 0.041 | 0.023 to 0.025 |
 
+The test `tests/test_unit_bench.py` runs the same deck in ngspice on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 % at both currents, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
+
 `make mismatch` gave a standard deviation of the output current between the two unit stages of 2.9 % at 0.25 uA and 2.3 % at 1 uA. With an equal share from each stage, one unit spreads by 2.1 % and 1.6 %. The 15 to 16 code step exchanges 31 units, so keeping it within 0.5 LSB at 3.7 sigma allows 2.4 % for one unit. The mirror device was lengthened from 2 um to 4 um on this measurement, which at 0.25 uA had given 3.1 % for one unit. The unit current at the low Vctrl point is not known until the sizer exists.
 
 ## The design file
