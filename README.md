@@ -57,7 +57,7 @@ The unit output stage is the mirror transistor M7a under its cascode M7b, both n
 | OUT | drain of M7b, the output line of its mirror |
 | VSS | source of M7a, bulk and substrate ties |
 
-The ports are labelled on met1 in the top cell. M7a sits at the bottom with its two outer source columns on the VSS rail, and M7b sits above it with its outer drain columns on the OUT bus. The shared node runs straight up the middle column. The gate of M7a is contacted at the left and that of M7b at the right.
+The ports are labelled on met1 in the top cell. M7a sits at the bottom with its two outer source columns on the VSS rail and its middle drain column on the shared-node bus. M7b sits above it with its outer source columns on the same bus and its middle drain column on the OUT bus, so each unit adds only one drain column to its output line. The gate of M7a is contacted at the left and that of M7b at the right.
 
 The VSS rails and their substrate ties are centred on the bottom and top edges of the cell's boundary and run its full width, so the cell abuts itself in x and in y with shared rails. A met1 strap on the right edge joins the two rails, because a row placed on the top rail would otherwise reach VSS only through the substrate. The cell `unit_tile` places 2 x 2 of them on the pitch, and `signoff` checks it like the cell itself.
 
