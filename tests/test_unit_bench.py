@@ -15,7 +15,6 @@ BENCH = ROOT / "benches" / "sky130" / "unit_stage.sp"
 # Second measurement in the same run, after the bench's own lines
 CROSS_CHECK = """
 .control
-set num_threads=1
 let edge_low = dc1.vout_min_v - 0.02
 let edge_high = dc1.vout_min_v + 0.02
 let edge_target = dc1.target
@@ -39,16 +38,24 @@ print i_below i_above target
 def bench_deck(kit, design, iunit):
     lines = BENCH.read_text().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+
+    # Set the unit current on the bench's own line, and fail if that line has moved
+    default = ".param iunit=1u "
+    assert sum(line.startswith(default) for line in body) == 1, f"no line starts with {default!r}"
+    body = [line.replace(default, f".param iunit={iunit} ") for line in body]
     return "\n".join([
         "* unit stage bench with a second measurement",
         f".lib {kit.model_library} tt",
         ".options reltol=1e-6 abstol=1e-15",
         f".param vdd={kit.supply}",
+        ".control",
+        "set num_threads=1",
+        ".endc",
         unit_stage_netlist(kit, design),
         *body,
         CROSS_CHECK,
         ".end",
-    ]).replace(".param iunit=1u", f".param iunit={iunit}")
+    ])
 
 
 def values(text, names):
@@ -72,6 +79,7 @@ def test_bench_against_second_measurement(sky130, tmp_path, iunit):
     found = values(result.stdout, ["rout_mohm", "rout_dc_mohm", "vout_min_v", "i_below", "i_above",
                                    "target", "ratio_err_pct"])
     print(f"iunit {iunit}: {found}")
+    assert found["target"] == pytest.approx(0.99 * float(iunit.replace("u", "e-6")), rel=0.01)
 
     # The small-signal output resistance agrees with a DC difference over 100 mV
     assert found["rout_dc_mohm"] > 0

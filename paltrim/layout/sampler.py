@@ -23,8 +23,8 @@ def sampler(kit, name="primitives"):
         device = mosfet(kit, kind, w, l, fingers, name=f"{name}_{kind}")
         (x0, y0), (x1, y1) = device.bounding_box()
         stack_width = 0.6 if kind == "nmos" else 0.0
-        opening = Box(0, 0, x1 - x0 + 2 * margin + stack_width + (margin if stack_width else 0),
-                      y1 - y0 + 2 * margin)
+        room = stack_width + margin if stack_width else 0.0
+        opening = Box(0, 0, x1 - x0 + 2 * margin + room, y1 - y0 + 2 * margin)
         placed = painter.place(device, x - x0 + margin, -y0 + margin)
         loop = painter.place(guard_ring(kit, tie, opening.width, opening.height, ring,
                                         name=f"{name}_{tie}_ring"), x, 0)
@@ -39,7 +39,7 @@ def sampler(kit, name="primitives"):
                                             name=f"{name}_stack"),
                                   drain.x1 + margin, middle - stack_width / 2)
             top = terminal_boxes(stack, "met3")[0]
-            painter.rect("met1", Box(drain.x0, middle - 0.15, top.x0 + 0.01, middle + 0.15))
+            painter.rect("met1", Box(drain.x0, middle - 0.15, top.x0 + stack_width / 2, middle + 0.15))
             painter.pin(f"{prefix}D", "met3", top)
         else:
             painter.pin(f"{prefix}D", "met1", drain)
