@@ -5,11 +5,30 @@ from pathlib import Path
 import pytest
 
 from paltrim.kit import load_kit
+from paltrim.lookup import load_mismatch, load_tables
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
+BUILD = ROOT / "build"
+KITS = ("sky130", "ihp-sg13g2")
 
 
 @pytest.fixture(scope="session")
 def sky130():
     return load_kit("sky130")
+
+
+@pytest.fixture(scope="session")
+def sg13g2():
+    return load_kit("ihp-sg13g2")
+
+
+# The built tables of each kit; a missing or broken file fails every test that reads it
+@pytest.fixture(scope="session")
+def built_tables():
+    return {kit: load_tables(BUILD / kit / "tables.npz", kit) for kit in KITS}
+
+
+@pytest.fixture(scope="session")
+def built_mismatch():
+    return {kit: load_mismatch(BUILD / kit / "mismatch.json", kit) for kit in KITS}

@@ -1,11 +1,14 @@
 # Kit file loader
 
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from paltrim.errors import KitError
-from paltrim.kit import KIT_DIR, known_kits, load_kit
+from paltrim.kit import KIT_DIR, SOURCED, known_kits, load_kit
 
-from conftest import CASES
+from conftest import CASES, KITS, ROOT
 
 
 def test_sky130_loads():
@@ -14,7 +17,47 @@ def test_sky130_loads():
     assert kit.supply == 1.8
     assert kit.devices["nmos"] == "sky130_fd_pr__nfet_01v8"
     assert kit.layer("diff") == (65, 20)
-    assert kit.model_library.is_file()
+    assert all(library.path.is_file() for library in kit.models)
+    assert kit.model_lines("ss", mismatch=True) == [f".lib {kit.models[0].path} ss_mm"]
+
+
+def test_sg13g2_loads():
+    kit = load_kit("ihp-sg13g2")
+    print(f"ihp-sg13g2: supply {kit.supply} V, {len(kit.models)} model libraries, {len(kit.spice_init)} start-up lines")
+    assert kit.supply == 1.2
+    assert kit.devices == {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "mim": "cap_cmim"}
+    assert [line.split()[-1] for line in kit.model_lines("tt")] == ["mos_tt", "cap_typ"]
+    assert [line.split()[-1] for line in kit.model_lines("ff", mismatch=True)] == ["mos_ff_mismatch", "cap_bcs_mismatch"]
+    assert kit.size(0.15) == "0.15u"
+
+    # Each OSDI line of the start-up file names a compiled model that exists
+    for line in kit.spice_init:
+        assert line.startswith("osdi ") and Path(line.split()[1].strip("'")).is_file()
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_every_fact_names_its_source(kit_name):
+    kit = load_kit(kit_name)
+    assert set(SOURCED) <= set(kit.sources)
+    assert all(kit.sources[fact].strip() for fact in SOURCED)
+
+
+def test_sections_that_a_step_lacks_are_named():
+    kit = load_kit("ihp-sg13g2")
+    with pytest.raises(KitError, match="has no \\[layers\\], \\[rules\\], 'grid', which this step needs"):
+        kit.need("layers", "rules", "grid")
+    with pytest.raises(KitError, match="has no \\[layers\\]"):
+        kit.layer("diff")
+    kit.need("tables", "mismatch")
+
+
+@pytest.mark.parametrize("kit_name", KITS)
+def test_table_points_are_the_specification_corners(kit_name):
+    kit = load_kit(kit_name)
+    limits = tomllib.loads((ROOT / "signoff" / f"ota_{kit_name.replace('ihp-', '')}.limits.toml").read_text())
+    corners = {corner["name"]: (corner["process"], float(corner["temp"])) for corner in limits["corner"]}
+    assert kit.tables.points == corners
+    assert kit.tables.width[0] == min(kit.tables.width) and kit.tables.width[-1] >= 8
 
 
 def test_every_rule_names_its_source():
@@ -47,6 +90,8 @@ def test_missing_kit_file(tmp_path):
     ("model_missing", "model library .* does not exist"),
     ("wrong_name", "names kit 'other'"),
     ("supply_text", "'supply' must be a number"),
+    ("width_falling", "'width' must rise from one value to the next"),
+    ("source_missing", "\\[sources\\]: missing entry 'models'"),
 ])
 def test_garbled_kit_file(case, message):
     with pytest.raises(KitError, match=message) as error:

@@ -3,10 +3,20 @@ name = "sky130"
 pdk = "$PDK_ROOT/sky130A"
 supply = 1.8
 grid = 0.005
+size_unit = ""
 
-[models]
+[sources]
+supply = "test case"
+models = "test case"
+devices = "test case"
+spice = "test case"
+
+[spice]
+init = []
+
+[[models]]
 library = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-corners = { tt = "tt" }
+corners = { tt = "tt", ss = "ss", ff = "ff" }
 
 [devices]
 nmos = "sky130_fd_pr__nfet_01v8"
