@@ -6,11 +6,17 @@ BUILD := build
 STAMP := $(BUILD)/.installed
 SOURCES := $(shell find paltrim -name '*.py' -o -name '*.toml' -o -name '*.j2') designs/ota_sky130.toml
 
+# The tables depend on their own sources only, so a change elsewhere (a planted fault among
+# them) never reruns the sweeps
+KITS := sky130 ihp-sg13g2
+TABLE_SOURCES := paltrim/tables.py paltrim/mismatch.py paltrim/spice.py paltrim/lookup.py paltrim/kit.py
+TABLES := $(KITS:%=$(BUILD)/%/tables.npz)
+
 SKY130_CELLS := unit_stage unit_tile primitives
 SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)
 SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice)
 
-.PHONY: all install build test pytest signoff characterise mismatch clean
+.PHONY: all install tables build test pytest signoff characterise mismatch clean
 
 all: install build
 
@@ -23,7 +29,16 @@ $(STAMP): pyproject.toml
 	$(TIMED) "pip install" $(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(BUILD)/requirements.txt
 	touch $@
 
-build: $(SKY130_GDS) $(SKY130_SPICE)
+tables: $(TABLES)
+
+# Device tables and mismatch data of each kit, written together by one run
+$(BUILD)/sky130/tables.npz $(BUILD)/sky130/mismatch.json &: $(TABLE_SOURCES) paltrim/kits/sky130.toml | $(STAMP)
+	$(TIMED) "tables sky130" $(PYTHON) -m paltrim tables --kit sky130
+
+$(BUILD)/ihp-sg13g2/tables.npz $(BUILD)/ihp-sg13g2/mismatch.json &: $(TABLE_SOURCES) paltrim/kits/ihp-sg13g2.toml | $(STAMP)
+	$(TIMED) "tables ihp-sg13g2" $(PYTHON) -m paltrim tables --kit ihp-sg13g2
+
+build: $(TABLES) $(SKY130_GDS) $(SKY130_SPICE)
 
 $(SKY130_GDS) &: $(SOURCES) | $(STAMP)
 	$(TIMED) "layout sky130" $(PYTHON) -m paltrim layout --kit sky130

@@ -2,31 +2,22 @@
 
 import argparse
 import sys
-import tempfile
 from pathlib import Path
 
 from .design import load_design
 from .errors import PaltrimError
+from .files import write_file
 from .kit import load_kit
 from .layout import sampler
 from .layout.ports import require_ports
 from .layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
 from .netlist import sampler_netlist, unit_stage_netlist, unit_tile_netlist
+from .tables import make
 
-STEPS = ("netlist", "layout")
-
-
-def _write(path, write):
-    """Write through a temporary file in the same folder, so a failed step leaves the old file."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile(dir=path.parent, prefix=f".{path.name}.", delete=False) as handle:
-        temporary = Path(handle.name)
-    try:
-        write(temporary)
-        temporary.replace(path)
-    finally:
-        temporary.unlink(missing_ok=True)
-    print(f"paltrim: wrote {path}")
+# Kit sections that each step needs
+NEEDS = {"tables": ("tables", "mismatch"), "netlist": ("rules",),
+         "layout": ("layers", "rules", "grid")}
+STEPS = tuple(NEEDS)
 
 
 def main(argv=None):
@@ -35,11 +26,18 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="kit name, such as sky130")
     parser.add_argument("--design", help="design file (default designs/ota_KIT.toml)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the cores)")
     options = parser.parse_args(argv)
+    if options.workers is not None and options.workers < 1:
+        parser.error("--workers must be 1 or more")
 
     try:
         # Read and check every input before anything is written
         kit = load_kit(options.kit)
+        kit.need(*NEEDS[options.step])
+        if options.step == "tables":
+            make(kit, options.build, options.workers)
+            return 0
         design_path = Path(options.design or f"designs/ota_{kit.name}.toml")
         design = load_design(design_path)
         if design["kit"] != kit.name:
@@ -49,7 +47,7 @@ def main(argv=None):
             texts = {"unit_stage": unit_stage_netlist(kit, design), "unit_tile": unit_tile_netlist(kit, design),
                      "primitives": sampler_netlist(kit)}
             for name, text in texts.items():
-                _write(out / f"{name}.spice", lambda path, text=text: path.write_text(text))
+                write_file(out / f"{name}.spice", lambda path, text=text: path.write_text(text))
         else:
             libraries = {"unit_stage": (unit_stage(kit, design["unit_stage"]), PORTS),
                          "unit_tile": (unit_tile(kit, design["unit_stage"]), tile_ports()),
@@ -58,7 +56,7 @@ def main(argv=None):
                 def write(path, library=library, name=name, ports=ports):
                     library.write_gds(str(path))
                     require_ports(path, name, ports, kit)
-                _write(out / "gds" / f"{name}.gds", write)
+                write_file(out / "gds" / f"{name}.gds", write)
     except PaltrimError as error:
         print(f"paltrim: error: {error}", file=sys.stderr)
         return 2

@@ -2,6 +2,7 @@
 
 import os
 import shutil
+import stat
 import subprocess
 import sys
 
@@ -36,11 +37,31 @@ def test_steps_write_their_files(project, step):
     expected = {"layout": "build/sky130/gds/unit_stage.gds", "netlist": "build/sky130/unit_stage.spice"}
     assert (project / expected[step]).is_file()
 
+    # Written files get the ordinary mode under the umask, not that of the temporary file
+    mask = os.umask(0)
+    os.umask(mask)
+    assert stat.S_IMODE((project / expected[step]).stat().st_mode) == 0o666 & ~mask
 
-def test_unknown_kit_writes_nothing(project):
-    result = run("layout", "--kit", "nokit", cwd=project)
+
+@pytest.mark.parametrize("step", ["tables", "layout", "netlist"])
+def test_unknown_kit_is_refused_by_every_step(project, step):
+    result = run(step, "--kit", "nokit", cwd=project)
     assert result.returncode == 2
     assert "unknown kit 'nokit'" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_workers_must_be_positive(project):
+    result = run("tables", "--kit", "sky130", "--workers", "0", cwd=project)
+    assert result.returncode == 2
+    assert "--workers must be 1 or more" in result.stderr
+    assert not (project / "build").exists()
+
+
+def test_step_names_the_kit_section_it_lacks(project):
+    result = run("layout", "--kit", "ihp-sg13g2", cwd=project)
+    assert result.returncode == 2
+    assert "has no [layers], [rules], 'grid', which this step needs" in result.stderr
     assert not (project / "build").exists()
 
 

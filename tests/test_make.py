@@ -1,0 +1,67 @@
+# Make dependencies of the device tables
+
+import os
+import shutil
+import subprocess
+import time
+
+import pytest
+
+from conftest import KITS, ROOT
+
+TABLE_SOURCES = {"paltrim/tables.py", "paltrim/mismatch.py", "paltrim/spice.py", "paltrim/lookup.py", "paltrim/kit.py"}
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the sources with every build product newer than its sources."""
+    tracked = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.split()
+    for name in filter(lambda name: (ROOT / name).is_file(), tracked):
+        target = tmp_path / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / name, target)
+    built = [tmp_path / "build" / ".installed"]
+    built += [tmp_path / "build" / kit / name for kit in KITS for name in ("tables.npz", "mismatch.json")]
+    for path in built:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    later = time.time() + 60
+    for path in built:
+        os.utime(path, (later, later))
+    return tmp_path
+
+
+def dry_run(project):
+    result = subprocess.run(["make", "-n", "tables", "build"], cwd=project, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return result.stdout
+
+
+def touch(path):
+    later = time.time() + 120
+    os.utime(path, (later, later))
+
+
+def test_other_modules_leave_the_tables(project):
+    others = sorted(str(path.relative_to(project)) for path in (project / "paltrim").rglob("*")
+                    if path.is_file() and str(path.relative_to(project)) not in TABLE_SOURCES
+                    and path.parent.name != "kits")
+    others += ["designs/ota_sky130.toml", "pyproject.toml"]
+    print(f"touching {len(others)} files: {', '.join(others)}")
+    for name in others:
+        touch(project / name)
+    output = dry_run(project)
+    assert "paltrim layout" in output
+    assert "paltrim tables" not in output
+
+
+@pytest.mark.parametrize("source", sorted(TABLE_SOURCES) + ["paltrim/kits/sky130.toml"])
+def test_table_sources_remake_the_tables(project, source):
+    touch(project / source)
+    output = dry_run(project)
+    assert "paltrim tables --kit sky130" in output
+    if "kits" not in source:
+        assert "paltrim tables --kit ihp-sg13g2" in output
+    else:
+        assert "paltrim tables --kit ihp-sg13g2" not in output
