@@ -4,15 +4,16 @@ Paltrim sizes, draws and proves one circuit: the fully differential, digitally p
 
 You give Paltrim a design file and a kit. It writes the SPICE netlist with Jinja2 and the layout with gdstk into `build/KIT/`, and `signoff` proves the result on SKY130 (1.8 V) and, later, SG13G2 (1.2 V).
 
-This release draws the first central cell, the unit output stage of the programmable mirror, on SKY130. The sizer, the benches and the full OTA follow. The list of what is still open is `signoff/pending`.
+This release draws the first central cell, the unit output stage of the programmable mirror, on SKY130, and builds the device tables and mismatch data of both kits, from which the sizer will choose every device. The sizer, the benches and the full OTA follow. The list of what is still open is `signoff/pending`.
 
 ## What you need
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 or later with numpy, scipy, gdstk, jinja2, spicelib and pytest | the tool itself and its tests; `make` installs the packages from `pyproject.toml` |
-| a process kit under `$PDK_ROOT` (`sky130A`) | models, layer table and design rules |
-| ngspice, Magic, Netgen and KLayout | the simulations and checks that `signoff` runs |
+| the process kits under `$PDK_ROOT` (`sky130A` and `ihp-sg13g2` with its compiled OSDI models) | models, layer table and design rules |
+| ngspice | the device tables, the mismatch data and the tests |
+| Magic, Netgen and KLayout | the checks that `signoff` runs |
 | `signoff` | the project's sign-off command, which the project needs and does not contain |
 
 `signoff run` runs DRC, LVS, extraction and the specification's benches, and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list, so the design is not finished.
@@ -26,25 +27,62 @@ make            # installs the Python packages and builds every view into build/
 make test       # builds, runs pytest, then signoff run on signoff/ota_sky130.toml
 ```
 
-`make` writes `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). `make test` fails when a test fails or when `signoff` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). The tables take about three minutes on two cores. `make test` fails when a test fails or when `signoff` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
-Each step reads the design file and the kit file, and writes into `build/KIT/`.
+Each step reads the kit file, the steps that draw also the design file, and each writes into `build/KIT/`.
 
 ```
+python -m paltrim tables --kit ihp-sg13g2
 python -m paltrim netlist --kit sky130
 python -m paltrim layout --kit sky130
 ```
 
 | Step | Writes |
 |---|---|
+| `tables` | `build/KIT/tables.npz` and `build/KIT/mismatch.json`, the device tables and mismatch data |
 | `netlist` | `build/KIT/CELL.spice`, the schematics for LVS |
 | `layout` | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
 
-The cells are `unit_stage`, `unit_tile` and `primitives`.
+The cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file.
 
-`--design FILE` reads another design file (the default is `designs/ota_KIT.toml`), and `--build DIR` writes into another folder. Every input is read and checked before anything is written, and a file is replaced only once its new version is complete, so a refused input leaves what was built before. An unknown kit, a missing or garbled kit or design file, and a device below a minimum rule of the kit are refused with a message and exit status 2.
+`--design FILE` reads another design file (the default is `designs/ota_KIT.toml`), `--build DIR` writes into another folder, and `--workers N` sets how many ngspice runs of the `tables` step go side by side (the default is the number of cores the process may use). Every input is read and checked before anything is written, and a file is replaced only once its new version is complete, so a refused input or a failed run leaves what was built before. The `tables` step writes both of its files only after every one of its runs has passed. An unknown kit, a missing or garbled kit or design file, a kit file without a section that the step needs, and a device below a minimum rule of the kit are refused with a message and exit status 2. Written files get the ordinary mode under your umask.
+
+## Device tables
+
+`python -m paltrim tables --kit KIT` sweeps every nmos and pmos of a grid of lengths and widths in one ngspice deck for each process and temperature point, and stores the operating-point quantities in `build/KIT/tables.npz`.
+
+| Axis | SKY130 | SG13G2 |
+|---|---|---|
+| L (um) | 13 values from 0.15 to 8 | 13 values from 0.13 to 8 |
+| W (um) | 0.42, 0.55, 1, 2, 3, 5, 8 | 0.15, 0.3, 0.6, 1.2, 2.4, 4.8, 8 |
+| Vsb (V) | 0, 0.4, 0.8, 1.2 | 0, 0.25, 0.5, 0.8 |
+| Vds (V) | 9 values from 0.05 to 1.8 | 9 values from 0.05 to 1.2 |
+| Vgs (V) | 0 to 1.8 in 30 mV steps | 0 to 1.2 in 20 mV steps |
+| points | tt at 0, 27 and 85 °C, ss and ff at 0 and 85 °C | the same |
+
+The quantities are id, gm, gds, gmb, cgg, cgs, cgd and vth. Voltages, currents and capacitances are magnitudes, so a pmos is looked up with the same positive Vgs, Vds and Vsb as an nmos. The pmos sits in the same deck, its nodes mirrored from the nmos ones through unity-gain sources. The SKY130 grid holds the edges of the kit's model bins, because the quantities bend there. The axes live in the `[tables]` section of the kit file.
+
+`paltrim/lookup.py` reads the tables (`load_tables(path, kit)`) and interpolates anywhere inside the grid. It interpolates the logarithm of each quantity per width, in log L and in 1/W, and linearly along the three voltages. Besides the quantities themselves it gives gm/ID, ID/W (A/um), gm/gds and fT = gm/(2π cgg), and the inverse lookups `vgs_for_gm_id`, `density_for_gm_id` and `vgs_for_current` at a given L, W, Vds and Vsb. The inverse takes the branch of the gm/ID curve on the strong-inversion side of its peak. A request outside the grid is refused with the axis and its range, and never extrapolated.
+
+`tests/test_tables.py` compares the tables with second measurements. A direct operating point of each device type at W and L between grid points (1.5/1.2 um on SKY130, 0.9/1.2 um on SG13G2, with Vsb above zero) agreed within 1.1 % in id, gm, gds and cgg. gm agrees with the logarithmic difference of id along the table's own Vgs axis within 1.7 %, the largest gm/ID in weak inversion is 1/(n·UT) with n from the subthreshold slope of the same curve (n = 1.31 for the SKY130 nfet, 1.23 for the SG13G2 nmos), and the threshold of both device types rises with Vsb on both kits.
+
+Two points are listed misses of that test, where the table is off by more than 2 %. The SKY130 pfet's gds changes about three times at the 4 um model bin edge, so at L = 4.7 um the table gives 31 % too little. The short SKY130 nfet's threshold bends between 0.25 and 0.35 um, so at 0.7/0.3 um id and gds are off by 4 to 5 %. A design that uses such a device is confirmed by simulation, not by the table alone.
+
+## Mismatch data
+
+The same step writes `build/KIT/mismatch.json`: the sigma of ΔI/I (%) and of ΔVgs (mV) of single devices, for nmos and pmos, at each width and length of the `[mismatch]` section of the kit file and at gm/ID = 6, 12 and 20 /V. The widths start at the kit's minimum, and the gate areas run from below 0.2 to 32 um². Each point holds 100 instances in a deck with the kit's own mismatch models, loaded as `signoff` loads them for its samples (the `_mm` sections on SKY130, the `_mismatch` sections on SG13G2), with a fixed seed for each deck. Each figure carries its sample count and its 95 % interval.
+
+Each instance gets its bias current and gate voltage at the point's gm/ID from the tables, at Vds = 0.9 V on SKY130 and 0.6 V on SG13G2. A first operating point forces the current with the gate following the drain, which gives the spread of Vgs. A second ties every gate to the nominal Vgs and clamps every drain, which gives the spread of the current. `MismatchData.sigma` in `paltrim/lookup.py` interpolates sigma times sqrt(W·L) in log W, log L and gm/ID.
+
+`tests/test_mismatch.py` holds the second measurements. At gm/ID = 12 and W = 2 um the nfet's sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees with gm/ID times the Vgs spread within 5.6 %. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 12 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
+
+## The simulation runner
+
+Every simulation of the tool goes through `paltrim/spice.py`. A run has its own folder `build/KIT/runs/NAME/` with its deck, its log, its raw file and a `.spiceinit` holding the kit's start-up lines (`set ngbehavior=hsa` on SKY130, the OSDI models on SG13G2). The deck loads the kit's model libraries at the run's process, fixes the seed and starts its control block with `set num_threads=1`. After each analysis the runner writes the plot to the raw file, which it reads back with spicelib.
+
+A run fails with an error that names the deck and the reason, never with a zero, when ngspice exits with a non-zero status, when the raw file lacks a vector that the caller asked for, or when the log shows a singular matrix, failed gmin or source stepping, a fallback to a transient operating point or an error line. ngspice exits with status 0 after a transient operating point, so the log is read after every run. The decks in `tests/cases/spice/` provoke each of these messages.
 
 ## The unit output stage
 
@@ -87,7 +125,7 @@ which call `signoff sim`. `make characterise` gave these figures, over the seven
 | `vout_min_v` | 0.21 to 0.27 V | 0.19 to 0.24 V |
 | `ratio_err_pct` | 0.027 to 0.041 | 0.023 to 0.025 |
 
-The test `tests/test_unit_bench.py` runs the same deck in ngspice on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 % at both currents, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
+The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 % at both currents, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
 
 `make mismatch` gave a standard deviation of the output current between the two unit stages of 2.9 % at 0.25 uA and 2.3 % at 1 uA. With an equal share from each stage, one unit spreads by 2.1 % and 1.6 %. The 15 to 16 code step exchanges 31 units, so keeping it within 0.5 LSB at 3.7 sigma allows 2.4 % for one unit. The mirror device was lengthened from 2 um to 4 um on this measurement, which at 0.25 uA had given 3.1 % for one unit. The unit current at the low Vctrl point is not known until the sizer exists.
 
@@ -103,7 +141,7 @@ reason = "long channel for output resistance and matching at a unit current near
 
 ## The kit file
 
-`paltrim/kits/KIT.toml` holds the supply, the model library and its corner sections, the device names, the GDS layer table and the design rules that the primitives use. Each rule gives its value in um and the title and section of the kit document that it comes from. No other file names a layer number or a device.
+`paltrim/kits/KIT.toml` holds the supply, the model libraries with their corner and mismatch sections, the ngspice start-up lines, the device names, the grids of the tables and the mismatch data, the GDS layer table and the design rules that the primitives use. `[sources]` names the kit document of the supply, the models, the devices and the start-up lines, and each rule gives its value in um with the title and section of the kit document that it comes from. No other file names a layer number or a device. The SG13G2 kit file has no layer table, rules or grid yet; these come with its layout, and a step that needs them stops and names the missing section.
 
 The layout primitives in `paltrim/layout/primitives.py` are plain functions of their parameters that return a gdstk cell: `mosfet` (nmos or pmos with W, L and fingers, shared diffusion, contacts up to met1 and a gate contact head), `tap` (substrate or n-well tie), `guard_ring` (a closed tap ring with contacts and met1) and `via_stack` (li1 up to met3). A request below a minimum rule of the kit file is refused with the rule's name and source. The cell `primitives` holds a pfet in an n-well guard ring and an nfet in a substrate guard ring with its drain lifted to met3 through a via stack, so that `signoff` proves every primitive in DRC, LVS and extraction before the OTA uses it.
 
@@ -115,12 +153,13 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/`. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`.
+`make pytest` runs the unit tests in `tests/`. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`.
+
+The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
 ## Further documents
 
 | Document | Contents |
 |---|---|
-| `docs/review.md` | each finding of the design review with the test or run that covers it |
-| `docs/trim.md` | the trim study and the rules that the filter sections must follow |
-| `doc/design_review.rst` | cases from the second review of the plan that held |
+| `doc/design_review.rst` | the review record: each finding of the design reviews (D1 to D13, R1 to R6) with the test or run that covers it |
+| `doc/trim.md` | the trim study and the rules that the filter sections must follow |
