@@ -38,7 +38,7 @@ Findings
      - Open. The IBIAS-derived tail share and the Vctrl points chosen with ss_cold and ff_hot in view (step 3).
    * - D8
      - Mismatch data at one bias and 3 σ sizing miss the 40-sample row
-     - Partly. ``mismatch.json`` holds the sigma of ΔI/I and of ΔVgs against W, L and three gm/ID levels from 6 to 20 /V, for both device types, with its sample count and 95 % interval. ``test_mismatch.py`` checks its coverage, the area law between two lengths, the current spread against gm/ID times the Vgs spread at every point, and one point against the unit stage's ``make mismatch`` figure. The unit sized at 3.7 σ with a sizer test comes with the sizer (step 3).
+     - Partly. ``mismatch.json`` holds the sigma of ΔI/I and of ΔVgs against W, L and three gm/ID levels from 6 to 24 /V, for both device types, with its sample count and 95 % interval. ``test_mismatch.py`` checks its coverage, the area law between two lengths, the current spread against the one that the Vgs spread predicts at every point, and one point against the unit stage's ``make mismatch`` figure. The unit sized at 3.7 σ with a sizer test comes with the sizer (step 3).
    * - D9
      - The inverted-W/L fault could not fail the pred rows
      - Open. One K function for sizing and prediction, and the fault's two entries (steps 3 and 5).

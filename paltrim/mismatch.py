@@ -14,7 +14,10 @@ from .kit import MOS_ROLES
 from .lookup import FORMAT
 
 SIGN = {"nmos": 1, "pmos": -1}
-HELD_TOLERANCE = 0.01
+
+# The drain junction leaks about 1 pA, which is 2 % of a 50 pA weak-inversion bias, so the
+# channel current of a held instance may fall short of its source by a few percent
+HELD_TOLERANCE = 0.05
 
 
 @dataclass(frozen=True)
@@ -95,7 +98,7 @@ def _figure(sigma, samples):
 
 
 def check_held(name, point, mean):
-    """The held operating point must carry the bias current within 1 %, or it settled somewhere else."""
+    """The held operating point must carry its bias current, or it settled somewhere else."""
     if not abs(mean / point.current - 1) <= HELD_TOLERANCE:
         raise spice.SimulationError(f"ngspice run {name}: the instances of {point.device} {point.width:g}/{point.length:g} um "
                                     f"carry {mean:.4g} A instead of their bias {point.current:.4g} A")
@@ -106,9 +109,10 @@ def run_deck(kit, name, biases, samples, seed, build):
     circuit, control, need = deck(kit, biases, samples)
 
     # Start each operating point with gmin stepping: from the all-zero start an sg13_lv_pmos
-    # is off, its drain has no conductance and the plain Newton step meets a singular matrix
+    # is off, its drain has no conductance and the plain Newton step meets a singular matrix.
+    # Weak-inversion points run at tens of pA, so the current tolerance is far below the default 1 pA.
     result = spice.run(kit, name, circuit, control, need, process=kit.mismatch.process, temp=kit.mismatch.temp,
-                       seed=seed, mismatch=True, options="noopiter", build=build)
+                       seed=seed, mismatch=True, options="noopiter abstol=1e-15", build=build)
     held, clamped = result.plots
     records = []
     for index, point in enumerate(biases):

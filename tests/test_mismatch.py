@@ -25,15 +25,15 @@ def test_coverage(built_mismatch, kit_name):
               f"L {sorted({p['l'] for p in mine})}, gm/ID {levels}, area {min(areas)} to {max(areas)} um2")
         assert min(point["w"] for point in mine) == kit.tables.width[0]
         assert min(areas) <= 0.2 and max(areas) >= 20
-        assert len(levels) >= 3 and levels[0] <= 8 and levels[-1] >= 18
+        assert len(levels) >= 3 and levels[0] <= 8 and levels[-1] >= 20
         for point in mine:
             assert point["samples"] >= 100
             for figure in ("sigma_id_pct", "sigma_vgs_mv"):
                 assert point[figure]["low"] < point[figure]["value"] < point[figure]["high"]
 
 
-@pytest.mark.parametrize("mean, passes", [(1.0099e-6, True), (0.9901e-6, True), (1.0101e-6, False),
-                                          (0.9899e-6, False), (float("nan"), False)])
+@pytest.mark.parametrize("mean, passes", [(1.0499e-6, True), (0.9501e-6, True), (1.0501e-6, False),
+                                          (0.9499e-6, False), (float("nan"), False)])
 def test_held_current_check(mean, passes):
     point = mismatch.Bias("nmos", 1.0, 1.0, 0.6, 1e-6, 12.0)
     if passes:
@@ -53,11 +53,11 @@ def test_interval_against_hand_values():
 def test_two_lengths_follow_area_law(built_mismatch, kit_name):
     """At one gm/ID and one width, sigma times sqrt(W L) of two lengths agrees within the intervals."""
     points = {(point["device"], point["w"], point["l"], point["gm_id"]): point for point in built_mismatch[kit_name].points}
-    short, long = points[("nmos", 2.0, 1.0, 12.0)], points[("nmos", 2.0, 4.0, 12.0)]
+    short, long = points[("nmos", 2.0, 1.0, 14.0)], points[("nmos", 2.0, 4.0, 14.0)]
     for figure in ("sigma_id_pct", "sigma_vgs_mv"):
         scaled = [{key: point[figure][key] * math.sqrt(point["area"]) for key in ("value", "low", "high")}
                   for point in (short, long)]
-        print(f"{kit_name} nmos W = 2 um, gm/ID 12: {figure} x sqrt(WL) at L = 1 and 4 um: "
+        print(f"{kit_name} nmos W = 2 um, gm/ID 14: {figure} x sqrt(WL) at L = 1 and 4 um: "
               f"{scaled[0]['value']:.3f} [{scaled[0]['low']:.3f}, {scaled[0]['high']:.3f}] and "
               f"{scaled[1]['value']:.3f} [{scaled[1]['low']:.3f}, {scaled[1]['high']:.3f}]")
         assert scaled[0]["low"] <= scaled[1]["high"] and scaled[1]["low"] <= scaled[0]["high"]
@@ -65,36 +65,43 @@ def test_two_lengths_follow_area_law(built_mismatch, kit_name):
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_current_and_gate_spread_agree(built_mismatch, kit_name):
-    """The current spread at fixed Vgs is gm/ID times the Vgs spread at fixed current."""
-    worst = 0.0
+    """The current spread at fixed Vgs follows from the Vgs spread at fixed current.
+
+    A gate offset x = gm/ID * dVgs scales the current by exp(x), so a normal spread of x gives a
+    current spread of sqrt(exp(sigma^2) - 1), which is gm/ID * sigma(Vgs) while it is small.
+    """
+    worst = (0.0, None)
     for point in built_mismatch[kit_name].points:
-        predicted = point["gm_id_bias"] * point["sigma_vgs_mv"]["value"] / 10
-        worst = max(worst, abs(point["sigma_id_pct"]["value"] / predicted - 1))
-    print(f"{kit_name}: sigma of I/I against gm/ID times sigma of Vgs, worst {100 * worst:.1f} %")
-    assert worst < 0.1
+        spread = point["gm_id_bias"] * point["sigma_vgs_mv"]["value"] / 1000
+        predicted = 100 * math.sqrt(math.expm1(spread ** 2))
+        error = abs(point["sigma_id_pct"]["value"] / predicted - 1)
+        worst = max(worst, (error, f"{point['device']} {point['w']}/{point['l']} um at gm/ID {point['gm_id']}"),
+                    key=lambda pair: pair[0])
+    print(f"{kit_name}: sigma of I/I against the spread from sigma of Vgs, worst {100 * worst[0]:.1f} % ({worst[1]})")
+    assert worst[0] < 0.1
 
 
 def test_narrow_device_matches_worse_than_its_area(built_mismatch):
     data = built_mismatch["sky130"]
-    narrow = data.sigma("nmos", "sigma_vgs_mv", 0.42, 8.0, 12.0)
-    square = data.sigma("nmos", "sigma_vgs_mv", 2.0, 1.68, 12.0)
-    print(f"sky130 nfet at gm/ID 12, both 3.36 um2: 0.42/8 um {narrow:.2f} mV, 2/1.68 um {square:.2f} mV")
+    narrow = data.sigma("nmos", "sigma_vgs_mv", 0.42, 8.0, 14.0)
+    square = data.sigma("nmos", "sigma_vgs_mv", 2.0, 1.68, 14.0)
+    print(f"sky130 nfet at gm/ID 14, both 3.36 um2: 0.42/8 um {narrow:.2f} mV, 2/1.68 um {square:.2f} mV")
     assert narrow > 1.2 * square
 
 
 def test_lookup_at_and_between_grid_points(built_mismatch):
     data = built_mismatch["ihp-sg13g2"]
-    point = next(p for p in data.points if (p["device"], p["w"], p["l"], p["gm_id"]) == ("pmos", 1.0, 2.0, 12.0))
-    assert data.sigma("pmos", "sigma_id_pct", 1.0, 2.0, 12.0) == pytest.approx(point["sigma_id_pct"]["value"])
-    between = data.sigma("pmos", "sigma_vgs_mv", 1.0, 3.0, 12.0)
-    bounds = [data.sigma("pmos", "sigma_vgs_mv", 1.0, length, 12.0) for length in (2.0, 4.0)]
+    point = next(p for p in data.points if (p["device"], p["w"], p["l"], p["gm_id"]) == ("pmos", 1.0, 2.0, 14.0))
+    assert data.sigma("pmos", "sigma_id_pct", 1.0, 2.0, 14.0) == pytest.approx(point["sigma_id_pct"]["value"])
+    between = data.sigma("pmos", "sigma_vgs_mv", 1.0, 3.0, 14.0)
+    bounds = [data.sigma("pmos", "sigma_vgs_mv", 1.0, length, 14.0) for length in (2.0, 4.0)]
     assert min(bounds) < between < max(bounds)
     with pytest.raises(RangeError, match="width = 0.1 um is outside the table's range 0.15 to 4"):
-        data.sigma("pmos", "sigma_vgs_mv", 0.1, 2.0, 12.0)
-    with pytest.raises(RangeError, match="gm_id = 25 /V is outside"):
-        data.sigma("pmos", "sigma_vgs_mv", 1.0, 2.0, 25.0)
+        data.sigma("pmos", "sigma_vgs_mv", 0.1, 2.0, 14.0)
+    with pytest.raises(RangeError, match="gm_id = 26 /V is outside"):
+        data.sigma("pmos", "sigma_vgs_mv", 1.0, 2.0, 26.0)
     with pytest.raises(RangeError, match="no mismatch figure 'sigma_gm'"):
-        data.sigma("pmos", "sigma_gm", 1.0, 2.0, 12.0)
+        data.sigma("pmos", "sigma_gm", 1.0, 2.0, 14.0)
 
 
 def test_unit_stage_pair(built_tables, sky130, tmp_path):

@@ -13,7 +13,7 @@ from paltrim.tables import probe
 
 from conftest import KITS, ROOT
 
-QUANTITIES = ("id", "gm", "gds", "cgg")
+QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 # Points with W and L both between grid points; Vgs, Vds and Vsb on the grid
@@ -21,6 +21,9 @@ POINTS = {
     "sky130": [("nmos", 1.5, 1.2, 0.81, 0.9, 0.4), ("pmos", 1.5, 1.2, 1.2, 0.9, 0.4)],
     "ihp-sg13g2": [("nmos", 0.9, 1.2, 0.6, 0.6, 0.25), ("pmos", 0.9, 1.2, 0.7, 0.6, 0.25)],
 }
+
+# In saturation the intrinsic cgd of a BSIM4 device is a few aF, so cgd is compared in triode
+TRIODE_VDS = 0.1
 
 # Listed misses: points where the table is known to be off by more than 2 %
 MISSES = {
@@ -57,10 +60,14 @@ def errors(tables, kit, points, build):
 @pytest.mark.parametrize("kit_name", KITS)
 def test_table_point_against_direct_op(built_tables, kit_name, tmp_path):
     kit, tables = load_kit(kit_name), built_tables[kit_name]
-    for device, width, length, *_ in POINTS[kit_name]:
+    points = POINTS[kit_name]
+    triode = [(device, width, length, vgs, TRIODE_VDS, vsb) for device, width, length, vgs, _, vsb in points]
+    for device, width, length, *_ in points:
         assert width not in tables.axes["width"] and length not in tables.axes["length"]
-    for found in errors(tables, kit, POINTS[kit_name], tmp_path):
-        for quantity, error in found.items():
+    found = errors(tables, kit, points + triode, tmp_path)
+    for saturated, linear in zip(found[:len(points)], found[len(points):]):
+        for quantity in QUANTITIES:
+            error = linear[quantity] if quantity == "cgd" else saturated[quantity]
             assert abs(error) < 0.02, quantity
 
 
@@ -69,7 +76,7 @@ def test_table_point_against_direct_op(built_tables, kit_name, tmp_path):
 def test_listed_misses(built_tables, tmp_path):
     kit = load_kit("sky130")
     found = errors(built_tables["sky130"], kit, MISSES["sky130"], tmp_path)
-    assert all(abs(error) < 0.02 for point in found for error in point.values())
+    assert all(abs(point[quantity]) < 0.02 for point in found for quantity in ("id", "gm", "gds", "cgg"))
 
 
 def grid_curve(tables, device, quantity, corner, length, width, vds, vsb):

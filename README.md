@@ -66,17 +66,17 @@ The quantities are id, gm, gds, gmb, cgg, cgs, cgd and vth. Voltages, currents a
 
 `paltrim/lookup.py` reads the tables (`load_tables(path, kit)`) and interpolates anywhere inside the grid. It interpolates the logarithm of each quantity per width, in log L and in 1/W, and linearly along the three voltages. Besides the quantities themselves it gives gm/ID, ID/W (A/um), gm/gds and fT = gm/(2π cgg), and the inverse lookups `vgs_for_gm_id`, `density_for_gm_id` and `vgs_for_current` at a given L, W, Vds and Vsb. The inverse takes the branch of the gm/ID curve on the strong-inversion side of its peak. A request outside the grid is refused with the axis and its range, and never extrapolated.
 
-`tests/test_tables.py` compares the tables with second measurements. A direct operating point of each device type at W and L between grid points (1.5/1.2 um on SKY130, 0.9/1.2 um on SG13G2, with Vsb above zero) agreed within 1.1 % in id, gm, gds and cgg. gm agrees with the logarithmic difference of id along the table's own Vgs axis within 1.7 %, the largest gm/ID in weak inversion is 1/(n·UT) with n from the subthreshold slope of the same curve (n = 1.31 for the SKY130 nfet, 1.23 for the SG13G2 nmos), and the threshold of both device types rises with Vsb on both kits.
+`tests/test_tables.py` compares the tables with second measurements. A direct operating point of each device type at W and L between grid points (1.5/1.2 um on SKY130, 0.9/1.2 um on SG13G2, with Vsb above zero) agreed within 1.1 % in id, gm, gds, gmb, cgg, cgs and vth, and a second point of each at Vds = 0.1 V within 0.7 % in cgd. cgd is compared in triode because in saturation the intrinsic cgd of a SKY130 device is a few aF, which the table gives only to 15 %. gm agrees with the logarithmic difference of id along the table's own Vgs axis within 1.7 %, the largest gm/ID in weak inversion is 1/(n·UT) with n from the subthreshold slope of the same curve (n = 1.31 for the SKY130 nfet, 1.23 for the SG13G2 nmos), and the threshold of both device types rises with Vsb on both kits.
 
 Two points are listed misses of that test, where the table is off by more than 2 %. The SKY130 pfet's gds changes about three times at the 4 um model bin edge, so at L = 4.7 um the table gives 31 % too little. The short SKY130 nfet's threshold bends between 0.25 and 0.35 um, so at 0.7/0.3 um id and gds are off by 4 to 5 %. A design that uses such a device is confirmed by simulation, not by the table alone.
 
 ## Mismatch data
 
-The same step writes `build/KIT/mismatch.json`: the sigma of ΔI/I (%) and of ΔVgs (mV) of single devices, for nmos and pmos, at each width and length of the `[mismatch]` section of the kit file and at gm/ID = 6, 12 and 20 /V. The widths start at the kit's minimum, and the gate areas run from below 0.2 to 32 um². Each point holds 100 instances in a deck with the kit's own mismatch models, loaded as `signoff` loads them for its samples (the `_mm` sections on SKY130, the `_mismatch` sections on SG13G2), with a fixed seed for each deck. Each figure carries its sample count and its 95 % interval.
+The same step writes `build/KIT/mismatch.json`: the sigma of ΔI/I (%) and of ΔVgs (mV) of single devices, for nmos and pmos, at each width and length of the `[mismatch]` section of the kit file and at gm/ID = 6, 14 and 24 /V, from strong inversion to the edge of weak inversion. The widths start at the kit's minimum, and the gate areas run from below 0.2 to 32 um². Each point holds 100 instances in a deck with the kit's own mismatch models, loaded as `signoff` loads them for its samples (the `_mm` sections on SKY130, the `_mismatch` sections on SG13G2), with a fixed seed for each deck. Each figure carries its sample count and its 95 % interval.
 
 Each instance gets its bias current and gate voltage at the point's gm/ID from the tables, at Vds = 0.9 V on SKY130 and 0.6 V on SG13G2. A first operating point forces the current with the gate following the drain, which gives the spread of Vgs. A second ties every gate to the nominal Vgs and clamps every drain, which gives the spread of the current. `MismatchData.sigma` in `paltrim/lookup.py` interpolates sigma times sqrt(W·L) in log W, log L and gm/ID.
 
-`tests/test_mismatch.py` holds the second measurements. At gm/ID = 12 and W = 2 um the nfet's sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees with gm/ID times the Vgs spread within 5.6 %. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 12 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
+`tests/test_mismatch.py` holds the second measurements. At gm/ID = 14 and W = 2 um the nfet's sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees within 4.7 % with the one that the Vgs spread predicts, sqrt(exp((gm/ID·σVgs)²) − 1), which is gm/ID·σVgs for a small spread. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 14 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
 
 ## The simulation runner
 
