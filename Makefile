@@ -6,11 +6,12 @@ BUILD := build
 STAMP := $(BUILD)/.installed
 SOURCES := $(shell find paltrim -name '*.py' -o -name '*.toml' -o -name '*.j2') designs/ota_sky130.toml
 
-# The tables depend on their own sources only, so a change elsewhere (a planted fault among
-# them) never reruns the sweeps
+# The tables depend only on the sources that decide what they hold, so a planted fault elsewhere
+# never reruns the sweeps. The write helper, the error classes and the command line are left
+# out on purpose, because they do not change a single value.
 KITS := sky130 ihp-sg13g2
 TABLE_SOURCES := paltrim/tables.py paltrim/mismatch.py paltrim/spice.py paltrim/lookup.py paltrim/kit.py
-TABLES := $(KITS:%=$(BUILD)/%/tables.npz)
+TABLES := $(KITS:%=$(BUILD)/%/tables.npz) $(KITS:%=$(BUILD)/%/mismatch.json)
 
 SKY130_CELLS := unit_stage unit_tile primitives
 SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)

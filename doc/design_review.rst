@@ -23,7 +23,7 @@ Findings
      - Open. Strong-inversion sizing of the quad with M3 and M4 on at 150 mV, checked in the headroom budget (step 3).
    * - D3
      - The Vb prediction ignores the body effect
-     - Partly. The tables carry a Vsb axis (0 to 1.2 V on SKY130, 0 to 0.8 V on SG13G2). ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold of both device types rising over that axis on both kits, and ``test_table_point_against_direct_op`` compares a table point at a Vsb above zero with a direct operating point. The Vb prediction that uses the axis comes with the sizer (step 3).
+     - Partly. The tables carry a Vsb axis (0 to 1.2 V on SKY130, 0 to 0.8 V on SG13G2). ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold of both device types rising over that axis on both kits, and ``test_table_point_against_direct_measurement`` compares a table point at a Vsb above zero with a measurement at the device terminals. The Vb prediction that uses the axis comes with the sizer (step 3).
    * - D4
      - The CI budget was over the limit before install and build
      - Partly. ``make test`` depends on the build, and ``.ci/run`` prints each step's wall time, the tables step with its count of ngspice runs. The budget is measured with ``taskset -c 0,1 bash .ci/run`` on a clean clone and given in the closing note of each issue. The two ``signoff run`` side by side wait for the SG13G2 sign-off configuration (step 6).
@@ -47,7 +47,7 @@ Findings
      - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the faults (step 5).
    * - D11
      - ngspice exits 0 after failed convergence
-     - Covered. ``paltrim/spice.py`` reads the log of every run and fails on a singular matrix, failed gmin or source stepping, a transient operating point, an error line, a non-zero exit status and a missing vector. ``test_spice.py`` runs a deck in ``tests/cases/spice/`` for each of these, two of which show their message alone, and one good run.
+     - Covered. ``paltrim/spice.py`` reads the log of every run and fails on a singular matrix, failed gmin or source stepping, a transient operating point, an error line, a non-zero exit status, a missing or non-finite vector and a plot that its analysis did not leave. ``test_spice.py`` runs a deck in ``tests/cases/spice/`` for each of these, two of which show their message alone, and one good run.
    * - D12
      - One shared deck cannot find its kit's parameters
      - Open. Short decks for each configuration that include ``build/KIT/bench.params`` (step 3).
@@ -65,7 +65,7 @@ Findings
      - Open. The phase margin read at the VCM port as T = H/(1 − H), with a test against a true loop break in a test-only schematic (step 4).
    * - R4
      - Tables without a width axis mislead the sizer
-     - Partly. W is a table axis (seven widths from the kit minimum to 8 µm, interpolated in 1/W), and the mismatch data span W and L separately. ``test_tables.py::test_width_axis_resolves_current_density`` shows a 1 µm SKY130 pfet carrying 36 % more current per width than a 4 µm one at the same Vgs, ``test_table_point_against_direct_op`` takes its point between grid points in W and L, and ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area`` finds 2.97 mV for a 0.42/8 µm nfet against 2.00 mV for a 2/1.68 µm one of the same area. The sizer's mismatch run at the drawn size comes with the sizer (step 3).
+     - Partly. W is a table axis (seven widths from the kit minimum to 8 µm, interpolated in 1/W), and the mismatch data span W and L separately. ``test_tables.py::test_width_axis_resolves_current_density`` shows a 1 µm SKY130 pfet carrying 36 % more current per width than a 4 µm one at the same Vgs, ``test_table_point_against_direct_measurement`` takes its point between grid points in W and L, and ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area`` finds 2.97 mV for a 0.42/8 µm nfet against 2.00 mV for a 2/1.68 µm one of the same area. The sizer's mismatch run at the drawn size comes with the sizer (step 3).
    * - R5
      - The inverted-K fault stops at the headroom budget
      - Open. The command fault on the size step and the second entry on a fixed quad (steps 3 and 5).

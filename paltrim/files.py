@@ -1,14 +1,15 @@
 # Files written whole or not at all
 
-import os
 import tempfile
 from pathlib import Path
 
 
 def _umask():
-    mask = os.umask(0o022)
-    os.umask(mask)
-    return mask
+    # Read the mask rather than set it, since setting it briefly would touch every thread's files
+    for line in Path("/proc/self/status").read_text().splitlines():
+        if line.startswith("Umask:"):
+            return int(line.split()[1], 8)
+    raise OSError("/proc/self/status gives no Umask line")
 
 
 def write_file(path, write):

@@ -37,9 +37,12 @@ class TableGrid:
     width: tuple
     vsb: tuple
     vds: tuple
+    vgs: tuple
     vgs_step: float
     probes: dict
     opvars: dict
+    overlaps: dict
+    signs: dict
 
 
 @dataclass(frozen=True)
@@ -95,6 +98,12 @@ class Kit:
         self.need("grid")
         steps = round(value / self.grid)
         return round(steps * self.grid, 6)
+
+    def probe(self, role, instance, quantity):
+        """The ngspice vector of an operating-point quantity; QUANTITY may also name an overlap capacitance."""
+        self.need("tables")
+        name = self.tables.overlaps.get(quantity[:-len("_overlap")]) if quantity.endswith("_overlap") else None
+        return f"{self.tables.probes[role].format(instance=instance)}[{name or self.tables.opvars[quantity]}]"
 
     def size(self, value):
         """A width or length in um as the kit's model cards take it."""
@@ -180,7 +189,7 @@ def _models(data, where):
     return tuple(libraries)
 
 
-def _table_grid(table, where):
+def _table_grid(table, supply, where):
     where = f"{where} [tables]"
     points = {}
     for name, point in _need(table, "points", dict, where).items():
@@ -194,8 +203,9 @@ def _table_grid(table, where):
     if not points:
         raise KitError(f"{where}: points lists no process and temperature")
     step = _need(table, "vgs_step", float, where)
-    if step <= 0:
-        raise KitError(f"{where}: vgs_step must be positive")
+    steps = round(supply / step) if step > 0 else 0
+    if steps < 2 or abs(steps * step - supply) > 1e-9:
+        raise KitError(f"{where}: vgs_step must divide the {supply:g} V supply into whole steps, not {step!r}")
     probes = _need(table, "probes", dict, where)
     for role in MOS_ROLES:
         probe = _need(probes, role, str, f"{where} probes")
@@ -204,11 +214,21 @@ def _table_grid(table, where):
     opvars = _need(table, "opvars", dict, where)
     for quantity in QUANTITIES:
         _need(opvars, quantity, str, f"{where} opvars")
+    overlaps = _need(table, "overlaps", dict, where)
+    for quantity in ("cgs", "cgd"):
+        _need(overlaps, quantity, str, f"{where} overlaps")
+    signs = table.get("signs", {})
+    if not isinstance(signs, dict) or any(quantity not in QUANTITIES or sign not in (1, -1) or isinstance(sign, bool)
+                                          for quantity, sign in signs.items()):
+        raise KitError(f"{where}: signs must map quantities to 1 or -1, not {signs!r}")
     return TableGrid(points=points, length=_numbers(table, "length", where, positive=True),
                      width=_numbers(table, "width", where, positive=True), vsb=_numbers(table, "vsb", where),
-                     vds=_numbers(table, "vds", where, positive=True), vgs_step=step,
+                     vds=_numbers(table, "vds", where, positive=True),
+                     vgs=tuple(round(index * step, 9) for index in range(steps + 1)), vgs_step=step,
                      probes={role: probes[role] for role in MOS_ROLES},
-                     opvars={quantity: opvars[quantity] for quantity in QUANTITIES})
+                     opvars={quantity: opvars[quantity] for quantity in QUANTITIES},
+                     overlaps={quantity: overlaps[quantity] for quantity in ("cgs", "cgd")},
+                     signs={quantity: signs.get(quantity, 1) for quantity in QUANTITIES})
 
 
 def _mismatch_grid(table, where):
@@ -308,7 +328,7 @@ def load_kit(name, directory=KIT_DIR):
         _need(devices, role, str, f"{where} [devices]")
 
     # Sections that later steps need, each checked where it is given
-    tables = _table_grid(_need(data, "tables", dict, where), where) if "tables" in data else None
+    tables = _table_grid(_need(data, "tables", dict, where), supply, where) if "tables" in data else None
     mismatch = _mismatch_grid(_need(data, "mismatch", dict, where), where) if "mismatch" in data else None
     layers = _layers(_need(data, "layers", dict, where), where) if "layers" in data else None
     rules = _rules(_need(data, "rules", dict, where), where) if "rules" in data else None

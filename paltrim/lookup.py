@@ -34,11 +34,40 @@ def _refuse(axis, value, low, high, where=""):
     raise RangeError(f"{axis} = {value:g} {unit} is outside the table's range {low:g} to {high:g} {unit}{where}")
 
 
+def _within(axis, value, low, high, where=""):
+    """VALUE, refused unless it lies within LOW to HIGH."""
+    tolerance = 1e-9 * max(1.0, abs(low), abs(high))
+    if not low - tolerance <= value <= high + tolerance:
+        _refuse(axis, value, low, high, where)
+    return min(max(value, low), high)
+
+
+def check_arrays(axes, corners, arrays):
+    """The first fault of a set of tables, or None."""
+    for name in AXES:
+        values = axes[name]
+        if values.ndim != 1 or values.size < 2 or not np.all(np.diff(values) > 0):
+            return f"axis {name} does not rise"
+    names = [name for name, _, _ in corners]
+    if len(set(names)) != len(names):
+        return f"the points {names} repeat a name"
+    shape = (len(corners), *(axes[name].size for name in AXES))
+    for key in (f"{role}/{quantity}" for role in MOS_ROLES for quantity in QUANTITIES):
+        if key not in arrays:
+            return f"no table {key}"
+        if arrays[key].shape != shape:
+            return f"{key} has shape {arrays[key].shape}, not {shape}"
+        if not np.all(np.isfinite(arrays[key])):
+            return f"{key} holds values that are not finite"
+    return None
+
+
 class Tables:
     """Device quantities over L, W, Vsb, Vds and Vgs at each tabulated process and temperature point.
 
     Voltages are magnitudes, so a pmos takes the same positive Vgs, Vds and Vsb as an nmos.
-    Lengths and widths are in um, currents in A, conductances in S and capacitances in F.
+    Lengths and widths are in um, currents in A, conductances in S and capacitances in F, and
+    the capacitances include the overlap.
     """
 
     def __init__(self, kit, axes, corners, arrays):
@@ -48,20 +77,14 @@ class Tables:
         self.arrays = arrays
         self._names = [name for name, _, _ in self.corners]
         self._interpolators = {}
+        fault = check_arrays(self.axes, self.corners, arrays)
+        if fault:
+            raise TableError(f"tables of kit {kit}: {fault}")
 
     def _corner(self, corner):
         if corner not in self._names:
             raise RangeError(f"no table point '{corner}' (points: {', '.join(self._names)})")
         return self._names.index(corner)
-
-    def _check(self, axis, values):
-        values = np.atleast_1d(np.asarray(values, dtype=float))
-        low, high = self.axes[axis][0], self.axes[axis][-1]
-        tolerance = 1e-9 * max(1.0, abs(high))
-        for value in values:
-            if not (low - tolerance <= value <= high + tolerance):
-                _refuse(axis, value, low, high)
-        return np.clip(values, low, high)
 
     def _interpolator(self, device, quantity, corner):
         key = (device, quantity, corner)
@@ -72,43 +95,55 @@ class Tables:
                 raise RangeError(f"no quantity '{quantity}' in the tables (quantities: {', '.join(QUANTITIES)})")
             values = np.asarray(self.arrays[f"{device}/{quantity}"][self._corner(corner)], dtype=float)
 
-            # Interpolate the log of each quantity per width, in 1/W and in log L
+            # Interpolate the log of each quantity per width, in 1/W and in log L. Where leakage
+            # drives the current, gm or gmb can turn negative; those points become NaN, so any
+            # lookup that leans on them comes back NaN and is refused.
             width = self.axes["width"]
             if quantity in PER_WIDTH:
-                values = np.log(np.maximum(values / width[None, :, None, None, None], 1e-30))
+                per_width = values / width[None, :, None, None, None]
+                values = np.log(np.where(per_width > 0, per_width, np.nan))
             points = (np.log(self.axes["length"]), 1.0 / width[::-1], self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
             self._interpolators[key] = RegularGridInterpolator(points, values[:, ::-1])
         return self._interpolators[key]
 
-    def value(self, device, quantity, corner, length, width, vgs, vds, vsb=0.0):
-        """One quantity by interpolation; VGS may be an array. Refuses a point outside the grid."""
+    def curve(self, device, quantity, corner, length, width, vgs, vds, vsb):
+        """A quantity along the array VGS, with NaN where the table holds no positive value."""
+        if any(np.ndim(value) for value in (length, width, vds, vsb)):
+            raise ValueError("only Vgs may be an array in a table lookup")
         interpolator = self._interpolator(device, quantity, corner)
-        length = self._check("length", length)[0]
-        width = self._check("width", width)[0]
-        vsb = self._check("vsb", vsb)[0]
-        vds = self._check("vds", vds)[0]
-        scalar = np.ndim(vgs) == 0
-        vgs = self._check("vgs", vgs)
+        axes = self.axes
+        length = _within("length", length, axes["length"][0], axes["length"][-1])
+        width = _within("width", width, axes["width"][0], axes["width"][-1])
+        vsb = _within("vsb", vsb, axes["vsb"][0], axes["vsb"][-1])
+        vds = _within("vds", vds, axes["vds"][0], axes["vds"][-1])
+        vgs = np.array([_within("vgs", value, axes["vgs"][0], axes["vgs"][-1]) for value in np.atleast_1d(vgs)])
         points = np.column_stack([np.full(vgs.size, math.log(length)), np.full(vgs.size, 1.0 / width),
                                   np.full(vgs.size, vsb), np.full(vgs.size, vds), vgs])
         values = interpolator(points)
-        if quantity in PER_WIDTH:
-            values = np.exp(values) * width
-        return float(values[0]) if scalar else values
+        return np.exp(values) * width if quantity in PER_WIDTH else values
 
-    def gm_id(self, device, corner, length, width, vgs, vds, vsb=0.0):
+    def value(self, device, quantity, corner, length, width, vgs, vds, vsb):
+        """One quantity by interpolation; VGS may be an array. Refuses a point outside the grid."""
+        values = self.curve(device, quantity, corner, length, width, vgs, vds, vsb)
+        if np.isnan(values).any():
+            raise RangeError(f"the {device} {quantity} is not positive near Vgs = {np.atleast_1d(vgs)[np.isnan(values)][0]:g} V "
+                             f"at L = {length:g} um, W = {width:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V ({corner}), "
+                             f"where leakage drives the current, so the table gives no value there")
+        return float(values[0]) if np.ndim(vgs) == 0 else values
+
+    def gm_id(self, device, corner, length, width, vgs, vds, vsb):
         return (self.value(device, "gm", corner, length, width, vgs, vds, vsb)
                 / self.value(device, "id", corner, length, width, vgs, vds, vsb))
 
-    def id_w(self, device, corner, length, width, vgs, vds, vsb=0.0):
+    def id_w(self, device, corner, length, width, vgs, vds, vsb):
         """Current density in A/um."""
         return self.value(device, "id", corner, length, width, vgs, vds, vsb) / width
 
-    def gm_gds(self, device, corner, length, width, vgs, vds, vsb=0.0):
+    def gm_gds(self, device, corner, length, width, vgs, vds, vsb):
         return (self.value(device, "gm", corner, length, width, vgs, vds, vsb)
                 / self.value(device, "gds", corner, length, width, vgs, vds, vsb))
 
-    def ft(self, device, corner, length, width, vgs, vds, vsb=0.0):
+    def ft(self, device, corner, length, width, vgs, vds, vsb):
         """Transit frequency gm / (2 pi cgg) in Hz."""
         return (self.value(device, "gm", corner, length, width, vgs, vds, vsb)
                 / (2 * math.pi * self.value(device, "cgg", corner, length, width, vgs, vds, vsb)))
@@ -117,31 +152,57 @@ class Tables:
         axis = self.axes["vgs"]
         return np.linspace(axis[0], axis[-1], (axis.size - 1) * INVERSE_SUBSTEPS + 1)
 
-    def vgs_for_gm_id(self, device, corner, gm_id, length, width, vds, vsb=0.0):
-        """The Vgs at which the device reaches GM_ID, on the side of the gm/ID peak toward strong inversion."""
-        vgs = self._fine_vgs()
-        curve = self.gm_id(device, corner, length, width, vgs, vds, vsb)
-        peak = int(np.argmax(curve))
-        branch_vgs, branch = vgs[peak:], curve[peak:]
-        if not branch[-1] <= gm_id <= branch[0]:
-            where = f" that the {device} reaches at L = {length:g} um, W = {width:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V ({corner})"
-            _refuse("gm_id", gm_id, branch[-1], branch[0], where)
-        # gm/ID falls along the branch, so interpolate on the reversed arrays
-        return float(np.interp(gm_id, branch[::-1], branch_vgs[::-1]))
+    def _crossing(self, vgs, curve, target, axis, where, falling, shown=float):
+        """The Vgs nearest strong inversion at which CURVE passes TARGET.
 
-    def density_for_gm_id(self, device, corner, gm_id, length, width, vds, vsb=0.0):
+        The search runs down from the top of the Vgs axis and stays on the stretch that the table
+        fills, which ends where leakage drives the current. A curve that FALLS with Vgs (gm/ID)
+        reaches the target from below as the search goes down, a rising one (the current) from above.
+        SHOWN turns a value of the curve back into the figure that a refusal names.
+        """
+        if np.isnan(curve[-1]):
+            raise RangeError(f"the table gives no {axis} at Vgs = {vgs[-1]:g} V{where}")
+        start = curve.size - 1
+        while start > 0 and not np.isnan(curve[start - 1]):
+            start -= 1
+        stretch = curve[start:]
+        low, high = (stretch[-1], stretch.max()) if falling else (stretch.min(), stretch[-1])
+        if not low <= target <= high:
+            _refuse(axis, shown(target), shown(low), shown(high), where)
+        for index in range(curve.size - 1, start, -1):
+            upper, lower = curve[index], curve[index - 1]
+            if (lower >= target >= upper) if falling else (lower <= target <= upper):
+                if upper == lower:
+                    return float(vgs[index])
+                share = (target - upper) / (lower - upper)
+                return float(vgs[index] + share * (vgs[index - 1] - vgs[index]))
+        return float(vgs[-1])
+
+    def vgs_for_gm_id(self, device, corner, gm_id, length, width, vds, vsb):
+        """The Vgs nearest strong inversion at which the device reaches GM_ID."""
+        vgs = self._fine_vgs()
+        curve = (self.curve(device, "gm", corner, length, width, vgs, vds, vsb)
+                 / self.curve(device, "id", corner, length, width, vgs, vds, vsb))
+        where = (f" that the {device} reaches at L = {length:g} um, W = {width:g} um, Vds = {vds:g} V, "
+                 f"Vsb = {vsb:g} V ({corner})")
+        return self._crossing(vgs, curve, gm_id, "gm_id", where, falling=True)
+
+    def density_for_gm_id(self, device, corner, gm_id, length, width, vds, vsb):
         """The current density in A/um at which the device reaches GM_ID."""
         vgs = self.vgs_for_gm_id(device, corner, gm_id, length, width, vds, vsb)
         return self.id_w(device, corner, length, width, vgs, vds, vsb)
 
-    def vgs_for_current(self, device, corner, current, length, width, vds, vsb=0.0):
-        """The Vgs at which the device carries CURRENT."""
+    def vgs_for_current(self, device, corner, current, length, width, vds, vsb):
+        """The Vgs nearest strong inversion at which the device carries CURRENT."""
         vgs = self._fine_vgs()
-        currents = self.value(device, "id", corner, length, width, vgs, vds, vsb)
-        if not currents[0] <= current <= currents[-1]:
-            where = f" that the {device} carries at L = {length:g} um, W = {width:g} um, Vds = {vds:g} V, Vsb = {vsb:g} V ({corner})"
-            _refuse("current", current, currents[0], currents[-1], where)
-        return float(np.interp(math.log(current), np.log(currents), vgs))
+        currents = self.curve(device, "id", corner, length, width, vgs, vds, vsb)
+        where = (f" that the {device} carries at L = {length:g} um, W = {width:g} um, Vds = {vds:g} V, "
+                 f"Vsb = {vsb:g} V ({corner})")
+        if not current > 0:
+            _refuse("current", current, float(np.nanmin(currents)), float(currents[-1]), where)
+
+        # Find the crossing in log(id), which is straight in weak inversion
+        return self._crossing(vgs, np.log(currents), math.log(current), "current", where, falling=False, shown=math.exp)
 
 
 def _garbled(path, kit, detail):
@@ -150,42 +211,46 @@ def _garbled(path, kit, detail):
 
 
 def load_tables(path, kit):
-    """Read build/KIT/tables.npz for kit KIT and check it whole."""
+    """Read build/KIT/tables.npz for KIT and check it whole, against the grid of the kit file too."""
     path = Path(path)
     if not path.is_file():
-        raise TableError(f"there are no tables at {path}; build them with python -m paltrim tables --kit {kit}")
+        raise TableError(f"there are no tables at {path}; build them with python -m paltrim tables --kit {kit.name}")
     try:
         with np.load(path, allow_pickle=False) as data:
             contents = {key: data[key] for key in data.files}
     except (zipfile.BadZipFile, ValueError, OSError, EOFError) as error:
-        raise _garbled(path, kit, error) from None
+        raise _garbled(path, kit.name, error) from None
 
     # Format, kit and every array in its place
-    needed = ["format", "kit", "corners", "process", "temp", *(f"axis/{name}" for name in AXES),
-              *(f"table/{role}/{quantity}" for role in MOS_ROLES for quantity in QUANTITIES)]
+    needed = ["format", "kit", "corners", "process", "temp", *(f"axis/{name}" for name in AXES)]
     missing = [key for key in needed if key not in contents]
     if missing:
-        raise _garbled(path, kit, f"missing {', '.join(missing[:4])}")
-    if int(contents["format"]) != FORMAT:
-        raise _garbled(path, kit, f"format {int(contents['format'])}, not {FORMAT}")
-    if str(contents["kit"]) != kit:
-        raise TableError(f"{path} holds the tables of kit {contents['kit']}, not {kit}")
-    axes = {name: contents[f"axis/{name}"] for name in AXES}
-    for name, values in axes.items():
-        if values.ndim != 1 or values.size < 2 or np.any(np.diff(values) <= 0):
-            raise _garbled(path, kit, f"axis {name} does not rise")
-    corners = list(zip(contents["corners"].tolist(), contents["process"].tolist(), contents["temp"].tolist()))
-    shape = (len(corners), *(axes[name].size for name in AXES))
-    arrays = {}
-    for role in MOS_ROLES:
-        for quantity in QUANTITIES:
-            values = contents[f"table/{role}/{quantity}"]
-            if values.shape != shape:
-                raise _garbled(path, kit, f"{role} {quantity} has shape {values.shape}, not {shape}")
-            if not np.all(np.isfinite(values)):
-                raise _garbled(path, kit, f"{role} {quantity} holds values that are not finite")
-            arrays[f"{role}/{quantity}"] = values
-    return Tables(kit, axes, corners, arrays)
+        raise _garbled(path, kit.name, f"missing {', '.join(missing[:4])}")
+    if contents["format"].shape != () or contents["format"].dtype.kind not in "iu" or int(contents["format"]) != FORMAT:
+        raise _garbled(path, kit.name, f"format {contents['format']!r}, not {FORMAT}")
+    if str(contents["kit"]) != kit.name:
+        raise TableError(f"{path} holds the tables of kit {contents['kit']}, not {kit.name}")
+    try:
+        axes = {name: np.asarray(contents[f"axis/{name}"], dtype=float) for name in AXES}
+        corners = list(zip(contents["corners"].tolist(), contents["process"].tolist(),
+                           [float(temp) for temp in contents["temp"].tolist()]))
+    except (TypeError, ValueError) as error:
+        raise _garbled(path, kit.name, error) from None
+    arrays = {key[len("table/"):]: values for key, values in contents.items() if key.startswith("table/")}
+    fault = check_arrays(axes, corners, arrays)
+    if fault:
+        raise _garbled(path, kit.name, fault)
+
+    # The grid of the kit file, which make would rebuild from
+    grid = kit.tables
+    expected = {"length": grid.length, "width": grid.width, "vsb": grid.vsb, "vds": grid.vds, "vgs": grid.vgs}
+    for name, values in expected.items():
+        if axes[name].shape != (len(values),) or not np.allclose(axes[name], values):
+            raise TableError(f"{path} was built on another {name} axis than {kit.path} gives; "
+                             f"rebuild it with python -m paltrim tables --kit {kit.name}")
+    if corners != [(name, *point) for name, point in grid.points.items()]:
+        raise TableError(f"{path} holds other points than {kit.path} gives; rebuild it with python -m paltrim tables --kit {kit.name}")
+    return Tables(kit.name, axes, corners, arrays)
 
 
 class MismatchData:
@@ -222,37 +287,56 @@ class MismatchData:
         if figure not in FIGURES:
             raise RangeError(f"no mismatch figure '{figure}' (figures: {', '.join(FIGURES)})")
         interpolator, widths, lengths, levels = self._interpolator(device, figure)
-        for axis, value, grid in (("width", width, widths), ("length", length, lengths), ("gm_id", gm_id, levels)):
-            if not grid[0] * (1 - 1e-9) <= value <= grid[-1] * (1 + 1e-9):
-                _refuse(axis, value, grid[0], grid[-1], " of the mismatch data")
-        point = [math.log(min(max(width, widths[0]), widths[-1])), math.log(min(max(length, lengths[0]), lengths[-1])),
-                 min(max(gm_id, levels[0]), levels[-1])]
+        where = " of the mismatch data"
+        point = [math.log(_within("width", width, widths[0], widths[-1], where)),
+                 math.log(_within("length", length, lengths[0], lengths[-1], where)),
+                 _within("gm_id", gm_id, levels[0], levels[-1], where)]
         return float(interpolator([point])[0]) / math.sqrt(width * length)
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _complete(point):
+    """Whether one point of mismatch.json holds every entry, each a finite number in order."""
+    try:
+        return (point["device"] in MOS_ROLES
+                and all(_number(point[key]) and point[key] > 0 for key in ("w", "l", "gm_id", "samples"))
+                and all(all(_number(point[figure][key]) for key in ("low", "value", "high"))
+                        and 0 < point[figure]["low"] <= point[figure]["value"] <= point[figure]["high"]
+                        for figure in FIGURES))
+    except (KeyError, TypeError):
+        return False
+
+
 def load_mismatch(path, kit):
-    """Read build/KIT/mismatch.json for kit KIT and check it whole."""
+    """Read build/KIT/mismatch.json for KIT and check it whole, against the kit file's conditions too."""
     path = Path(path)
+    rebuild = f"rebuild it with python -m paltrim tables --kit {kit.name}"
     if not path.is_file():
-        raise TableError(f"there is no mismatch data at {path}; build it with python -m paltrim tables --kit {kit}")
+        raise TableError(f"there is no mismatch data at {path}; build it with python -m paltrim tables --kit {kit.name}")
     try:
         data = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise TableError(f"{path} is not valid JSON ({error}); rebuild it with python -m paltrim tables --kit {kit}") from None
+        raise TableError(f"{path} is not valid JSON ({error}); {rebuild}") from None
     if not isinstance(data, dict) or data.get("format") != FORMAT:
-        raise TableError(f"{path} is not a mismatch file of format {FORMAT}; rebuild it with python -m paltrim tables --kit {kit}")
-    if data.get("kit") != kit:
-        raise TableError(f"{path} holds the mismatch data of kit {data.get('kit')}, not {kit}")
+        raise TableError(f"{path} is not a mismatch file of format {FORMAT}; {rebuild}")
+    if data.get("kit") != kit.name:
+        raise TableError(f"{path} holds the mismatch data of kit {data.get('kit')}, not {kit.name}")
+    grid = kit.mismatch
+    if (data.get("process"), data.get("temp"), data.get("vds")) != (grid.process, grid.temp, grid.vds):
+        raise TableError(f"{path} was taken at {data.get('process')}, {data.get('temp')} C and Vds = {data.get('vds')} V, "
+                         f"not at the conditions of {kit.path}; {rebuild}")
     points = data.get("points")
     if not isinstance(points, list) or not points:
         raise TableError(f"{path} lists no mismatch points")
+    seen = set()
     for number, point in enumerate(points, 1):
-        try:
-            complete = (point["device"] in MOS_ROLES and all(point[key] > 0 for key in ("w", "l", "gm_id", "samples"))
-                        and all(0 < point[figure]["low"] <= point[figure]["value"] <= point[figure]["high"]
-                                for figure in FIGURES))
-        except (KeyError, TypeError):
-            complete = False
-        if not complete:
+        if not isinstance(point, dict) or not _complete(point):
             raise TableError(f"{path}: mismatch point {number} is incomplete or garbled")
+        key = (point["device"], point["w"], point["l"], point["gm_id"])
+        if key in seen:
+            raise TableError(f"{path}: mismatch point {number} repeats {key}")
+        seen.add(key)
     return MismatchData(data)

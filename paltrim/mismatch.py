@@ -19,6 +19,10 @@ SIGN = {"nmos": 1, "pmos": -1}
 # channel current of a held instance may fall short of its source by a few percent
 HELD_TOLERANCE = 0.05
 
+# The mean gate voltage of the mismatch models sits up to 2.4 mV from the table's Vgs, beyond
+# the scatter of the mean over the samples
+GATE_TOLERANCE = 0.005
+
 
 @dataclass(frozen=True)
 class Bias:
@@ -47,11 +51,11 @@ def bias(kit, tables, device, width, length, gm_id=None, current=None):
     if (gm_id is None) == (current is None):
         raise ValueError("give exactly one of gm_id and current")
     if gm_id is not None:
-        vgs = tables.vgs_for_gm_id(device, corner, gm_id, length, width, vds)
-        current = tables.value(device, "id", corner, length, width, vgs, vds)
+        vgs = tables.vgs_for_gm_id(device, corner, gm_id, length, width, vds, 0.0)
+        current = tables.value(device, "id", corner, length, width, vgs, vds, 0.0)
     else:
-        vgs = tables.vgs_for_current(device, corner, current, length, width, vds)
-    level = tables.gm_id(device, corner, length, width, vgs, vds)
+        vgs = tables.vgs_for_current(device, corner, current, length, width, vds, 0.0)
+    level = tables.gm_id(device, corner, length, width, vgs, vds, 0.0)
     return Bias(device, width, length, vgs, current, level, gm_id)
 
 
@@ -79,7 +83,7 @@ def deck(kit, biases, samples):
                       f"x_{tag} d_{tag} g_{tag} 0 0 {kit.devices[point.device]} "
                       f"w={kit.size(point.width)} l={kit.size(point.length)}"]
             gates.append(f"v(g_{tag})")
-            currents.append(f"{kit.tables.probes[point.device].format(instance=f'x_{tag}')}[{kit.tables.opvars['id']}]")
+            currents.append(kit.probe(point.device, f"x_{tag}", "id"))
     control = [*spice.save_lines(gates + currents), "op", "alter vk dc=0", "alter vs dc=1000", "op"]
     return "\n".join(lines) + "\n", control, [gates + currents, currents]
 
@@ -97,11 +101,18 @@ def _figure(sigma, samples):
     return {"value": round(float(sigma), 6), "low": round(float(low), 6), "high": round(float(high), 6)}
 
 
-def check_held(name, point, mean):
-    """The held operating point must carry its bias current, or it settled somewhere else."""
-    if not abs(mean / point.current - 1) <= HELD_TOLERANCE:
-        raise spice.SimulationError(f"ngspice run {name}: the instances of {point.device} {point.width:g}/{point.length:g} um "
-                                    f"carry {mean:.4g} A instead of their bias {point.current:.4g} A")
+def check_held(name, point, current, gate):
+    """The held instances must carry their bias current at about the table's Vgs, or they settled elsewhere.
+
+    CURRENT holds their channel currents and GATE their gate voltages, both as magnitudes.
+    """
+    where = f"ngspice run {name}: the instances of {point.device} {point.width:g}/{point.length:g} um"
+    if not abs(np.mean(current) / point.current - 1) <= HELD_TOLERANCE:
+        raise spice.SimulationError(f"{where} carry {np.mean(current):.4g} A instead of their bias {point.current:.4g} A")
+    allowed = GATE_TOLERANCE + 4 * np.std(gate, ddof=1) / math.sqrt(len(gate))
+    if not abs(np.mean(gate) - point.vgs) <= allowed:
+        raise spice.SimulationError(f"{where} hold their gates at {np.mean(gate):.4f} V on average, more than "
+                                    f"{1000 * allowed:.1f} mV from the table's {point.vgs:.4f} V")
 
 
 def run_deck(kit, name, biases, samples, seed, build):
@@ -117,17 +128,15 @@ def run_deck(kit, name, biases, samples, seed, build):
     records = []
     for index, point in enumerate(biases):
         tags = [f"{index}_{sample}" for sample in range(samples)]
-        probe = kit.tables.probes[point.device]
-        vector = f"[{kit.tables.opvars['id']}]"
         gate = np.array([SIGN[point.device] * float(np.real(held[f"v(g_{tag})"][0])) for tag in tags])
-        forced = np.array([abs(float(np.real(held[probe.format(instance=f"x_{tag}") + vector][0]))) for tag in tags])
-        current = np.array([abs(float(np.real(clamped[probe.format(instance=f"x_{tag}") + vector][0]))) for tag in tags])
+        forced = np.array([float(np.real(held[kit.probe(point.device, f"x_{tag}", "id")][0])) for tag in tags])
+        current = np.array([float(np.real(clamped[kit.probe(point.device, f"x_{tag}", "id")][0])) for tag in tags])
 
-        check_held(name, point, forced.mean())
+        check_held(name, point, forced, gate)
         records.append({
             "device": point.device, "w": point.width, "l": point.length, "area": round(point.width * point.length, 6),
             "gm_id": point.gm_id if point.target is None else point.target, "gm_id_bias": round(point.gm_id, 4),
-            "vgs": round(point.vgs, 6), "current": point.current,
+            "vgs": round(point.vgs, 6), "mean_vgs": round(float(gate.mean()), 6), "current": point.current,
             "mean_current": float(current.mean()), "samples": samples, "seed": seed, "run": name,
             "sigma_id_pct": _figure(100 * current.std(ddof=1) / current.mean(), samples),
             "sigma_vgs_mv": _figure(1000 * gate.std(ddof=1), samples),

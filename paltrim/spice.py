@@ -12,7 +12,9 @@ from spicelib import RawRead
 
 from .errors import PaltrimError
 
-ANALYSES = ("op", "dc", "ac", "tran", "noise", "tf", "pz", "sens", "disto")
+# The plot that each analysis leaves, so that a plot written twice is not taken for a new one
+ANALYSES = {"op": "Operating Point", "dc": "DC transfer characteristic", "ac": "AC Analysis",
+            "tran": "Transient Analysis", "noise": "Noise Spectral Density Curves", "tf": "Transfer Function"}
 
 # ngspice exits 0 after each of these, so the log is read after every run
 LOG_FAULTS = (
@@ -70,16 +72,18 @@ def log_faults(text):
 
 
 def _control_lines(control, raw):
-    """The caller's control lines with a write of the plot after each analysis."""
-    lines, analyses = [], 0
+    """The caller's control lines with a write of the plot after each analysis, and the analyses in order."""
+    lines, analyses = [], []
     for line in control:
-        words = line.split()
-        if words and words[0].lower() in ("foreach", "while", "repeat", "dowhile"):
+        command = line.split()[0].lower() if line.split() else ""
+        if command in ("foreach", "while", "repeat", "dowhile"):
             raise ValueError("the runner counts analyses as written, so a control loop is refused; unroll it")
-        if words and words[0].lower() in ANALYSES:
+        if command in ("pz", "sens", "disto"):
+            raise ValueError(f"the runner does not read the plot of a {command} analysis")
+        if command in ANALYSES:
             if analyses:
                 lines.append(f"write {raw}")
-            analyses += 1
+            analyses.append(command)
         lines.append(line)
     if analyses:
         lines.append(f"write {raw}")
@@ -87,9 +91,9 @@ def _control_lines(control, raw):
 
 
 def deck_text(kit, name, circuit, control, process="tt", temp=27.0, seed=1, mismatch=False, options=""):
-    """The whole deck of a run, and the number of analyses in it."""
+    """The whole deck of a run, and its analyses in order."""
     for line in circuit.splitlines():
-        if re.match(r"\s*\.(control|endc|end|lib)\b", line, re.I):
+        if re.match(r"\s*\.(control|endc|end|lib|temp)\b", line, re.I):
             raise ValueError(f"the circuit of run {name} carries its own {line.split()[0]} line; the runner writes those")
     control, analyses = _control_lines(list(control), f"{name}.raw")
     lines = [f"* paltrim run {name} ({kit.name}, {process}, {temp:g} C{', mismatch' if mismatch else ''})",
@@ -112,8 +116,8 @@ def run(kit, name, circuit, control, need, *, process="tt", temp=27.0, seed=1, m
     if not re.fullmatch(r"[A-Za-z0-9_.-]+", name):
         raise ValueError(f"run name {name!r} is not a plain name")
     text, analyses = deck_text(kit, name, circuit, control, process, temp, seed, mismatch, options)
-    if len(need) != analyses:
-        raise ValueError(f"run {name} has {analyses} analyses but names vectors for {len(need)}")
+    if len(need) != len(analyses):
+        raise ValueError(f"run {name} has {len(analyses)} analyses but names vectors for {len(need)}")
 
     # Give the run a fresh folder of its own
     folder = Path(build) / kit.name / "runs" / name
@@ -136,7 +140,9 @@ def run(kit, name, circuit, control, need, *, process="tt", temp=27.0, seed=1, m
     except FileNotFoundError:
         fail("ngspice is not on PATH")
     log = log_path.read_text(errors="replace")
-    faults = [f"ngspice exited with status {done.returncode}"] * (done.returncode != 0) + log_faults(log)
+    faults = log_faults(log)
+    if done.returncode != 0:
+        faults.insert(0, f"ngspice exited with status {done.returncode}")
     if faults:
         fail("; ".join(faults))
 
@@ -151,10 +157,12 @@ def run(kit, name, circuit, control, need, *, process="tt", temp=27.0, seed=1, m
         plots = raw.plots
     except Exception as error:
         fail(f"the raw file {raw_path.name} cannot be read ({error})")
-    if len(plots) != analyses:
-        fail(f"the raw file holds {len(plots)} analyses, the deck ran {analyses}")
+    if len(plots) != len(analyses):
+        fail(f"the raw file holds {len(plots)} analyses, the deck ran {len(analyses)}")
     results = []
-    for number, (plot, names) in enumerate(zip(plots, need), 1):
+    for number, (plot, names, analysis) in enumerate(zip(plots, need, analyses), 1):
+        if plot.get_plot_name() != ANALYSES[analysis]:
+            fail(f"analysis {number} ({analysis}) left the plot '{plot.get_plot_name()}', not '{ANALYSES[analysis]}'")
         traces = _trace_index(plot.get_trace_names())
         vectors = {}
         for wanted in names:
@@ -162,8 +170,8 @@ def run(kit, name, circuit, control, need, *, process="tt", temp=27.0, seed=1, m
             if key not in traces:
                 fail(f"vector {wanted} is missing from analysis {number}")
             wave = np.asarray(plot.get_trace(traces[key]).get_wave(0))
-            if wave.size == 0:
-                fail(f"vector {wanted} of analysis {number} is empty")
+            if wave.size == 0 or not np.all(np.isfinite(wave)):
+                fail(f"vector {wanted} of analysis {number} is empty or not finite")
             vectors[wanted] = wave
         results.append(vectors)
     return Run(name, folder, deck, log, results)

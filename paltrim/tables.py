@@ -14,28 +14,22 @@ from .lookup import FORMAT, Tables
 
 PREFIX = {"nmos": "xn", "pmos": "xp"}
 
+# Each device's quantities and its two overlap capacitances
+READ = (*QUANTITIES, "cgs_overlap", "cgd_overlap")
+
 
 def default_workers():
     return len(os.sched_getaffinity(0))
 
 
-def vgs_axis(kit):
-    steps = round(kit.supply / kit.tables.vgs_step)
-    return np.round(np.arange(steps + 1) * kit.tables.vgs_step, 9)
-
-
 def axes(kit):
     grid = kit.tables
     return {"length": np.array(grid.length), "width": np.array(grid.width), "vsb": np.array(grid.vsb),
-            "vds": np.array(grid.vds), "vgs": vgs_axis(kit)}
+            "vds": np.array(grid.vds), "vgs": np.array(grid.vgs)}
 
 
 def instance(role, length_index, width_index):
     return f"{PREFIX[role]}_{length_index}_{width_index}"
-
-
-def probe(kit, role, name, quantity):
-    return f"{kit.tables.probes[role].format(instance=name)}[{kit.tables.opvars[quantity]}]"
 
 
 def sweep_deck(kit):
@@ -55,7 +49,7 @@ def sweep_deck(kit):
             for width_index, width in enumerate(grid.width):
                 name = instance(role, length_index, width_index)
                 lines.append(f"{name} {nodes[role]} {kit.devices[role]} w={kit.size(width)} l={kit.size(length)}")
-                vectors += [probe(kit, role, name, quantity) for quantity in QUANTITIES]
+                vectors += [kit.probe(role, name, quantity) for quantity in READ]
 
     # Sweep Vgs inside every pair of Vsb and Vds
     control = spice.save_lines(vectors)
@@ -64,31 +58,41 @@ def sweep_deck(kit):
         control.append(f"alter vb dc={-vsb:g}")
         for vds in grid.vds:
             control += [f"alter vd dc={vds:g}", sweep]
-    need = [vectors] * (len(grid.vsb) * len(grid.vds))
+    need = [["v(v-sweep)", *vectors]] * (len(grid.vsb) * len(grid.vds))
     return "\n".join(lines) + "\n", control, need
 
 
 def run_point(kit, point, build):
-    """The sweep at one process and temperature point, as {role/quantity: array (L, W, Vsb, Vds, Vgs)}."""
+    """The sweep at one process and temperature point, as {role/quantity: array (L, W, Vsb, Vds, Vgs)}.
+
+    Each quantity keeps the sign that the kit's convention gives it, so a gm that turns negative
+    where leakage drives the current is kept as such, and the capacitances include the overlap.
+    """
     process, temp = kit.tables.points[point]
     circuit, control, need = sweep_deck(kit)
-    result = spice.run(kit, f"tables_{point}", circuit, control, need, process=process, temp=temp, build=build)
+    run = f"tables_{point}"
+    result = spice.run(kit, run, circuit, control, need, process=process, temp=temp, build=build)
     grid = kit.tables
-    vgs = vgs_axis(kit)
-    shape = (len(grid.length), len(grid.width), len(grid.vsb), len(grid.vds), len(vgs))
+    vgs = np.array(grid.vgs)
+    shape = (len(grid.length), len(grid.width), len(grid.vsb), len(grid.vds), vgs.size)
     arrays = {f"{role}/{quantity}": np.empty(shape) for role in MOS_ROLES for quantity in QUANTITIES}
     for number, plot in enumerate(result.plots):
+        sweep = np.real(plot["v(v-sweep)"])
+        if sweep.shape != vgs.shape or not np.allclose(sweep, vgs, atol=1e-6):
+            raise spice.SimulationError(f"ngspice run {run}: the Vgs sweep of analysis {number + 1} does not "
+                                        f"run from 0 to {kit.supply:g} V in {vgs.size} points")
         vsb_index, vds_index = divmod(number, len(grid.vds))
         for role in MOS_ROLES:
             for length_index in range(len(grid.length)):
                 for width_index in range(len(grid.width)):
                     name = instance(role, length_index, width_index)
+                    wave = {quantity: grid.signs.get(quantity, 1) * np.real(plot[kit.probe(role, name, quantity)])
+                            for quantity in READ}
+                    wave["cgg"] = wave["cgg"] + wave["cgs_overlap"] + wave["cgd_overlap"]
+                    wave["cgs"] = wave["cgs"] + wave["cgs_overlap"]
+                    wave["cgd"] = wave["cgd"] + wave["cgd_overlap"]
                     for quantity in QUANTITIES:
-                        wave = np.real(plot[probe(kit, role, name, quantity)])
-                        if wave.shape != (len(vgs),):
-                            raise spice.SimulationError(
-                                f"ngspice run tables_{point}: the Vgs sweep gave {wave.size} points, not {len(vgs)}")
-                        arrays[f"{role}/{quantity}"][length_index, width_index, vsb_index, vds_index] = np.abs(wave)
+                        arrays[f"{role}/{quantity}"][length_index, width_index, vsb_index, vds_index] = wave[quantity]
     return arrays
 
 

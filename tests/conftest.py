@@ -26,9 +26,9 @@ def sg13g2():
 # The built tables of each kit; a missing or broken file fails every test that reads it
 @pytest.fixture(scope="session")
 def built_tables():
-    return {kit: load_tables(BUILD / kit / "tables.npz", kit) for kit in KITS}
+    return {kit: load_tables(BUILD / kit / "tables.npz", load_kit(kit)) for kit in KITS}
 
 
 @pytest.fixture(scope="session")
 def built_mismatch():
-    return {kit: load_mismatch(BUILD / kit / "mismatch.json", kit) for kit in KITS}
+    return {kit: load_mismatch(BUILD / kit / "mismatch.json", load_kit(kit)) for kit in KITS}

@@ -113,3 +113,18 @@ def test_snap_to_grid():
     kit = load_kit("sky130")
     assert kit.snap(0.1234) == pytest.approx(0.125)
     assert kit.snap(-0.0026) == pytest.approx(-0.005)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vgs_step = 0.03", "vgs_step = 0.07", "vgs_step must divide the 1.8 V supply into whole steps"),
+    ("signs = { cgs = -1, cgd = -1 }", "signs = { cgs = 2 }", "signs must map quantities to 1 or -1"),
+    ('overlaps = { cgs = "cgso", cgd = "cgdo" }', 'overlaps = { cgs = "cgso" }', "overlaps: missing entry 'cgd'"),
+    ("points_per_deck = 12", "points_per_deck = 0", "points_per_deck must be 1 or more"),
+])
+def test_one_wrong_line_in_the_kit_file(tmp_path, old, new, message):
+    text = (KIT_DIR / "sky130.toml").read_text()
+    assert old in text
+    (tmp_path / "sky130.toml").write_text(text.replace(old, new, 1))
+    with pytest.raises(KitError, match=message) as error:
+        load_kit("sky130", directory=tmp_path)
+    print(error.value)

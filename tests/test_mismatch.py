@@ -2,6 +2,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from paltrim import mismatch, spice
@@ -32,15 +33,29 @@ def test_coverage(built_mismatch, kit_name):
                 assert point[figure]["low"] < point[figure]["value"] < point[figure]["high"]
 
 
-@pytest.mark.parametrize("mean, passes", [(1.0499e-6, True), (0.9501e-6, True), (1.0501e-6, False),
-                                          (0.9499e-6, False), (float("nan"), False)])
-def test_held_current_check(mean, passes):
+@pytest.mark.parametrize("current, passes", [(1.0499e-6, True), (0.9501e-6, True), (1.0501e-6, False),
+                                             (0.9499e-6, False), (float("nan"), False)])
+def test_held_current_check(current, passes):
     point = mismatch.Bias("nmos", 1.0, 1.0, 0.6, 1e-6, 12.0)
+    gate = np.full(100, 0.6)
     if passes:
-        mismatch.check_held("probe", point, mean)
+        mismatch.check_held("probe", point, np.full(100, current), gate)
     else:
         with pytest.raises(spice.SimulationError, match="carry .* A instead of their bias 1e-06 A"):
-            mismatch.check_held("probe", point, mean)
+            mismatch.check_held("probe", point, np.full(100, current), gate)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.0069, True), (-0.0069, True), (0.0071, False), (-0.0071, False)])
+def test_held_gate_check(offset, passes):
+    # 100 gates spread by 5 mV allow 5 mV plus 4 x 0.5 mV around the table's Vgs
+    point = mismatch.Bias("pmos", 1.0, 1.0, 0.6, 1e-6, 12.0)
+    spread = np.tile([-0.005, 0.005], 50) * math.sqrt(99 / 100)
+    gate = 0.6 + offset + spread
+    if passes:
+        mismatch.check_held("probe", point, np.full(100, 1e-6), gate)
+    else:
+        with pytest.raises(spice.SimulationError, match="gates at .* more than 7.0 mV from the table's 0.6000 V"):
+            mismatch.check_held("probe", point, np.full(100, 1e-6), gate)
 
 
 def test_interval_against_hand_values():

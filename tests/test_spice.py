@@ -87,6 +87,24 @@ def test_each_analysis_is_its_own_plot(fast_kit, tmp_path):
     assert [plot["v(out)"][0] for plot in result.plots] == pytest.approx([0.25, 0.5])
 
 
+def test_plot_of_another_analysis_fails(fast_kit, tmp_path):
+    """A plot written twice must not pass for the next analysis: here the dc write finds the op plot."""
+    control = ["op", "dc v1 0 1 0.5", "setplot op1"]
+    with pytest.raises(spice.SimulationError, match="analysis 2 \\(dc\\) left the plot 'Operating Point'"):
+        spice.run(fast_kit, "divider", (DECKS / "divider.cir").read_text(), control, [["v(out)"], ["v(out)"]],
+                  build=tmp_path)
+
+
+def test_unread_analysis_refused(fast_kit, tmp_path):
+    with pytest.raises(ValueError, match="does not read the plot of a pz analysis"):
+        run_case(fast_kit, "divider", ["v(out)"], tmp_path, control=("pz out 0 in 0 vol pz",))
+
+
+def test_circuit_with_its_own_temperature_refused(fast_kit, tmp_path):
+    with pytest.raises(ValueError, match="own .temp"):
+        spice.run(fast_kit, "own", "R1 a 0 1k\n.temp 85\n", ["op"], [["v(a)"]], build=tmp_path)
+
+
 def test_control_loop_refused(fast_kit, tmp_path):
     with pytest.raises(ValueError, match="control loop"):
         run_case(fast_kit, "divider", ["v(out)"], tmp_path, control=("foreach value 1 2", "op", "end"))

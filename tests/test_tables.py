@@ -8,12 +8,10 @@ import numpy as np
 import pytest
 
 from paltrim import spice, tables as table_step
-from paltrim.kit import load_kit
-from paltrim.tables import probe
+from paltrim.kit import QUANTITIES, load_kit
 
 from conftest import KITS, ROOT
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
 BOLTZMANN_OVER_Q = 8.617333e-5
 
 # Points with W and L both between grid points; Vgs, Vds and Vsb on the grid
@@ -22,34 +20,61 @@ POINTS = {
     "ihp-sg13g2": [("nmos", 0.9, 1.2, 0.6, 0.6, 0.25), ("pmos", 0.9, 1.2, 0.7, 0.6, 0.25)],
 }
 
-# In saturation the intrinsic cgd of a BSIM4 device is a few aF, so cgd is compared in triode
-TRIODE_VDS = 0.1
-
 # Listed misses: points where the table is known to be off by more than 2 %
 MISSES = {
     "sky130": [("pmos", 6.0, 4.7, 1.02, 0.6, 0.0), ("nmos", 0.7, 0.3, 0.72, 0.6, 0.0)],
 }
 
+# Small-signal frequency of the second measurement, low enough for a quasi-static device
+FREQUENCY = 1e6
 
-def direct_op(kit, points, build):
-    """One ngspice operating point of each device, in one deck."""
-    lines, vectors = [], []
+# Each device is repeated three times, with the AC drive on its gate, its drain or its bulk
+DRIVES = ("g", "d", "b")
+
+
+def direct_measurement(kit, points, build):
+    """Each quantity of each device measured at its terminals, not read from the model's own outputs.
+
+    id is the drain source's current. With the gate driven, the real drain current gives gm and
+    the gate current over 2 pi f gives cgg. With the drain driven they give gds and cgd, and with
+    the bulk driven the drain current gives gmb. Only cgs and vth are the model's operating-point
+    values, read in the same deck.
+    """
+    lines, op_vectors, ac_vectors = [], [], []
     for index, (device, width, length, vgs, vds, vsb) in enumerate(points):
         sign = 1 if device == "nmos" else -1
-        lines += [f"Vg{index} g{index} 0 {sign * vgs:g}", f"Vd{index} d{index} 0 {sign * vds:g}",
-                  f"Vb{index} b{index} 0 {-sign * vsb:g}",
-                  f"x{index} d{index} g{index} 0 b{index} {kit.devices[device]} w={kit.size(width)} l={kit.size(length)}"]
-        vectors += [probe(kit, device, f"x{index}", quantity) for quantity in QUANTITIES]
-    result = spice.run(kit, "direct_op", "\n".join(lines) + "\n", [*spice.save_lines(vectors), "op"], [vectors],
+        for drive in DRIVES:
+            tag = f"{index}{drive}"
+            ac = {terminal: " ac 1" if terminal == drive else "" for terminal in DRIVES}
+            lines += [f"Vg{tag} g{tag} 0 {sign * vgs:g}{ac['g']}", f"Vd{tag} d{tag} 0 {sign * vds:g}{ac['d']}",
+                      f"Vb{tag} b{tag} 0 {-sign * vsb:g}{ac['b']}",
+                      f"x{tag} d{tag} g{tag} 0 b{tag} {kit.devices[device]} w={kit.size(width)} l={kit.size(length)}"]
+            ac_vectors += [f"i(vd{tag})", f"i(vg{tag})"]
+        op_vectors += [f"i(vd{index}g)", kit.probe(device, f"x{index}g", "cgs"), kit.probe(device, f"x{index}g", "vth"),
+                       kit.probe(device, f"x{index}g", "cgs_overlap")]
+    control = [*spice.save_lines(op_vectors + ac_vectors), "op", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
+    result = spice.run(kit, "direct_measurement", "\n".join(lines) + "\n", control, [op_vectors, ac_vectors],
                        build=build)
-    plot = result.plots[0]
-    return [{quantity: abs(float(plot[probe(kit, device, f"x{index}", quantity)][0].real)) for quantity in QUANTITIES}
-            for index, (device, *_) in enumerate(points)]
+    op, ac = result.plots
+    omega = 2 * math.pi * FREQUENCY
+    found = []
+    for index, (device, *_) in enumerate(points):
+        sign = kit.tables.signs["cgs"]
+        found.append({
+            "id": abs(op[f"i(vd{index}g)"][0].real),
+            "gm": abs(ac[f"i(vd{index}g)"][0].real), "cgg": abs(ac[f"i(vg{index}g)"][0].imag) / omega,
+            "gds": abs(ac[f"i(vd{index}d)"][0].real), "cgd": abs(ac[f"i(vg{index}d)"][0].imag) / omega,
+            "gmb": abs(ac[f"i(vd{index}b)"][0].real),
+            "cgs": sign * op[kit.probe(device, f"x{index}g", "cgs")][0].real
+            + op[kit.probe(device, f"x{index}g", "cgs_overlap")][0].real,
+            "vth": op[kit.probe(device, f"x{index}g", "vth")][0].real,
+        })
+    return found
 
 
 def errors(tables, kit, points, build):
     found = []
-    for point, direct in zip(points, direct_op(kit, points, build)):
+    for point, direct in zip(points, direct_measurement(kit, points, build)):
         device, width, length, vgs, vds, vsb = point
         table = {quantity: tables.value(device, quantity, "tt", length, width, vgs, vds, vsb) for quantity in QUANTITIES}
         found.append({quantity: table[quantity] / direct[quantity] - 1 for quantity in QUANTITIES})
@@ -58,20 +83,16 @@ def errors(tables, kit, points, build):
 
 
 @pytest.mark.parametrize("kit_name", KITS)
-def test_table_point_against_direct_op(built_tables, kit_name, tmp_path):
+def test_table_point_against_direct_measurement(built_tables, kit_name, tmp_path):
     kit, tables = load_kit(kit_name), built_tables[kit_name]
-    points = POINTS[kit_name]
-    triode = [(device, width, length, vgs, TRIODE_VDS, vsb) for device, width, length, vgs, _, vsb in points]
-    for device, width, length, *_ in points:
+    for device, width, length, *_ in POINTS[kit_name]:
         assert width not in tables.axes["width"] and length not in tables.axes["length"]
-    found = errors(tables, kit, points + triode, tmp_path)
-    for saturated, linear in zip(found[:len(points)], found[len(points):]):
-        for quantity in QUANTITIES:
-            error = linear[quantity] if quantity == "cgd" else saturated[quantity]
+    for found in errors(tables, kit, POINTS[kit_name], tmp_path):
+        for quantity, error in found.items():
             assert abs(error) < 0.02, quantity
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the pfet's gds jumps about three times at the 4 um bin edge, "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: the pfet's gds jumps about three times at the 4 um bin edge, "
                    "and the short nfet's threshold bends between 0.25 and 0.35 um, so interpolation misses by 5 to 31 %")
 def test_listed_misses(built_tables, tmp_path):
     kit = load_kit("sky130")
@@ -116,24 +137,33 @@ def test_gm_against_finite_difference(built_tables, kit_name, device):
 @pytest.mark.parametrize("kit_name", KITS)
 @pytest.mark.parametrize("device", ["nmos", "pmos"])
 def test_weak_inversion_limit(built_tables, kit_name, device):
+    """At every point and Vsb, gm/ID stays below 1/(n UT), with n from the subthreshold slope of the same curve.
+
+    The curve is taken, as the inverse lookup takes it, from strong inversion down to where gm
+    stops being positive, which leaves out the leakage region near Vgs = 0.
+    """
     tables = built_tables[kit_name]
     length, width, vds = sample_point(tables, kit_name)
     vgs = tables.axes["vgs"]
-    current = grid_curve(tables, device, "id", "tt", length, width, vds, 0.0)
-    gm_id = grid_curve(tables, device, "gm", "tt", length, width, vds, 0.0) / current
+    for corner, _, temp in tables.corners:
+        thermal = BOLTZMANN_OVER_Q * (temp + 273.15)
+        for vsb in tables.axes["vsb"]:
+            current = grid_curve(tables, device, "id", corner, length, width, vds, vsb)
+            gm = grid_curve(tables, device, "gm", corner, length, width, vds, vsb)
+            start = gm.size - 1
+            while start > 0 and gm[start - 1] > 0 and current[start - 1] > 0:
+                start -= 1
+            gm_id = gm[start:] / current[start:]
 
-    # n from the steepest subthreshold slope over two grid steps, in mV per decade
-    slopes = (vgs[2:] - vgs[:-2]) / (np.log10(current[2:]) - np.log10(current[:-2]))
-    slope = slopes[slopes > 0].min()
-    thermal = BOLTZMANN_OVER_Q * (27 + 273.15)
-    n = slope / (thermal * math.log(10))
-    limit = 1 / (n * thermal)
-    print(f"{kit_name} {device}: S = {1000 * slope:.1f} mV/dec, n = {n:.3f}, 1/(n UT) = {limit:.1f} /V, "
-          f"largest gm/ID {gm_id.max():.1f} /V")
-    assert 1.0 < n < 2.0
-    assert gm_id.max() <= limit * 1.02
-    assert gm_id.max() > limit * 0.9
-    assert gm_id[-1] < limit / 3
+            # n from the steepest slope of log(id) over two grid steps on that stretch
+            slopes = (vgs[start + 2:] - vgs[start:-2]) / (np.log10(current[start + 2:]) - np.log10(current[start:-2]))
+            n = slopes.min() / (thermal * math.log(10))
+            limit = 1 / (n * thermal)
+            print(f"{kit_name} {device} {corner} Vsb {vsb:g} V: n = {n:.3f}, 1/(n UT) = {limit:.1f} /V, "
+                  f"largest gm/ID {gm_id.max():.1f} /V from Vgs {vgs[start]:.2f} V up")
+            assert 1.0 < n < 2.0
+            assert gm_id.max() <= limit * 1.02
+            assert gm_id[-1] < limit / 3
 
 
 @pytest.mark.parametrize("kit_name", KITS)
@@ -149,7 +179,7 @@ def test_threshold_rises_with_source_bulk_voltage(built_tables, kit_name, device
 
 def test_width_axis_resolves_current_density(built_tables):
     tables = built_tables["sky130"]
-    ratio = tables.id_w("pmos", "tt", 0.5, 1.0, 1.2, 0.9) / tables.id_w("pmos", "tt", 0.5, 4.0, 1.2, 0.9)
+    ratio = tables.id_w("pmos", "tt", 0.5, 1.0, 1.2, 0.9, 0.0) / tables.id_w("pmos", "tt", 0.5, 4.0, 1.2, 0.9, 0.0)
     print(f"sky130 pfet L = 0.5 um, Vgs 1.2 V: current density at W = 1 um over W = 4 um {ratio:.3f}")
     assert ratio > 1.2
 

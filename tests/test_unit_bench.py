@@ -52,9 +52,12 @@ def test_bench_against_second_measurement(sky130, tmp_path, iunit):
     circuit, control = bench_parts(sky130, design, iunit)
     result = spice.run(sky130, f"unit_bench_{iunit}", circuit, control, NEED,
                        options="reltol=1e-6 abstol=1e-15", build=tmp_path)
-    found = {name: float(plot[name][0].real) for plot, names in zip(result.plots, NEED) for name in names}
+    bench, small_signal, difference, edge = ({name: float(plot[name][0].real) for name in names}
+                                             for plot, names in zip(result.plots, NEED))
+    found = {**bench, **small_signal, **difference, **edge}
     print(f"iunit {iunit}: {found}")
-    assert found["target"] == pytest.approx(0.99 * float(iunit.replace("u", "e-6")), rel=0.01)
+    assert bench["target"] == pytest.approx(0.99 * float(iunit.replace("u", "e-6")), rel=0.01)
+    assert edge["target"] == pytest.approx(bench["target"], rel=1e-5)
 
     # The small-signal output resistance agrees with a DC difference over 100 mV
     assert found["rout_dc_mohm"] > 0

@@ -31,4 +31,5 @@ vds = [0.1, 0.9, 1.8]
 vgs_step = 0.025
 probes = { nmos = "@m.{instance}.msky130_fd_pr__nfet_01v8", pmos = "@m.{instance}.msky130_fd_pr__pfet_01v8" }
 opvars = { id = "id", gm = "gm", gds = "gds", gmb = "gmbs", cgg = "cgg", cgs = "cgs", cgd = "cgd", vth = "vth" }
+overlaps = { cgs = "cgso", cgd = "cgdo" }
 points = { tt = { process = "tt", temp = 27 } }

@@ -62,19 +62,21 @@ The cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until t
 | Vgs (V) | 0 to 1.8 in 30 mV steps | 0 to 1.2 in 20 mV steps |
 | points | tt at 0, 27 and 85 °C, ss and ff at 0 and 85 °C | the same |
 
-The quantities are id, gm, gds, gmb, cgg, cgs, cgd and vth. Voltages, currents and capacitances are magnitudes, so a pmos is looked up with the same positive Vgs, Vds and Vsb as an nmos. The pmos sits in the same deck, its nodes mirrored from the nmos ones through unity-gain sources. The SKY130 grid holds the edges of the kit's model bins, because the quantities bend there. The axes live in the `[tables]` section of the kit file.
+The quantities are id, gm, gds, gmb, cgg, cgs, cgd and vth. A pmos is looked up with the same positive Vgs, Vds and Vsb as an nmos, because the pmos sits in the same deck with its nodes mirrored from the nmos ones through unity-gain sources. The capacitances include the overlap, which neither kit's models count in their own cgg, cgs and cgd, so cgg is the whole gate load. The SKY130 grid holds the edges of the kit's model bins, because the quantities bend there. The axes live in the `[tables]` section of the kit file, together with the sign convention of each kit's models.
 
-`paltrim/lookup.py` reads the tables (`load_tables(path, kit)`) and interpolates anywhere inside the grid. It interpolates the logarithm of each quantity per width, in log L and in 1/W, and linearly along the three voltages. Besides the quantities themselves it gives gm/ID, ID/W (A/um), gm/gds and fT = gm/(2π cgg), and the inverse lookups `vgs_for_gm_id`, `density_for_gm_id` and `vgs_for_current` at a given L, W, Vds and Vsb. The inverse takes the branch of the gm/ID curve on the strong-inversion side of its peak. A request outside the grid is refused with the axis and its range, and never extrapolated.
+`paltrim/lookup.py` reads the tables (`load_tables(path, kit)`) and interpolates anywhere inside the grid. It interpolates the logarithm of each quantity per width, in log L and in 1/W, and linearly along the three voltages. Besides the quantities themselves it gives gm/ID, ID/W (A/um), gm/gds and fT = gm/(2π cgg), and the inverse lookups `vgs_for_gm_id`, `density_for_gm_id` and `vgs_for_current` at a given L, W, Vds and Vsb. Every lookup names Vsb. A request outside the grid is refused with the axis and its range, and never extrapolated.
 
-`tests/test_tables.py` compares the tables with second measurements. A direct operating point of each device type at W and L between grid points (1.5/1.2 um on SKY130, 0.9/1.2 um on SG13G2, with Vsb above zero) agreed within 1.1 % in id, gm, gds, gmb, cgg, cgs and vth, and a second point of each at Vds = 0.1 V within 0.7 % in cgd. cgd is compared in triode because in saturation the intrinsic cgd of a SKY130 device is a few aF, which the table gives only to 15 %. gm agrees with the logarithmic difference of id along the table's own Vgs axis within 1.7 %, the largest gm/ID in weak inversion is 1/(n·UT) with n from the subthreshold slope of the same curve (n = 1.31 for the SKY130 nfet, 1.23 for the SG13G2 nmos), and the threshold of both device types rises with Vsb on both kits.
+Near Vgs = 0 with the bulk reverse biased, leakage drives the current and gm or gmb can turn negative (the long SG13G2 pmos at Vsb = 0.8 V, for example). The tables keep those values with their sign, and a lookup that leans on one is refused. The inverse lookups search down from the top of the Vgs axis and take the crossing nearest strong inversion, so they never reach that region. Where gm/ID is not monotonic (the short SKY130 pfet dips near 0.65 V), that is the crossing they return.
 
-Two points are listed misses of that test, where the table is off by more than 2 %. The SKY130 pfet's gds changes about three times at the 4 um model bin edge, so at L = 4.7 um the table gives 31 % too little. The short SKY130 nfet's threshold bends between 0.25 and 0.35 um, so at 0.7/0.3 um id and gds are off by 4 to 5 %. A design that uses such a device is confirmed by simulation, not by the table alone.
+`tests/test_tables.py` compares the tables with second measurements. Each device type at W and L between grid points (1.5/1.2 um on SKY130, 0.9/1.2 um on SG13G2, with Vsb above zero) is measured at its terminals: id from the drain source, gm, gds and gmb from the small-signal drain current at 1 MHz with the gate, the drain or the bulk driven, and cgg and cgd from the gate current. cgs and vth are the model's own values. The table agreed with these within 1.1 % in every quantity. gm agrees with the logarithmic difference of id along the table's own Vgs axis within 1.7 %. At every point of the specification and every Vsb, the largest gm/ID stays below 1/(n·UT) with n from the subthreshold slope of the same curve (n from 1.16 to 1.31), and the threshold of both device types rises with Vsb on both kits.
+
+Two points are listed misses of that test, where the table is off by more than 2 %. The SKY130 pfet's gds changes about three times at the 4 um model bin edge, so at L = 4.7 um the table gives 31 % too little. The short SKY130 nfet's threshold bends between 0.25 and 0.35 um, so at 0.7/0.3 um id, gm, gmb and gds are off by 4 to 6 %. A design that uses such a device is confirmed by simulation, not by the table alone.
 
 ## Mismatch data
 
 The same step writes `build/KIT/mismatch.json`: the sigma of ΔI/I (%) and of ΔVgs (mV) of single devices, for nmos and pmos, at each width and length of the `[mismatch]` section of the kit file and at gm/ID = 6, 14 and 24 /V, from strong inversion to the edge of weak inversion. The widths start at the kit's minimum, and the gate areas run from below 0.2 to 32 um². Each point holds 100 instances in a deck with the kit's own mismatch models, loaded as `signoff` loads them for its samples (the `_mm` sections on SKY130, the `_mismatch` sections on SG13G2), with a fixed seed for each deck. Each figure carries its sample count and its 95 % interval.
 
-Each instance gets its bias current and gate voltage at the point's gm/ID from the tables, at Vds = 0.9 V on SKY130 and 0.6 V on SG13G2. A first operating point forces the current with the gate following the drain, which gives the spread of Vgs. A second ties every gate to the nominal Vgs and clamps every drain, which gives the spread of the current. `MismatchData.sigma` in `paltrim/lookup.py` interpolates sigma times sqrt(W·L) in log W, log L and gm/ID.
+Each instance gets its bias current and gate voltage at the point's gm/ID from the tables, at Vds = 0.9 V on SKY130 and 0.6 V on SG13G2. A first operating point forces the current with the gate following the drain, which gives the spread of Vgs. A second ties every gate to the nominal Vgs and clamps every drain, which gives the spread of the current. A deck fails when its held instances do not carry their bias current within 5 % or hold their gates more than 5 mV, plus four standard errors, from the table's Vgs. `MismatchData.sigma` in `paltrim/lookup.py` interpolates sigma times sqrt(W·L) in log W, log L and gm/ID.
 
 `tests/test_mismatch.py` holds the second measurements. At gm/ID = 14 and W = 2 um the nfet's sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees within 4.7 % with the one that the Vgs spread predicts, sqrt(exp((gm/ID·σVgs)²) − 1), which is gm/ID·σVgs for a small spread. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 14 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
 
@@ -82,7 +84,7 @@ Each instance gets its bias current and gate voltage at the point's gm/ID from t
 
 Every simulation of the tool goes through `paltrim/spice.py`. A run has its own folder `build/KIT/runs/NAME/` with its deck, its log, its raw file and a `.spiceinit` holding the kit's start-up lines (`set ngbehavior=hsa` on SKY130, the OSDI models on SG13G2). The deck loads the kit's model libraries at the run's process, fixes the seed and starts its control block with `set num_threads=1`. After each analysis the runner writes the plot to the raw file, which it reads back with spicelib.
 
-A run fails with an error that names the deck and the reason, never with a zero, when ngspice exits with a non-zero status, when the raw file lacks a vector that the caller asked for, or when the log shows a singular matrix, failed gmin or source stepping, a fallback to a transient operating point or an error line. ngspice exits with status 0 after a transient operating point, so the log is read after every run. The decks in `tests/cases/spice/` provoke each of these messages.
+A run fails with an error that names the deck and the reason, never with a zero, when ngspice exits with a non-zero status, when the raw file lacks a vector that the caller asked for or holds one that is not finite, when a plot is not the one that its analysis leaves, or when the log shows a singular matrix, failed gmin or source stepping, a fallback to a transient operating point or an error line. ngspice exits with status 0 after a transient operating point, so the log is read after every run. The decks in `tests/cases/spice/` provoke each of these messages.
 
 ## The unit output stage
 
