@@ -66,16 +66,19 @@ def test_interval_against_hand_values():
 
 @pytest.mark.parametrize("kit_name", KITS)
 def test_two_lengths_follow_area_law(built_mismatch, kit_name):
-    """At one gm/ID and one width, sigma times sqrt(W L) of two lengths agrees within the intervals."""
+    """At gm/ID = 14 and each width, sigma times sqrt(W L) at L = 1 and 4 um agrees within the intervals."""
     points = {(point["device"], point["w"], point["l"], point["gm_id"]): point for point in built_mismatch[kit_name].points}
-    short, long = points[("nmos", 2.0, 1.0, 14.0)], points[("nmos", 2.0, 4.0, 14.0)]
-    for figure in ("sigma_id_pct", "sigma_vgs_mv"):
-        scaled = [{key: point[figure][key] * math.sqrt(point["area"]) for key in ("value", "low", "high")}
-                  for point in (short, long)]
-        print(f"{kit_name} nmos W = 2 um, gm/ID 14: {figure} x sqrt(WL) at L = 1 and 4 um: "
-              f"{scaled[0]['value']:.3f} [{scaled[0]['low']:.3f}, {scaled[0]['high']:.3f}] and "
-              f"{scaled[1]['value']:.3f} [{scaled[1]['low']:.3f}, {scaled[1]['high']:.3f}]")
-        assert scaled[0]["low"] <= scaled[1]["high"] and scaled[1]["low"] <= scaled[0]["high"]
+    widths = sorted({point["w"] for point in built_mismatch[kit_name].points})
+    for device in MOS_ROLES:
+        for width in widths:
+            short, long = points[(device, width, 1.0, 14.0)], points[(device, width, 4.0, 14.0)]
+            for figure in ("sigma_id_pct", "sigma_vgs_mv"):
+                scaled = [{key: point[figure][key] * math.sqrt(point["area"]) for key in ("value", "low", "high")}
+                          for point in (short, long)]
+                print(f"{kit_name} {device} W = {width} um: {figure} x sqrt(WL) at L = 1 and 4 um: "
+                      f"{scaled[0]['value']:.3f} [{scaled[0]['low']:.3f}, {scaled[0]['high']:.3f}] and "
+                      f"{scaled[1]['value']:.3f} [{scaled[1]['low']:.3f}, {scaled[1]['high']:.3f}]")
+                assert scaled[0]["low"] <= scaled[1]["high"] and scaled[1]["low"] <= scaled[0]["high"]
 
 
 @pytest.mark.parametrize("kit_name", KITS)

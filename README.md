@@ -78,7 +78,7 @@ The same step writes `build/KIT/mismatch.json`: the sigma of ΔI/I (%) and of Δ
 
 Each instance gets its bias current and gate voltage at the point's gm/ID from the tables, at Vds = 0.9 V on SKY130 and 0.6 V on SG13G2. A first operating point forces the current with the gate following the drain, which gives the spread of Vgs. A second ties every gate to the nominal Vgs and clamps every drain, which gives the spread of the current. A deck fails when its held instances do not carry their bias current within 5 % or hold their gates more than 5 mV, plus four standard errors, from the table's Vgs. `MismatchData.sigma` in `paltrim/lookup.py` interpolates sigma times sqrt(W·L) in log W, log L and gm/ID.
 
-`tests/test_mismatch.py` holds the second measurements. At gm/ID = 14 and W = 2 um the nfet's sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees within 4.7 % with the one that the Vgs spread predicts, sqrt(exp((gm/ID·σVgs)²) − 1), which is gm/ID·σVgs for a small spread. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 14 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
+`tests/test_mismatch.py` holds the second measurements. At gm/ID = 14, for both device types and every width, sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees within 4.7 % with the one that the Vgs spread predicts, sqrt(exp((gm/ID·σVgs)²) − 1), which is gm/ID·σVgs for a small spread. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 14 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
 
 ## The simulation runner
 
