@@ -44,6 +44,10 @@ class TableGrid:
     overlaps: dict
     signs: dict
 
+    def axes(self):
+        """The five axes of the tables, in their order."""
+        return {"length": self.length, "width": self.width, "vsb": self.vsb, "vds": self.vds, "vgs": self.vgs}
+
 
 @dataclass(frozen=True)
 class MismatchGrid:

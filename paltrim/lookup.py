@@ -243,8 +243,7 @@ def load_tables(path, kit):
 
     # The grid of the kit file, which make would rebuild from
     grid = kit.tables
-    expected = {"length": grid.length, "width": grid.width, "vsb": grid.vsb, "vds": grid.vds, "vgs": grid.vgs}
-    for name, values in expected.items():
+    for name, values in grid.axes().items():
         if axes[name].shape != (len(values),) or not np.allclose(axes[name], values):
             raise TableError(f"{path} was built on another {name} axis than {kit.path} gives; "
                              f"rebuild it with python -m paltrim tables --kit {kit.name}")

@@ -85,7 +85,7 @@ def deck(kit, biases, samples):
             gates.append(f"v(g_{tag})")
             currents.append(kit.probe(point.device, f"x_{tag}", "id"))
     control = [*spice.save_lines(gates + currents), "op", "alter vk dc=0", "alter vs dc=1000", "op"]
-    return "\n".join(lines) + "\n", control, [gates + currents, currents]
+    return "\n".join(lines) + "\n", control, [gates + currents, gates + currents]
 
 
 def interval(sigma, samples, confidence=0.95):
@@ -133,6 +133,12 @@ def run_deck(kit, name, biases, samples, seed, build):
         current = np.array([float(np.real(clamped[kit.probe(point.device, f"x_{tag}", "id")][0])) for tag in tags])
 
         check_held(name, point, forced, gate)
+
+        # The second operating point must have tied every gate to the table's Vgs
+        tied = np.array([SIGN[point.device] * float(np.real(clamped[f"v(g_{tag})"][0])) for tag in tags])
+        if not np.all(np.abs(tied - point.vgs) < 1e-6):
+            raise spice.SimulationError(f"ngspice run {name}: the second operating point left the gates of "
+                                        f"{point.device} {point.width:g}/{point.length:g} um off the table's Vgs")
         records.append({
             "device": point.device, "w": point.width, "l": point.length, "area": round(point.width * point.length, 6),
             "gm_id": point.gm_id if point.target is None else point.target, "gm_id_bias": round(point.gm_id, 4),

@@ -22,12 +22,6 @@ def default_workers():
     return len(os.sched_getaffinity(0))
 
 
-def axes(kit):
-    grid = kit.tables
-    return {"length": np.array(grid.length), "width": np.array(grid.width), "vsb": np.array(grid.vsb),
-            "vds": np.array(grid.vds), "vgs": np.array(grid.vgs)}
-
-
 def instance(role, length_index, width_index):
     return f"{PREFIX[role]}_{length_index}_{width_index}"
 
@@ -100,7 +94,7 @@ def assemble(kit, results):
     """Tables from the sweeps of named points, {point: arrays}, in the kit's order of points."""
     names = [name for name in kit.tables.points if name in results]
     arrays = {key: np.stack([results[name][key] for name in names]).astype(np.float32) for key in results[names[0]]}
-    return Tables(kit.name, axes(kit), [(name, *kit.tables.points[name]) for name in names], arrays)
+    return Tables(kit.name, kit.tables.axes(), [(name, *kit.tables.points[name]) for name in names], arrays)
 
 
 def save_tables(tables, path):
