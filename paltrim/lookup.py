@@ -116,7 +116,13 @@ class Tables:
         width = _within("width", width, axes["width"][0], axes["width"][-1])
         vsb = _within("vsb", vsb, axes["vsb"][0], axes["vsb"][-1])
         vds = _within("vds", vds, axes["vds"][0], axes["vds"][-1])
-        vgs = np.array([_within("vgs", value, axes["vgs"][0], axes["vgs"][-1]) for value in np.atleast_1d(vgs)])
+        vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
+        low, high = axes["vgs"][0], axes["vgs"][-1]
+        tolerance = 1e-9 * max(1.0, abs(low), abs(high))
+        outside = (vgs < low - tolerance) | (vgs > high + tolerance) | np.isnan(vgs)
+        if outside.any():
+            _refuse("vgs", float(vgs[outside][0]), low, high)
+        vgs = np.clip(vgs, low, high)
         points = np.column_stack([np.full(vgs.size, math.log(length)), np.full(vgs.size, 1.0 / width),
                                   np.full(vgs.size, vsb), np.full(vgs.size, vds), vgs])
         values = interpolator(points)
@@ -162,21 +168,25 @@ class Tables:
         """
         if np.isnan(curve[-1]):
             raise RangeError(f"the table gives no {axis} at Vgs = {vgs[-1]:g} V{where}")
-        start = curve.size - 1
-        while start > 0 and not np.isnan(curve[start - 1]):
-            start -= 1
+        gaps = np.nonzero(np.isnan(curve))[0]
+        start = int(gaps[-1]) + 1 if gaps.size else 0
         stretch = curve[start:]
         low, high = (stretch[-1], stretch.max()) if falling else (stretch.min(), stretch[-1])
         if not low <= target <= high:
             _refuse(axis, shown(target), shown(low), shown(high), where)
-        for index in range(curve.size - 1, start, -1):
-            upper, lower = curve[index], curve[index - 1]
-            if (lower >= target >= upper) if falling else (lower <= target <= upper):
-                if upper == lower:
-                    return float(vgs[index])
-                share = (target - upper) / (lower - upper)
-                return float(vgs[index] + share * (vgs[index - 1] - vgs[index]))
-        return float(vgs[-1])
+
+        # Take the first crossing met on the way down from the top
+        upper, lower = curve[start + 1:], curve[start:-1]
+        crossing = (lower >= target) & (target >= upper) if falling else (lower <= target) & (target <= upper)
+        found = np.nonzero(crossing)[0]
+        if found.size == 0:
+            return float(vgs[-1])
+        index = start + 1 + int(found[-1])
+        upper, lower = curve[index], curve[index - 1]
+        if upper == lower:
+            return float(vgs[index])
+        share = (target - upper) / (lower - upper)
+        return float(vgs[index] + share * (vgs[index - 1] - vgs[index]))
 
     def vgs_for_gm_id(self, device, corner, gm_id, length, width, vds, vsb):
         """The Vgs nearest strong inversion at which the device reaches GM_ID."""
@@ -193,8 +203,12 @@ class Tables:
         return self.id_w(device, corner, length, width, vgs, vds, vsb)
 
     def vgs_for_current(self, device, corner, current, length, width, vds, vsb):
-        """The Vgs nearest strong inversion at which the device carries CURRENT."""
-        vgs = self._fine_vgs()
+        """The Vgs nearest strong inversion at which the device carries CURRENT.
+
+        The log of the current is linear in Vgs between the table's own points, so the crossing
+        is found on those points alone.
+        """
+        vgs = self.axes["vgs"]
         currents = self.curve(device, "id", corner, length, width, vgs, vds, vsb)
         where = (f" that the {device} carries at L = {length:g} um, W = {width:g} um, Vds = {vds:g} V, "
                  f"Vsb = {vsb:g} V ({corner})")
