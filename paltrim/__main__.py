@@ -11,11 +11,13 @@ from .kit import load_kit
 from .layout import sampler
 from .layout.ports import require_ports
 from .layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
-from .netlist import sampler_netlist, unit_stage_netlist, unit_tile_netlist
+from .lookup import load_mismatch, load_tables
+from .netlist import bench_params, ota_netlist, sampler_netlist, unit_stage_netlist, unit_tile_netlist
+from .sizer import load_sizing, save_sizing, size_and_confirm
 from .tables import make
 
 # Kit sections that each step needs
-NEEDS = {"tables": ("tables", "mismatch"), "netlist": ("rules",),
+NEEDS = {"tables": ("tables", "mismatch"), "size": ("tables", "mismatch"), "netlist": (),
          "layout": ("layers", "rules", "grid")}
 STEPS = tuple(NEEDS)
 
@@ -43,14 +45,27 @@ def main(argv=None):
         if design["kit"] != kit.name:
             raise PaltrimError(f"{design_path} is a design for kit '{design['kit']}', not '{kit.name}'")
         out = Path(options.build) / kit.name
+        if options.step == "size":
+            tables = load_tables(out / "tables.npz", kit)
+            mismatch = load_mismatch(out / "mismatch.json", kit)
+            sizing = size_and_confirm(kit, design, tables, mismatch, out / "sizing.json", options.build)
+            save_sizing(sizing, out / "sizing.json")
+            return 0
+        sizing = load_sizing(out / "sizing.json", kit)
+        unit = sizing["unit_stage"]
         if options.step == "netlist":
-            texts = {"unit_stage": unit_stage_netlist(kit, design), "unit_tile": unit_tile_netlist(kit, design),
-                     "primitives": sampler_netlist(kit)}
+            source = out / "sizing.json"
+            texts = {"ota.spice": ota_netlist(kit, sizing, source), "bench.params": bench_params(kit, sizing, source)}
+
+            # The cells that are drawn so far check their devices against the kit's rules
+            if kit.rules is not None:
+                texts.update({"unit_stage.spice": unit_stage_netlist(kit, unit, source),
+                              "unit_tile.spice": unit_tile_netlist(kit, source), "primitives.spice": sampler_netlist(kit)})
             for name, text in texts.items():
-                write_file(out / f"{name}.spice", lambda path, text=text: path.write_text(text))
+                write_file(out / name, lambda path, text=text: path.write_text(text))
         else:
-            libraries = {"unit_stage": (unit_stage(kit, design["unit_stage"]), PORTS),
-                         "unit_tile": (unit_tile(kit, design["unit_stage"]), tile_ports()),
+            libraries = {"unit_stage": (unit_stage(kit, unit), PORTS),
+                         "unit_tile": (unit_tile(kit, unit), tile_ports()),
                          "primitives": (sampler.sampler(kit), sampler.PORTS)}
             for name, (library, ports) in libraries.items():
                 def write(path, library=library, name=name, ports=ports):

@@ -5,10 +5,18 @@ from pathlib import Path
 
 from .errors import DesignError
 
-UNIT_STAGE = {
-    "mirror_w": float, "mirror_l": float, "mirror_fingers": int,
-    "cascode_w": float, "cascode_l": float, "cascode_fingers": int,
+# Entries of a design file: the target and the hand choices, each with its reason
+TARGET = {"gm_c16": float, "line_capacitance": float, "load_capacitance": float, "output_swing": float}
+CHOICE = {
+    "vcm": float, "ibias": float, "input_units": int,
+    "tail_ratio": float, "follower_ratio": float, "steering_ratio": float, "buffer_ratio": float, "cmfb_ratio": float,
+    "quad_length": float, "follower_width": float, "follower_length": float, "steering_width": float,
+    "bias_length": float, "nmos_reference_width": float, "pmos_reference_width": float, "source_reference_width": float,
+    "cascode_length": float, "unit_drain_margin": float, "source_drain_voltage": float,
+    "vctrl_high_offset": float, "tune_target": float, "strong_inversion": float,
+    "compensation_side": float,
 }
+SECTIONS = {"target": TARGET, "choice": CHOICE}
 
 
 def _hand_value(table, key, kind, where):
@@ -30,7 +38,7 @@ def _hand_value(table, key, kind, where):
 
 
 def load_design(path):
-    """Read a design file; return its kit name and checked hand values."""
+    """Read a design file; return its kit name, target and checked hand choices."""
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"design file {path} does not exist")
@@ -40,11 +48,16 @@ def load_design(path):
         raise DesignError(f"{path}: not valid TOML ({error})") from None
     if not isinstance(data.get("kit"), str):
         raise DesignError(f"{path}: missing entry 'kit'")
-    table = data.get("unit_stage")
-    if not isinstance(table, dict):
-        raise DesignError(f"{path}: missing table [unit_stage]")
-    unknown = set(table) - set(UNIT_STAGE)
+    unknown = set(data) - {"kit", *SECTIONS}
     if unknown:
-        raise DesignError(f"{path}: unknown unit_stage entries {sorted(unknown)}")
-    unit = {key: _hand_value(table, key, kind, f"{path} [unit_stage]") for key, kind in UNIT_STAGE.items()}
-    return {"kit": data["kit"], "unit_stage": unit, "path": path}
+        raise DesignError(f"{path}: unknown tables {sorted(unknown)}")
+    design = {"kit": data["kit"], "path": path}
+    for section, keys in SECTIONS.items():
+        table = data.get(section)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: missing table [{section}]")
+        unknown = set(table) - set(keys)
+        if unknown:
+            raise DesignError(f"{path}: unknown {section} entries {sorted(unknown)}")
+        design[section] = {key: _hand_value(table, key, kind, f"{path} [{section}]") for key, kind in keys.items()}
+    return design

@@ -17,17 +17,34 @@ def render(template, **values):
     return environment.get_template(template).render(**values)
 
 
-def unit_stage_netlist(kit, design, name="unit_stage"):
-    unit = design["unit_stage"]
+def unit_stage_netlist(kit, unit, source, name="unit_stage"):
     for device in ("mirror", "cascode"):
         check_mosfet(kit, "nmos", unit[f"{device}_w"], unit[f"{device}_l"], unit[f"{device}_fingers"])
-    return render("unit_stage.spice.j2", name=name, kit=kit, unit=design["unit_stage"],
-                  design=Path(design["path"]).as_posix())
+    return render("unit_stage.spice.j2", name=name, kit=kit, unit=unit, design=Path(source).as_posix())
 
 
-def unit_tile_netlist(kit, design, columns=2, rows=2, name="unit_tile"):
+def unit_tile_netlist(kit, source, columns=2, rows=2, name="unit_tile"):
     return render("unit_tile.spice.j2", name=name, kit=kit, columns=columns, rows=rows,
-                  ports=tile_ports(columns, rows), design=Path(design["path"]).as_posix())
+                  ports=tile_ports(columns, rows), design=Path(source).as_posix())
+
+
+def ota_netlist(kit, sizing, source):
+    """The whole OTA as subcircuit ota, with its unit stage and inverter."""
+    return render("ota.spice.j2", kit=kit, source=Path(source).as_posix(), devices=sizing["devices"],
+                  input_units=sizing["input_units"], compensation=sizing["compensation"], groups=sizing["groups"])
+
+
+def bench_params(kit, sizing, source):
+    """The .param lines that the benches include: bias, Vctrl points and the nine predicted gm values."""
+    vctrl = sizing["vctrl"]
+    lines = [f"* bench parameters of ota ({kit.name})",
+             f"* written by paltrim netlist from {Path(source).as_posix()}; rerun python -m paltrim size to change them",
+             f".param vcm={sizing['vcm']:.6g} ibias={sizing['ibias']:.6g}",
+             f".param vctrl_low={vctrl['low']:.6g} vctrl_nom={vctrl['nominal']:.6g} vctrl_high={vctrl['high']:.6g}"]
+    for point, name in (("low", "low"), ("nominal", "nom"), ("high", "high")):
+        values = sizing["predicted"]["gm"][point]
+        lines.append(".param " + " ".join(f"gm_pred_c{code}_{name}={values[code]:.6g}" for code in ("1", "16", "31")))
+    return "\n".join(lines) + "\n"
 
 
 def sampler_netlist(kit, name="primitives"):

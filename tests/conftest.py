@@ -6,6 +6,7 @@ import pytest
 
 from paltrim.kit import load_kit
 from paltrim.lookup import load_mismatch, load_tables
+from paltrim.sizer import load_sizing
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -23,7 +24,7 @@ def sg13g2():
     return load_kit("ihp-sg13g2")
 
 
-# The built tables of each kit; a missing or broken file fails every test that reads it
+# The built files of each kit; a missing or broken file fails every test that reads it
 @pytest.fixture(scope="session")
 def built_tables():
     return {kit: load_tables(BUILD / kit / "tables.npz", load_kit(kit)) for kit in KITS}
@@ -32,3 +33,8 @@ def built_tables():
 @pytest.fixture(scope="session")
 def built_mismatch():
     return {kit: load_mismatch(BUILD / kit / "mismatch.json", load_kit(kit)) for kit in KITS}
+
+
+@pytest.fixture(scope="session")
+def built_sizing():
+    return {kit: load_sizing(BUILD / kit / "sizing.json", load_kit(kit)) for kit in KITS}

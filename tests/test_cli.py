@@ -1,5 +1,6 @@
 # Command line and design file
 
+import json
 import os
 import shutil
 import stat
@@ -8,12 +9,15 @@ import sys
 
 import pytest
 
-from paltrim.design import load_design
+from paltrim.design import CHOICE, TARGET, load_design
 from paltrim.errors import DesignError, RuleError
 from paltrim.kit import load_kit
 from paltrim.layout.unit_stage import unit_stage
 
-from conftest import CASES, ROOT
+from conftest import BUILD, CASES, KITS, ROOT
+
+WRITTEN = {"layout": ["gds/unit_stage.gds", "gds/unit_tile.gds", "gds/primitives.gds"],
+           "netlist": ["ota.spice", "bench.params", "unit_stage.spice", "unit_tile.spice", "primitives.spice"]}
 
 
 def run(*arguments, cwd):
@@ -30,20 +34,61 @@ def project(tmp_path):
     return tmp_path
 
 
+def place_sizing(project, kit="sky130", **unit):
+    """Copy the built sizing of KIT into the project, with the unit-stage entries in UNIT changed."""
+    sizing = json.loads((BUILD / kit / "sizing.json").read_text())
+    sizing["unit_stage"].update(unit)
+    path = project / "build" / kit / "sizing.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(sizing, indent=1) + "\n")
+    print(f"sizing of {kit} placed, unit stage {sizing['unit_stage']}")
+    return path
+
+
 @pytest.mark.parametrize("step", ["layout", "netlist"])
 def test_steps_write_their_files(project, step):
+    place_sizing(project)
     result = run(step, "--kit", "sky130", cwd=project)
     assert result.returncode == 0
-    expected = {"layout": "build/sky130/gds/unit_stage.gds", "netlist": "build/sky130/unit_stage.spice"}
-    assert (project / expected[step]).is_file()
+    out = project / "build" / "sky130"
+    for name in WRITTEN[step]:
+        assert (out / name).is_file(), name
 
     # Written files get the ordinary mode under the umask, not that of the temporary file
     mask = os.umask(0)
     os.umask(mask)
-    assert stat.S_IMODE((project / expected[step]).stat().st_mode) == 0o666 & ~mask
+    assert stat.S_IMODE((out / WRITTEN[step][0]).stat().st_mode) == 0o666 & ~mask
 
 
-@pytest.mark.parametrize("step", ["tables", "layout", "netlist"])
+def test_netlist_takes_the_unit_from_the_sizing(project):
+    place_sizing(project)
+    assert run("netlist", "--kit", "sky130", cwd=project).returncode == 0
+    unit = json.loads((BUILD / "sky130" / "sizing.json").read_text())["unit_stage"]
+    text = (project / "build" / "sky130" / "unit_stage.spice").read_text()
+    assert "written by paltrim netlist from build/sky130/sizing.json" in text
+    assert f"w={unit['mirror_w']} l={unit['mirror_l']}" in text
+    assert f"w={unit['cascode_w']} l={unit['cascode_l']}" in text
+
+
+def test_netlist_of_a_kit_without_rules(project):
+    place_sizing(project, "ihp-sg13g2")
+    result = run("netlist", "--kit", "ihp-sg13g2", cwd=project)
+    assert result.returncode == 0
+    written = sorted(path.name for path in (project / "build" / "ihp-sg13g2").iterdir())
+    print(f"written: {written}")
+    assert written == ["bench.params", "ota.spice", "sizing.json"]
+
+
+@pytest.mark.parametrize("step", ["layout", "netlist"])
+def test_missing_sizing_names_the_size_step(project, step):
+    result = run(step, "--kit", "sky130", cwd=project)
+    assert result.returncode == 2
+    assert "sizing.json does not exist" in result.stderr
+    assert "python -m paltrim size --kit sky130" in result.stderr
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("step", ["tables", "size", "layout", "netlist"])
 def test_unknown_kit_is_refused_by_every_step(project, step):
     result = run(step, "--kit", "nokit", cwd=project)
     assert result.returncode == 2
@@ -65,14 +110,16 @@ def test_step_names_the_kit_section_it_lacks(project):
     assert not (project / "build").exists()
 
 
-@pytest.mark.parametrize("step, built", [("layout", "build/sky130/gds/unit_stage.gds"),
-                                         ("netlist", "build/sky130/unit_stage.spice")])
-def test_bad_input_keeps_what_was_built(project, step, built):
+@pytest.mark.parametrize("step", ["layout", "netlist"])
+def test_bad_input_keeps_what_was_built(project, step):
+    place_sizing(project)
     assert run(step, "--kit", "sky130", cwd=project).returncode == 0
-    built = project / built
+    built = project / "build" / "sky130" / WRITTEN[step][0]
     before = built.read_bytes()
     files = sorted(path.name for path in built.parent.iterdir())
-    shutil.copy(CASES / "designs" / "cascode_too_short.toml", project / "designs" / "ota_sky130.toml")
+
+    # Put a cascode just under the minimum poly width into the sizing
+    place_sizing(project, cascode_l=0.145)
     result = run(step, "--kit", "sky130", cwd=project)
     assert result.returncode == 2
     assert "poly.1a" in result.stderr
@@ -80,7 +127,24 @@ def test_bad_input_keeps_what_was_built(project, step, built):
     assert sorted(path.name for path in built.parent.iterdir()) == files
 
 
+def test_fractional_fingers_refused_by_netlist(project):
+    place_sizing(project, mirror_fingers=2.5)
+    result = run("netlist", "--kit", "sky130", cwd=project)
+    assert result.returncode == 2
+    assert "fingers must be a whole number" in result.stderr
+    assert not (project / "build" / "sky130" / "unit_stage.spice").exists()
+
+
+def test_odd_fingers_refused_by_layout(project):
+    place_sizing(project, mirror_fingers=3)
+    result = run("layout", "--kit", "sky130", cwd=project)
+    assert result.returncode == 2
+    assert "even finger count" in result.stderr
+    assert not (project / "build" / "sky130" / "gds").exists()
+
+
 def test_design_for_another_kit(project):
+    place_sizing(project)
     shutil.copy(CASES / "designs" / "kit_unknown.toml", project / "designs" / "ota_sky130.toml")
     result = run("netlist", "--kit", "sky130", cwd=project)
     assert result.returncode == 2
@@ -95,23 +159,30 @@ def test_missing_design_file(project):
 
 
 def test_hand_value_needs_a_reason():
-    with pytest.raises(DesignError, match="'mirror_w' needs a one-line reason"):
+    with pytest.raises(DesignError, match=r"\[choice\]: 'tail_ratio' needs a one-line reason"):
         load_design(CASES / "designs" / "reason_missing.toml")
 
 
-def test_finger_count_must_be_whole():
-    with pytest.raises(DesignError, match="'mirror_fingers' must be a whole number"):
-        load_design(CASES / "designs" / "fingers_fraction.toml")
+def test_unit_count_must_be_whole():
+    with pytest.raises(DesignError, match="'input_units' must be a whole number"):
+        load_design(CASES / "designs" / "input_units_fraction.toml")
 
 
-def test_every_hand_value_has_a_reason():
-    design = load_design(ROOT / "designs" / "ota_sky130.toml")
-    assert design["kit"] == "sky130"
-    assert len(design["unit_stage"]) == 6
+def test_unit_stage_table_is_refused():
+    with pytest.raises(DesignError, match=r"unknown tables \['unit_stage'\]"):
+        load_design(CASES / "designs" / "unit_stage_table.toml")
 
 
-def test_odd_fingers_refused():
-    design = load_design(ROOT / "designs" / "ota_sky130.toml")
-    unit = dict(design["unit_stage"], mirror_fingers=3)
+@pytest.mark.parametrize("kit", KITS)
+def test_every_hand_value_has_a_reason(kit):
+    design = load_design(ROOT / "designs" / f"ota_{kit}.toml")
+    print(f"{kit}: {len(design['target'])} targets, {len(design['choice'])} choices")
+    assert design["kit"] == kit
+    assert set(design["target"]) == set(TARGET)
+    assert set(design["choice"]) == set(CHOICE)
+
+
+def test_odd_fingers_refused(built_sizing):
+    unit = dict(built_sizing["sky130"]["unit_stage"], mirror_fingers=3)
     with pytest.raises(RuleError, match="even finger count"):
         unit_stage(load_kit("sky130"), unit)

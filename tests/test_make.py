@@ -1,4 +1,4 @@
-# Make dependencies of the device tables
+# Make dependencies of the device tables and the sizing
 
 import os
 import shutil
@@ -14,7 +14,7 @@ TABLE_SOURCES = {"paltrim/tables.py", "paltrim/mismatch.py", "paltrim/spice.py",
 
 @pytest.fixture
 def project(tmp_path):
-    """A copy of the sources with every build product newer than its sources."""
+    """A copy of the sources with the tables and the sizing newer than their sources."""
     tracked = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=ROOT,
                              capture_output=True, text=True, check=True).stdout.split()
     for name in filter(lambda name: (ROOT / name).is_file(), tracked):
@@ -22,7 +22,7 @@ def project(tmp_path):
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
     built = [tmp_path / "build" / ".installed"]
-    built += [tmp_path / "build" / kit / name for kit in KITS for name in ("tables.npz", "mismatch.json")]
+    built += [tmp_path / "build" / kit / name for kit in KITS for name in ("tables.npz", "mismatch.json", "sizing.json")]
     for path in built:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("")
@@ -43,16 +43,40 @@ def touch(path):
     os.utime(path, (later, later))
 
 
+def sized(output):
+    return [kit for kit in KITS if f"paltrim size --kit {kit}" in output]
+
+
+def test_untouched_project_runs_neither_tables_nor_size(project):
+    output = dry_run(project)
+    assert "paltrim tables" not in output
+    assert sized(output) == []
+
+
 def test_other_modules_leave_the_tables(project):
     others = sorted(str(path.relative_to(project)) for path in (project / "paltrim").rglob("*")
                     if path.is_file() and str(path.relative_to(project)) not in TABLE_SOURCES
                     and path.parent.name != "kits")
-    others += ["designs/ota_sky130.toml", "pyproject.toml"]
+    others += [f"designs/ota_{kit}.toml" for kit in KITS] + ["pyproject.toml"]
     print(f"touching {len(others)} files: {', '.join(others)}")
     for name in others:
         touch(project / name)
     output = dry_run(project)
     assert "paltrim layout" in output
+    assert sized(output) == list(KITS)
+    assert "paltrim tables" not in output
+
+
+@pytest.mark.parametrize("source, kits", [("designs/ota_sky130.toml", ["sky130"]),
+                                          ("designs/ota_ihp-sg13g2.toml", ["ihp-sg13g2"]),
+                                          ("paltrim/sizer.py", list(KITS)),
+                                          ("paltrim/design.py", list(KITS)),
+                                          ("paltrim/templates/ota.spice.j2", list(KITS))])
+def test_sizing_sources_resize_without_tables(project, source, kits):
+    touch(project / source)
+    output = dry_run(project)
+    print(f"{source}: sized {sized(output)}")
+    assert sized(output) == kits
     assert "paltrim tables" not in output
 
 
@@ -65,3 +89,6 @@ def test_table_sources_remake_the_tables(project, source):
         assert "paltrim tables --kit ihp-sg13g2" in output
     else:
         assert "paltrim tables --kit ihp-sg13g2" not in output
+
+    # New tables size the kit again
+    assert "sky130" in sized(output)

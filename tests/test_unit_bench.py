@@ -3,10 +3,9 @@
 import pytest
 
 from paltrim import spice
-from paltrim.design import load_design
 from paltrim.netlist import unit_stage_netlist
 
-from conftest import ROOT
+from conftest import BUILD, ROOT
 
 BENCH = ROOT / "benches" / "sky130" / "unit_stage.sp"
 
@@ -31,7 +30,7 @@ let target = $level
 NEED = [["ratio_err_pct", "vout_min_v", "target"], ["rout_mohm"], ["rout_dc_mohm"], ["i_below", "i_above", "target"]]
 
 
-def bench_parts(kit, design, iunit):
+def bench_parts(kit, unit, iunit):
     """The bench's circuit and control lines, with the unit current set on its own line."""
     lines = BENCH.read_text().splitlines()[1:]
     start, end = lines.index(".control"), lines.index(".endc")
@@ -42,14 +41,14 @@ def bench_parts(kit, design, iunit):
     default = ".param iunit=1u "
     assert sum(line.startswith(default) for line in circuit) == 1, f"no line starts with {default!r}"
     circuit = [line.replace(default, f".param iunit={iunit} ") for line in circuit]
-    text = "\n".join([f".param vdd={kit.supply}", unit_stage_netlist(kit, design), *circuit])
+    netlist = unit_stage_netlist(kit, unit, BUILD / kit.name / "sizing.json")
+    text = "\n".join([f".param vdd={kit.supply}", netlist, *circuit])
     return text, control + CROSS_CHECK
 
 
 @pytest.mark.parametrize("iunit", ["0.25u", "1u"])
-def test_bench_against_second_measurement(sky130, tmp_path, iunit):
-    design = load_design(ROOT / "designs" / "ota_sky130.toml")
-    circuit, control = bench_parts(sky130, design, iunit)
+def test_bench_against_second_measurement(sky130, built_sizing, tmp_path, iunit):
+    circuit, control = bench_parts(sky130, built_sizing["sky130"]["unit_stage"], iunit)
     result = spice.run(sky130, f"unit_bench_{iunit}", circuit, control, NEED,
                        options="reltol=1e-6 abstol=1e-15", build=tmp_path)
     bench, small_signal, difference, edge = ({name: float(plot[name][0].real) for name in names}

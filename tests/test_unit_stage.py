@@ -3,25 +3,24 @@
 import gdstk
 import pytest
 
-from paltrim.design import load_design
 from paltrim.errors import PaltrimError
 from paltrim.layout import sampler
 from paltrim.layout.ports import port_labels, require_ports
 from paltrim.layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
 from paltrim.netlist import sampler_netlist, unit_stage_netlist
 
-from conftest import ROOT
+from conftest import BUILD
 
 
 @pytest.fixture(scope="module")
-def design():
-    return load_design(ROOT / "designs" / "ota_sky130.toml")
+def unit(built_sizing):
+    return built_sizing["sky130"]["unit_stage"]
 
 
 @pytest.fixture(scope="module")
-def stage_gds(sky130, design, tmp_path_factory):
+def stage_gds(sky130, unit, tmp_path_factory):
     path = tmp_path_factory.mktemp("unit") / "unit_stage.gds"
-    unit_stage(sky130, design["unit_stage"]).write_gds(str(path))
+    unit_stage(sky130, unit).write_gds(str(path))
     return path
 
 
@@ -76,8 +75,8 @@ def test_label_off_metal_fails(sky130, stage_gds, tmp_path):
         port_labels(path, "unit_stage", sky130)
 
 
-def test_cell_abuts_on_its_boundary(sky130, design):
-    library = unit_stage(sky130, design["unit_stage"])
+def test_cell_abuts_on_its_boundary(sky130, unit):
+    library = unit_stage(sky130, unit)
     top = next(cell for cell in library.cells if cell.name == "unit_stage")
     boundary = [p for p in top.polygons if (p.layer, p.datatype) == sky130.layer("boundary")]
     assert len(boundary) == 1
@@ -92,19 +91,21 @@ def test_cell_abuts_on_its_boundary(sky130, design):
         assert gdstk.inside([(x0 + 0.01, y), (x1 - 0.01, y)], metal) == (True, True)
 
 
-def test_tile_holds_every_port(sky130, design, tmp_path):
+def test_tile_holds_every_port(sky130, unit, tmp_path):
     path = tmp_path / "unit_tile.gds"
-    unit_tile(sky130, design["unit_stage"]).write_gds(str(path))
+    unit_tile(sky130, unit).write_gds(str(path))
     found = require_ports(path, "unit_tile", tile_ports(), sky130)
     assert len(found) == 13
 
 
-def test_schematic_matches_design(sky130, design):
-    text = unit_stage_netlist(sky130, design)
+def test_schematic_matches_sizing(sky130, unit):
+    source = BUILD / "sky130" / "sizing.json"
+    text = unit_stage_netlist(sky130, unit, source)
     print(text)
     assert ".subckt unit_stage GATE CASC OUT VSS" in text
-    assert f"{sky130.devices['nmos']} w=4.0 l=4.0" in text
-    assert f"{sky130.devices['nmos']} w=4.0 l=0.5" in text
+    assert f"from {source.as_posix()}" in text
+    assert f"{sky130.devices['nmos']} w={unit['mirror_w']} l={unit['mirror_l']}" in text
+    assert f"{sky130.devices['nmos']} w={unit['cascode_w']} l={unit['cascode_l']}" in text
     assert " m=" not in text
 
 

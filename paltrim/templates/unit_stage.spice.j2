@@ -1,5 +1,5 @@
 * {{ name }}: unit output stage of the programmable mirror ({{ kit.name }})
-* written by paltrim netlist from {{ design }}; edit the design file, not this one
+* written by paltrim netlist from {{ design }}; change the design file and size again, not this file
 
 .subckt {{ name }} GATE CASC OUT VSS
 * mirror device M7a

@@ -1,5 +1,5 @@
 * {{ name }}: {{ columns }} x {{ rows }} unit output stages abutted on their pitch ({{ kit.name }})
-* written by paltrim netlist from {{ design }}; edit the design file, not this one
+* written by paltrim netlist from {{ design }}; change the design file and size again, not this file
 
 .subckt {{ name }} {{ ports | join(" ") }}
 {%- for row in range(rows) %}{% for column in range(columns) %}

@@ -1,0 +1,102 @@
+* ota: digitally programmable fully differential OTA ({{ kit.name }})
+* written by paltrim netlist from {{ source }}; change the design file and size again, not this file
+{%- macro mos(name, drain, gate, source, bulk, role) %}
+{%- set device = devices[role] %}
+{%- for part in range(device.parts) %}
+X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[device.type] }} w={{ kit.size(device.part_w) }} l={{ kit.size(device.l) }}
+{%- endfor %}
+{%- endmacro %}
+{%- macro group_sides() %}{% for side in ("1", "2") %}{{ caller(side) }}{% endfor %}{% endmacro %}
+
+.subckt unit_stage GATE CASC OUT VSS
+{{- mos("M7a", "mid", "GATE", "VSS", "VSS", "unit_mirror") }}
+{{- mos("M7b", "OUT", "CASC", "mid", "VSS", "unit_cascode") }}
+.ends unit_stage
+
+.subckt inverter A Y VDD VSS
+{{- mos("MN", "Y", "A", "VSS", "VSS", "inverter_n") }}
+{{- mos("MP", "Y", "A", "VDD", "VDD", "inverter_p") }}
+.ends inverter
+
+.subckt ota VDD VSS INP INN OUTP OUTN VCM VCTRL IBIAS B0 B1 B2 B3 B4
+
+* bias: IBIAS is sunk from the cell through a PMOS diode
+{{- mos("MPB", "IBIAS", "IBIAS", "VDD", "VDD", "bias_p") }}
+{{- mos("MPN", "vbn", "IBIAS", "VDD", "VDD", "bias_copy_p") }}
+{{- mos("MNB", "vbn", "vbn", "VSS", "VSS", "bias_n") }}
+
+* cascode biases of the NMOS units and of the PMOS output sources
+{{- mos("MPC", "vcasc", "IBIAS", "VDD", "VDD", "casc_source") }}
+{{- mos("MNC", "vcasc", "vcasc", "cfoot", "VSS", "casc_diode") }}
+{{- mos("MNC2", "cfoot", "vcasc", "VSS", "VSS", "casc_foot") }}
+{{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "cascp_sink") }}
+{{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "cascp_diode") }}
+
+* tail of the quad, a fixed share of IBIAS
+{{- mos("MPT", "tail", "IBIAS", "VDD", "VDD", "tail") }}
+
+* Vctrl steering: the VCTRL side of the pair sets the extra follower current
+{{- mos("MNS", "steer", "vbn", "VSS", "VSS", "steer_tail") }}
+{{- mos("MSA", "steer_a", "VCTRL", "steer", "VSS", "steer_pair") }}
+{{- mos("MSB", "VDD", "VCM", "steer", "VSS", "steer_pair") }}
+{{- mos("MPV", "steer_a", "steer_a", "VDD", "VDD", "steer_diode_p") }}
+{{- mos("MPV2", "vbv", "steer_a", "VDD", "VDD", "steer_diode_p") }}
+{{- mos("MNV", "vbv", "vbv", "VSS", "VSS", "steer_diode_n") }}
+
+* level shifters: Vb is the difference of the followers' gate-source voltages
+{{- mos("MF1", "VDD", "INP", "g1", "VSS", "follower") }}
+{{- mos("MF3", "VDD", "INP", "g3", "VSS", "follower") }}
+{{- mos("MF2", "VDD", "INN", "g2", "VSS", "follower") }}
+{{- mos("MF4", "VDD", "INN", "g4", "VSS", "follower") }}
+{%- for node in ("g1", "g2", "g3", "g4") %}
+{{- mos("MFS" ~ node[1], node, "vbn", "VSS", "VSS", "follower_sink") }}
+{%- endfor %}
+{{- mos("MFV1", "g1", "vbv", "VSS", "VSS", "steer_sink") }}
+{{- mos("MFV2", "g2", "vbv", "VSS", "VSS", "steer_sink") }}
+
+* cross-coupled quad, n-well on its own source node
+{{- mos("M1", "d1", "g1", "tail", "tail", "quad") }}
+{{- mos("M2", "d2", "g2", "tail", "tail", "quad") }}
+{{- mos("M3", "d2", "g3", "tail", "tail", "quad") }}
+{{- mos("M4", "d1", "g4", "tail", "tail", "quad") }}
+{%- for side in ("1", "2") %}
+
+* mirror G{{ side }}: {{ input_units }} input units, the buffer loop that holds a{{ side }}, and Cc
+{%- for unit in range(input_units) %}
+{{- mos("M5a" ~ side ~ "_" ~ unit, "d" ~ side, "a" ~ side, "VSS", "VSS", "unit_mirror") }}
+{%- endfor %}
+{{- mos("M5c" ~ side, "a" ~ side, "vcasc", "d" ~ side, "VSS", "buffer") }}
+{{- mos("M5d" ~ side, "a" ~ side, "IBIAS", "VDD", "VDD", "buffer_source") }}
+XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w) }} l={{ kit.size(compensation.l) }}
+
+* output stages of G{{ side }} in groups of 1, 2, 4, 8 and 16, switched on their cascode gates
+{%- for group in groups %}
+{{- mos("MS" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit, "vcasc", "VSS", "switch") }}
+{{- mos("MD" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "VSS", "VSS", "discharge") }}
+{%- for stage in range(group.stages) %}
+X{{ side }}_{{ group.bit }}_{{ stage }} a{{ side }} cg{{ side }}_{{ group.bit }} {{ "OUTP" if side == "1" else "OUTN" }} VSS unit_stage
+{%- endfor %}
+{%- endfor %}
+{%- endfor %}
+
+* complements of the code bits
+{%- for group in groups %}
+XI{{ group.bit }} B{{ group.bit }} B{{ group.bit }}_n VDD VSS inverter
+{%- endfor %}
+
+* cascoded output sources Mo1 to Mo4, driven by the CMFB
+{{- mos("Mo1", "so1", "cmfb", "VDD", "VDD", "out_source") }}
+{{- mos("Mo2", "OUTP", "vcascp", "so1", "VDD", "out_cascode") }}
+{{- mos("Mo3", "so2", "cmfb", "VDD", "VDD", "out_source") }}
+{{- mos("Mo4", "OUTN", "vcascp", "so2", "VDD", "out_cascode") }}
+
+* CMFB: two pairs compare OUTP and OUTN with VCM, and the VCM side drives the sources
+{{- mos("MCT1", "ct1", "vbn", "VSS", "VSS", "cmfb_tail") }}
+{{- mos("MCT2", "ct2", "vbn", "VSS", "VSS", "cmfb_tail") }}
+{{- mos("MC1", "sense", "OUTP", "ct1", "VSS", "cmfb_pair") }}
+{{- mos("MC2", "cmfb", "VCM", "ct1", "VSS", "cmfb_pair") }}
+{{- mos("MC3", "sense", "OUTN", "ct2", "VSS", "cmfb_pair") }}
+{{- mos("MC4", "cmfb", "VCM", "ct2", "VSS", "cmfb_pair") }}
+{{- mos("MCL1", "sense", "sense", "VDD", "VDD", "cmfb_load") }}
+{{- mos("MCL2", "cmfb", "cmfb", "VDD", "VDD", "cmfb_load") }}
+.ends ota
