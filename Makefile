@@ -4,7 +4,7 @@ PYTHON ?= python3
 TIMED := scripts/timed
 BUILD := build
 STAMP := $(BUILD)/.installed
-SOURCES := $(shell find paltrim -name '*.py' -o -name '*.toml' -o -name '*.j2') designs/ota_sky130.toml
+SOURCES := $(shell find paltrim -name '*.py' -o -name '*.toml' -o -name '*.j2')
 
 # The tables depend only on the sources that decide what they hold, so a planted fault elsewhere
 # never reruns the sweeps. The write helper, the error classes and the command line are left
@@ -13,11 +13,13 @@ KITS := sky130 ihp-sg13g2
 TABLE_SOURCES := paltrim/tables.py paltrim/mismatch.py paltrim/spice.py paltrim/lookup.py paltrim/kit.py
 TABLES := $(KITS:%=$(BUILD)/%/tables.npz) $(KITS:%=$(BUILD)/%/mismatch.json)
 
+SIZINGS := $(KITS:%=$(BUILD)/%/sizing.json)
 SKY130_CELLS := unit_stage unit_tile primitives
 SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)
-SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice)
+SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice) $(BUILD)/sky130/ota.spice $(BUILD)/sky130/bench.params
+SG13G2_SPICE := $(BUILD)/ihp-sg13g2/ota.spice $(BUILD)/ihp-sg13g2/bench.params
 
-.PHONY: all install tables build test pytest signoff characterise mismatch clean
+.PHONY: all install tables sizing build test pytest signoff characterise mismatch clean
 
 all: install build
 
@@ -39,13 +41,22 @@ $(BUILD)/sky130/tables.npz $(BUILD)/sky130/mismatch.json &: $(TABLE_SOURCES) pal
 $(BUILD)/ihp-sg13g2/tables.npz $(BUILD)/ihp-sg13g2/mismatch.json &: $(TABLE_SOURCES) paltrim/kits/ihp-sg13g2.toml | $(STAMP)
 	$(TIMED) "tables ihp-sg13g2" $(PYTHON) -m paltrim tables --kit ihp-sg13g2
 
-build: $(TABLES) $(SKY130_GDS) $(SKY130_SPICE)
+sizing: $(SIZINGS)
 
-$(SKY130_GDS) &: $(SOURCES) | $(STAMP)
+# Sizing of each kit from its design file and tables, confirmed by ngspice runs
+$(BUILD)/%/sizing.json: $(BUILD)/%/tables.npz $(BUILD)/%/mismatch.json designs/ota_%.toml $(SOURCES) | $(STAMP)
+	$(TIMED) "size $*" $(PYTHON) -m paltrim size --kit $*
+
+build: $(TABLES) $(SIZINGS) $(SKY130_GDS) $(SKY130_SPICE) $(SG13G2_SPICE)
+
+$(SKY130_GDS) &: $(BUILD)/sky130/sizing.json $(SOURCES) | $(STAMP)
 	$(TIMED) "layout sky130" $(PYTHON) -m paltrim layout --kit sky130
 
-$(SKY130_SPICE) &: $(SOURCES) | $(STAMP)
+$(SKY130_SPICE) &: $(BUILD)/sky130/sizing.json $(SOURCES) | $(STAMP)
 	$(TIMED) "netlist sky130" $(PYTHON) -m paltrim netlist --kit sky130
+
+$(SG13G2_SPICE) &: $(BUILD)/ihp-sg13g2/sizing.json $(SOURCES) | $(STAMP)
+	$(TIMED) "netlist ihp-sg13g2" $(PYTHON) -m paltrim netlist --kit ihp-sg13g2
 
 test: build
 	$(MAKE) --no-print-directory pytest
@@ -54,16 +65,22 @@ test: build
 pytest: | $(STAMP)
 	$(TIMED) pytest $(PYTHON) -m pytest
 
+# Both sign-offs side by side, each with its own log and wall time; either failing fails the target
 signoff: build
-	$(TIMED) "signoff ota_sky130" signoff run signoff/ota_sky130.toml
+	@status=0; \
+	$(TIMED) "signoff ota_sky130" signoff run signoff/ota_sky130.toml > $(BUILD)/signoff_sky130.out 2>&1 & sky130=$$!; \
+	$(TIMED) "signoff ota_sg13g2" signoff run signoff/ota_sg13g2.toml > $(BUILD)/signoff_sg13g2.out 2>&1 & sg13g2=$$!; \
+	wait $$sky130 || status=1; wait $$sg13g2 || status=1; \
+	cat $(BUILD)/signoff_sky130.out $(BUILD)/signoff_sg13g2.out; \
+	exit $$status
 
-# Unit stage after extraction at every corner, at the low and the typical unit current
+# Unit stage after extraction at every corner, at half and all of the sized unit current
 characterise: build
-	$(TIMED) "unit stage characterisation" signoff sim signoff/ota_sky130.toml unit --at iunit=0.25u,1u
+	$(TIMED) "unit stage characterisation" signoff sim signoff/ota_sky130.toml unit --at iunit=1u,2u
 
 # The same bench over 300 mismatch samples at tt, for the sizing of the unit stage
 mismatch: build
-	$(TIMED) "unit stage mismatch" signoff sim signoff/ota_sky130.toml unit --corner tt --samples 300 --at iunit=0.25u,1u
+	$(TIMED) "unit stage mismatch" signoff sim signoff/ota_sky130.toml unit --corner tt --samples 300 --at iunit=1u,2u
 
 clean:
 	rm -rf $(BUILD)

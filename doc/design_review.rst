@@ -17,31 +17,31 @@ Findings
      - Covered by
    * - D1
      - The PMOS quad has no headroom with its gates at VDD/2
-     - Open. The headroom budget at ss_cold and ff_hot in the sizer, and the lin bench at ss_cold on the schematic before any layout (step 3).
+     - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
    * - D2
      - The quad in weak inversion is linear only to about ±15 mV
-     - Open. Strong-inversion sizing of the quad with M3 and M4 on at 150 mV, checked in the headroom budget (step 3).
+     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. ``signoff run`` measured ``gm_linearity`` at 3.6 % (SKY130, ss_cold) and 1.9 % (SG13G2, ss_hot) at worst over ±150 mV.
    * - D3
      - The Vb prediction ignores the body effect
-     - Partly. The tables carry a Vsb axis (0 to 1.2 V on SKY130, 0 to 0.8 V on SG13G2). ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold of both device types rising over that axis on both kits, and ``test_table_point_against_direct_measurement`` compares a table point at a Vsb above zero with a measurement at the device terminals. The Vb prediction that uses the axis comes with the sizer (step 3).
+     - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
    * - D4
      - The CI budget was over the limit before install and build
-     - Partly. ``make test`` depends on the build, and ``.ci/run`` prints each step's wall time, the tables step with its count of ngspice runs. The budget is measured with ``taskset -c 0,1 bash .ci/run`` on a clean clone and given in the closing note of each issue. The two ``signoff run`` side by side wait for the SG13G2 sign-off configuration (step 6).
+     - Covered. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, and ``.ci/run`` prints every step's time. The budget is measured with ``taskset -c 0,1 bash .ci/run`` on a clean clone and given in the closing note of each issue.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
-     - Open. B0 to B4 and VCTRL as sources stepped with ``alter``, and gm from an operating point and a low-frequency ``.ac`` point (step 3).
+     - Covered. The gm bench steps B0 to B4 and VCTRL as sources with ``alter`` and reads gm from a 1 kHz ``.ac`` point after its operating point. ``test_benches.py::test_gm_against_dc_difference`` compares that gm with a DC difference of the output currents at ±10 mV.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
-     - Open. The mirror input of N unit devices and the current budget at the ff corners (step 3).
+     - Partly. The mirror input is N unit devices (N = 2 on SKY130, 4 on SG13G2), so A = code/N, and the sizer predicts the code-31 supply current (156 µA and 112 µA, above the 60 µA stretch row). The ac bench that measures it comes in step 4.
    * - D7
      - A tail current set from an absolute VCTRL spreads about 10 times over corners
-     - Open. The IBIAS-derived tail share and the Vctrl points chosen with ss_cold and ff_hot in view (step 3).
+     - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point for a predicted tuning ratio of 4.6 at ss_cold and ff_hot, and ``signoff run`` measured ``vctrl_range`` at 4.8 or more at every corner of both kits.
    * - D8
      - Mismatch data at one bias and 3 σ sizing miss the 40-sample row
-     - Partly. ``mismatch.json`` holds the sigma of ΔI/I and of ΔVgs against W, L and three gm/ID levels from 6 to 24 /V, for both device types, with its sample count and 95 % interval. ``test_mismatch.py`` checks its coverage, the area law between two lengths, the current spread against the one that the Vgs spread predicts at every point, and one point against the unit stage's ``make mismatch`` figure. The unit sized at 3.7 σ with a sizer test comes with the sizer (step 3).
+     - Covered on the schematic. The sizer takes the unit with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 step within 0.5 LSB, then runs 100 instances at the drawn size and takes the next unit where they spread more (``sizing.json``, key ``confirmation``). ``test_sizer.py::test_unit_holds_the_step`` checks both. ``gm_dnl_mismatch`` over the 40 samples was 0.14 LSB (SKY130) and 0.17 LSB (SG13G2) at worst in ``signoff run``.
    * - D9
      - The inverted-W/L fault could not fail the pred rows
-     - Open. One K function for sizing and prediction, and the fault's two entries (steps 3 and 5).
+     - Covered. ``k_factor`` in ``paltrim/sizer.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on both kits (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. Both entries fail on both kits in ``signoff run``.
    * - D10
      - Cutting one cascode gate leaves a floating node
      - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the faults (step 5).
@@ -50,7 +50,7 @@ Findings
      - Covered. ``paltrim/spice.py`` reads the log of every run and fails on a singular matrix, failed gmin or source stepping, a transient operating point, an error line, a non-zero exit status, a missing or non-finite vector and a plot that its analysis did not leave. ``test_spice.py`` runs a deck in ``tests/cases/spice/`` for each of these, two of which show their message alone, and one good run.
    * - D12
      - One shared deck cannot find its kit's parameters
-     - Open. Short decks for each configuration that include ``build/KIT/bench.params`` (step 3).
+     - Covered. ``benches/KIT/gm.sp`` and ``lin.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values into ``bench.params``. The pred rows are measured at tt on both kits.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
      - Open. The ac bench with the CMFB loop closed (step 4). The filter sections must also load the CMFB in common mode (R1).
@@ -59,16 +59,16 @@ Findings
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Open. The IBIAS-derived tail, the budget at both Vctrl ends and the lin bench with the sizer (step 3).
+     - Covered on the schematic. The tail is fixed at 6 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. The DC gain lost at the low Vctrl point is measured by the ac bench (step 4).
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
      - Open. The phase margin read at the VCM port as T = H/(1 − H), with a test against a true loop break in a test-only schematic (step 4).
    * - R4
      - Tables without a width axis mislead the sizer
-     - Partly. W is a table axis (seven widths from the kit minimum to 8 µm, interpolated in 1/W), and the mismatch data span W and L separately. ``test_tables.py::test_width_axis_resolves_current_density`` shows a 1 µm SKY130 pfet carrying 36 % more current per width than a 4 µm one at the same Vgs, ``test_table_point_against_direct_measurement`` takes its point between grid points in W and L, and ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area`` finds 2.97 mV for a 0.42/8 µm nfet against 2.00 mV for a 2/1.68 µm one of the same area. The sizer's mismatch run at the drawn size comes with the sizer (step 3).
+     - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 that run refused the first choice, 1/1.9 µm (3.48 % against 3.43 % allowed), and kept 1/2 µm (3.32 %).
    * - R5
      - The inverted-K fault stops at the headroom budget
-     - Open. The command fault on the size step and the second entry on a fixed quad (steps 3 and 5).
+     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term, and ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad. Both fail under the patch in ``signoff run``.
    * - R6
      - Fault builds would remake the tables
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.
@@ -83,4 +83,4 @@ The case holds for the plan. The filter and its CMFB are not built yet, so nothi
 Cells checked by sign-off
 -------------------------
 
-The cells that exist now are checked by ``signoff run signoff/ota_sky130.toml``: ``unit_stage``, ``unit_tile`` and ``primitives`` pass drc, lvs and pex.
+The cells that exist now are checked by ``signoff run signoff/ota_sky130.toml``: ``unit_stage``, ``unit_tile`` and ``primitives`` pass drc, lvs and pex. The OTA has a schematic on both kits, on which ``signoff run`` measures the gm, linearity and prediction rows, and no layout yet.

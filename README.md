@@ -24,10 +24,10 @@ On a fresh machine, from the project's root:
 
 ```
 make            # installs the Python packages and builds every view into build/
-make test       # builds, runs pytest, then signoff run on signoff/ota_sky130.toml
+make test       # builds, runs pytest, then signoff run on both kits side by side
 ```
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). The tables take about three minutes on two cores. `make test` fails when a test fails or when `signoff` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). The tables take about three minutes on two cores and each sizing about a minute. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
@@ -35,17 +35,21 @@ Each step reads the kit file, the steps that draw also the design file, and each
 
 ```
 python -m paltrim tables --kit ihp-sg13g2
+python -m paltrim size --kit ihp-sg13g2
 python -m paltrim netlist --kit sky130
 python -m paltrim layout --kit sky130
 ```
 
-| Step | Writes |
-|---|---|
-| `tables` | `build/KIT/tables.npz` and `build/KIT/mismatch.json`, the device tables and mismatch data |
-| `netlist` | `build/KIT/CELL.spice`, the schematics for LVS |
-| `layout` | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
+| Step | Reads | Writes |
+|---|---|---|
+| `tables` | kit file | `build/KIT/tables.npz` and `build/KIT/mismatch.json`, the device tables and mismatch data |
+| `size` | design file, tables, mismatch data | `build/KIT/sizing.json`, every device, bias, Vctrl point, the headroom budget, the predictions and the confirmation runs |
+| `netlist` | sizing | `build/KIT/ota.spice` and `build/KIT/bench.params`, and on SKY130 `build/KIT/CELL.spice` of the drawn cells |
+| `layout` | sizing | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
 
-The cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file.
+The drawn cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file. The OTA has a schematic on both kits and no layout yet.
+
+`python -m paltrim.quadcheck CASE` sizes the fixed quad of a case file in `tests/cases/quad/` with the sizer's K function, an ideal gate drive and a fixed tail, compares K·Vb with an ngspice operating point, and exits 1 when the two differ by more than 15 %.
 
 `--design FILE` reads another design file (the default is `designs/ota_KIT.toml`), `--build DIR` writes into another folder, and `--workers N` sets how many ngspice runs of the `tables` step go side by side (the default is the number of cores the process may use). Every input is read and checked before anything is written, and a file is replaced only once its new version is complete, so a refused input or a failed run leaves what was built before. The `tables` step writes both of its files only after every one of its runs has passed. An unknown kit, a missing or garbled kit or design file, a kit file without a section that the step needs, and a device below a minimum rule of the kit are refused with a message and exit status 2. Written files get the ordinary mode under your umask.
 
@@ -86,6 +90,74 @@ Every simulation of the tool goes through `paltrim/spice.py`. A run has its own 
 
 A run fails with an error that names the deck and the reason, never with a zero, when ngspice exits with a non-zero status, when the raw file lacks a vector that the caller asked for or holds one that is not finite, when a plot is not the one that its analysis leaves, or when the log shows a singular matrix, failed gmin or source stepping, a fallback to a transient operating point or an error line. ngspice exits with status 0 after a transient operating point, so the log is read after every run. The decks in `tests/cases/spice/` provoke each of these messages.
 
+## The OTA
+
+The OTA is the fully differential programmable transconductor of "A Field Programmable Analog Array for CMOS Continuous-Time OTA-C Filter Applications" (Section III), drawn only from the kit's nmos, pmos and MIM devices. `python -m paltrim netlist` writes it as the subcircuit `ota` in `build/KIT/ota.spice`.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.8 V on SKY130, 1.2 V on SG13G2 |
+| INP, INN | input | differential input, common mode at VCM |
+| OUTP, OUTN | output | differential output current |
+| VCM | input | common-mode reference of the outputs and of the Vctrl steering |
+| VCTRL | input | analog gm control |
+| IBIAS | input | reference current sunk from the cell |
+| B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
+
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. Cascoded PMOS sources Mo1 to Mo4 deliver the outputs' common current, set by a CMFB of two NMOS pairs that compare OUTP and OUTN with VCM.
+
+gm is defined as half the difference of the two output currents over Vid, gm = K·Vb·A·a, with K = ½·µCox·W/L of the quad, A = code/N and a the level shifters' gain (equations 3 to 5 of the paper).
+
+### Sizing
+
+`python -m paltrim size --kit KIT` reads the design file and the tables and writes `build/KIT/sizing.json`. In order, it:
+
+1. sets every bias current from IBIAS and the design's ratios, and the mirror copies from the reference widths;
+2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, and whose drain voltage leaves the buffer device room at ss_cold and ff_hot;
+3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad width for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3;
+4. sizes the cascode biases, the buffers and the output sources;
+5. picks the low Vctrl point as the highest one whose predicted code-16 tuning ratio reaches the design's target at ss_cold and ff_hot, with the high point a fixed offset above VCM;
+6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
+7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), and the code-31 supply current;
+8. runs 100 instances of the unit at its drawn size and current, and takes the next unit when they spread more than the step allows, then runs one operating point of the whole OTA at code 16 and the nominal Vctrl point and writes its deviations from the prediction.
+
+| Budget term | Available | Needed |
+|---|---|---|
+| tail | VDD minus the quad's common source with 75 mV on the input | saturation voltage of the tail |
+| quad strong inversion | overdrive of M3 with 75 mV on the input | the design's strong-inversion margin |
+| quad drain | gate of M1 plus its threshold, minus the units' drain voltage | 0 |
+| level shifters | gate of M1 with 75 mV off the input | saturation voltage of the shifter's sink |
+| mirror input | units' drain voltage | saturation voltage of the unit |
+| buffer | unit gate-source voltage minus its drain voltage | half the buffer device's saturation voltage |
+| output cascode | VCM minus the swing minus the units' drain voltage | saturation voltage of the cascode |
+| output sources | VDD minus VCM minus the swing | saturation voltage of both PMOS sources |
+
+Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget closed with at least 12 mV of margin on SKY130 (tail, ss_cold, low Vctrl point) and 0.3 mV on SG13G2 (buffer, ff_hot) in the sizing of the closing commit.
+
+| Sizing of the closing commit | SKY130 | SG13G2 |
+|---|---|---|
+| VCM | 0.95 V | 0.6 V |
+| Vctrl low, nominal, high | 0.82, 0.95, 1.15 V | 0.47, 0.6, 0.8 V |
+| tail | 6 µA | 8 µA |
+| quad W/L | 1.236/3 µm | 1.935/3 µm |
+| input units N | 2 | 4 |
+| unit M7a, M7b | 1/2 µm, 1/1 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
+| unit current | 2 µA | 1.25 µA |
+| unit sigma, 100 instances | 3.32 % (3.43 % allowed) | 3.14 % (3.43 % allowed) |
+| mirror-node load, 31 + N gates | 0.39 pF | 0.63 pF |
+| predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
+| predicted code-31 supply current | 156 µA | 112 µA |
+| predicted input noise at 500 kHz | 751 nV/√Hz | 477 nV/√Hz |
+
+### Benches
+
+Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params` (VCM, IBIAS, the Vctrl points and the nine predicted gm values) and a body in `benches/common/`. Both hold the outputs at VCM with sources and step B0 to B4 and VCTRL with `alter`, without `reset`.
+
+| Bench | Figures |
+|---|---|
+| `gm.sp` | gm of all 31 codes at the three Vctrl points from a 1 kHz `.ac` point: `ratio_31_1`, `nonmonotonic_steps`, `dnl_lsb`, `tune_ratio_c16`, `pred_err_c1_pct`, `pred_err_c16_pct`, `pred_err_c31_pct` |
+| `lin.sp` | a DC sweep of Vid over ±150 mV at codes 1, 16 and 31 and the three Vctrl points: `gm_dev_pct` |
+
 ## The unit output stage
 
 The unit output stage is the mirror transistor M7a under its cascode M7b, both nfet_01v8. Sixty-two of them, with dummies around them, will form the common-centroid array of the two mirrors, so the cell also sets the array pitch.
@@ -101,45 +173,54 @@ The ports are labelled on met1 in the top cell. M7a sits at the bottom with its 
 
 The VSS rails and their substrate ties are centred on the bottom and top edges of the cell's boundary and run its full width, so the cell abuts itself in x and in y with shared rails. A met1 strap on the right edge joins the two rails, because a row placed on the top rail would otherwise reach VSS only through the substrate. The cell `unit_tile` places 2 x 2 of them on the pitch, and `signoff` checks it like the cell itself.
 
-The sizes come from `designs/ota_sky130.toml`:
+The sizes come from `build/sky130/sizing.json`, which the sizer writes:
 
 | Device | W | L | Fingers |
 |---|---|---|---|
-| M7a | 4 um | 4 um | 2 |
-| M7b | 4 um | 0.5 um | 2 |
+| M7a | 1 um | 2 um | 2 |
+| M7b | 1 um | 1 um | 2 |
 
-The pitch (the cell's boundary) is 10.66 um x 6.75 um, and `signoff run` reports a drawn area (`unit_stage.area_um2`) of 80.1 um2.
+`signoff run` reports a drawn area (`unit_stage.area_um2`) of 29.9 um2 for this size.
 
 ## Characterising the unit stage
 
 The bench `benches/sky130/unit_stage.sp` drives one unit stage from a cascoded diode made of another, with the unit current `iunit` into the diode and 0.9 V on CASC and OUT. It prints the mirror error at 0.9 V (`ratio_err_pct`), the output resistance from a 10 Hz small-signal point (`rout_mohm`, in MOhm) and the lowest output voltage that keeps the current within 1 % of its value at 0.9 V (`vout_min_v`). No row of the specification reads these figures, so `signoff run` does not run the bench. You run it on the extracted cell with
 
 ```
-make characterise    # every corner, at 0.25 uA and 1 uA
-make mismatch        # 300 mismatch samples at tt, at 0.25 uA and 1 uA
+make characterise    # every corner, at 1 uA and at the sized unit current of 2 uA
+make mismatch        # 300 mismatch samples at tt, at 1 uA and 2 uA
 ```
 
-which call `signoff sim`. `make characterise` gave these figures, over the seven corners of the specification:
+which call `signoff sim`. `make characterise` gave these figures for the sized 1/2 um unit, over the seven corners of the specification:
 
-| Figure | 0.25 uA | 1 uA |
+| Figure | 1 uA | 2 uA |
 |---|---|---|
-| `rout_mohm` | 5,030 to 5,920 | 1,100 to 1,540 |
-| `vout_min_v` | 0.21 to 0.27 V | 0.19 to 0.24 V |
-| `ratio_err_pct` | 0.027 to 0.041 | 0.023 to 0.025 |
+| `rout_mohm` | 157 to 502 | 19.3 to 58.1 |
+| `vout_min_v` | 0.24 to 0.30 V | 0.33 to 0.57 V |
+| `ratio_err_pct` | 0.055 to 0.115 | 0.15 to 0.25 |
 
-The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 % at both currents, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
+The bench holds CASC at 0.9 V, below the 1.04 V that the sizer's cascode bias gives, so `vout_min_v` here is higher than in the OTA. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
 
-`make mismatch` gave a standard deviation of the output current between the two unit stages of 2.9 % at 0.25 uA and 2.3 % at 1 uA. With an equal share from each stage, one unit spreads by 2.1 % and 1.6 %. The 15 to 16 code step exchanges 31 units, so keeping it within 0.5 LSB at 3.7 sigma allows 2.4 % for one unit. The mirror device was lengthened from 2 um to 4 um on this measurement, which at 0.25 uA had given 3.1 % for one unit. The unit current at the low Vctrl point is not known until the sizer exists.
+`make mismatch` gave a standard deviation of the mirror error between the two unit stages of 6.96 % at 1 uA and 4.1 % at 2 uA, so one unit spreads by about 4.9 % and 2.9 %. The sizer's own run of 100 instances of one device at 2 uA gave 3.32 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which in strong inversion is about twice the spread of the small-signal gain that sets the DNL.
 
 ## The design file
 
-`designs/ota_KIT.toml` names its kit and holds the hand values of the design. Until the sizer sets them, every hand value is a table with the value and a one-line reason, and a value without a reason is refused:
+`designs/ota_KIT.toml` names its kit and holds the target in `[target]` and the sizer's hand choices in `[choice]`. Every entry is a table with the value and a one-line reason, and a value without a reason is refused:
 
 ```
-[unit_stage.mirror_l]
-value = 2.0
-reason = "long channel for output resistance and matching at a unit current near 1 uA"
+[choice.input_units]
+value = 2
+reason = "A = code/2 gives the target gm with a 6 uA tail"
 ```
+
+| Target | Meaning |
+|---|---|
+| `gm_c16` | gm at code 16 and the nominal Vctrl point at tt, in S |
+| `line_capacitance` | the grounded capacitance of each line of the trim study's filter, in F |
+| `load_capacitance` | the load on each output of the CMFB phase-margin row, in F |
+| `output_swing` | the swing of each output around VCM that the headroom budget allows for, in V |
+
+The choices are the common mode VCM, IBIAS and the current ratios of the tail, the level shifters, the steering pair, the buffers and the CMFB, the input unit count N, the lengths and reference widths of the bias devices, the quad length, the level-shifter size, the cascode length, the margins of the units' drain voltage, of the output sources and of the quad's strong inversion, the high Vctrl offset, the tuning ratio that the low Vctrl point must reach, and the side of the compensation capacitor.
 
 ## The kit file
 
@@ -149,9 +230,19 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 
 ## Sign-off and open items
 
-`signoff/ota_sky130.toml` includes the locked specification `signoff/ota_sky130.limits.toml` and lists the cells with their GDS and schematic. The limits files are copies of the locked specification and are never edited here. To take in a new version of the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+`signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` include the locked specifications `signoff/ota_sky130.limits.toml` and `signoff/ota_sg13g2.limits.toml`, list the cells with their GDS and schematic, the gm and lin benches, and the planted faults. Until the OTA has a layout, `signoff` measures each row on its schematic as the item `ROW/schematic`, and the row itself stays open for the layout. The limits files are copies of the locked specification and are never edited here. To take in a new version of the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
-`signoff/pending` lists every open item on its own row, with its reason. Rows under `ota_sky130:` are items that `signoff` judges and that are not met yet. Rows under `paltrim:` are parts of the specification that `signoff` does not judge or that are not built yet, among them the stretch rows, the SG13G2 table, the planted faults and the later releases. CI prints the list at the end of every run, and no release is cut while it holds a row.
+`signoff/pending` lists every open item on its own row, with its reason. Rows under `ota_sky130:` and `ota_sg13g2:` are items that `signoff` judges and that are not met yet. Rows under `paltrim:` are parts of the specification that `signoff` does not judge or that are not built yet, among them the stretch rows, the planted faults of the layout and the later releases. CI prints the list at the end of every run, and no release is cut while it holds a row.
+
+### Planted faults
+
+| Fault | Patch | Build | Must fail |
+|---|---|---|---|
+| `msb_group_halved_ratio`, `msb_group_halved_dnl` | `tests/faults/msb_group_halved.patch` gives the 16-stage group 8 stages in the group table | size and netlist of the kit | `spec:gm_ratio` and `spec:gm_dnl` |
+| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none | the command `python3 -m paltrim size --kit KIT`, which stops at the budget term `quad strong inversion` |
+| `sizer_k_inverted_fixed_quad` | the same patch | none | the command `python3 -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
+
+Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves M3 and M4 without their strong-inversion margin, so on both kits the patched sizer refuses its own quad and builds nothing to measure. The first entry shows the refusal, the second that the patched K function misses a fixed W/L = 4 quad's operating point.
 
 ## Tests and CI
 
