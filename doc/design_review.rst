@@ -3,7 +3,7 @@ Design review record
 
 The plan was read against the specification in three reviews. The first named its findings D1 to D13, the second added R1 and the third R2 to R6. This record gives, for each finding, the test or run that covers it now, or says that it is open and which step of the plan's order of work will cover it. The steps are: 1 primitives and the unit output stage, 2 the simulation runner, device tables and mismatch data, 3 the sizer, the whole-OTA netlist and the gm and lin benches, 4 the ac and noise benches, 5 the SKY130 layout with its structure check and faults, 6 the SG13G2 layout, 7 the trim study, 8 the studies and later releases.
 
-The tests named here live in ``tests/``. ``make test`` runs all of them after ``make`` has built the tables of both kits, and ``.ci/run`` runs ``make test`` on a clean clone.
+The tests named here live in ``tests/``. ``make test`` runs all of them after ``make`` has built the tables of both kits, and ``.ci/run`` runs ``make test`` on a clean clone. Figures credited to ``signoff run`` come from the two sign-offs of ``make test`` in ``.ci/run`` on a clean clone of the commit that closed the sizer issue, and sizing figures from the ``sizing.json`` that its build wrote.
 
 Findings
 --------
@@ -59,7 +59,7 @@ Findings
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Covered on the schematic. The tail is fixed at 6 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. The DC gain lost at the low Vctrl point is measured by the ac bench (step 4).
+     - Partly. The tail is fixed at 6 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. The DC gain lost at the low Vctrl point is not yet weighed in the choice: the sizer estimates 25.8 dB (SKY130) and 11.3 dB (SG13G2) there against the 40 dB of ``dc_gain``, and ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` puts the SKY130 estimate within 1 dB of an open-loop run. The ac bench (step 4) measures the row, and the bias scheme must change before it can hold.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
      - Open. The phase margin read at the VCM port as T = H/(1 − H), with a test against a true loop break in a test-only schematic (step 4).

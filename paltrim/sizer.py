@@ -39,7 +39,7 @@ class BudgetError(PaltrimError):
 
 
 def k_factor(mu_cox, width, length):
-    """K = 0.5 uCox W/L of a quad device; the quad's size and the gm prediction both come from here."""
+    """K = 0.5 uCox W/L of a quad device."""
     return 0.5 * mu_cox * width / length
 
 
@@ -81,12 +81,14 @@ class Sizer:
         self.devices = {}
         self._gates = {}
 
-    # Lookups at a bias; a device wider than the table is taken as equal parallel devices
+    # Lookups at a bias, with a device wider than the table taken as equal parallel devices
     def _fold(self, width):
         parts = max(1, math.ceil(width / self.width_range[1] - 1e-9))
         return width / parts, parts
 
     def _clip(self, vds, vsb):
+        """VDS and VSB on the table's grid. The far ends of a bisection reach past the grid, where
+        the edge value stands in, so a solution that sits on the edge must be read with care."""
         axes = self.tables.axes
         return (min(max(vds, float(axes["vds"][0])), float(axes["vds"][-1])),
                 min(max(vsb, 0.0), float(axes["vsb"][-1])))
@@ -138,8 +140,8 @@ class Sizer:
         self.add("steer_diode_n", "nmos", nmos_width, length)
         self.add("steer_sink", "nmos", nmos_width, length)
         self.add("buffer_source", "pmos", pmos_width * choice["buffer_ratio"], length)
-        self.add("casc_source", "pmos", pmos_width, length)
-        self.add("cascp_sink", "nmos", nmos_width, length)
+        self.add("cascode_source", "pmos", pmos_width, length)
+        self.add("pcascode_sink", "nmos", nmos_width, length)
         self.add("cmfb_tail", "nmos", nmos_width * choice["cmfb_ratio"], length)
         self.add("follower", "nmos", choice["follower_width"], choice["follower_length"])
         self.add("steer_pair", "nmos", choice["steering_width"], choice["bias_length"] / 2)
@@ -150,7 +152,7 @@ class Sizer:
             self.add(role, "nmos", width, short)
         self.add("inverter_p", "pmos", 2 * width, short)
 
-    # Mirror copies at their own drain voltages
+    # Reference diodes and mirror copies
     def diode_gate(self, device, corner, current):
         """Gate-source voltage of a diode-connected DEVICE (a role's entry) at CURRENT."""
         vgs = 0.6 * self.vdd
@@ -255,13 +257,13 @@ class Sizer:
         vsg1 = _solve(error, vb + 0.05, self.vgs_top, f"quad {width:.3g}/{length:.3g} um with a {self.tail:.3g} A tail ({corner})")
         source = shift["g1"] + vsg1
         vds = source - drain
-        uc = mu_cox(self.value, corner, width, length, vsg1, vb, vds)
+        slope = mu_cox(self.value, corner, width, length, vsg1, vb, vds)
         gm1 = self.value("pmos", "gm", corner, width, length, vsg1, vds, 0.0)
         gm3 = self.value("pmos", "gm", corner, width, length, vsg1 - vb, vds, 0.0)
         gain = (shift["gain1"] * gm1 - shift["gain3"] * gm3) / (gm1 - gm3)
         vth = self.value("pmos", "vth", corner, width, length, vsg1, vds, 0.0)
-        return {"source": source, "vsg1": vsg1, "vsg3": vsg1 - vb, "vds": vds, "mu_cox": uc, "gm1": gm1, "gm3": gm3,
-                "gain": gain, "vth": vth, "k": k_factor(uc, width, length)}
+        return {"source": source, "vsg1": vsg1, "vsg3": vsg1 - vb, "vds": vds, "mu_cox": slope, "gm1": gm1, "gm3": gm3,
+                "gain": gain, "vth": vth, "k": k_factor(slope, width, length)}
 
     def size_quad(self, shift):
         """The quad width whose K gives the target gm at code 16 and the nominal Vctrl point."""
@@ -339,8 +341,8 @@ class Sizer:
         """The units' drain voltage: their saturation voltage and a margin at the budget corners.
 
         None where the buffer device, whose drain is the units' gate, would then have no room. The
-        buffer device may sit at half its saturation voltage, because the loop around it keeps
-        enough gain there; the gm bench at ff_hot shows whether it does.
+        buffer device may sit at half its saturation voltage, because the loop around it still
+        holds the mirror input there.
         """
         probe = 0.2
         cascode = self.choice["cascode_length"]
@@ -392,9 +394,9 @@ class Sizer:
                 except (BudgetError, RangeError):
                     length *= 2
                     continue
-                self.add("casc_diode", "nmos", top, cascode["l"])
-                self.add("casc_foot", "nmos", bottom, length)
-                self.add("casc_source", "pmos", self.choice["pmos_reference_width"] * share, self.choice["bias_length"])
+                self.add("cascode_diode", "nmos", top, cascode["l"])
+                self.add("cascode_foot", "nmos", bottom, length)
+                self.add("cascode_source", "pmos", self.choice["pmos_reference_width"] * share, self.choice["bias_length"])
                 return
         raise BudgetError(f"cascode bias: no triode device in the table grid holds {drain:.3f} V under the "
                           f"cascode replica at up to 4 times the reference")
@@ -422,8 +424,8 @@ class Sizer:
         vsg = self.vgs("pmos", NOMINAL_CORNER, output, top["w"], top["l"], self.vdd - source_drop - self.vcm, 0.0)
         self.vcascp = self.vdd - source_drop - vsg
         width, length, share = self.diode("pmos", NOMINAL_CORNER, self.choice["bias_length"], self.vdd - self.vcascp)
-        self.add("cascp_diode", "pmos", width, length)
-        self.add("cascp_sink", "nmos", self.choice["nmos_reference_width"] * share, self.choice["bias_length"])
+        self.add("pcascode_diode", "pmos", width, length)
+        self.add("pcascode_sink", "nmos", self.choice["nmos_reference_width"] * share, self.choice["bias_length"])
         side = self.choice["compensation_side"]
         self.compensation = {"w": side, "l": side}
 
@@ -478,9 +480,11 @@ class Sizer:
                 ]
 
                 # Level shifter sinks at the lowest gate
-                sink = self.devices["follower_sink"]
-                sink_vgs = self.vgs("nmos", corner, self.follower, sink["w"], sink["l"], 0.3, 0.0)
-                sink_sat = self.saturation("nmos", corner, sink["w"], sink["l"], sink_vgs, 0.3, 0.0)
+                sink_sat = 0.0
+                for role, current in (("follower_sink", self.follower), ("steer_sink", shift["extra"])):
+                    sink = self.devices[role]
+                    sink_vgs = self.vgs("nmos", corner, current, sink["w"], sink["l"], 0.3, 0.0)
+                    sink_sat = max(sink_sat, self.saturation("nmos", corner, sink["w"], sink["l"], sink_vgs, 0.3, 0.0))
                 terms.append(("level shifters", lowered["g1"], sink_sat))
 
                 # Mirror input at the unit's drain voltage, and the buffer device above it
@@ -524,8 +528,8 @@ class Sizer:
         quad = self.devices["quad"]
         point = self.quad_point(NOMINAL_CORNER, quad["w"], quad["l"], shift, self.drain)
 
-        # Equation 7 of the paper, referred through the followers; the quad's bulk sits on its
-        # source, so the body term chi is zero
+        # Equation 7 of the paper, referred through the followers. The quad's bulk sits on its
+        # source, so the body term chi is zero.
         temperature = 300.15
         transconductance = point["gm1"] - point["gm3"]
         density = 16 / 3 * BOLTZMANN * temperature / transconductance * (2 * point["gm3"] / transconductance)
@@ -535,7 +539,37 @@ class Sizer:
         extra = self.steered(NOMINAL_CORNER, self.vctrl["high"])[0]
         supply = (4 * self.reference + self.tail + self.steering + extra + 4 * self.follower + 2 * extra
                   + 2 * self.buffer + 2 * 31 * unit["current"] + 2 * self.cmfb)
-        return {"gm": gm, "vb": vb, "noise_500k_nv": noise, "idd_c31": supply, "quad": point}
+        # Each output carries gm times Vid, so the differential output is twice gm over one output's conductance
+        gain = {name: 20 * math.log10(2 * gm[name]["1"] / self.output_conductance(unit)) for name in POINTS}
+        return {"gm": gm, "vb": vb, "noise_500k_nv": noise, "idd_c31": supply, "quad": point, "dc_gain_db": gain}
+
+    def output_conductance(self, unit):
+        """Conductance of one output for each active unit: the cascoded unit and its share of the PMOS sources.
+
+        Both sides carry the code's current, so the conductance for each unit, and with it the
+        DC gain, hardly moves with the code.
+        """
+        drain, current = self.drain, unit["current"]
+        mirror, cascode = self.devices["unit_mirror"], self.devices["unit_cascode"]
+        vgs = self.vgs("nmos", NOMINAL_CORNER, current, mirror["w"], mirror["l"], drain, 0.0)
+        gds_mirror = self.value("nmos", "gds", NOMINAL_CORNER, mirror["w"], mirror["l"], vgs, drain, 0.0)
+        top = self.vcm - drain
+        vgs = self.vgs("nmos", NOMINAL_CORNER, current, cascode["w"], cascode["l"], top, drain)
+        gm = sum(self.value("nmos", quantity, NOMINAL_CORNER, cascode["w"], cascode["l"], vgs, top, drain)
+                 for quantity in ("gm", "gmb"))
+        units = gds_mirror * self.value("nmos", "gds", NOMINAL_CORNER, cascode["w"], cascode["l"], vgs, top, drain) / gm
+
+        # Output sources at the code-16 current, shared among 16 units
+        output, drop = 16 * current, self.choice["source_drain_voltage"]
+        source, upper = self.devices["out_source"], self.devices["out_cascode"]
+        vsg = self.vgs("pmos", NOMINAL_CORNER, output, source["w"], source["l"], drop, 0.0)
+        gds_source = self.value("pmos", "gds", NOMINAL_CORNER, source["w"], source["l"], vsg, drop, 0.0)
+        top = self.vdd - drop - self.vcm
+        vsg = self.vgs("pmos", NOMINAL_CORNER, output, upper["w"], upper["l"], top, drop)
+        gm = sum(self.value("pmos", quantity, NOMINAL_CORNER, upper["w"], upper["l"], vsg, top, drop)
+                 for quantity in ("gm", "gmb"))
+        sources = gds_source * self.value("pmos", "gds", NOMINAL_CORNER, upper["w"], upper["l"], vsg, top, drop) / gm / 16
+        return units + sources
 
 
 def size(kit, design, tables, mismatch, excluded=()):
@@ -543,14 +577,22 @@ def size(kit, design, tables, mismatch, excluded=()):
     sizer = Sizer(kit, design, tables, mismatch)
     choice = design["choice"]
     sizer.currents()
+
+    # Unit first, because its drain voltage sets the quad's drains
     unit_current = (sizer.tail / 2 + sizer.buffer) / choice["input_units"]
     unit = sizer.size_unit(unit_current, excluded)
+
+    # Quad and cascode biases at the nominal Vctrl point
     shift = sizer.shifters(NOMINAL_CORNER, sizer.vcm)
     sizer.size_quad(shift)
     sizer.size_cascodes(unit)
+
+    # Vctrl points and the headroom budget at both ends
     sizer.vctrl = sizer.choose_vctrl()
     rows = sizer.budget(unit)
     sizer.check_budget(rows)
+
+    # Predictions and the mirror node's load
     prediction = sizer.predict(unit)
     load = (31 + choice["input_units"]) * unit["cgg_ff"] * 1e-15
     unit["a1_load_pf"] = load * 1e12
@@ -577,7 +619,7 @@ def size(kit, design, tables, mismatch, excluded=()):
         "unit": {key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in unit.items()},
         "budget": rows,
         "predicted": {"gm": prediction["gm"], "vb": prediction["vb"], "noise_500k_nv": prediction["noise_500k_nv"],
-                      "idd_c31": prediction["idd_c31"],
+                      "idd_c31": prediction["idd_c31"], "dc_gain_db": prediction["dc_gain_db"],
                       "quad": {key: value for key, value in prediction["quad"].items()}},
     }
 
@@ -637,6 +679,9 @@ def confirm_unit(kit, sizing, tables, build="build"):
 # A unit that the mismatch run refuses is dropped and the next one sized, a few times at most
 UNIT_ATTEMPTS = 4
 
+# The confirmation operating point may differ from the prediction by as much as the pred rows allow
+CONFIRM_LIMIT_PCT = 15.0
+
 
 def size_and_confirm(kit, design, tables, mismatch, source, build="build"):
     """Size, confirm the unit with a mismatch run and the whole OTA with one operating point."""
@@ -655,8 +700,12 @@ def size_and_confirm(kit, design, tables, mismatch, source, build="build"):
         raise BudgetError(f"unit: {UNIT_ATTEMPTS} sizes in turn spread more than the {last['allowed_sigma_pct']:.2f} % "
                           f"that the 15 to 16 step allows in 100 instances (last {last['w']:g}/{last['l']:g} um, "
                           f"{last['sigma_id_pct']['value']:.2f} %)")
-    sizing["confirmation"] = {"unit_mismatch": run, "rejected_units": rejected,
-                              "operating_point": confirm(kit, sizing, ota_netlist(kit, sizing, source), tables, build)}
+    operating = confirm(kit, sizing, ota_netlist(kit, sizing, source), tables, build)
+    worst = max(operating["error_pct"], key=lambda key: abs(operating["error_pct"][key]))
+    if abs(operating["error_pct"][worst]) > CONFIRM_LIMIT_PCT:
+        raise BudgetError(f"confirmation: the operating point of {operating['run']} puts {worst} "
+                          f"{operating['error_pct'][worst]:+.1f} % off the prediction, beyond {CONFIRM_LIMIT_PCT:g} %")
+    sizing["confirmation"] = {"unit_mismatch": run, "rejected_units": rejected, "operating_point": operating}
     return sizing
 
 

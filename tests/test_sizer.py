@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy.stats import norm
 
 from paltrim import spice
 from paltrim.design import load_design
@@ -23,7 +24,7 @@ TERMS = ("tail", "quad strong inversion", "quad drain", "level shifters", "mirro
          "output cascode", "output sources")
 
 # A node voltage off by this much is a wrong term, not table interpolation
-NODE_TOLERANCE = 0.03
+NODE_TOLERANCE = 0.02
 
 
 def run_module(module, *arguments, cwd):
@@ -96,6 +97,13 @@ def test_unit_holds_the_step(built_sizing, kit):
     print(f"{kit}: unit {unit['w']:g}/{unit['l']:g} um, predicted step sigma {unit['step_sigma_lsb']:.3f} LSB, "
           f"mismatch run {run['sigma_id_pct']['value']:.2f} % against {run['allowed_sigma_pct']:.2f} % allowed")
     assert STEP_SIGMAS * unit["step_sigma_lsb"] < DNL_LIMIT
+
+    # The allowed spread, worked out again: each mirror exchanges 16 units for 15 at the step,
+    # and gm averages the two mirrors, so the step spreads by sqrt(2 * 31) / 2 of one unit's sigma.
+    # A one-sided failure probability of 1.25e-4 a sample is 3.66 sigma, which the sizer rounds up to 3.7.
+    sigmas = norm.isf(1.25e-4)
+    assert 3.6 < sigmas < STEP_SIGMAS
+    assert unit["allowed_sigma_pct"] == pytest.approx(100 * 0.5 / (3.7 * math.sqrt(15.5)), rel=1e-4)
 
     # The run confirms the unit that is drawn
     assert (run["w"], run["l"]) == (sizing["unit_stage"]["mirror_w"], sizing["unit_stage"]["mirror_l"])
@@ -332,3 +340,40 @@ def test_quad_noise_against_prediction(noise):
                           "it flicker")
 def test_input_noise_against_prediction(noise):
     assert noise["predicted"] / 2 < noise["total"] < 2 * noise["predicted"]
+
+
+# DC gain estimate against an open-loop run with the CMFB closed
+def test_dc_gain_estimate_against_open_loop(sky130, built_sizing, tmp_path):
+    sizing = built_sizing["sky130"]
+    netlist = (BUILD / "sky130" / "ota.spice").read_text()
+    vcm = sizing["vcm"]
+    circuit = _bench(sky130, sizing, netlist, 16, sizing["vctrl"]["low"])
+    circuit = circuit.replace(f"Vop outp 0 {vcm}", "Cop outp 0 1p").replace(f"Von outn 0 {vcm}", "Con outn 0 1p")
+    result = spice.run(sky130, "dc_gain_check", circuit, ["op", "ac lin 1 1 1"], [["v(outp)"], ["v(outp)", "v(outn)"]],
+                       build=tmp_path)
+    small = result.plots[1]
+    simulated = 20 * np.log10(abs(complex(small["v(outp)"][0] - small["v(outn)"][0])))
+    estimate = sizing["predicted"]["dc_gain_db"]["low"]
+    print(f"DC gain at code 16, low Vctrl point: estimate {estimate:.1f} dB, ngspice {simulated:.1f} dB")
+    assert abs(estimate - simulated) < 3
+
+
+# Mirror-node pole estimate against the gm bandwidth of an AC sweep
+@pytest.mark.parametrize("kit", KITS)
+def test_mirror_pole_against_gm_bandwidth(kit, built_sizing, tmp_path):
+    from paltrim.kit import load_kit
+    sizing = built_sizing[kit]
+    kit_file = load_kit(kit)
+    netlist = (BUILD / kit / "ota.spice").read_text()
+    circuit = _bench(kit_file, sizing, netlist, 31, sizing["vctrl"]["low"])
+    result = spice.run(kit_file, "gm_bandwidth_check", circuit, ["ac dec 40 1k 1g"], [["frequency", "i(vop)", "i(von)"]],
+                       build=tmp_path)
+    sweep = result.plots[0]
+    frequency = np.real(sweep["frequency"])
+    gm = np.abs(0.5 * (sweep["i(vop)"] - sweep["i(von)"]))
+    bandwidth = frequency[np.argmax(gm < gm[0] / math.sqrt(2))] / 1e6
+    estimate = sizing["unit"]["a1_diode_pole_mhz"]
+    print(f"{kit}: gm bandwidth at code 31, low Vctrl point, tt: {bandwidth:.1f} MHz, "
+          f"mirror-node pole estimate {estimate:.1f} MHz, row 20 MHz")
+    assert gm[0] > 0 and bandwidth < frequency[-1] / 1e6
+    assert bandwidth == pytest.approx(estimate, rel=0.3)

@@ -6,7 +6,6 @@
 X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[device.type] }} w={{ kit.size(device.part_w) }} l={{ kit.size(device.l) }}
 {%- endfor %}
 {%- endmacro %}
-{%- macro group_sides() %}{% for side in ("1", "2") %}{{ caller(side) }}{% endfor %}{% endmacro %}
 
 .subckt unit_stage GATE CASC OUT VSS
 {{- mos("M7a", "mid", "GATE", "VSS", "VSS", "unit_mirror") }}
@@ -26,11 +25,11 @@ X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }
 {{- mos("MNB", "vbn", "vbn", "VSS", "VSS", "bias_n") }}
 
 * cascode biases of the NMOS units and of the PMOS output sources
-{{- mos("MPC", "vcasc", "IBIAS", "VDD", "VDD", "casc_source") }}
-{{- mos("MNC", "vcasc", "vcasc", "cfoot", "VSS", "casc_diode") }}
-{{- mos("MNC2", "cfoot", "vcasc", "VSS", "VSS", "casc_foot") }}
-{{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "cascp_sink") }}
-{{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "cascp_diode") }}
+{{- mos("MPC", "vcasc", "IBIAS", "VDD", "VDD", "cascode_source") }}
+{{- mos("MNC", "vcasc", "vcasc", "cascode_foot", "VSS", "cascode_diode") }}
+{{- mos("MNC2", "cascode_foot", "vcasc", "VSS", "VSS", "cascode_foot") }}
+{{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "pcascode_sink") }}
+{{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "pcascode_diode") }}
 
 * tail of the quad, a fixed share of IBIAS
 {{- mos("MPT", "tail", "IBIAS", "VDD", "VDD", "tail") }}

@@ -1,0 +1,73 @@
+# Structure of the OTA netlist
+
+import re
+
+import pytest
+
+from conftest import BUILD, KITS
+
+GROUPS = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16}
+
+
+@pytest.fixture(scope="module", params=KITS)
+def ota(request):
+    text = (BUILD / request.param / "ota.spice").read_text()
+    body = text[text.index(".subckt ota "):text.index(".ends ota")]
+    instances = {}
+    for line in body.splitlines():
+        if line.startswith("X"):
+            name, *nodes = line.split()
+            instances[name] = nodes
+    print(f"{request.param}: {len(instances)} instances in ota")
+    return request.param, text, instances
+
+
+def pins(instances, name):
+    """Drain, gate, source and bulk of device NAME, or of its first part."""
+    return instances.get(name) or instances[f"{name}_p0"]
+
+
+def test_no_multiplier_anywhere(ota):
+    kit, text, _ = ota
+    assert not re.search(r"\bm\s*=", text, re.I)
+
+
+def test_no_ideal_element_in_ota(ota):
+    _, text, _ = ota
+    body = text[text.index(".subckt ota "):text.index(".ends ota")]
+    elements = {line.split()[0][0].upper() for line in body.splitlines() if line.strip() and line[0] not in "*."}
+    assert elements == {"X"}
+
+
+def test_quad_is_cross_coupled(ota):
+    _, _, instances = ota
+
+    # I_in1 = I(M1) + I(M4) on d1, I_in2 = I(M2) + I(M3) on d2
+    assert pins(instances, "XM1")[:4] == ["d1", "g1", "tail", "tail"]
+    assert pins(instances, "XM4")[:4] == ["d1", "g4", "tail", "tail"]
+    assert pins(instances, "XM2")[:4] == ["d2", "g2", "tail", "tail"]
+    assert pins(instances, "XM3")[:4] == ["d2", "g3", "tail", "tail"]
+
+    # M1 and M3 follow INP, M2 and M4 follow INN
+    for shifter, gate, node in (("XMF1", "INP", "g1"), ("XMF3", "INP", "g3"), ("XMF2", "INN", "g2"), ("XMF4", "INN", "g4")):
+        assert pins(instances, shifter)[1:3] == [gate, node]
+
+    # The steered current loads the shifters of M1 and M2 only
+    steered = {pins(instances, name)[0] for name in instances if name.startswith("XMFV")}
+    assert steered == {"g1", "g2"}
+
+
+def test_groups_follow_their_bits(ota):
+    _, _, instances = ota
+    for side, output in (("1", "OUTP"), ("2", "OUTN")):
+        for bit, stages in GROUPS.items():
+            line = f"cg{side}_{bit}"
+            units = [nodes for name, nodes in instances.items()
+                     if name.startswith(f"X{side}_{bit}_") and nodes[-1] == "unit_stage"]
+            assert len(units) == stages
+            assert all(nodes[:4] == [f"a{side}", line, output, "VSS"] for nodes in units)
+
+            # The group switch passes vcasc when B is high, and the discharge switch grounds the line otherwise
+            assert pins(instances, f"XMS{side}_{bit}")[:3] == [line, f"B{bit}", "vcasc"]
+            assert pins(instances, f"XMD{side}_{bit}")[:3] == [line, f"B{bit}_n", "VSS"]
+        assert sum(1 for name in instances if name.startswith(f"X{side}_")) == 31

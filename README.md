@@ -49,7 +49,7 @@ python -m paltrim layout --kit sky130
 
 The drawn cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file. The OTA has a schematic on both kits and no layout yet.
 
-`python -m paltrim.quadcheck CASE` sizes the fixed quad of a case file in `tests/cases/quad/` with the sizer's K function, an ideal gate drive and a fixed tail, compares K·Vb with an ngspice operating point, and exits 1 when the two differ by more than 15 %.
+`python -m paltrim.quadcheck CASE` takes the fixed quad of a case file in `tests/cases/quad/` with an ideal gate drive and a fixed tail, predicts K·Vb with the sizer's K function, compares it with an ngspice operating point, and exits 1 when the two differ by more than 15 %.
 
 `--design FILE` reads another design file (the default is `designs/ota_KIT.toml`), `--build DIR` writes into another folder, and `--workers N` sets how many ngspice runs of the `tables` step go side by side (the default is the number of cores the process may use). Every input is read and checked before anything is written, and a file is replaced only once its new version is complete, so a refused input or a failed run leaves what was built before. The `tables` step writes both of its files only after every one of its runs has passed. An unknown kit, a missing or garbled kit or design file, a kit file without a section that the step needs, and a device below a minimum rule of the kit are refused with a message and exit status 2. Written files get the ordinary mode under your umask.
 
@@ -118,7 +118,7 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 4. sizes the cascode biases, the buffers and the output sources;
 5. picks the low Vctrl point as the highest one whose predicted code-16 tuning ratio reaches the design's target at ss_cold and ff_hot, with the high point a fixed offset above VCM;
 6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
-7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), and the code-31 supply current;
+7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), the code-31 supply current, and the DC gain at each Vctrl point as twice gm over the conductance of one output (the cascoded units and their share of the PMOS sources, which both carry the code's current, so the gain hardly moves with the code);
 8. runs 100 instances of the unit at its drawn size and current, and takes the next unit when they spread more than the step allows, then runs one operating point of the whole OTA at code 16 and the nominal Vctrl point and writes its deviations from the prediction.
 
 | Budget term | Available | Needed |
@@ -147,7 +147,10 @@ Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget close
 | mirror-node load, 31 + N gates | 0.39 pF | 0.63 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
 | predicted code-31 supply current | 156 µA | 112 µA |
-| predicted input noise at 500 kHz | 751 nV/√Hz | 477 nV/√Hz |
+| predicted input noise of the quad at 500 kHz | 751 nV/√Hz | 477 nV/√Hz |
+| estimated DC gain at the low, nominal and high Vctrl points | 25.8, 37.8, 41.9 dB | 11.3, 25.2, 30.0 dB |
+
+The tail does not follow Vb, so at the low Vctrl point gm falls about four times while the output current stays, and the DC gain falls with it. Equation 7 covers the quad alone. A `.noise` run at code 16 (`tests/test_sizer.py`) gives 955 nV/√Hz for the quad's own channel noise on SKY130 and 3.9 µV/√Hz in all, most of it from the mirror input units, so the input noise figure is a listed miss of that test. The estimate leaves the `dc_gain` row (40 dB) 14 dB short on SKY130 and 29 dB short on SG13G2 at the low Vctrl point. An open-loop run at code 16 with the CMFB closed and 1 pF on each output gave 26.0 dB (SKY130) and 12.1 dB (SG13G2) there, within 1 dB of the estimate (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop` checks SKY130). The ac bench that signs the row off comes next, and with it a bias scheme that keeps more gain at the low point. The mirror node limits the gm bandwidth in the same way: the sizer's estimate of its pole, N·gm of the input units over the gate load of 31 + N units, is 15.8 MHz (SKY130) and 15.4 MHz (SG13G2), and an AC sweep of gm at code 31 and the low Vctrl point falls 3 dB at 13.3 MHz and 15.8 MHz (`tests/test_sizer.py::test_mirror_pole_against_gm_bandwidth`), below the 20 MHz of `gm_bandwidth`.
 
 ### Benches
 
@@ -157,6 +160,18 @@ Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params`
 |---|---|
 | `gm.sp` | gm of all 31 codes at the three Vctrl points from a 1 kHz `.ac` point: `ratio_31_1`, `nonmonotonic_steps`, `dnl_lsb`, `tune_ratio_c16`, `pred_err_c1_pct`, `pred_err_c16_pct`, `pred_err_c31_pct` |
 | `lin.sp` | a DC sweep of Vid over ±150 mV at codes 1, 16 and 31 and the three Vctrl points: `gm_dev_pct` |
+
+On the schematic, the sign-offs of `make test` in `.ci/run` on a clean clone of the closing commit measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
+
+| Row | Limit | SKY130 | SG13G2 |
+|---|---|---|---|
+| gm_monotonic | at most 0 | 0 | 0 |
+| gm_ratio | at least 28 | 31.0 (ss_cold) | 30.93 (ff_hot) |
+| gm_dnl | at most 0.5 LSB | 1.6e-5 LSB (ss_cold) | 1.2e-4 LSB (ff_cold) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.142 LSB (sample 9) | 0.172 LSB (sample 14) |
+| vctrl_range | at least 4 | 4.83 (ss_hot) | 4.81 (ff_hot) |
+| gm_linearity | at most 5 % | 3.64 % (ss_cold) | 1.92 % (ss_hot) |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 4.1 % | 2.6 % |
 
 ## The unit output stage
 
@@ -199,9 +214,9 @@ which call `signoff sim`. `make characterise` gave these figures for the sized 1
 | `vout_min_v` | 0.24 to 0.30 V | 0.33 to 0.57 V |
 | `ratio_err_pct` | 0.055 to 0.115 | 0.15 to 0.25 |
 
-The bench holds CASC at 0.9 V, below the 1.04 V that the sizer's cascode bias gives, so `vout_min_v` here is higher than in the OTA. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
+The bench holds CASC at 0.9 V, below the 1.04 V that the sizer's cascode bias gives. At 2 uA that leaves M7a near the edge of saturation, so the figures at 2 uA do not describe the unit inside the OTA, where the sizer's bias holds its drain at 0.27 V. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
 
-`make mismatch` gave a standard deviation of the mirror error between the two unit stages of 6.96 % at 1 uA and 4.1 % at 2 uA, so one unit spreads by about 4.9 % and 2.9 %. The sizer's own run of 100 instances of one device at 2 uA gave 3.32 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which in strong inversion is about twice the spread of the small-signal gain that sets the DNL.
+`make mismatch` gave a standard deviation of the mirror error between the two unit stages of 6.96 % at 1 uA and 4.1 % at 2 uA, so one unit spreads by about 4.9 % and 2.9 %. The sizer's own run of 100 instances of one device at 2 uA gave 3.32 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which at the unit's gm/ID of about 10 is larger than the spread of the small-signal gain that sets the DNL. The 95 % interval of the sizer's run reaches 3.86 %, above the 3.43 %, so the rule rests on the point estimate.
 
 ## The design file
 
