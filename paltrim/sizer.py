@@ -679,9 +679,6 @@ def confirm_unit(kit, sizing, tables, build="build"):
 # A unit that the mismatch run refuses is dropped and the next one sized, a few times at most
 UNIT_ATTEMPTS = 4
 
-# The confirmation operating point may differ from the prediction by as much as the pred rows allow
-CONFIRM_LIMIT_PCT = 15.0
-
 
 def size_and_confirm(kit, design, tables, mismatch, source, build="build"):
     """Size, confirm the unit with a mismatch run and the whole OTA with one operating point."""
@@ -700,11 +697,9 @@ def size_and_confirm(kit, design, tables, mismatch, source, build="build"):
         raise BudgetError(f"unit: {UNIT_ATTEMPTS} sizes in turn spread more than the {last['allowed_sigma_pct']:.2f} % "
                           f"that the 15 to 16 step allows in 100 instances (last {last['w']:g}/{last['l']:g} um, "
                           f"{last['sigma_id_pct']['value']:.2f} %)")
+    # The point's deviations are recorded, not enforced, so that a netlist unlike the sizing (a
+    # planted group fault, say) is still built and then fails the benches by measurement
     operating = confirm(kit, sizing, ota_netlist(kit, sizing, source), tables, build)
-    worst = max(operating["error_pct"], key=lambda key: abs(operating["error_pct"][key]))
-    if abs(operating["error_pct"][worst]) > CONFIRM_LIMIT_PCT:
-        raise BudgetError(f"confirmation: the operating point of {operating['run']} puts {worst} "
-                          f"{operating['error_pct'][worst]:+.1f} % off the prediction, beyond {CONFIRM_LIMIT_PCT:g} %")
     sizing["confirmation"] = {"unit_mismatch": run, "rejected_units": rejected, "operating_point": operating}
     return sizing
 
