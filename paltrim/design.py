@@ -12,6 +12,7 @@ CHOICE = {
     "tail_ratio": float, "follower_ratio": float, "steering_ratio": float, "buffer_ratio": float, "cmfb_ratio": float,
     "quad_length": float, "follower_width": float, "follower_length": float, "steering_width": float,
     "bias_length": float, "nmos_reference_width": float, "pmos_reference_width": float, "source_reference_width": float,
+    "source_length": float, "trim_share": float,
     "cascode_length": float, "unit_drain_margin": float, "source_drain_voltage": float,
     "vctrl_high_offset": float, "tune_target": float, "strong_inversion": float,
     "compensation_side": float,

@@ -412,16 +412,38 @@ class Sizer:
         # Give the buffer device the cascode's current density, so that the input units see the output units' drain voltage
         self.add("buffer", "nmos", cascode["w"] * self.buffer / unit["current"], cascode["l"])
 
-        # Output sources carry the code-16 current at the CMFB's balance
-        output = 16 * unit["current"]
-        load_width = self.choice["source_reference_width"] * self.choice["cmfb_ratio"]
-        self.add("cmfb_load", "pmos", load_width, self.choice["bias_length"])
+        # PMOS output sources: each group copies the unit current from the replica diode, and a
+        # share of each group's width takes its gate from the CMFB, so that the loop's range and
+        # its loop gain follow the code
+        current = unit["current"]
+        length = self.choice["source_length"]
+        width = self.choice["source_reference_width"] * current / 1e-6 * length / self.choice["bias_length"]
+        self.add("source_unit", "pmos", width, length)
+        diode = self.add("source_diode", "pmos", 2 * width, length)
+        vsg = self.diode_gate(diode, NOMINAL_CORNER, 2 * current)
+        drop, share = self.choice["source_drain_voltage"], self.choice["trim_share"]
+
+        # Current per width moves with the width, so each main device is solved on the tables at the diode's gate
+        for bit, stages in enumerate(GROUPS):
+            wanted = (1 - share) * stages * current
+
+            def error(log_width, wanted=wanted):
+                return math.log(self.value("pmos", "id", NOMINAL_CORNER, math.exp(log_width), length, vsg, drop,
+                                           0.0)) - math.log(wanted)
+
+            main = math.exp(_solve(error, math.log(self.width_range[0]), math.log(4 * stages * width),
+                                   f"output source group {bit}"))
+            self.add(f"source_main_{bit}", "pmos", main, length)
+            self.add(f"source_trim_{bit}", "pmos", max(self.width_range[0], share * stages * width), length)
+            self.add(f"source_cascode_{bit}", "pmos", stages * width, self.choice["cascode_length"])
+        self.add("pull_up", "pmos", self.width_range[0], self.length_range[0])
+
+        # CMFB loads at the sources' current density, so that the balanced pairs put the trim gates at the replica's voltage
+        self.add("cmfb_load", "pmos", width * self.cmfb / current, length)
         self.add("cmfb_pair", "nmos", self.choice["steering_width"], self.choice["bias_length"] / 2)
-        self.add("out_source", "pmos", load_width * output / self.cmfb, self.choice["bias_length"])
-        self.add("out_cascode", "pmos", load_width * output / self.cmfb, self.choice["cascode_length"])
         source_drop = self.choice["source_drain_voltage"]
-        top = self.devices["out_cascode"]
-        vsg = self.vgs("pmos", NOMINAL_CORNER, output, top["w"], top["l"], self.vdd - source_drop - self.vcm, 0.0)
+        top = self.devices["source_cascode_0"]
+        vsg = self.vgs("pmos", NOMINAL_CORNER, current, top["w"], top["l"], self.vdd - source_drop - self.vcm, 0.0)
         self.vcascp = self.vdd - source_drop - vsg
         width, length, share = self.diode("pmos", NOMINAL_CORNER, self.choice["bias_length"], self.vdd - self.vcascp)
         self.add("pcascode_diode", "pmos", width, length)
@@ -499,11 +521,12 @@ class Sizer:
 
                 # Cascoded output with its swing, at the code-16 current
                 terms.append(("output cascode", self.vcm - swing - drain, cascode_sat))
-                top = self.devices["out_cascode"]
-                output = 16 * unit["current"]
-                top_vgs = self.vgs("pmos", corner, output, top["w"], top["l"], 0.3, 0.0)
-                top_sat = self.saturation("pmos", corner, top["w"], top["l"], top_vgs, 0.3, 0.0)
-                terms.append(("output sources", self.vdd - self.vcm - swing, 2 * top_sat))
+                source, top = self.devices["source_unit"], self.devices["source_cascode_0"]
+                source_vsg = self.vgs("pmos", corner, unit["current"], source["w"], source["l"], 0.3, 0.0)
+                source_sat = self.saturation("pmos", corner, source["w"], source["l"], source_vsg, 0.3, 0.0)
+                top_vsg = self.vgs("pmos", corner, unit["current"], top["w"], top["l"], 0.3, 0.0)
+                top_sat = self.saturation("pmos", corner, top["w"], top["l"], top_vsg, 0.3, 0.0)
+                terms.append(("output sources", self.vdd - self.vcm - swing, source_sat + top_sat))
                 for term, available, needed in terms:
                     rows.append({"corner": corner, "vctrl": name, "term": term, "available": round(available, 4),
                                  "needed": round(needed, 4), "margin": round(available - needed, 4)})
@@ -538,7 +561,7 @@ class Sizer:
         # Supply current at code 31 and the high Vctrl point
         extra = self.steered(NOMINAL_CORNER, self.vctrl["high"])[0]
         supply = (4 * self.reference + self.tail + self.steering + extra + 4 * self.follower + 2 * extra
-                  + 2 * self.buffer + 2 * 31 * unit["current"] + 2 * self.cmfb)
+                  + 2 * self.buffer + 2 * 31 * unit["current"] + 2 * unit["current"] + 2 * self.cmfb)
         # Each output carries gm times Vid, so the differential output is twice gm over one output's conductance
         gain = {name: 20 * math.log10(2 * gm[name]["1"] / self.output_conductance(unit)) for name in POINTS}
         return {"gm": gm, "vb": vb, "noise_500k_nv": noise, "idd_c31": supply, "quad": point, "dc_gain_db": gain}
@@ -559,16 +582,17 @@ class Sizer:
                  for quantity in ("gm", "gmb"))
         units = gds_mirror * self.value("nmos", "gds", NOMINAL_CORNER, cascode["w"], cascode["l"], vgs, top, drain) / gm
 
-        # Output sources at the code-16 current, shared among 16 units
-        output, drop = 16 * current, self.choice["source_drain_voltage"]
-        source, upper = self.devices["out_source"], self.devices["out_cascode"]
-        vsg = self.vgs("pmos", NOMINAL_CORNER, output, source["w"], source["l"], drop, 0.0)
+        # Each unit's share of the PMOS output sources
+        drop = self.choice["source_drain_voltage"]
+        source, upper = self.devices["source_unit"], self.devices["source_cascode_0"]
+        upper_w = upper["w"]
+        vsg = self.vgs("pmos", NOMINAL_CORNER, current, source["w"], source["l"], drop, 0.0)
         gds_source = self.value("pmos", "gds", NOMINAL_CORNER, source["w"], source["l"], vsg, drop, 0.0)
         top = self.vdd - drop - self.vcm
-        vsg = self.vgs("pmos", NOMINAL_CORNER, output, upper["w"], upper["l"], top, drop)
-        gm = sum(self.value("pmos", quantity, NOMINAL_CORNER, upper["w"], upper["l"], vsg, top, drop)
+        vsg = self.vgs("pmos", NOMINAL_CORNER, current, upper_w, upper["l"], top, drop)
+        gm = sum(self.value("pmos", quantity, NOMINAL_CORNER, upper_w, upper["l"], vsg, top, drop)
                  for quantity in ("gm", "gmb"))
-        sources = gds_source * self.value("pmos", "gds", NOMINAL_CORNER, upper["w"], upper["l"], vsg, top, drop) / gm / 16
+        sources = gds_source * self.value("pmos", "gds", NOMINAL_CORNER, upper_w, upper["l"], vsg, top, drop) / gm
         return units + sources
 
 

@@ -83,13 +83,23 @@ X{{ side }}_{{ group.bit }}_{{ stage }} a{{ side }} cg{{ side }}_{{ group.bit }}
 XI{{ group.bit }} B{{ group.bit }} B{{ group.bit }}_n VDD VSS inverter
 {%- endfor %}
 
-* cascoded output sources Mo1 to Mo4, driven by the CMFB
-{{- mos("Mo1", "so1", "cmfb", "VDD", "VDD", "out_source") }}
-{{- mos("Mo2", "OUTP", "vcascp", "so1", "VDD", "out_cascode") }}
-{{- mos("Mo3", "so2", "cmfb", "VDD", "VDD", "out_source") }}
-{{- mos("Mo4", "OUTN", "vcascp", "so2", "VDD", "out_cascode") }}
+* PMOS bias from two replica units, one on each mirror node, so that it follows the unit current
+Xrep1 a1 vcasc pbias VSS unit_stage
+Xrep2 a2 vcasc pbias VSS unit_stage
+{{- mos("MPR", "pbias", "pbias", "VDD", "VDD", "source_diode") }}
+{%- for side in ("1", "2") %}
 
-* CMFB: two pairs compare OUTP and OUTN with VCM, and the VCM side drives the sources
+* PMOS output sources of {{ "OUTP" if side == "1" else "OUTN" }} in groups of 1, 2, 4, 8 and 16 units; the CMFB trims a share of each
+{%- for group in groups %}
+{{- mos("MPM" ~ side ~ "_" ~ group.bit, "ps" ~ side ~ "_" ~ group.bit, "pbias", "VDD", "VDD", "source_main_" ~ group.bit) }}
+{{- mos("MPT" ~ side ~ "_" ~ group.bit, "ps" ~ side ~ "_" ~ group.bit, "cmfb", "VDD", "VDD", "source_trim_" ~ group.bit) }}
+{{- mos("MPK" ~ side ~ "_" ~ group.bit, "OUTP" if side == "1" else "OUTN", "pcg" ~ side ~ "_" ~ group.bit, "ps" ~ side ~ "_" ~ group.bit, "VDD", "source_cascode_" ~ group.bit) }}
+{{- mos("MPS" ~ side ~ "_" ~ group.bit, "pcg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit, "vcascp", "VSS", "switch") }}
+{{- mos("MPU" ~ side ~ "_" ~ group.bit, "pcg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit, "VDD", "VDD", "pull_up") }}
+{%- endfor %}
+{%- endfor %}
+
+* CMFB: two pairs compare OUTP and OUTN with VCM on equal diode loads, and the VCM side drives the trim devices
 {{- mos("MCT1", "ct1", "vbn", "VSS", "VSS", "cmfb_tail") }}
 {{- mos("MCT2", "ct2", "vbn", "VSS", "VSS", "cmfb_tail") }}
 {{- mos("MC1", "sense", "OUTP", "ct1", "VSS", "cmfb_pair") }}

@@ -83,6 +83,14 @@ reason = "16 um for each 1 uA keeps the PMOS copies in weak inversion, so the ta
 value = 4.0
 reason = "the CMFB loads and the output sources take 4 um for each 1 uA, a quarter of the bias copies' width, so each source still saturates at about 0.15 V with a quarter of the gate area"
 
+[choice.source_length]
+value = 2.0
+reason = "the PMOS output sources take 2 um, half the bias length, so that the trim devices on the CMFB node load it with little gate area"
+
+[choice.trim_share]
+value = 0.1
+reason = "the CMFB trims a tenth of each source group, enough for the spread between the PMOS and NMOS copies, and its loop gain stays a tenth of the sources' own"
+
 [choice.cascode_length]
 value = 1.0
 reason = "the cascodes need only a small drop, and 1 um keeps their gate capacitance low"
