@@ -423,6 +423,9 @@ class Sizer:
         vsg = self.diode_gate(diode, NOMINAL_CORNER, 2 * current)
         drop, share = self.choice["source_drain_voltage"], self.choice["trim_share"]
 
+        # The trim devices keep the sources' W/L at a quarter of their length, so that the CMFB node carries little gate area
+        trim = max(self.length_range[0], length / 4)
+
         # Current per width moves with the width, so each main device is solved on the tables at the diode's gate
         for bit, stages in enumerate(GROUPS):
             wanted = (1 - share) * stages * current
@@ -434,12 +437,12 @@ class Sizer:
             main = math.exp(_solve(error, math.log(self.width_range[0]), math.log(4 * stages * width),
                                    f"output source group {bit}"))
             self.add(f"source_main_{bit}", "pmos", main, length)
-            self.add(f"source_trim_{bit}", "pmos", max(self.width_range[0], share * stages * width), length)
+            self.add(f"source_trim_{bit}", "pmos", max(self.width_range[0], share * stages * width * trim / length), trim)
             self.add(f"source_cascode_{bit}", "pmos", stages * width, self.choice["cascode_length"])
         self.add("pull_up", "pmos", self.width_range[0], self.length_range[0])
 
         # CMFB loads at the sources' current density, so that the balanced pairs put the trim gates at the replica's voltage
-        self.add("cmfb_load", "pmos", width * self.cmfb / current, length)
+        self.add("cmfb_load", "pmos", width * self.cmfb / current * trim / length, trim)
         self.add("cmfb_pair", "nmos", self.choice["steering_width"], self.choice["bias_length"] / 2)
         source_drop = self.choice["source_drain_voltage"]
         top = self.devices["source_cascode_0"]

@@ -72,10 +72,10 @@ foreach level low nom high
     destroy $curplot
 
     if code eq 1 or code eq 16 or code eq 31
-      * move the AC source to VCM for the CMFB loop
+      * move the AC source to VCM for the CMFB loop; the sweep starts below the output pole of code 1
       alter vid acmag = 0
       alter vcm acmag = 1
-      ac dec 10 1k 1g
+      ac dec 10 100m 1g
       let freq = real(frequency)
       let points = length(freq)
       alter vid acmag = 1
@@ -86,8 +86,9 @@ foreach level low nom high
       let loop = h / (1 - h)
       let loop_mag = mag(loop)
       let loop_phase = 180 / pi * cph(loop)
+      let loop_wrapped = 180 / pi * ph(loop)
       if loop_mag[0] le 1
-        echo "Error: the CMFB loop gain is below 1 at 1 kHz at code $&code, vctrl_$level"
+        echo "Error: the CMFB loop gain is below 1 at 0.1 Hz at code $&code, vctrl_$level"
         quit 1
       end
       let crossing = 0 - 1
@@ -107,8 +108,16 @@ foreach level low nom high
       let above = crossing - 1
       let share = ln(loop_mag[above]) / (ln(loop_mag[above]) - ln(loop_mag[crossing]))
       let unity_all[case] = exp(ln(freq[above]) + share * (ln(freq[crossing]) - ln(freq[above])))
-      let pm_all[case] = 180 + loop_phase[above] + share * (loop_phase[crossing] - loop_phase[above])
-      let margin = pm_all[case]
+      * Take the phase at the crossing within one turn: the CMFB pair's finite common-mode
+      * rejection bends H/(1 - H) at low frequency, where T is far above 1, but not near 1.
+      let margin = 180 + loop_wrapped[above] + share * (loop_phase[crossing] - loop_phase[above])
+      if margin gt 180
+        let margin = margin - 360
+      end
+      if margin le -180
+        let margin = margin + 360
+      end
+      let pm_all[case] = margin
       let unity = unity_all[case]
       echo "cmfb_case $&code vctrl_$level unity $&unity Hz margin $&margin deg"
 
