@@ -32,7 +32,7 @@ Findings
      - Covered. The gm bench steps B0 to B4 and VCTRL as sources with ``alter`` and reads gm from a 1 kHz ``.ac`` point after its operating point. ``test_benches.py::test_gm_against_dc_difference`` compares that gm with a DC difference of the output currents at ±10 mV.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
-     - Partly. The mirror input is N unit devices (N = 2 on SKY130, 4 on SG13G2), so A = code/N, and the sizer predicts the code-31 supply current (156 µA and 112 µA, above the 60 µA stretch row). The ac bench that measures it comes in step 4.
+     - Partly. The mirror input is N unit devices (N = 2 on SKY130, 4 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 158.8 µA (SKY130) and 116.4 µA (SG13G2) at tt in ``signoff sim``, above the 60 µA stretch row, which stands printed on the pending list. Three input units on SKY130 would put the mirror pole above 20 MHz but did not fit the headroom at ss_cold (see ``signoff/pending``).
    * - D7
      - A tail current set from an absolute VCTRL spreads about 10 times over corners
      - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point for a predicted tuning ratio of 4.6 at ss_cold and ff_hot, and ``signoff run`` measured ``vctrl_range`` at 4.8 or more at every corner of both kits.
@@ -53,16 +53,16 @@ Findings
      - Covered. ``benches/KIT/gm.sp`` and ``lin.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values into ``bench.params``. The pred rows are measured at tt on both kits.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
-     - Open. The ac bench with the CMFB loop closed (step 4). The filter sections must also load the CMFB in common mode (R1).
+     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
    * - R1
      - The filter's capacitors give the CMFB loops no common-mode load
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Partly. The tail is fixed at 6 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. The DC gain lost at the low Vctrl point is not yet weighed in the choice: the sizer estimates 25.8 dB (SKY130) and 11.3 dB (SG13G2) there against the 40 dB of ``dc_gain``, and ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` puts the SKY130 estimate within 1 dB of an open-loop run. The ac bench (step 4) measures the row, and the bias scheme must change before it can hold.
+     - Partly. The tail is fixed at 6 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. The DC gain lost at the low Vctrl point is measured by the ac bench: 33.5 dB (SKY130) and 10.4 dB (SG13G2) at tt against the 40 dB of ``dc_gain``, after the units' drain margin, 2 µm cascodes and 4 µm PMOS sources raised SKY130 from 24.6 dB. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 1 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A tail that follows Vb in part is the open step.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
-     - Open. The phase margin read at the VCM port as T = H/(1 − H), with a test against a true loop break in a test-only schematic (step 4).
+     - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and margin within 3° of it at code 31. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
    * - R4
      - Tables without a width axis mislead the sizer
      - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 that run refused the first choice, 1/1.9 µm (3.48 % against 3.43 % allowed), and kept 1/2 µm (3.32 %).

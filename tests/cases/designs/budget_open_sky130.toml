@@ -21,7 +21,7 @@ reason = "each output line swings 100 mV either way around VCM at the filter's l
 # Hand choices of the sizer
 [choice.vcm]
 value = 0.95
-reason = "the quad gates sit one level-shifter drop below VCM, and 0.95 V leaves the tail about 0.15 V at ss_cold while the shifter sinks stay saturated at -150 mV"
+reason = "the quad gates sit one level-shifter drop below VCM, and 0.95 V leaves the tail about 0.13 V at ss_cold while the shifter sinks stay saturated at -150 mV"
 
 [choice.ibias]
 value = 1.0e-6
@@ -29,7 +29,7 @@ reason = "reference current of the bench and of the trim study"
 
 [choice.input_units]
 value = 2
-reason = "A = code/2 gives the target gm with a 7 uA tail; more input units would need a larger tail for the same gm"
+reason = "A = code/2 gives the target gm with a 6 uA tail; more input units would need a larger tail for the same gm"
 
 [choice.tail_ratio]
 value = 6.0
@@ -73,7 +73,7 @@ reason = "long bias devices keep the sinks saturated at 0.1 V and the mirror rat
 
 [choice.nmos_reference_width]
 value = 8.0
-reason = "a wide reference keeps the NMOS sinks in weak inversion, so their saturation voltage stays near 0.08 V"
+reason = "a wide reference keeps the NMOS sinks in weak inversion, so their saturation voltage stays near 0.1 V"
 
 [choice.pmos_reference_width]
 value = 16.0
@@ -81,23 +81,23 @@ reason = "16 um for each 1 uA keeps the PMOS copies in weak inversion, so the ta
 
 [choice.source_reference_width]
 value = 4.0
-reason = "the CMFB loads and the output sources take 4 um for each 1 uA, a quarter of the bias copies' width, so each source still saturates at about 0.15 V with a quarter of the gate area"
+reason = "the CMFB loads and the output sources take 4 um for each 1 uA at the bias length, a quarter of the bias copies' width, so each source still saturates at about 0.15 V with a quarter of the gate area"
 
 [choice.source_length]
-value = 2.0
-reason = "the PMOS output sources take 2 um, half the bias length, so that the trim devices on the CMFB node load it with little gate area"
+value = 4.0
+reason = "the PMOS output sources take the bias length, because their output conductance counts as much as the units' in the DC gain; the trim devices still load the CMFB node with under 0.3 pF"
 
 [choice.trim_share]
 value = 0.1
 reason = "the CMFB trims a tenth of each source group, enough for the spread between the PMOS and NMOS copies, and its loop gain stays a tenth of the sources' own"
 
 [choice.cascode_length]
-value = 1.0
-reason = "the cascodes need only a small drop, and 1 um keeps their gate capacitance low"
+value = 2.0
+reason = "2 um cascodes raise the output resistance by about 2.5 dB over 1 um at little headroom cost"
 
 [choice.unit_drain_margin]
-value = 0.03
-reason = "the units and the input units sit 30 mV above their saturation voltage at the worse of ss_cold and ff_hot"
+value = 0.15
+reason = "the units and the input units sit 150 mV above their saturation voltage at the worse of ss_cold and ff_hot, which halves their output conductance against a 30 mV margin and still leaves the output cascode its swing"
 
 [choice.source_drain_voltage]
 value = 0.3
@@ -113,7 +113,7 @@ reason = "the sizer predicts the code-16 tuning ratio; 4.6 leaves 15 % over the 
 
 [choice.strong_inversion]
 value = 0.2
-reason = "M3 and M4 keep 0.2 V over threshold at the far end of the linear range; a quad probe with 0.13 V there deviated 6 % from its gm at rest, one with 0.24 V about 1 %"
+reason = "M3 and M4 keep 0.2 V over threshold at the far end of the linear range; in lin-bench runs of trial quads at ss_cold on the schematic, 0.13 V there deviated 6 % from gm at rest and 0.24 V about 1 %"
 
 [choice.compensation_side]
 value = 5.0

@@ -104,7 +104,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. Cascoded PMOS sources Mo1 to Mo4 deliver the outputs' common current, set by a CMFB of two NMOS pairs that compare OUTP and OUTN with VCM.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 gm is defined as half the difference of the two output currents over Vid, gm = K·Vb·A·a, with K = ½·µCox·W/L of the quad, A = code/N and a the level shifters' gain (equations 3 to 5 of the paper).
 
@@ -115,7 +115,7 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 1. sets every bias current from IBIAS and the design's ratios, and the mirror copies from the reference widths;
 2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, and whose drain voltage leaves the buffer device room at ss_cold and ff_hot;
 3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad width for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3;
-4. sizes the cascode biases, the buffers and the output sources;
+4. sizes the cascode biases, the buffers and the PMOS output sources, solving each group's main device on the tables for nine tenths of its current at the replica diode's gate, because current per width changes with the width;
 5. picks the low Vctrl point as the highest one whose predicted code-16 tuning ratio reaches the design's target at ss_cold and ff_hot, with the high point a fixed offset above VCM;
 6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
 7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), the code-31 supply current, and the DC gain at each Vctrl point as twice gm over the conductance of one output (the cascoded units and their share of the PMOS sources, which both carry the code's current, so the gain hardly moves with the code);
@@ -130,7 +130,7 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 | mirror input | units' drain voltage | saturation voltage of the unit |
 | buffer | unit gate-source voltage minus its drain voltage | half the buffer device's saturation voltage |
 | output cascode | VCM minus the swing minus the units' drain voltage | saturation voltage of the cascode |
-| output sources | VDD minus VCM minus the swing | saturation voltage of both PMOS sources |
+| output sources | VDD minus VCM minus the swing | saturation voltages of a PMOS source and its cascode at the unit current |
 
 Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget closed with at least 12 mV of margin on SKY130 (tail, ss_cold, low Vctrl point) and 0.3 mV on SG13G2 (buffer, ff_hot) in the sizing of the closing commit.
 
@@ -154,12 +154,16 @@ The tail does not follow Vb, so at the low Vctrl point gm falls about four times
 
 ### Benches
 
-Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params` (VCM, IBIAS, the Vctrl points and the nine predicted gm values) and a body in `benches/common/`. Both hold the outputs at VCM with sources and step B0 to B4 and VCTRL with `alter`, without `reset`.
+Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params` (VCM, IBIAS, the Vctrl points and the nine predicted gm values) and a body in `benches/common/`. They step B0 to B4 and VCTRL with `alter`, without `reset`. The gm and lin benches hold the outputs at VCM with sources. The ac and noise benches load each output with 1 pF to ground and close the CMFB loop.
 
 | Bench | Figures |
 |---|---|
 | `gm.sp` | gm of all 31 codes at the three Vctrl points from a 1 kHz `.ac` point: `ratio_31_1`, `nonmonotonic_steps`, `dnl_lsb`, `tune_ratio_c16`, `pred_err_c1_pct`, `pred_err_c16_pct`, `pred_err_c31_pct` |
 | `lin.sp` | a DC sweep of Vid over ±150 mV at codes 1, 16 and 31 and the three Vctrl points: `gm_dev_pct` |
+| `ac.sp` | the differential gain at 10 mHz for all 31 codes (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
+| `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
+
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs both bodies on behavioural stand-ins whose figures are known by hand, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt.
 
 On the schematic, the sign-offs of `make test` in `.ci/run` on a clean clone of the closing commit measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
