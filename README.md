@@ -139,18 +139,20 @@ Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget close
 | VCM | 0.95 V | 0.6 V |
 | Vctrl low, nominal, high | 0.82, 0.95, 1.15 V | 0.47, 0.6, 0.8 V |
 | tail | 6 µA | 8 µA |
-| quad W/L | 1.236/3 µm | 1.935/3 µm |
+| quad W/L | 1.237/3 µm | 1.935/3 µm |
 | input units N | 2 | 4 |
-| unit M7a, M7b | 1/2 µm, 1/1 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
+| unit M7a, M7b | 1/2 µm, 1/2 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
+| units' drain voltage | 0.391 V | 0.223 V |
+| PMOS source unit, trim share | 8/4 µm, a tenth at 1 µm | 5/2 µm, a tenth at 0.5 µm |
 | unit current | 2 µA | 1.25 µA |
 | unit sigma, 100 instances | 3.32 % (3.43 % allowed) | 3.14 % (3.43 % allowed) |
-| mirror-node load, 31 + N gates | 0.39 pF | 0.63 pF |
+| mirror-node load, 31 + N gates | 0.38 pF | 0.63 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
-| predicted code-31 supply current | 156 µA | 112 µA |
+| predicted code-31 supply current | 160 µA | 115 µA |
 | predicted input noise of the quad at 500 kHz | 751 nV/√Hz | 477 nV/√Hz |
-| estimated DC gain at the low, nominal and high Vctrl points | 25.8, 37.8, 41.9 dB | 11.3, 25.2, 30.0 dB |
+| estimated DC gain at the low, nominal and high Vctrl points | 34.3, 46.3, 50.4 dB | 11.0, 24.8, 29.6 dB |
 
-The tail does not follow Vb, so at the low Vctrl point gm falls about four times while the output current stays, and the DC gain falls with it. Equation 7 covers the quad alone. A `.noise` run at code 16 (`tests/test_sizer.py`) gives 955 nV/√Hz for the quad's own channel noise on SKY130 and 3.9 µV/√Hz in all, most of it from the mirror input units, so the input noise figure is a listed miss of that test. The estimate leaves the `dc_gain` row (40 dB) 14 dB short on SKY130 and 29 dB short on SG13G2 at the low Vctrl point. An open-loop run at code 16 with the CMFB closed and 1 pF on each output gave 26.0 dB (SKY130) and 12.1 dB (SG13G2) there, within 1 dB of the estimate (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop` checks SKY130). The ac bench that signs the row off comes next, and with it a bias scheme that keeps more gain at the low point. The mirror node limits the gm bandwidth in the same way: the sizer's estimate of its pole, N·gm of the input units over the gate load of 31 + N units, is 15.8 MHz (SKY130) and 15.4 MHz (SG13G2), and an AC sweep of gm at code 31 and the low Vctrl point falls 3 dB at 13.3 MHz and 15.8 MHz (`tests/test_sizer.py::test_mirror_pole_against_gm_bandwidth`), below the 20 MHz of `gm_bandwidth`.
+The tail does not follow Vb, so at the low Vctrl point gm falls about four times while the output current stays, and the DC gain falls with it. Equation 7 covers the quad alone, and the noise bench measures 4.0 µV/√Hz (SKY130) and 1.6 µV/√Hz (SG13G2) at tt, most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The ac bench measured a least DC gain of 33.5 dB (SKY130) and 10.4 dB (SG13G2) at tt on the schematic (`signoff sim ac --schematic --corner tt`), at code 1 and the low Vctrl point, against the 40 dB of `dc_gain`. The mirror node limits the gm bandwidth: the sizer's estimate of its pole, N·gm of the input units over the gate load of 31 + N units, is 16.8 MHz (SKY130) and 15.4 MHz (SG13G2), and the ac bench gave 13.3 MHz and 14.6 MHz at code 31 and the low Vctrl point in the same runs, against 20 MHz. The CMFB loop kept 70° (SKY130) and 80° (SG13G2) of phase margin at worst, at code 31. `signoff/pending` gives each unmet row's best figure and the attempts behind it.
 
 ### Benches
 
@@ -163,7 +165,7 @@ Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params`
 | `ac.sp` | the differential gain at 10 mHz for all 31 codes (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs both bodies on behavioural stand-ins whose figures are known by hand, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs both bodies on behavioural stand-ins whose figures are known by hand, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads 3.1° more margin than the bench, a listed miss, because VCM also drives the Vctrl steering pair.
 
 On the schematic, the sign-offs of `make test` in `.ci/run` on a clean clone of the closing commit measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
