@@ -9,15 +9,18 @@ from .errors import DesignError
 TARGET = {"gm_c16": float, "line_capacitance": float, "load_capacitance": float, "output_swing": float}
 CHOICE = {
     "vcm": float, "ibias": float, "input_units": int,
-    "tail_ratio": float, "follower_ratio": float, "steering_ratio": float, "buffer_ratio": float, "cmfb_ratio": float,
+    "tail_ratio": float, "tail_follow": float, "follower_ratio": float, "steering_ratio": float, "buffer_ratio": float, "cmfb_ratio": float,
     "quad_length": float, "follower_width": float, "follower_length": float, "steering_width": float,
     "bias_length": float, "nmos_reference_width": float, "pmos_reference_width": float, "source_reference_width": float,
     "source_length": float, "trim_share": float,
-    "cascode_length": float, "unit_drain_margin": float, "source_drain_voltage": float,
+    "cascode_length": float, "top_cascode_length": float, "unit_drain_margin": float, "source_drain_voltage": float,
     "vctrl_high_offset": float, "tune_target": float, "strong_inversion": float,
     "compensation_side": float,
 }
 SECTIONS = {"target": TARGET, "choice": CHOICE}
+
+# A tail that follows no steered current is a fixed share of IBIAS, and a zero length stacks no second cascode
+MAY_BE_ZERO = {"tail_follow", "top_cascode_length"}
 
 
 def _hand_value(table, key, kind, where):
@@ -31,7 +34,7 @@ def _hand_value(table, key, kind, where):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
         raise DesignError(f"{where}: '{key}' must be {'a whole number' if kind is int else 'a number'}, not {value!r}")
-    if value <= 0:
+    if value < 0 or (value == 0 and key not in MAY_BE_ZERO):
         raise DesignError(f"{where}: '{key}' must be positive, not {value}")
     if not isinstance(reason, str) or not reason.strip():
         raise DesignError(f"{where}: '{key}' needs a one-line reason")

@@ -136,7 +136,10 @@ class Sizer:
         self.add("tail", "pmos", pmos_width * choice["tail_ratio"], length)
         self.add("follower_sink", "nmos", nmos_width * choice["follower_ratio"], length)
         self.add("steer_tail", "nmos", nmos_width * choice["steering_ratio"], length)
-        self.add("steer_diode_p", "pmos", pmos_width, length)
+        # The steered current's PMOS diode runs at the copies' density at full steering, so that the tail's share of it saturates as the tail does
+        self.add("steer_diode_p", "pmos", pmos_width * choice["steering_ratio"], length)
+        if choice["tail_follow"] > 0:
+            self.add("tail_follow", "pmos", pmos_width * choice["steering_ratio"] * choice["tail_follow"], length)
         self.add("steer_diode_n", "nmos", nmos_width, length)
         self.add("steer_sink", "nmos", nmos_width, length)
         self.add("buffer_source", "pmos", pmos_width * choice["buffer_ratio"], length)
@@ -247,12 +250,20 @@ class Sizer:
     def quad_point(self, corner, width, length, shift, drain):
         """Source node and M1, M3 source-gate voltages of the quad at rest, with the tail fixed."""
         vb = shift["vb"]
+        follow = self.devices.get("tail_follow")
+        follow_gate = self.diode_gate(self.devices["steer_diode_p"], corner, shift["extra"]) if follow else None
+
+        def tail_current(vsg1):
+            vds = self.vdd - shift["g1"] - vsg1
+            tail = self.copy(corner, "tail", vds)
+            if follow:
+                tail += self.value("pmos", "id", corner, follow["w"], follow["l"], follow_gate, vds, 0.0)
+            return tail
 
         def error(vsg1):
             vds = vsg1 + shift["g1"] - drain
-            tail = self.copy(corner, "tail", self.vdd - shift["g1"] - vsg1)
             return 2 * (self.value("pmos", "id", corner, width, length, vsg1, vds, 0.0)
-                        + self.value("pmos", "id", corner, width, length, vsg1 - vb, vds, 0.0)) - tail
+                        + self.value("pmos", "id", corner, width, length, vsg1 - vb, vds, 0.0)) - tail_current(vsg1)
 
         vsg1 = _solve(error, vb + 0.05, self.vgs_top, f"quad {width:.3g}/{length:.3g} um with a {self.tail:.3g} A tail ({corner})")
         source = shift["g1"] + vsg1
@@ -263,7 +274,7 @@ class Sizer:
         gain = (shift["gain1"] * gm1 - shift["gain3"] * gm3) / (gm1 - gm3)
         vth = self.value("pmos", "vth", corner, width, length, vsg1, vds, 0.0)
         return {"source": source, "vsg1": vsg1, "vsg3": vsg1 - vb, "vds": vds, "mu_cox": slope, "gm1": gm1, "gm3": gm3,
-                "gain": gain, "vth": vth, "k": k_factor(slope, width, length)}
+                "gain": gain, "vth": vth, "k": k_factor(slope, width, length), "tail": tail_current(vsg1)}
 
     def size_quad(self, shift):
         """The quad width whose K gives the target gm at code 16 and the nominal Vctrl point."""
@@ -374,10 +385,9 @@ class Sizer:
                     size *= 2
         raise BudgetError(f"no {device} diode in the table grid carries a quarter of the reference or more at {vgs:.3f} V")
 
-    def size_cascode_bias(self, unit):
-        """A replica of the unit cascode on a triode device with the same gate, so its source sits at the units' drain voltage."""
-        drain = self.drain
-        cascode = self.devices["unit_cascode"]
+    def size_cascode_bias(self, unit, gate, foot, cascode, roles):
+        """A replica of a unit cascode on a triode device with the same GATE voltage, so its source sits at FOOT."""
+        diode_role, foot_role, source_role = roles
         low, high = (math.log(value) for value in self.width_range)
         for share in (1, 2, 4):
             current = share * self.reference
@@ -388,17 +398,17 @@ class Sizer:
             while length <= self.length_range[1]:
                 def error(log_width, length=length, current=current):
                     return math.log(self.value("nmos", "id", NOMINAL_CORNER, math.exp(log_width), length,
-                                               self.vcasc, drain, 0.0)) - math.log(current)
+                                               gate, foot, 0.0)) - math.log(current)
                 try:
                     bottom = math.exp(_solve(error, low, high, "cascode bias"))
                 except (BudgetError, RangeError):
                     length *= 2
                     continue
-                self.add("cascode_diode", "nmos", top, cascode["l"])
-                self.add("cascode_foot", "nmos", bottom, length)
-                self.add("cascode_source", "pmos", self.choice["pmos_reference_width"] * share, self.choice["bias_length"])
+                self.add(diode_role, "nmos", top, cascode["l"])
+                self.add(foot_role, "nmos", bottom, length)
+                self.add(source_role, "pmos", self.choice["pmos_reference_width"] * share, self.choice["bias_length"])
                 return
-        raise BudgetError(f"cascode bias: no triode device in the table grid holds {drain:.3f} V under the "
+        raise BudgetError(f"cascode bias: no triode device in the table grid holds {foot:.3f} V under the "
                           f"cascode replica at up to 4 times the reference")
 
     # Cascode biases, buffer and output sources
@@ -407,7 +417,27 @@ class Sizer:
         cascode = self.devices["unit_cascode"]
         vgs_cascode = self.vgs("nmos", NOMINAL_CORNER, unit["current"], cascode["w"], cascode["l"], self.vcm - drain, drain)
         self.vcasc = drain + vgs_cascode
-        self.size_cascode_bias(unit)
+        self.size_cascode_bias(unit, self.vcasc, drain, cascode, ("cascode_diode", "cascode_foot", "cascode_source"))
+
+        # A second cascode for each group, above the units, where the design stacks one
+        self.stack = None
+        length = self.choice["top_cascode_length"]
+        if length > 0:
+            needed = max(self.saturation("nmos", corner, cascode["w"], cascode["l"],
+                                         self.vgs("nmos", corner, unit["current"], cascode["w"], cascode["l"], 0.2, drain),
+                                         0.2, drain) for corner in BUDGET_CORNERS)
+            self.stack = drain + needed + self.choice["unit_drain_margin"]
+            # Four times the unit's width keeps the second cascode in weak inversion, where it saturates at the least drop
+            top = self.add("top_cascode", "nmos", 4 * cascode["w"], length)
+            vgs_top = self.vgs("nmos", NOMINAL_CORNER, unit["current"], top["w"], top["l"], self.vcm - self.stack, self.stack)
+            self.vcasc_top = self.stack + vgs_top
+            # Its bias replica stands on a diode whose gate-source voltage is the stack's node voltage
+            width, foot_length, share = self.diode("nmos", NOMINAL_CORNER, self.choice["bias_length"], self.stack)
+            self.add("top_cascode_foot", "nmos", width, foot_length)
+            self.add("top_cascode_diode", "nmos", top["w"] * share * self.reference / unit["current"], length)
+            self.add("top_cascode_source", "pmos", self.choice["pmos_reference_width"] * share, self.choice["bias_length"])
+            for bit, stages in enumerate(GROUPS):
+                self.add(f"top_cascode_{bit}", "nmos", stages * top["w"], length)
 
         # Give the buffer device the cascode's current density, so that the input units see the output units' drain voltage
         self.add("buffer", "nmos", cascode["w"] * self.buffer / unit["current"], cascode["l"])
@@ -498,6 +528,11 @@ class Sizer:
                 tail = self.devices["tail"]
                 tail_vgs = self.vgs("pmos", corner, self.tail, tail["w"], tail["l"], self.vdd - point["source"], 0.0)
                 tail_sat = self.saturation("pmos", corner, tail["w"], tail["l"], tail_vgs, 0.3, 0.0)
+                follow = self.devices.get("tail_follow")
+                if follow and shift["extra"] > 0:
+                    follow_vgs = self.vgs("pmos", corner, point["tail"] - self.tail, follow["w"], follow["l"],
+                                          self.vdd - point["source"], 0.0)
+                    tail_sat = max(tail_sat, self.saturation("pmos", corner, follow["w"], follow["l"], follow_vgs, 0.3, 0.0))
                 terms = [
                     ("tail", self.vdd - (point["source"] + rise), tail_sat),
                     ("quad strong inversion", point["vsg3"] - point["vth"] - rise, self.choice["strong_inversion"]),
@@ -523,7 +558,14 @@ class Sizer:
                 terms.append(("buffer", mirror_vgs - drain, BUFFER_SHARE * cascode_sat))
 
                 # Cascoded output with its swing, at the code-16 current
-                terms.append(("output cascode", self.vcm - swing - drain, cascode_sat))
+                if self.stack is None:
+                    terms.append(("output cascode", self.vcm - swing - drain, cascode_sat))
+                else:
+                    top = self.devices["top_cascode"]
+                    top_vgs = self.vgs("nmos", corner, unit["current"], top["w"], top["l"], 0.3, self.stack)
+                    top_sat = self.saturation("nmos", corner, top["w"], top["l"], top_vgs, 0.3, self.stack)
+                    terms.append(("output cascode", self.stack - drain, cascode_sat))
+                    terms.append(("top cascode", self.vcm - swing - self.stack, top_sat))
                 source, top = self.devices["source_unit"], self.devices["source_cascode_0"]
                 source_vsg = self.vgs("pmos", corner, unit["current"], source["w"], source["l"], 0.3, 0.0)
                 source_sat = self.saturation("pmos", corner, source["w"], source["l"], source_vsg, 0.3, 0.0)
@@ -545,11 +587,12 @@ class Sizer:
 
     # Predictions at the typical corner
     def predict(self, unit):
-        gm, vb = {}, {}
+        gm, vb, units = {}, {}, {}
         for name in POINTS:
             value, shift, point = self.gm_at(NOMINAL_CORNER, self.vctrl[name], 1)
             gm[name] = {str(code): value * code for code in CODES}
             vb[name] = shift["vb"]
+            units[name] = (point["tail"] / 2 + self.buffer) / self.choice["input_units"]
         shift = self.shifters(NOMINAL_CORNER, self.vctrl["nominal"])
         quad = self.devices["quad"]
         point = self.quad_point(NOMINAL_CORNER, quad["w"], quad["l"], shift, self.drain)
@@ -563,19 +606,22 @@ class Sizer:
 
         # Supply current at code 31 and the high Vctrl point
         extra = self.steered(NOMINAL_CORNER, self.vctrl["high"])[0]
-        supply = (4 * self.reference + self.tail + self.steering + extra + 4 * self.follower + 2 * extra
-                  + 2 * self.buffer + 2 * 31 * unit["current"] + 2 * unit["current"] + 2 * self.cmfb)
+        high = units["high"]
+        tail = self.choice["input_units"] * 2 * high - 2 * self.buffer
+        supply = (4 * self.reference + tail + self.steering + extra + 4 * self.follower + 2 * extra
+                  + 2 * self.buffer + 2 * 31 * high + 2 * high + 2 * self.cmfb)
         # Each output carries gm times Vid, so the differential output is twice gm over one output's conductance
-        gain = {name: 20 * math.log10(2 * gm[name]["1"] / self.output_conductance(unit)) for name in POINTS}
-        return {"gm": gm, "vb": vb, "noise_500k_nv": noise, "idd_c31": supply, "quad": point, "dc_gain_db": gain}
+        gain = {name: 20 * math.log10(2 * gm[name]["1"] / self.output_conductance(units[name])) for name in POINTS}
+        return {"gm": gm, "vb": vb, "noise_500k_nv": noise, "idd_c31": supply, "quad": point, "dc_gain_db": gain,
+                "unit_current": units}
 
-    def output_conductance(self, unit):
+    def output_conductance(self, current):
         """Conductance of one output for each active unit: the cascoded unit and its share of the PMOS sources.
 
         Both sides carry the code's current, so the conductance for each unit, and with it the
         DC gain, hardly moves with the code.
         """
-        drain, current = self.drain, unit["current"]
+        drain = self.drain
         mirror, cascode = self.devices["unit_mirror"], self.devices["unit_cascode"]
         vgs = self.vgs("nmos", NOMINAL_CORNER, current, mirror["w"], mirror["l"], drain, 0.0)
         gds_mirror = self.value("nmos", "gds", NOMINAL_CORNER, mirror["w"], mirror["l"], vgs, drain, 0.0)
@@ -584,6 +630,12 @@ class Sizer:
         gm = sum(self.value("nmos", quantity, NOMINAL_CORNER, cascode["w"], cascode["l"], vgs, top, drain)
                  for quantity in ("gm", "gmb"))
         units = gds_mirror * self.value("nmos", "gds", NOMINAL_CORNER, cascode["w"], cascode["l"], vgs, top, drain) / gm
+        if self.stack is not None:
+            upper, top = self.devices["top_cascode"], self.vcm - self.stack
+            vgs = self.vgs("nmos", NOMINAL_CORNER, current, upper["w"], upper["l"], top, self.stack)
+            gm = sum(self.value("nmos", quantity, NOMINAL_CORNER, upper["w"], upper["l"], vgs, top, self.stack)
+                     for quantity in ("gm", "gmb"))
+            units *= self.value("nmos", "gds", NOMINAL_CORNER, upper["w"], upper["l"], vgs, top, self.stack) / gm
 
         # Each unit's share of the PMOS output sources
         drop = self.choice["source_drain_voltage"]
@@ -633,6 +685,7 @@ def size(kit, design, tables, mismatch, excluded=()):
         "choice": dict(choice), "target": dict(design["target"]),
         "supply": kit.supply, "vcm": sizer.vcm, "ibias": sizer.reference,
         "vctrl": sizer.vctrl, "vcasc": sizer.vcasc, "vcascp": sizer.vcascp, "unit_drain": sizer.drain,
+        "stack": sizer.stack, "vcasc_top": sizer.vcasc_top if sizer.stack is not None else None,
         "currents": {"tail": sizer.tail, "follower": sizer.follower, "steering": sizer.steering,
                      "buffer": sizer.buffer, "cmfb": sizer.cmfb, "unit": unit_current},
         "input_units": choice["input_units"],
@@ -647,6 +700,7 @@ def size(kit, design, tables, mismatch, excluded=()):
         "budget": rows,
         "predicted": {"gm": prediction["gm"], "vb": prediction["vb"], "noise_500k_nv": prediction["noise_500k_nv"],
                       "idd_c31": prediction["idd_c31"], "dc_gain_db": prediction["dc_gain_db"],
+                      "unit_current": prediction["unit_current"],
                       "quad": {key: value for key, value in prediction["quad"].items()}},
     }
 
@@ -683,7 +737,7 @@ def confirm(kit, sizing, netlist, tables, build="build"):
                  "unit_current": abs(read["unit"]), "gm_c16": gm}
     expected = {"vb": predicted["vb"]["nominal"], "tail_node": predicted["quad"]["source"],
                 "mirror_input": sizing["unit_drain"], "vcasc": sizing["vcasc"],
-                "unit_current": sizing["currents"]["unit"], "gm_c16": predicted["gm"]["nominal"]["16"]}
+                "unit_current": predicted["unit_current"]["nominal"], "gm_c16": predicted["gm"]["nominal"]["16"]}
     operating = {"run": str(result.deck), "corner": NOMINAL_CORNER, "code": 16, "vctrl": sizing["vctrl"]["nominal"],
                  "simulated": simulated, "predicted": expected,
                  "error_pct": {key: round(100 * (simulated[key] / value - 1), 2) for key, value in expected.items()}}

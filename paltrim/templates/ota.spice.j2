@@ -28,11 +28,19 @@ X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }
 {{- mos("MPC", "vcasc", "IBIAS", "VDD", "VDD", "cascode_source") }}
 {{- mos("MNC", "vcasc", "vcasc", "cascode_foot", "VSS", "cascode_diode") }}
 {{- mos("MNC2", "cascode_foot", "vcasc", "VSS", "VSS", "cascode_foot") }}
+{%- if "top_cascode" in devices %}
+{{- mos("MPC2", "vcasc_top", "IBIAS", "VDD", "VDD", "top_cascode_source") }}
+{{- mos("MNC3", "vcasc_top", "vcasc_top", "top_foot", "VSS", "top_cascode_diode") }}
+{{- mos("MNC4", "top_foot", "top_foot", "VSS", "VSS", "top_cascode_foot") }}
+{%- endif %}
 {{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "pcascode_sink") }}
 {{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "pcascode_diode") }}
 
-* tail of the quad, a fixed share of IBIAS
+* tail of the quad, a fixed share of IBIAS and a copy of the steered current
 {{- mos("MPT", "tail", "IBIAS", "VDD", "VDD", "tail") }}
+{%- if "tail_follow" in devices %}
+{{- mos("MPTF", "tail", "steer_a", "VDD", "VDD", "tail_follow") }}
+{%- endif %}
 
 * Vctrl steering: the VCTRL side of the pair sets the extra follower current
 {{- mos("MNS", "steer", "vbn", "VSS", "VSS", "steer_tail") }}
@@ -53,6 +61,11 @@ X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }
 {{- mos("MFV1", "g1", "vbv", "VSS", "VSS", "steer_sink") }}
 {{- mos("MFV2", "g2", "vbv", "VSS", "VSS", "steer_sink") }}
 
+* Off copies of the steered sinks load g3 and g4 as the sinks load g1 and g2. At the low Vctrl
+* point gm is a small difference of the M1 and M3 paths, so unequal gate loads there set the gm bandwidth.
+{{- mos("MFD3", "g3", "VSS", "VSS", "VSS", "steer_sink") }}
+{{- mos("MFD4", "g4", "VSS", "VSS", "VSS", "steer_sink") }}
+
 * cross-coupled quad, n-well on its own source node
 {{- mos("M1", "d1", "g1", "tail", "tail", "quad") }}
 {{- mos("M2", "d2", "g2", "tail", "tail", "quad") }}
@@ -72,9 +85,14 @@ XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w
 {%- for group in groups %}
 {{- mos("MS" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit, "vcasc", "VSS", "switch") }}
 {{- mos("MD" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "VSS", "VSS", "discharge") }}
+{%- set output = "OUTP" if side == "1" else "OUTN" %}
+{%- set drain = ("og" ~ side ~ "_" ~ group.bit) if "top_cascode" in devices else output %}
 {%- for stage in range(group.stages) %}
-X{{ side }}_{{ group.bit }}_{{ stage }} a{{ side }} cg{{ side }}_{{ group.bit }} {{ "OUTP" if side == "1" else "OUTN" }} VSS unit_stage
+X{{ side }}_{{ group.bit }}_{{ stage }} a{{ side }} cg{{ side }}_{{ group.bit }} {{ drain }} VSS unit_stage
 {%- endfor %}
+{%- if "top_cascode" in devices %}
+{{- mos("MUC" ~ side ~ "_" ~ group.bit, output, "vcasc_top", drain, "VSS", "top_cascode_" ~ group.bit) }}
+{%- endif %}
 {%- endfor %}
 {%- endfor %}
 

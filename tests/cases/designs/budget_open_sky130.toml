@@ -4,7 +4,7 @@ kit = "sky130"
 # Target and load
 [target.gm_c16]
 value = 12.8e-6
-reason = "four times the filter's gm at the same 6 uA tail, so the quad needs four times the K and M3 and M4 fall out of strong inversion"
+reason = "four times the filter's gm at the same tail, so the quad needs four times the K and M3 and M4 fall out of strong inversion"
 
 [target.line_capacitance]
 value = 2.04e-12
@@ -28,12 +28,16 @@ value = 1.0e-6
 reason = "reference current of the bench and of the trim study"
 
 [choice.input_units]
-value = 2
-reason = "A = code/2 gives the target gm with a 6 uA tail; more input units would need a larger tail for the same gm"
+value = 3
+reason = "three input units put the mirror node's pole near 24 MHz, because they add input gm at little more gate load than the 31 output units already give; A = code/3 needs a 9 uA tail for the target gm"
 
 [choice.tail_ratio]
-value = 6.0
-reason = "6 uA puts M3 and M4 about 0.25 V above threshold at rest, enough for the strong-inversion term, and leaves the tail its saturation voltage at ss_cold"
+value = 9.0
+reason = "9 uA puts M3 and M4 about 0.25 V above threshold at rest for the quad that gives the target gm with A = code/3, enough for the strong-inversion term, and leaves the tail its saturation voltage at ss_cold"
+
+[choice.tail_follow]
+value = 0.0
+reason = "the tail is a fixed share of IBIAS"
 
 [choice.follower_ratio]
 value = 1.0
@@ -72,12 +76,12 @@ value = 4.0
 reason = "long bias devices keep the sinks saturated at 0.1 V and the mirror ratios exact"
 
 [choice.nmos_reference_width]
-value = 8.0
-reason = "a wide reference keeps the NMOS sinks in weak inversion, so their saturation voltage stays near 0.1 V"
+value = 16.0
+reason = "16 um for each 1 uA keeps the NMOS sinks deep in weak inversion, so the level-shifter sinks stay saturated with the quad gates 150 mV down at ss_cold"
 
 [choice.pmos_reference_width]
-value = 16.0
-reason = "16 um for each 1 uA keeps the PMOS copies in weak inversion, so the tail needs only about 0.1 V below VDD"
+value = 32.0
+reason = "32 um for each 1 uA keeps the PMOS copies deep in weak inversion, so the 9 uA tail needs only about 0.11 V below VDD"
 
 [choice.source_reference_width]
 value = 4.0
@@ -95,9 +99,13 @@ reason = "the CMFB trims a tenth of each source group, enough for the spread bet
 value = 2.0
 reason = "2 um cascodes raise the output resistance by about 2.5 dB over 1 um at little headroom cost"
 
+[choice.top_cascode_length]
+value = 1.0
+reason = "a second NMOS cascode above each group multiplies the units' output resistance by its own gm/gds, so the DC gain holds 40 dB at the low Vctrl point, where the fixed tail leaves gm/I five times smaller than at the high point"
+
 [choice.unit_drain_margin]
-value = 0.15
-reason = "the units and the input units sit 150 mV above their saturation voltage at the worse of ss_cold and ff_hot, which halves their output conductance against a 30 mV margin and still leaves the output cascode its swing"
+value = 0.05
+reason = "the units and the input units sit 50 mV above their saturation voltage at the worse of ss_cold and ff_hot, which leaves the two stacked cascodes their drops below VCM less the swing"
 
 [choice.source_drain_voltage]
 value = 0.3
