@@ -154,6 +154,7 @@ class Sizer:
         for role in ("switch", "discharge", "inverter_n"):
             self.add(role, "nmos", width, short)
         self.add("inverter_p", "pmos", 2 * width, short)
+        self.add("top_switch", "pmos", width, short)
 
     # Reference diodes and mirror copies
     def diode_gate(self, device, corner, current):
@@ -431,11 +432,10 @@ class Sizer:
             top = self.add("top_cascode", "nmos", 4 * cascode["w"], length)
             vgs_top = self.vgs("nmos", NOMINAL_CORNER, unit["current"], top["w"], top["l"], self.vcm - self.stack, self.stack)
             self.vcasc_top = self.stack + vgs_top
-            # Its bias replica stands on a diode whose gate-source voltage is the stack's node voltage
-            width, foot_length, share = self.diode("nmos", NOMINAL_CORNER, self.choice["bias_length"], self.stack)
-            self.add("top_cascode_foot", "nmos", width, foot_length)
-            self.add("top_cascode_diode", "nmos", top["w"] * share * self.reference / unit["current"], length)
-            self.add("top_cascode_source", "pmos", self.choice["pmos_reference_width"] * share, self.choice["bias_length"])
+            # Its bias replica stands on a triode device with the same gate, as the first cascode's does, so that
+            # the stack's node follows the corners; a diode there fell 0.25 V at ff_hot on SG13G2
+            self.size_cascode_bias(unit, self.vcasc_top, self.stack, top,
+                                   ("top_cascode_diode", "top_cascode_foot", "top_cascode_source"))
             for bit, stages in enumerate(GROUPS):
                 self.add(f"top_cascode_{bit}", "nmos", stages * top["w"], length)
 
@@ -467,16 +467,36 @@ class Sizer:
             main = math.exp(_solve(error, math.log(self.width_range[0]), math.log(4 * stages * width),
                                    f"output source group {bit}"))
             self.add(f"source_main_{bit}", "pmos", main, length)
-            self.add(f"source_trim_{bit}", "pmos", max(self.width_range[0], share * stages * width * trim / length), trim)
+            # The trim is solved the same way, and one narrower than the kit allows takes a longer channel instead
+            wanted = share * stages * current
+            narrowest = self.width_range[0]
+
+            def trim_error(log_size, wanted=wanted, narrow=False):
+                size = math.exp(log_size)
+                width, channel = (narrowest, size) if narrow else (size, trim)
+                return math.log(self.value("pmos", "id", NOMINAL_CORNER, width, channel, vsg, drop, 0.0)) - math.log(wanted)
+
+            if trim_error(math.log(narrowest)) > 0:
+                channel = math.exp(_solve(lambda size: trim_error(size, narrow=True), math.log(trim),
+                                          math.log(self.length_range[1]), f"output source trim {bit}"))
+                self.add(f"source_trim_{bit}", "pmos", narrowest, channel)
+            else:
+                self.add(f"source_trim_{bit}", "pmos", math.exp(_solve(trim_error, math.log(narrowest),
+                                                                       math.log(4 * stages * width), f"output source trim {bit}")), trim)
             self.add(f"source_cascode_{bit}", "pmos", stages * width, self.choice["cascode_length"])
         self.add("pull_up", "pmos", self.width_range[0], self.length_range[0])
 
-        # CMFB loads at the sources' current density, so that the balanced pairs put the trim gates at the replica's voltage
-        self.add("cmfb_load", "pmos", width * self.cmfb / current * trim / length, trim)
+        # CMFB loads at the replica diode's gate voltage for their balanced current, so that the balanced pairs put the trim gates there
+        def load_error(log_width):
+            return math.log(self.value("pmos", "id", NOMINAL_CORNER, math.exp(log_width), trim, vsg, vsg, 0.0)) - math.log(self.cmfb)
+
+        self.add("cmfb_load", "pmos", math.exp(_solve(load_error, math.log(self.width_range[0]), math.log(64 * width),
+                                                      "CMFB load")), trim)
         self.add("cmfb_pair", "nmos", self.choice["steering_width"], self.choice["bias_length"] / 2)
         source_drop = self.choice["source_drain_voltage"]
         top = self.devices["source_cascode_0"]
-        vsg = self.vgs("pmos", NOMINAL_CORNER, current, top["w"], top["l"], self.vdd - source_drop - self.vcm, 0.0)
+        # The cascodes' n-well sits on VDD, so their threshold carries the source drop as body bias
+        vsg = self.vgs("pmos", NOMINAL_CORNER, current, top["w"], top["l"], self.vdd - source_drop - self.vcm, source_drop)
         self.vcascp = self.vdd - source_drop - vsg
         width, length, share = self.diode("pmos", NOMINAL_CORNER, self.choice["bias_length"], self.vdd - self.vcascp)
         self.add("pcascode_diode", "pmos", width, length)
@@ -637,17 +657,18 @@ class Sizer:
                      for quantity in ("gm", "gmb"))
             units *= self.value("nmos", "gds", NOMINAL_CORNER, upper["w"], upper["l"], vgs, top, self.stack) / gm
 
-        # Each unit's share of the PMOS output sources
-        drop = self.choice["source_drain_voltage"]
-        source, upper = self.devices["source_unit"], self.devices["source_cascode_0"]
-        upper_w = upper["w"]
-        vsg = self.vgs("pmos", NOMINAL_CORNER, current, source["w"], source["l"], drop, 0.0)
-        gds_source = self.value("pmos", "gds", NOMINAL_CORNER, source["w"], source["l"], vsg, drop, 0.0)
+        # Each unit's share of the PMOS output sources, from the 16-stage group with its trim device
+        drop, share = self.choice["source_drain_voltage"], self.choice["trim_share"]
+        main, trim, upper = (self.devices[f"{role}_4"] for role in ("source_main", "source_trim", "source_cascode"))
+        gds_source = 0.0
+        for device, part in ((main, 1 - share), (trim, share)):
+            vsg = self.vgs("pmos", NOMINAL_CORNER, 16 * part * current, device["w"], device["l"], drop, 0.0)
+            gds_source += self.value("pmos", "gds", NOMINAL_CORNER, device["w"], device["l"], vsg, drop, 0.0)
         top = self.vdd - drop - self.vcm
-        vsg = self.vgs("pmos", NOMINAL_CORNER, current, upper_w, upper["l"], top, drop)
-        gm = sum(self.value("pmos", quantity, NOMINAL_CORNER, upper_w, upper["l"], vsg, top, drop)
+        vsg = self.vgs("pmos", NOMINAL_CORNER, 16 * current, upper["w"], upper["l"], top, drop)
+        gm = sum(self.value("pmos", quantity, NOMINAL_CORNER, upper["w"], upper["l"], vsg, top, drop)
                  for quantity in ("gm", "gmb"))
-        sources = gds_source * self.value("pmos", "gds", NOMINAL_CORNER, upper_w, upper["l"], vsg, top, drop) / gm
+        sources = gds_source * self.value("pmos", "gds", NOMINAL_CORNER, upper["w"], upper["l"], vsg, top, drop) / gm / 16
         return units + sources
 
 

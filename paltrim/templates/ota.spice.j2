@@ -31,7 +31,7 @@ X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }
 {%- if "top_cascode" in devices %}
 {{- mos("MPC2", "vcasc_top", "IBIAS", "VDD", "VDD", "top_cascode_source") }}
 {{- mos("MNC3", "vcasc_top", "vcasc_top", "top_foot", "VSS", "top_cascode_diode") }}
-{{- mos("MNC4", "top_foot", "top_foot", "VSS", "VSS", "top_cascode_foot") }}
+{{- mos("MNC4", "top_foot", "vcasc_top", "VSS", "VSS", "top_cascode_foot") }}
 {%- endif %}
 {{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "pcascode_sink") }}
 {{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "pcascode_diode") }}
@@ -81,7 +81,8 @@ X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }
 {{- mos("M5d" ~ side, "a" ~ side, "IBIAS", "VDD", "VDD", "buffer_source") }}
 XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w) }} l={{ kit.size(compensation.l) }}
 
-* output stages of G{{ side }} in groups of 1, 2, 4, 8 and 16, switched on their cascode gates
+* output stages of G{{ side }} in groups of 1, 2, 4, 8 and 16, switched on their cascode gates; an off group's second
+* cascode is switched off too, because two off devices in series leak far less than one at ff_hot
 {%- for group in groups %}
 {{- mos("MS" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit, "vcasc", "VSS", "switch") }}
 {{- mos("MD" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "VSS", "VSS", "discharge") }}
@@ -91,7 +92,9 @@ XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w
 X{{ side }}_{{ group.bit }}_{{ stage }} a{{ side }} cg{{ side }}_{{ group.bit }} {{ drain }} VSS unit_stage
 {%- endfor %}
 {%- if "top_cascode" in devices %}
-{{- mos("MUC" ~ side ~ "_" ~ group.bit, output, "vcasc_top", drain, "VSS", "top_cascode_" ~ group.bit) }}
+{{- mos("MUC" ~ side ~ "_" ~ group.bit, output, "tg" ~ side ~ "_" ~ group.bit, drain, "VSS", "top_cascode_" ~ group.bit) }}
+{{- mos("MTS" ~ side ~ "_" ~ group.bit, "tg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "vcasc_top", "VDD", "top_switch") }}
+{{- mos("MTD" ~ side ~ "_" ~ group.bit, "tg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "VSS", "VSS", "discharge") }}
 {%- endif %}
 {%- endfor %}
 {%- endfor %}
