@@ -136,10 +136,7 @@ class Sizer:
         self.add("tail", "pmos", pmos_width * choice["tail_ratio"], length)
         self.add("follower_sink", "nmos", nmos_width * choice["follower_ratio"], length)
         self.add("steer_tail", "nmos", nmos_width * choice["steering_ratio"], length)
-        # The steered current's PMOS diode runs at the copies' density at full steering, so that the tail's share of it saturates as the tail does
         self.add("steer_diode_p", "pmos", pmos_width * choice["steering_ratio"], length)
-        if choice["tail_follow"] > 0:
-            self.add("tail_follow", "pmos", pmos_width * choice["steering_ratio"] * choice["tail_follow"], length)
         self.add("steer_diode_n", "nmos", nmos_width, length)
         self.add("steer_sink", "nmos", nmos_width, length)
         self.add("buffer_source", "pmos", pmos_width * choice["buffer_ratio"], length)
@@ -251,15 +248,9 @@ class Sizer:
     def quad_point(self, corner, width, length, shift, drain):
         """Source node and M1, M3 source-gate voltages of the quad at rest, with the tail fixed."""
         vb = shift["vb"]
-        follow = self.devices.get("tail_follow")
-        follow_gate = self.diode_gate(self.devices["steer_diode_p"], corner, shift["extra"]) if follow else None
 
         def tail_current(vsg1):
-            vds = self.vdd - shift["g1"] - vsg1
-            tail = self.copy(corner, "tail", vds)
-            if follow:
-                tail += self.value("pmos", "id", corner, follow["w"], follow["l"], follow_gate, vds, 0.0)
-            return tail
+            return self.copy(corner, "tail", self.vdd - shift["g1"] - vsg1)
 
         def error(vsg1):
             vds = vsg1 + shift["g1"] - drain
@@ -548,11 +539,6 @@ class Sizer:
                 tail = self.devices["tail"]
                 tail_vgs = self.vgs("pmos", corner, self.tail, tail["w"], tail["l"], self.vdd - point["source"], 0.0)
                 tail_sat = self.saturation("pmos", corner, tail["w"], tail["l"], tail_vgs, 0.3, 0.0)
-                follow = self.devices.get("tail_follow")
-                if follow and shift["extra"] > 0:
-                    follow_vgs = self.vgs("pmos", corner, point["tail"] - self.tail, follow["w"], follow["l"],
-                                          self.vdd - point["source"], 0.0)
-                    tail_sat = max(tail_sat, self.saturation("pmos", corner, follow["w"], follow["l"], follow_vgs, 0.3, 0.0))
                 terms = [
                     ("tail", self.vdd - (point["source"] + rise), tail_sat),
                     ("quad strong inversion", point["vsg3"] - point["vth"] - rise, self.choice["strong_inversion"]),

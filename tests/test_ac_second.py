@@ -16,6 +16,15 @@ from test_benches import NUMBER, POINTS, figures, signoff_sim, table
 
 ACCURATE = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
 
+# Inputs at the common mode and 1 pF from each output to ground
+LOADED = """
+Vcm vcm 0 {vcm}
+Vic inp 0 {vcm}
+Vin inn inp 0
+Cp outp 0 1p
+Cn outn 0 1p
+"""
+
 
 @dataclass
 class AcBench:
@@ -253,13 +262,7 @@ def test_supply_current_by_device(ac_bench, sky130, tmp_path):
           f"by the drain")
 
     # Run one operating point at code 31 and vctrl_high with the outputs open
-    body = """
-Vcm vcm 0 {vcm}
-Vic inp 0 {vcm}
-Vin inn inp 0
-Cp outp 0 1p
-Cn outn 0 1p
-"""
+    body = LOADED
     control = [*spice.save_lines([*probes, "i(vdd)"]), "op"]
     print("running the operating point at code 31, vctrl_high")
     result = spice.run(sky130, "supply_current", deck(sky130, ac_bench, 31, "high", body), control,
@@ -300,13 +303,7 @@ def loop_break(ac_bench, sky130, tmp_path_factory):
 
     # Close the loop at DC through 1 GH and inject through 1 GF into both sense gates at once,
     # so the break carries a common-mode signal only
-    body = """
-Vcm vcm 0 {vcm}
-Vic inp 0 {vcm}
-Vin inn inp 0
-Cp outp 0 1p
-Cn outn 0 1p
-Lp outp sensep 1e9
+    body = LOADED + """Lp outp sensep 1e9
 Ln outn sensen 1e9
 Vinject inject 0 dc 0 ac 1
 Cip inject sensep 1e9
@@ -345,10 +342,6 @@ def test_cmfb_unity_against_loop_break(ac_bench, loop_break):
     assert unity == pytest.approx(bench_unity, rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the bench reads T = H/(1 - H) with its AC source on VCM, but VCM also drives the "
-                          "Vctrl steering device MSB and the CMFB pairs differ beyond their tail pole, so the "
-                          "bench puts the code 31 margin about 3 deg under the loop break at vctrl_nom")
 def test_cmfb_margin_against_loop_break(ac_bench, loop_break):
     point, _, margin = loop_break
     bench_margin = ac_bench.cmfb[31, point][1]

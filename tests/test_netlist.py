@@ -65,7 +65,14 @@ def test_groups_follow_their_bits(ota):
             units = [nodes for name, nodes in instances.items()
                      if name.startswith(f"X{side}_{bit}_") and nodes[-1] == "unit_stage"]
             assert len(units) == stages
-            assert all(nodes[:4] == [f"a{side}", line, output, "VSS"] for nodes in units)
+
+            # The units of a group share their second cascode, which its own line switches with the group
+            drain = f"og{side}_{bit}"
+            top = f"tg{side}_{bit}"
+            assert all(nodes[:4] == [f"a{side}", line, drain, "VSS"] for nodes in units)
+            assert pins(instances, f"XMUC{side}_{bit}")[:3] == [output, top, drain]
+            assert pins(instances, f"XMTS{side}_{bit}")[:3] == [top, f"B{bit}_n", "vcasc_top"]
+            assert pins(instances, f"XMTD{side}_{bit}")[:3] == [top, f"B{bit}_n", "VSS"]
 
             # The group switch passes vcasc when B is high, and the discharge switch grounds the line otherwise
             assert pins(instances, f"XMS{side}_{bit}")[:3] == [line, f"B{bit}", "vcasc"]

@@ -36,11 +36,8 @@ X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }
 {{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "pcascode_sink") }}
 {{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "pcascode_diode") }}
 
-* tail of the quad, a fixed share of IBIAS and a copy of the steered current
+* tail of the quad, a fixed share of IBIAS
 {{- mos("MPT", "tail", "IBIAS", "VDD", "VDD", "tail") }}
-{%- if "tail_follow" in devices %}
-{{- mos("MPTF", "tail", "steer_a", "VDD", "VDD", "tail_follow") }}
-{%- endif %}
 
 * Vctrl steering: the VCTRL side of the pair sets the extra follower current
 {{- mos("MNS", "steer", "vbn", "VSS", "VSS", "steer_tail") }}

@@ -21,7 +21,7 @@ reason = "each output line swings 100 mV either way around VCM at the filter's l
 # Hand choices of the sizer
 [choice.vcm]
 value = 0.95
-reason = "the quad gates sit one level-shifter drop below VCM, and 0.95 V leaves the tail about 0.13 V at ss_cold while the shifter sinks stay saturated at -150 mV"
+reason = "the quad gates sit one level-shifter drop below VCM, and 0.95 V leaves the tail its saturation voltage at ss_cold while the shifter sinks stay saturated at -150 mV"
 
 [choice.ibias]
 value = 1.0e-6
@@ -34,10 +34,6 @@ reason = "three input units put the mirror node's pole near 24 MHz, because they
 [choice.tail_ratio]
 value = 9.0
 reason = "9 uA puts M3 and M4 about 0.25 V above threshold at rest for the quad that gives the target gm with A = code/3, enough for the strong-inversion term, and leaves the tail its saturation voltage at ss_cold"
-
-[choice.tail_follow]
-value = 0.0
-reason = "the tail is a fixed share of IBIAS"
 
 [choice.follower_ratio]
 value = 1.0
@@ -85,7 +81,7 @@ reason = "32 um for each 1 uA keeps the PMOS copies deep in weak inversion, so t
 
 [choice.source_reference_width]
 value = 4.0
-reason = "the CMFB loads and the output sources take 4 um for each 1 uA at the bias length, a quarter of the bias copies' width, so each source still saturates at about 0.15 V with a quarter of the gate area"
+reason = "the PMOS output sources take 4 um for each 1 uA at the bias length, so each still saturates at about 0.15 V with little gate area"
 
 [choice.source_length]
 value = 4.0

@@ -35,10 +35,6 @@ reason = "A = code/2 gives the target gm with a 7 uA tail; more input units woul
 value = 6.0
 reason = "6 uA puts M3 and M4 about 0.25 V above threshold at rest, enough for the strong-inversion term, and leaves the tail its saturation voltage at ss_cold"
 
-[choice.tail_follow]
-value = 0.0
-reason = "the tail is a fixed share of IBIAS"
-
 [choice.follower_ratio]
 value = 1.0
 reason = "1 uA keeps the level shifters in weak inversion, where Vb follows the log of the current ratio"
