@@ -3,7 +3,7 @@ Design review record
 
 The plan was read against the specification in three reviews. The first named its findings D1 to D13, the second added R1 and the third R2 to R6. This record gives, for each finding, the test or run that covers it now, or says that it is open and which step of the plan's order of work will cover it. The steps are: 1 primitives and the unit output stage, 2 the simulation runner, device tables and mismatch data, 3 the sizer, the whole-OTA netlist and the gm and lin benches, 4 the ac and noise benches, 5 the SKY130 layout with its structure check and faults, 6 the SG13G2 layout, 7 the trim study, 8 the studies and later releases.
 
-The tests named here live in ``tests/``. ``make test`` runs all of them after ``make`` has built the tables of both kits, and ``.ci/run`` runs ``make test`` on a clean clone. Figures credited to ``signoff run`` come from the two sign-offs of ``make test`` in ``.ci/run`` on a clean clone of the commit that closed the sizer issue, and sizing figures from the ``sizing.json`` that its build wrote.
+The tests named here live in ``tests/``. ``make test`` runs all of them after ``make`` has built the tables of both kits, and ``.ci/run`` runs ``make test`` on a clean clone. Figures credited to ``make signoff`` come from the two sign-offs that it runs side by side, at the commit named, and sizing figures from the ``sizing.json`` that its build wrote.
 
 Findings
 --------
@@ -20,7 +20,7 @@ Findings
      - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
    * - D2
      - The quad in weak inversion is linear only to about ±15 mV
-     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. ``signoff run`` measured ``gm_linearity`` at 3.6 % (SKY130, ss_cold) and 1.9 % (SG13G2, ss_hot) at worst over ±150 mV.
+     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. ``make signoff`` at commit a429389 measured ``gm_linearity`` at 1.3 % (SKY130, ff_cold) and 1.9 % (SG13G2, ss_hot) at worst over ±150 mV.
    * - D3
      - The Vb prediction ignores the body effect
      - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
@@ -32,16 +32,16 @@ Findings
      - Covered. The gm bench steps B0 to B4 and VCTRL as sources with ``alter`` and reads gm from a 1 kHz ``.ac`` point after its operating point. ``test_benches.py::test_gm_against_dc_difference`` compares that gm with a DC difference of the output currents at ±10 mV.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
-     - Partly. The mirror input is N unit devices (N = 2 on SKY130, 4 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 158.8 µA (SKY130) and 116.4 µA (SG13G2) at tt in ``signoff sim``, above the 60 µA stretch row, which stands printed on the pending list. Three input units on SKY130 would put the mirror pole above 20 MHz but did not fit the headroom at ss_cold (see ``signoff/pending``).
+     - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 155.7 µA (SKY130, ``make signoff`` at commit a429389) and 118.5 µA (SG13G2, ``signoff run`` at commit d3c5d9c) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
    * - D7
      - A tail current set from an absolute VCTRL spreads about 10 times over corners
-     - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point for a predicted tuning ratio of 4.6 at ss_cold and ff_hot, and ``signoff run`` measured ``vctrl_range`` at 4.8 or more at every corner of both kits.
+     - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point for a predicted tuning ratio of 4.6 at ss_cold and ff_hot, and ``make signoff`` at commit a429389 measured ``vctrl_range`` at 4.53 or more at every corner of both kits.
    * - D8
      - Mismatch data at one bias and 3 σ sizing miss the 40-sample row
-     - Covered on the schematic. The sizer takes the unit with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 step within 0.5 LSB, then runs 100 instances at the drawn size and takes the next unit where they spread more (``sizing.json``, key ``confirmation``). ``test_sizer.py::test_unit_holds_the_step`` checks both. ``gm_dnl_mismatch`` over the 40 samples was 0.14 LSB (SKY130) and 0.17 LSB (SG13G2) at worst in ``signoff run``.
+     - Covered on the schematic. The sizer takes the unit with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 step within 0.5 LSB, then runs 100 instances at the drawn size and takes the next unit where they spread more (``sizing.json``, key ``confirmation``). ``test_sizer.py::test_unit_holds_the_step`` checks both. ``gm_dnl_mismatch`` over the 40 samples was 0.12 LSB (SKY130, commit a429389) and 0.17 LSB (SG13G2, commit d3c5d9c) at worst.
    * - D9
      - The inverted-W/L fault could not fail the pred rows
-     - Covered. ``k_factor`` in ``paltrim/sizer.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on both kits (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. Both entries fail on both kits in ``signoff run``.
+     - Covered on SKY130, a listed miss on SG13G2. ``k_factor`` in ``paltrim/sizer.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on SKY130 (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. The fixed-quad entry fails on both kits in ``signoff run``. With six input units the SG13G2 quad is near square (W/L 0.98), so there the patched sizer completes and predicts its own quad within 0.2 %; that entry now asks ``spec:pred_c16`` to fail and is a listed miss on the pending list, as the plan allows for a near-square quad.
    * - D10
      - Cutting one cascode gate leaves a floating node
      - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the faults (step 5).
@@ -53,22 +53,22 @@ Findings
      - Covered. ``benches/KIT/gm.sp`` and ``lin.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values into ``bench.params``. The pred rows are measured at tt on both kits.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
-     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
+     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 65.3° (SKY130, ss_cold, commit a429389) and 66.2° (SG13G2, ff_cold, commit d3c5d9c) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
    * - R1
      - The filter's capacitors give the CMFB loops no common-mode load
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Partly. The tail is fixed at 6 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. The DC gain lost at the low Vctrl point is measured by the ac bench: 33.5 dB (SKY130) and 10.4 dB (SG13G2) at tt against the 40 dB of ``dc_gain``, after the units' drain margin, 2 µm cascodes and 4 µm PMOS sources raised SKY130 from 24.6 dB. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 1 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A tail that follows Vb in part is the open step.
+     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 16.8 dB (ff_hot) to 32.0 dB at commit d3c5d9c, unmet, with off-group leakage at ff_hot. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
-     - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % of it at code 31 (6.72 MHz against 6.56 MHz). The margin is a listed miss (strict xfail): the bench reads 70.2° against 73.3° at the break, 3.1° apart against a 3° tolerance, because VCM also drives the gate of the Vctrl steering device, which costs up to 2.1° in the reading, so the entry of VCM is not yet fully symmetric. The error is on the safe side. The CMFB pairs' finite common-mode rejection also lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
+     - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which costs up to 2° in the reading, on the safe side. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
    * - R4
      - Tables without a width axis mislead the sizer
-     - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 that run refused the first choice, 1/1.9 µm (3.48 % against 3.43 % allowed), and kept 1/2 µm (3.32 %).
+     - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 at commit a429389 that run refused 1/1.9 µm (3.61 % against 3.43 % allowed) and 1/2 µm (3.44 %), and kept 1/2.41 µm (2.86 %).
    * - R5
      - The inverted-K fault stops at the headroom budget
-     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term, and ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad. Both fail under the patch in ``signoff run``.
+     - Covered. On SKY130 the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term. On SG13G2 the patched sizer completes, so its entry asks ``spec:pred_c16`` to fail, which the near-square quad does not allow (D9). ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
    * - R6
      - Fault builds would remake the tables
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.

@@ -104,7 +104,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group, because two off devices in series leak far less than one at ff_hot. Off copies of the steered level-shifter sinks load the M3 and M4 gates as the sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 gm is defined as half the difference of the two output currents over Vid, gm = K·Vb·A·a, with K = ½·µCox·W/L of the quad, A = code/N and a the level shifters' gain (equations 3 to 5 of the paper).
 
@@ -115,7 +115,7 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 1. sets every bias current from IBIAS and the design's ratios, and the mirror copies from the reference widths;
 2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, and whose drain voltage leaves the buffer device room at ss_cold and ff_hot;
 3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad width for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3;
-4. sizes the cascode biases, the buffers and the PMOS output sources, solving each group's main device on the tables for nine tenths of its current at the replica diode's gate, because current per width changes with the width;
+4. sizes the cascode biases, each on a triode foot under a replica of its cascode, the buffers and the PMOS output sources, solving each group's main and trim devices and the CMFB loads on the tables at the replica diode's gate, because current per width changes with the width, and biasing the PMOS cascodes with their body effect;
 5. picks the low Vctrl point as the highest one whose predicted code-16 tuning ratio reaches the design's target at ss_cold and ff_hot, with the high point a fixed offset above VCM;
 6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
 7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), the code-31 supply current, and the DC gain at each Vctrl point as twice gm over the conductance of one output (the cascoded units and their share of the PMOS sources, which both carry the code's current, so the gain hardly moves with the code);
@@ -129,30 +129,32 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 | level shifters | gate of M1 with 75 mV off the input | saturation voltage of the shifter's sink |
 | mirror input | units' drain voltage | saturation voltage of the unit |
 | buffer | unit gate-source voltage minus its drain voltage | half the buffer device's saturation voltage |
-| output cascode | VCM minus the swing minus the units' drain voltage | saturation voltage of the cascode |
+| output cascode | the second cascode's source voltage minus the units' drain voltage | saturation voltage of the cascode |
+| top cascode | VCM minus the swing minus the second cascode's source voltage | saturation voltage of the second cascode |
 | output sources | VDD minus VCM minus the swing | saturation voltages of a PMOS source and its cascode at the unit current |
 
 Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget closed with at least 12 mV of margin on SKY130 (tail, ss_cold, low Vctrl point) and 0.3 mV on SG13G2 (buffer, ff_hot) in the sizing of the closing commit.
 
-| Sizing of the closing commit | SKY130 | SG13G2 |
+| Sizing of commit d3c5d9c | SKY130 | SG13G2 |
 |---|---|---|
 | VCM | 0.95 V | 0.6 V |
-| Vctrl low, nominal, high | 0.82, 0.95, 1.15 V | 0.47, 0.6, 0.8 V |
-| tail | 6 µA | 8 µA |
-| quad W/L | 1.237/3 µm | 1.935/3 µm |
-| input units N | 2 | 4 |
-| unit M7a, M7b | 1/2 µm, 1/2 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
-| units' drain voltage | 0.391 V | 0.223 V |
-| PMOS source unit, trim share | 8/4 µm, a tenth at 1 µm | 5/2 µm, a tenth at 0.5 µm |
-| unit current | 2 µA | 1.25 µA |
-| unit sigma, 100 instances | 3.32 % (3.43 % allowed) | 3.14 % (3.43 % allowed) |
-| mirror-node load, 31 + N gates | 0.38 pF | 0.63 pF |
+| Vctrl low, nominal, high | 0.825, 0.95, 1.15 V | 0.47, 0.6, 0.8 V |
+| tail | 9 µA | 12 µA |
+| quad W/L | 1.864/3 µm | 2.953/3 µm |
+| input units N | 3 | 6 |
+| unit M7a, M7b | 1/2.41 µm, 1/2 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
+| second cascode of each group | 4/1 µm for each unit | 4/1 µm for each unit |
+| units' drain voltage, second cascode's source | 0.305 V, 0.589 V | 0.223 V, 0.393 V |
+| PMOS source unit, trim share | 7.3/4 µm, a tenth | 10/8 µm, a tenth |
+| unit current at the low Vctrl point | 1.83 µA | 1.17 µA |
+| unit sigma, 100 instances | 2.86 % (3.43 % allowed) | 3.14 % (3.43 % allowed) |
+| mirror-node load, 31 + N gates | 0.47 pF | 0.66 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
-| predicted code-31 supply current | 160 µA | 115 µA |
-| predicted input noise of the quad at 500 kHz | 751 nV/√Hz | 477 nV/√Hz |
-| estimated DC gain at the low, nominal and high Vctrl points | 34.3, 46.3, 50.4 dB | 11.0, 24.8, 29.6 dB |
+| predicted code-31 supply current | 151 µA | 113 µA |
+| predicted input noise of the quad at 500 kHz | 616 nV/√Hz | 389 nV/√Hz |
+| estimated DC gain at the low, nominal and high Vctrl points | 53.9, 64.6, 68.8 dB | 33.0, 46.8, 51.5 dB |
 
-The tail does not follow Vb, so at the low Vctrl point gm falls about four times while the output current stays, and the DC gain falls with it. Equation 7 covers the quad alone, and the noise bench measures 4.0 µV/√Hz (SKY130) and 1.6 µV/√Hz (SG13G2) at tt, most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The ac bench measured a least DC gain of 33.5 dB (SKY130) and 10.4 dB (SG13G2) at tt on the schematic (`signoff sim ac --schematic --corner tt`), at code 1 and the low Vctrl point, against the 40 dB of `dc_gain`. The mirror node limits the gm bandwidth: the sizer's estimate of its pole, N·gm of the input units over the gate load of 31 + N units, is 16.8 MHz (SKY130) and 15.4 MHz (SG13G2), and the ac bench gave 13.3 MHz and 14.6 MHz at code 31 and the low Vctrl point in the same runs, against 20 MHz. The CMFB loop kept 70° (SKY130) and 80° (SG13G2) of phase margin at worst, at code 31. `signoff/pending` gives each unmet row's best figure and the attempts behind it.
+The tail does not follow Vb, so at the low Vctrl point gm falls about five times while the output current stays, and the DC gain falls with it. The second cascode of each group carries the gain there: the sizer's estimate moved from 34 dB to 54 dB on SKY130 with it, and an open-loop run at code 16 and the low point gives 52.7 dB (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop`). A tail that follows Vb in part was tried in the sizer and gained only 1.5 dB, because the quad's strong-inversion term fixes most of the tail at the low point as well. Equation 7 covers the quad alone, and the noise bench measures about five times more (see below), most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The sizer's mirror-node pole, N·gm of the input units over the table gate capacitance of 31 + N units, reads 17.4 MHz (SKY130) and 21.2 MHz (SG13G2) against 25 MHz and more measured at the high Vctrl point at tt, a listed miss of `test_mirror_pole_against_gm_bandwidth`.
 
 ### Benches
 
@@ -165,19 +167,24 @@ Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params`
 | `ac.sp` | the differential gain at 10 mHz for all 31 codes (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs both bodies on behavioural stand-ins whose figures are known by hand, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads 3.1° more margin than the bench, a listed miss, because VCM also drives the Vctrl steering pair.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs both bodies on behavioural stand-ins whose figures are known by hand, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
 
-On the schematic, the sign-offs of `make test` in `.ci/run` on a clean clone of the closing commit measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
+On the schematic, `make signoff` at commit a429389 (SKY130, whose circuit commit d3c5d9c leaves as it was) and `signoff run signoff/ota_sg13g2.toml` at commit d3c5d9c measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
-| gm_ratio | at least 28 | 31.0 (ss_cold) | 30.93 (ff_hot) |
-| gm_dnl | at most 0.5 LSB | 1.6e-5 LSB (ss_cold) | 1.2e-4 LSB (ff_cold) |
-| gm_dnl_mismatch | at most 0.5 LSB | 0.142 LSB (sample 9) | 0.172 LSB (sample 14) |
-| vctrl_range | at least 4 | 4.83 (ss_hot) | 4.81 (ff_hot) |
-| gm_linearity | at most 5 % | 3.64 % (ss_cold) | 1.92 % (ss_hot) |
-| pred_c1, pred_c16, pred_c31 | at most 15 % | 4.1 % | 2.6 % |
+| gm_ratio | at least 28 | 30.97 (ss_cold) | 30.98 (ff_hot) |
+| gm_dnl | at most 0.5 LSB | 0.024 LSB (ss_cold) | 5.1e-4 LSB (ff_hot) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.121 LSB (sample 16) | 0.168 LSB (sample 29) |
+| vctrl_range | at least 4 | 4.53 (ss_hot) | 5.23 (ff_hot) |
+| gm_linearity | at most 5 % | 1.33 % (ff_cold) | 1.93 % (ss_hot) |
+| dc_gain | at least 40 dB | 48.7 dB (ff_cold) | 16.8 dB (ff_hot), unmet |
+| gm_bandwidth | at least 20 MHz | 23.3 MHz (ss_hot) | 44.0 MHz (ss_hot) |
+| cmfb_phase_margin | at least 45° | 65.3° (ss_cold) | 66.2° (ff_cold) |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 8.7 % | 3.2 % |
+| supply_current (stretch) | at most 60 µA | 155.7 µA (ff_hot) | 118.5 µA (ff_hot) |
+| input_noise (stretch) | printed | 2948 nV/√Hz (tt) | 1312 nV/√Hz (tt) |
 
 ## The unit output stage
 
@@ -251,7 +258,7 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 
 ## Sign-off and open items
 
-`signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` include the locked specifications `signoff/ota_sky130.limits.toml` and `signoff/ota_sg13g2.limits.toml`, list the cells with their GDS and schematic, the gm and lin benches, and the planted faults. Until the OTA has a layout, `signoff` measures each row on its schematic as the item `ROW/schematic`, and the row itself stays open for the layout. The limits files are copies of the locked specification and are never edited here. To take in a new version of the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+`signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` include the locked specifications `signoff/ota_sky130.limits.toml` and `signoff/ota_sg13g2.limits.toml`, list the cells with their GDS and schematic, the gm, lin, ac and noise benches, and the planted faults. Until the OTA has a layout, `signoff` measures each row on its schematic as the item `ROW/schematic`, and the row itself stays open for the layout. The limits files are copies of the locked specification and are never edited here. To take in a new version of the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
 `signoff/pending` lists every open item on its own row, with its reason. Rows under `ota_sky130:` and `ota_sg13g2:` are items that `signoff` judges and that are not met yet. Rows under `paltrim:` are parts of the specification that `signoff` does not judge or that are not built yet, among them the stretch rows, the planted faults of the layout and the later releases. CI prints the list at the end of every run, and no release is cut while it holds a row.
 
@@ -260,10 +267,10 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
 | `msb_group_halved_ratio`, `msb_group_halved_dnl` | `tests/faults/msb_group_halved.patch` gives the 16-stage group 8 stages in the group table | size and netlist of the kit | `spec:gm_ratio` and `spec:gm_dnl` |
-| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none | the command `python3 -m paltrim size --kit KIT`, which stops at the budget term `quad strong inversion` |
+| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none on SKY130, size and netlist on SG13G2 | on SKY130 the command `python3 -m paltrim size --kit sky130`, which stops at the budget term `quad strong inversion`; on SG13G2 `spec:pred_c16` |
 | `sizer_k_inverted_fixed_quad` | the same patch | none | the command `python3 -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
 
-Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves M3 and M4 without their strong-inversion margin, so on both kits the patched sizer refuses its own quad and builds nothing to measure. The first entry shows the refusal, the second that the patched K function misses a fixed W/L = 4 quad's operating point.
+Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves the SKY130 quad (W/L 0.62) without its strong-inversion margin, so the patched sizer refuses its own quad and builds nothing to measure. The SG13G2 quad is near square (W/L 0.98) with six input units, so there the patched sizer completes, draws 3.05/3 µm and predicts it within 0.2 %, and the `pred_c16` entry is a listed miss on the pending list. The second entry shows on both kits that the patched K function misses a fixed W/L = 4 quad's operating point.
 
 ## Tests and CI
 
