@@ -151,7 +151,7 @@ def check_ac_log(log, params):
     for code, *measured in rows:
         expected = [gain_db(params, int(code), point) for point in POINTS]
         assert measured == pytest.approx(expected, abs=1e-4), f"gain at code {code}"
-    print(f"gain_min_db {printed['gain_min_db']:.4f} printed, {hand['gain_min_db']:.4f} by hand")
+    print(f"gain_min_db {printed['gain_min_db']:.4f} printed, {hand['gain_min_db']:.4f} from the formula")
     assert printed["gain_min_db"] == pytest.approx(hand["gain_min_db"], abs=1e-4)
 
     # gm bandwidth at each point, and the least
@@ -160,7 +160,7 @@ def check_ac_log(log, params):
     for point in POINTS:
         expected = params[f"bw_{point}"]
         assert bandwidth[point] == pytest.approx(expected, rel=BANDWIDTH_REL), f"gm bandwidth, vctrl_{point}"
-    print(f"gm_bw_c31_mhz {printed['gm_bw_c31_mhz']:.4f} printed, {hand['gm_bw_c31_mhz']:.4f} by hand")
+    print(f"gm_bw_c31_mhz {printed['gm_bw_c31_mhz']:.4f} printed, {hand['gm_bw_c31_mhz']:.4f} from the formula")
     assert printed["gm_bw_c31_mhz"] == pytest.approx(hand["gm_bw_c31_mhz"], rel=BANDWIDTH_REL)
 
     # CMFB unity frequency and margin at each case, and the least margin
@@ -170,10 +170,10 @@ def check_ac_log(log, params):
         expected_unity, expected_margin = cmfb_loop(params, code, point)
         assert unity == pytest.approx(expected_unity, rel=UNITY_REL), f"CMFB unity, code {code}, vctrl_{point}"
         assert margin == pytest.approx(expected_margin, abs=MARGIN_ABS), f"CMFB margin, code {code}, vctrl_{point}"
-    print(f"cmfb_pm_deg {printed['cmfb_pm_deg']:.3f} printed, {hand['cmfb_pm_deg']:.3f} by hand")
+    print(f"cmfb_pm_deg {printed['cmfb_pm_deg']:.3f} printed, {hand['cmfb_pm_deg']:.3f} from the formula")
     assert printed["cmfb_pm_deg"] == pytest.approx(hand["cmfb_pm_deg"], abs=MARGIN_ABS)
 
-    print(f"idd_c31_ua {printed['idd_c31_ua']:.4f} printed, {hand['idd_c31_ua']:.4f} by hand")
+    print(f"idd_c31_ua {printed['idd_c31_ua']:.4f} printed, {hand['idd_c31_ua']:.4f} from the formula")
     assert printed["idd_c31_ua"] == pytest.approx(hand["idd_c31_ua"], rel=1e-6)
     return printed
 
@@ -259,7 +259,7 @@ def test_ac_figure_past_limit(tmp_path, changes, figure, expected):
     code, log = run_body(tmp_path, "ac", changes)
     assert code == 0
     printed = check_ac_log(log, params)
-    print(f"{figure} = {printed[figure]:.4f} printed, {hand[figure]:.4f} by hand, limit {LIMITS[figure]}")
+    print(f"{figure} = {printed[figure]:.4f} printed, {hand[figure]:.4f} from the formula, limit {LIMITS[figure]}")
     assert [name for name in AC_FIGURES if not passes(name, printed[name])] == [figure]
 
 
@@ -307,7 +307,7 @@ def test_noise_by_hand(tmp_path, changes):
     code, log = run_body(tmp_path, "noise", changes)
     assert code == 0
     printed = figures(log)
-    print(f"vn_500k_nv {printed.get('vn_500k_nv')} printed, {noise_nv(params):.6f} by hand")
+    print(f"vn_500k_nv {printed.get('vn_500k_nv')} printed, {noise_nv(params):.6f} from the formula")
     assert printed["vn_500k_nv"] == pytest.approx(noise_nv(params), rel=1e-4)
 
 

@@ -361,8 +361,8 @@ def test_dc_gain_estimate_against_open_loop(sky130, built_sizing, tmp_path):
 
 # Mirror-node pole estimate against the gm bandwidth of an AC sweep. With equal loads on the four
 # quad gates the mirror node sets the bandwidth at the high Vctrl point, where Vb is largest.
-@pytest.mark.xfail(strict=True, reason="the sweep falls 3 dB near 25 MHz on both kits against estimates of 17.4 MHz "
-                                       "(SKY130) and 15.4 MHz (SG13G2), which take the whole table cgg of every gate "
+@pytest.mark.xfail(strict=True, reason="the sweep falls 3 dB at 25 MHz (SKY130) and near 60 MHz (SG13G2) against "
+                                       "estimates of 17.4 and 21.2 MHz, which take the whole table cgg of every gate "
                                        "on the mirror node")
 @pytest.mark.parametrize("kit", KITS)
 def test_mirror_pole_against_gm_bandwidth(kit, built_sizing, tmp_path):

@@ -1,7 +1,7 @@
 * Behavioural OTA stand-in for the bench measurement tests
 
 * Test fixture only. The deck sets every figure through global parameters, so that the test
-* can work it out by hand: gm_LEVEL (S per code step), bw_LEVEL and cm_LEVEL (Hz), bw_tilt,
+* computes it in closed form: gm_LEVEL (S per code step), bw_LEVEL and cm_LEVEL (Hz), bw_tilt,
 * cm_tilt, gcm, gd, rout, rout_noisy, idd_fixed, idd_code, idd_vctrl, rbias, and split_low and
 * split_high between the three Vctrl points.
 .subckt ota VDD VSS INP INN OUTP OUTN VCM VCTRL IBIAS B0 B1 B2 B3 B4
