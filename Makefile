@@ -62,8 +62,9 @@ test: build
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory signoff
 
+# One worker per core, each test file on one worker so that a file's bench runs once
 pytest: | $(STAMP)
-	$(TIMED) pytest $(PYTHON) -m pytest
+	$(TIMED) pytest $(PYTHON) -m pytest -n $$(nproc) --dist loadfile
 
 # Both sign-offs side by side, each with its own log and wall time; either failing fails the target
 signoff: build

@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was read against the specification in three reviews. The first named its findings D1 to D13, the second added R1 and the third R2 to R6. This record gives, for each finding, the test or run that covers it now, or says that it is open and which step of the plan's order of work will cover it. The steps are: 1 primitives and the unit output stage, 2 the simulation runner, device tables and mismatch data, 3 the sizer, the whole-OTA netlist and the gm and lin benches, 4 the ac and noise benches, 5 the SKY130 layout with its structure check and faults, 6 the SG13G2 layout, 7 the trim study, 8 the studies and later releases.
+The plan was read against the specification in four reviews. The first named its findings D1 to D13, the second added R1, the third R2 to R6 and the fourth R7 to R11. This record gives, for each finding, the test or run that covers it now, or says that it is open and which step of the plan's order of work will cover it. The steps are: 1 primitives and the unit output stage, 2 the simulation runner, device tables and mismatch data, 3 the sizer, the whole-OTA netlist and the gm and lin benches, 4 the ac and noise benches, 5 the SKY130 layout with its structure check and faults, 6 the SG13G2 layout, 7 the trim study, 8 the studies and later releases.
 
 The tests named here live in ``tests/``. ``make test`` runs all of them after ``make`` has built the tables of both kits, and ``.ci/run`` runs ``make test`` on a clean clone. Figures credited to ``make signoff`` come from the two sign-offs that it runs side by side, at the commit named, and sizing figures from the ``sizing.json`` that its build wrote.
 
@@ -29,7 +29,7 @@ Findings
      - Covered. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, and ``.ci/run`` prints every step's time. The budget is measured with ``taskset -c 0,1 bash .ci/run`` on a clean clone and given in the closing note of each issue.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
-     - Covered. The gm bench steps B0 to B4 and VCTRL as sources with ``alter`` and reads gm from a 1 kHz ``.ac`` point after its operating point. ``test_benches.py::test_gm_against_dc_difference`` compares that gm with a DC difference of the output currents at ±10 mV.
+     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm and lin benches sweep the states in one DC sweep. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient staircase. ``test_bench_starts.py`` holds ``.ac`` points from the start to points solved from scratch on both kits and the SG13G2 sweep to an ``.ac`` point at every code and Vctrl point, within 1e-4. ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and both gm and lin paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
      - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 155.7 µA (SKY130, ``make signoff`` at commit a429389) and 118.5 µA (SG13G2, ``signoff run`` at commit d3c5d9c) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
@@ -50,7 +50,7 @@ Findings
      - Covered. ``paltrim/spice.py`` reads the log of every run and fails on a singular matrix, failed gmin or source stepping, a transient operating point, an error line, a non-zero exit status, a missing or non-finite vector and a plot that its analysis did not leave. ``test_spice.py`` runs a deck in ``tests/cases/spice/`` for each of these, two of which show their message alone, and one good run.
    * - D12
      - One shared deck cannot find its kit's parameters
-     - Covered. ``benches/KIT/gm.sp`` and ``lin.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values into ``bench.params``. The pred rows are measured at tt on both kits.
+     - Covered. ``benches/KIT/NAME.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values, the start point and the switch ``dc_restarts`` into ``bench.params``. The pred rows are measured at tt on both kits. ``test_netlist.py::test_bench_start_point`` and ``test_dc_restarts_follow_the_start_up`` check the start point and the switch.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
      - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 65.3° (SKY130, ss_cold, commit a429389) and 66.2° (SG13G2, ff_cold, commit d3c5d9c) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
@@ -72,6 +72,21 @@ Findings
    * - R6
      - Fault builds would remake the tables
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.
+   * - R7
+     - No correctly drawn mirror array could pass the centroid rule
+     - Open. The structure check and the mirror array come with the SKY130 layout (step 5), with both column parities as cases that must pass. The check stands on the pending list as ``paltrim:layout_check``.
+   * - R8
+     - The tuning-ratio rule could not fail
+     - Open. The sizer does not yet predict the sigma of Vb or hold the ratio with the offset in both signs. That is the next repair before step 5.
+   * - R9
+     - The low-Vctrl gm bandwidth rests on g1 matching g3, which the layout did not match
+     - Open for the layout (step 5). On the schematic, off copies of the steered sinks load g3 and g4 as the sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits.
+   * - R10
+     - A 20 % tolerance on the a1 load was looser than the bandwidth margin
+     - Open for the layout (step 5), where the extracted a1 and a2 wiring of the array is added to the schematic OTA.
+   * - R11
+     - The span work would break the pytest budget and judge the pred rows itself
+     - Open. The span work is the third repair before step 5.
 
 Filter capacitors give the CMFB no common-mode load (R1)
 --------------------------------------------------------

@@ -1,5 +1,6 @@
 # Device table and mismatch lookup
 
+import bisect
 import json
 import math
 import zipfile
@@ -19,6 +20,9 @@ FIGURES = ("sigma_id_pct", "sigma_vgs_mv")
 
 # Finer Vgs steps for the inverse lookups, between the table's own
 INVERSE_SUBSTEPS = 8
+
+# Lower and upper edge of a cell along Vgs
+EDGES = np.array([[0], [1]])
 
 
 class TableError(PaltrimError):
@@ -40,6 +44,10 @@ def _within(axis, value, low, high, where=""):
     if not low - tolerance <= value <= high + tolerance:
         _refuse(axis, value, low, high, where)
     return min(max(value, low), high)
+
+
+def _scalar(value):
+    return isinstance(value, (int, float)) or np.ndim(value) == 0
 
 
 def check_arrays(axes, corners, arrays):
@@ -76,57 +84,122 @@ class Tables:
         self.corners = [tuple(corner) for corner in corners]
         self.arrays = arrays
         self._names = [name for name, _, _ in self.corners]
-        self._interpolators = {}
+        self._grids = {}
         fault = check_arrays(self.axes, self.corners, arrays)
         if fault:
             raise TableError(f"tables of kit {kit}: {fault}")
+
+        # Interpolate in log L and 1/W, with the widths rising
+        width = self.axes["width"]
+        self.points = (np.log(self.axes["length"]), 1.0 / width[::-1], self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
+        self._ranges = {name: (float(values[0]), float(values[-1])) for name, values in self.axes.items()}
+
+        # Keep the inner points, lower edges and widths of the cells on each axis. A search over
+        # the inner points alone gives the cell that scipy takes, the last one at the top end.
+        self._cells = [(points[1:-1], points[:-1], np.diff(points)) for points in self.points]
+        self._cell_lists = [tuple(part.tolist() for part in parts) for parts in self._cells]
 
     def _corner(self, corner):
         if corner not in self._names:
             raise RangeError(f"no table point '{corner}' (points: {', '.join(self._names)})")
         return self._names.index(corner)
 
-    def _interpolator(self, device, quantity, corner):
+    def grid_values(self, device, quantity, corner):
+        """The table of one quantity at one point, on the axes of self.points."""
         key = (device, quantity, corner)
-        if key not in self._interpolators:
+        if key not in self._grids:
             if device not in MOS_ROLES:
                 raise RangeError(f"no device '{device}' in the tables (devices: {', '.join(MOS_ROLES)})")
             if quantity not in QUANTITIES:
                 raise RangeError(f"no quantity '{quantity}' in the tables (quantities: {', '.join(QUANTITIES)})")
             values = np.asarray(self.arrays[f"{device}/{quantity}"][self._corner(corner)], dtype=float)
 
-            # Interpolate the log of each quantity per width, in 1/W and in log L. Where leakage
-            # drives the current, gm or gmb can turn negative; those points become NaN, so any
-            # lookup that leans on them comes back NaN and is refused.
-            width = self.axes["width"]
+            # Interpolate the log of each quantity per width. Where leakage drives the current,
+            # gm or gmb can turn negative; those points become NaN, so any lookup that leans on
+            # them comes back NaN and is refused.
             if quantity in PER_WIDTH:
-                per_width = values / width[None, :, None, None, None]
+                per_width = values / self.axes["width"][None, :, None, None, None]
                 values = np.log(np.where(per_width > 0, per_width, np.nan))
-            points = (np.log(self.axes["length"]), 1.0 / width[::-1], self.axes["vsb"], self.axes["vds"], self.axes["vgs"])
-            self._interpolators[key] = RegularGridInterpolator(points, values[:, ::-1])
-        return self._interpolators[key]
+            self._grids[key] = np.ascontiguousarray(values[:, ::-1])
+        return self._grids[key]
+
+    def _cell(self, length, width, vsb, vds):
+        """The cell around one point on the four outer axes, and the weights of its 16 corners."""
+        cell = []
+        weights = [1.0]
+        coordinates = (math.log(length), float(1.0 / width), float(vsb), float(vds))
+        for (inner, lower, steps), coordinate in zip(self._cell_lists[:4], coordinates):
+            index = bisect.bisect_right(inner, coordinate)
+            share = (coordinate - lower[index]) / steps[index]
+            cell.append(slice(index, index + 2))
+            weights = [weight * factor for weight in weights for factor in (1 - share, share)]
+        return tuple(cell), weights
 
     def curve(self, device, quantity, corner, length, width, vgs, vds, vsb):
-        """A quantity along the array VGS, with NaN where the table holds no positive value."""
-        if any(np.ndim(value) for value in (length, width, vds, vsb)):
+        """A quantity along the array VGS, with NaN where the table holds no positive value.
+
+        The interpolation on self.points takes every product and sum in the order of scipy's
+        RegularGridInterpolator, which this replaces. Every corner of a cell enters the sum even
+        at zero weight, so a NaN corner makes the value NaN.
+        """
+        if not all(_scalar(value) for value in (length, width, vds, vsb)):
             raise ValueError("only Vgs may be an array in a table lookup")
-        interpolator = self._interpolator(device, quantity, corner)
-        axes = self.axes
-        length = _within("length", length, axes["length"][0], axes["length"][-1])
-        width = _within("width", width, axes["width"][0], axes["width"][-1])
-        vsb = _within("vsb", vsb, axes["vsb"][0], axes["vsb"][-1])
-        vds = _within("vds", vds, axes["vds"][0], axes["vds"][-1])
+        values = self.grid_values(device, quantity, corner)
+        ranges = self._ranges
+        length = _within("length", length, *ranges["length"])
+        width = _within("width", width, *ranges["width"])
+        vsb = _within("vsb", vsb, *ranges["vsb"])
+        vds = _within("vds", vds, *ranges["vds"])
+        cell, weights = self._cell(length, width, vsb, vds)
+        if isinstance(vgs, (int, float)):
+            sums = np.array([self._point(values[cell], weights, _within("vgs", vgs, *ranges["vgs"]))])
+        else:
+            sums = self._points(values[cell], weights, vgs)
+        return np.exp(sums) * width if quantity in PER_WIDTH else sums
+
+    def _point(self, block, weights, vgs):
+        """The weighted sum over one cell at a single Vgs, in plain floats."""
+        inner, lower, steps = self._cell_lists[4]
+        index = bisect.bisect_right(inner, vgs)
+        share = (vgs - lower[index]) / steps[index]
+        corners = block[..., index:index + 2].ravel().tolist()
+        factors = [weight * factor for weight in weights for factor in (1 - share, share)]
+        total = 0.0
+        for corner, factor in zip(corners, factors):
+            total += corner * factor
+        return total
+
+    def _points(self, block, weights, vgs):
+        """The weighted sums over one cell along an array of Vgs."""
         vgs = np.atleast_1d(np.asarray(vgs, dtype=float))
-        low, high = axes["vgs"][0], axes["vgs"][-1]
+        if vgs.ndim != 1:
+            raise ValueError("Vgs must be a number or a one-dimensional array in a table lookup")
+        if vgs.size == 0:
+            return vgs
+        low, high = self._ranges["vgs"]
         tolerance = 1e-9 * max(1.0, abs(low), abs(high))
-        outside = (vgs < low - tolerance) | (vgs > high + tolerance) | np.isnan(vgs)
-        if outside.any():
-            _refuse("vgs", float(vgs[outside][0]), low, high)
-        vgs = np.clip(vgs, low, high)
-        points = np.column_stack([np.full(vgs.size, math.log(length)), np.full(vgs.size, 1.0 / width),
-                                  np.full(vgs.size, vsb), np.full(vgs.size, vds), vgs])
-        values = interpolator(points)
-        return np.exp(values) * width if quantity in PER_WIDTH else values
+        lowest, highest = vgs.min(), vgs.max()
+        if not low - tolerance <= lowest <= highest <= high + tolerance:
+            inside = (vgs >= low - tolerance) & (vgs <= high + tolerance)
+            _refuse("vgs", float(vgs[~inside][0]), low, high)
+        if lowest < low or highest > high:
+            vgs = np.clip(vgs, low, high)
+
+        # Find the Vgs cell of each point
+        inner, lower, steps = self._cells[4]
+        index = np.searchsorted(inner, vgs, side="right")
+        share = (vgs - lower[index]) / steps[index]
+
+        # Weigh the 32 corners of each cell
+        corners = np.take(block.reshape(16, -1), index + EDGES, axis=1)
+        factors = np.array(weights)[:, None, None] * np.array((1 - share, share))
+        terms = (corners * factors).reshape(32, -1)
+
+        # Add the corners one at a time in scipy's order. A sum down the rows does that, but a
+        # single column is summed pairwise, so one Vgs alone is accumulated instead.
+        if terms.shape[1] > 1:
+            return np.add.reduce(terms, axis=0)
+        return np.add.accumulate(terms, axis=0)[-1]
 
     def value(self, device, quantity, corner, length, width, vgs, vds, vsb):
         """One quantity by interpolation; VGS may be an array. Refuses a point outside the grid."""

@@ -1,9 +1,11 @@
 # Netlists written from templates
 
+import re
 from pathlib import Path
 
 import jinja2
 
+from .errors import PaltrimError
 from .layout import sampler
 from .layout.primitives import check_mosfet
 from .layout.unit_stage import tile_ports
@@ -44,6 +46,20 @@ def bench_params(kit, sizing, source):
     for point, name in (("low", "low"), ("nominal", "nom"), ("high", "high")):
         values = sizing["predicted"]["gm"][point]
         lines.append(".param " + " ".join(f"gm_pred_c{code}_{name}={values[code]:.6g}" for code in ("1", "16", "31")))
+
+    # In HSPICE compatibility ngspice solves every point of a DC sweep from scratch, so there
+    # the benches take one .ac point for each state instead of sweeping through the states
+    restarts = any(re.search(r"ngbehavior\s*=\s*\w*hs", line) for line in kit.spice_init)
+    lines += [f"* DC sweep points {'are each solved from scratch' if restarts else 'start from the one before'} "
+              f"under this kit's ngspice start-up", f".param dc_restarts={int(restarts)}"]
+
+    # Without a start, every operating point of the cell falls back to gmin stepping
+    start = sizing["confirmation"]["operating_point"].get("start")
+    if not start:
+        raise PaltrimError(f"{source} holds no start point for the benches; rerun python -m paltrim size "
+                           f"--kit {kit.name}")
+    lines += ["* operating points start from the sizer's confirmation point (tt, code 16, nominal Vctrl) on Xdut",
+              ".nodeset " + " ".join(f"v(xdut.{net})={value:.4g}" for net, value in start.items())]
     return "\n".join(lines) + "\n"
 
 

@@ -12,7 +12,7 @@ from .errors import PaltrimError
 from .files import write_file
 from .lookup import RangeError
 
-FORMAT = 1
+FORMAT = 2
 GROUPS = (1, 2, 4, 8, 16)
 CODES = (1, 16, 31)
 POINTS = ("low", "nominal", "high")
@@ -29,6 +29,11 @@ DNL_LIMIT = 0.5
 
 # Share of its saturation voltage that the buffer device above the mirror input keeps
 BUFFER_SHARE = 0.5
+
+# Nets of the OTA that barely move with the code, recorded at the confirmation point as the
+# start of every bench's operating points
+START_NETS = ("vbn", "vbv", "vcasc", "cascode_foot", "vcasc_top", "top_foot", "vcascp", "pbias", "tail", "steer",
+              "steer_a", "g1", "g2", "g3", "g4", "d1", "d2", "a1", "a2", "cmfb", "sense", "ct1", "ct2")
 
 SIZING_KEYS = ("vcm", "ibias", "vctrl", "devices", "input_units", "groups", "compensation", "unit_stage",
                "predicted", "budget", "confirmation")
@@ -729,7 +734,9 @@ def confirm(kit, sizing, netlist, tables, build="build"):
     """One operating point of the whole OTA at code 16 and the nominal Vctrl point."""
     probes = {"m1": kit.probe("pmos", "xota.xm1", "id"), "m3": kit.probe("pmos", "xota.xm3", "id"),
               "unit": kit.probe("nmos", "xota.x1_4_0.xm7a", "id")}
-    nodes = ["v(xota.g1)", "v(xota.g3)", "v(xota.tail)", "v(xota.d1)", "v(xota.a1)", "v(xota.vcasc)"]
+    present = {word for line in netlist.splitlines() if line.startswith("X") for word in line.split()[1:]}
+    nets = [net for net in START_NETS if net in present]
+    nodes = [f"v(xota.{net})" for net in nets]
     control = [*spice.save_lines([*nodes, *probes.values(), "i(vop)", "i(von)"]), "op", "ac lin 1 1k 1k"]
     result = spice.run(kit, "size_confirm", _bench(kit, sizing, netlist, 16, sizing["vctrl"]["nominal"]), control,
                        [nodes + list(probes.values()), ["i(vop)", "i(von)"]], process=NOMINAL_CORNER, temp=27.0,
@@ -747,7 +754,8 @@ def confirm(kit, sizing, netlist, tables, build="build"):
                 "unit_current": predicted["unit_current"]["nominal"], "gm_c16": predicted["gm"]["nominal"]["16"]}
     operating = {"run": str(result.deck), "corner": NOMINAL_CORNER, "code": 16, "vctrl": sizing["vctrl"]["nominal"],
                  "simulated": simulated, "predicted": expected,
-                 "error_pct": {key: round(100 * (simulated[key] / value - 1), 2) for key, value in expected.items()}}
+                 "error_pct": {key: round(100 * (simulated[key] / value - 1), 2) for key, value in expected.items()},
+                 "start": {net: round(read[net], 4) for net in nets}}
     return operating
 
 

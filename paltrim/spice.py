@@ -16,6 +16,10 @@ from .errors import PaltrimError
 ANALYSES = {"op": "Operating Point", "dc": "DC transfer characteristic", "ac": "AC Analysis",
             "tran": "Transient Analysis", "noise": "Noise Spectral Density Curves", "tf": "Transfer Function"}
 
+# Every run is bounded by counts, not by time: the Newton iterations of an operating point and
+# of a DC sweep point, and those of a transient time point before its step is cut
+ITERATION_LIMITS = "itl1=100 itl2=50 itl4=10"
+
 # ngspice exits 0 after each of these, so the log is read after every run
 LOG_FAULTS = (
     (re.compile(r"singular matrix", re.I), "the log shows a singular matrix"),
@@ -98,7 +102,7 @@ def deck_text(kit, name, circuit, control, process="tt", temp=27.0, seed=1, mism
     control, analyses = _control_lines(list(control), f"{name}.raw")
     lines = [f"* paltrim run {name} ({kit.name}, {process}, {temp:g} C{', mismatch' if mismatch else ''})",
              *kit.model_lines(process, mismatch),
-             f".option seed={seed}"]
+             f".option seed={seed}", f".options {ITERATION_LIMITS}"]
     if options:
         lines.append(f".options {options}")
     lines += [f".temp {temp:g}", circuit.rstrip("\n"),

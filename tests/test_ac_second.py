@@ -1,5 +1,6 @@
 # OTA ac bench against second measurements
 
+import dataclasses
 import math
 import re
 import shutil
@@ -15,6 +16,9 @@ from conftest import BUILD
 from test_benches import NUMBER, POINTS, figures, signoff_sim, table
 
 ACCURATE = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
+
+# The steps are read to a few per cent, so the transients run at the benches' own tolerances
+STEPPED = "reltol=1e-5 abstol=1e-13"
 
 # Inputs at the common mode and 1 pF from each output to ground
 LOADED = """
@@ -154,10 +158,10 @@ Einn inn vcm vid 0 -0.5
 Voutp outp vcm 0
 Voutn outn vcm 0
 """
-    control = ["tran 0.1n 400n 0 0.1n", "let iout = 0.5 * (i(voutp) - i(voutn))"]
+    control = ["tran 0.1n 400n 0 0.2n", "let iout = 0.5 * (i(voutp) - i(voutn))"]
     print(f"running the Vid step at code 31, vctrl_{point}")
     result = spice.run(sky130, "gm_step", deck(sky130, ac_bench, 31, point, body), control, [["time", "iout"]],
-                       options=ACCURATE, build=tmp_path)
+                       options=STEPPED, build=tmp_path)
     time, current = (np.real(result.plots[0][name]) for name in ("time", "iout"))
 
     # Read the 10 to 90 % rise of the output current
@@ -190,10 +194,10 @@ Vin inn inp 0
 Cp outp 0 1p
 Cn outn 0 1p
 """
-    control = ["tran 0.1n 2u 0 0.2n", "let vocm = 0.5 * (v(outp) + v(outn))"]
+    control = ["tran 0.1n 2u 0 1n", "let vocm = 0.5 * (v(outp) + v(outn))"]
     print(f"running the VCM step at code 31, vctrl_{point}")
     result = spice.run(sky130, "cmfb_step", deck(sky130, ac_bench, 31, point, body), control, [["time", "vocm"]],
-                       options=ACCURATE, build=tmp_path)
+                       options=STEPPED, build=tmp_path)
     time, vocm = (np.real(result.plots[0][name]) for name in ("time", "vocm"))
 
     # Read the overshoot of the output common mode against its final value
@@ -348,3 +352,34 @@ def test_cmfb_margin_against_loop_break(ac_bench, loop_break):
     print(f"code 31, vctrl_{point}: margin {margin:.2f} deg at the break, {bench_margin:.2f} deg from the bench, "
           f"{margin - bench_margin:+.2f} deg apart")
     assert margin == pytest.approx(bench_margin, abs=3)
+
+
+# The gains that the bench reads from the sizer's start point, against .ac points solved from
+# scratch at ngspice's defaults, as the bench read them before, at every code of one Vctrl point
+def test_gains_against_scratch(ac_bench, sky130, tmp_path):
+    column = int(np.argmin(ac_bench.gains.min(axis=0)))
+    point = POINTS[column]
+    params = tmp_path / "bench_scratch.params"
+    params.write_text("".join(line for line in ac_bench.params.read_text().splitlines(keepends=True)
+                              if not line.startswith(".nodeset")))
+    scratch = dataclasses.replace(ac_bench, params=params)
+    body = """
+Vcm vcm 0 {vcm}
+Vic ic 0 {vcm}
+Vid vid 0 dc 0 ac 1
+Einp inp ic vid 0 0.5
+Einn inn ic vid 0 -0.5
+Cp outp 0 1p
+Cn outn 0 1p
+"""
+    control = []
+    for code in range(1, 32):
+        control += [f"alter vb{bit} dc = {sky130.supply if code >> bit & 1 else 0}" for bit in range(5)]
+        control += ["ac lin 1 10m 10m", "let gain = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))"]
+    print(f"running the gain of every code at vctrl_{point} from scratch")
+    result = spice.run(sky130, "gain_scratch", deck(sky130, scratch, 1, point, body), control, [["gain"]] * 31,
+                       build=tmp_path)
+    gains = np.array([float(np.real(plot["gain"][0])) for plot in result.plots])
+    for code, (bench, other) in enumerate(zip(ac_bench.gains[:, column], gains), 1):
+        print(f"code {code}, vctrl_{point}: {bench:.5f} dB from the bench, {other:.5f} dB from scratch")
+    assert ac_bench.gains[:, column] == pytest.approx(gains, abs=1e-3)

@@ -1,4 +1,4 @@
-# Measurement code of the ac and noise bench bodies
+# Measurement code of the bench bodies
 
 import math
 import re
@@ -7,14 +7,19 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
+from paltrim.spice import ITERATION_LIMITS
 
 BODIES = ROOT / "benches" / "common"
 STANDIN = CASES / "benches" / "ota_standin.sp"
 NUMBER = r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?"
 POINTS = ("low", "nom", "high")
 AC_FIGURES = ("gain_min_db", "gm_bw_c31_mhz", "cmfb_pm_deg", "idd_c31_ua")
+GM_FIGURES = ("ratio_31_1", "nonmonotonic_steps", "dnl_lsb", "tune_ratio_c16", "pred_err_c1_pct",
+              "pred_err_c16_pct", "pred_err_c31_pct")
 LIMITS = {"gain_min_db": ("min", 40), "gm_bw_c31_mhz": ("min", 20), "cmfb_pm_deg": ("min", 45),
-          "idd_c31_ua": ("max", 60)}
+          "idd_c31_ua": ("max", 60), "ratio_31_1": ("min", 28), "nonmonotonic_steps": ("max", 0),
+          "dnl_lsb": ("max", 0.5), "tune_ratio_c16": ("min", 4), "pred_err_c1_pct": ("max", 15),
+          "pred_err_c16_pct": ("max", 15), "pred_err_c31_pct": ("max", 15), "gm_dev_pct": ("max", 5)}
 CLOAD = 1e-12
 BOLTZMANN = 1.380649e-23
 KELVIN = 300.15
@@ -30,6 +35,7 @@ BENCH = {"vdd": 1.8, "vcm": 0.9, "ibias": 1e-6, "vctrl_low": 0.8, "vctrl_nom": 0
 STANDIN_DEFAULTS = {
     "rout": 10e6, "rout_noisy": 1, "gd": 0.0,
     "gm_low": 8e-6, "gm_nom": 10e-6, "gm_high": 12e-6,
+    "gm_base": 0.0, "gm_step": 0.0, "step_code": 16, "cubic": 0.0, "cubic_tilt": 0.0,
     "bw_low": 30e6, "bw_nom": 35e6, "bw_high": 40e6, "bw_tilt": 0.5,
     "cm_low": 180e6, "cm_nom": 220e6, "cm_high": 260e6, "cm_tilt": 0.0, "gcm": 1e-3,
     "idd_fixed": 40e-6, "idd_code": 0.4e-6, "idd_vctrl": 2e-6, "rbias": 100e3,
@@ -49,12 +55,14 @@ def run_body(tmp_path, body, changes=None, missing=()):
     params = deck_params(changes, missing)
     lines = [f"* {body} bench body on the behavioural OTA stand-in"]
     lines += [f".param {name}={value!r}" for name, value in params.items()]
+
+    # bound the run by ngspice's own iteration counts
+    lines += [f".options {ITERATION_LIMITS}"]
     lines += [f".include {STANDIN}", f".include {BODIES / f'{body}_body.sp'}", ".end", ""]
     deck = tmp_path / f"{body}.sp"
     deck.write_text("\n".join(lines))
     print(f"running ngspice -b {deck.name} ({body}, changes {changes or {}}, missing {list(missing)})")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
-                          timeout=60)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     (tmp_path / f"{body}.log").write_text(done.stdout + done.stderr)
     return done.returncode, done.stdout
 
@@ -73,10 +81,10 @@ def bandwidth_cases(log):
     return {point: float(value) for point, value in re.findall(rf"(?m)^gm_bw_case vctrl_(\w+) ({NUMBER}) Hz$", log)}
 
 
-def gain_table(log):
-    """Rows of code, low, nom and high from the printed gain table."""
+def code_table(log, heading):
+    """Rows of code, low, nom and high from the printed table whose first vector is HEADING."""
     lines = log.splitlines()
-    start = next(number for number, line in enumerate(lines) if line.split()[:2] == ["Index", "gain_code"])
+    start = next(number for number, line in enumerate(lines) if line.split()[:2] == ["Index", heading])
     rows = []
     for line in lines[start + 2:]:
         if not re.fullmatch(rf"\d+(\s+{NUMBER})+\s*", line):
@@ -146,7 +154,7 @@ def check_ac_log(log, params):
     hand = hand_figures(params)
 
     # gain table and its least value
-    rows = gain_table(log)
+    rows = code_table(log, "gain_code")
     assert [row[0] for row in rows] == list(range(1, 32))
     for code, *measured in rows:
         expected = [gain_db(params, int(code), point) for point in POINTS]
@@ -320,3 +328,352 @@ def test_noise_without_source(tmp_path):
     code, log = run_body(tmp_path, "noise", {"rout_noisy": 0})
     expect_failure(code, log)
     assert "Error: no input-referred noise at 500 kHz" in log
+
+
+# gm bench
+# The stand-in's gm rises 4, 10 and 20 uS per code at the three points, on a base of 0.2 uS,
+# with an extra 0.5 uS from code 16 up. Each prediction is off the stand-in's gm by its spread.
+GM_STANDIN = {"gm_low": 4e-6, "gm_nom": 10e-6, "gm_high": 20e-6, "gm_base": 0.2e-6, "gm_step": 0.5e-6}
+PRED_CODES = (1, 16, 31)
+PRED_SPREAD = {(1, "low"): 0.05, (1, "nom"): -0.03, (1, "high"): 0.02,
+               (16, "low"): -0.04, (16, "nom"): 0.06, (16, "high"): 0.01,
+               (31, "low"): 0.03, (31, "nom"): 0.02, (31, "high"): -0.07}
+
+# The ac path reads gm at 1 kHz, 1.1e-9 below its DC value at a 30 MHz gm pole. Without the
+# cubic term the stand-in is linear in Vid, so the dc path reads it to rounding.
+GM_PATHS = {"ac": 1, "dc": 0}
+GM_TOLERANCE = {"ratio_31_1": {"rel": 1e-8}, "nonmonotonic_steps": {"abs": 1e-9}, "dnl_lsb": {"abs": 1e-7},
+                "tune_ratio_c16": {"rel": 1e-8}, "pred_err_c1_pct": {"abs": 1e-6},
+                "pred_err_c16_pct": {"abs": 1e-6}, "pred_err_c31_pct": {"abs": 1e-6}}
+GM_REL = 1e-8
+
+
+def gm_value(params, code, point):
+    """Small-signal gm of the stand-in at Vid = 0, with its sign."""
+    gm = code * params[f"gm_{point}"] + params["gm_base"]
+    return gm + params["gm_step"] if code >= params["step_code"] else gm
+
+
+def gm_changes(changes=None, spread=None, path=1):
+    """Stand-in CHANGES over GM_STANDIN, predictions off its gm by SPREAD, and the gm path."""
+    stand_in = {**GM_STANDIN, **(changes or {})}
+    params = deck_params(stand_in)
+    predictions = {f"gm_pred_c{code}_{point}": abs(gm_value(params, code, point)) * (1 + share)
+                   for (code, point), share in {**PRED_SPREAD, **(spread or {})}.items()}
+    return {**stand_in, **predictions, "dc_restarts": path}
+
+
+def point_figures(params, point):
+    """Ratio, falling steps and DNL over the codes at one Vctrl point."""
+    gm = [abs(gm_value(params, code, point)) for code in range(1, 32)]
+    rise = [upper - lower for lower, upper in zip(gm, gm[1:])]
+    lsb = (gm[30] - gm[0]) / 30
+    return {"ratio": gm[30] / gm[0], "falling": sum(step <= 0 for step in rise),
+            "dnl": max(abs(step - lsb) for step in rise) / abs(lsb)}
+
+
+def gm_figures(params):
+    """The seven gm figures, each the worst over the three Vctrl points."""
+    points = {point: point_figures(params, point) for point in POINTS}
+    gm_c16 = {point: abs(gm_value(params, 16, point)) for point in POINTS}
+    result = {
+        "ratio_31_1": min(points[point]["ratio"] for point in POINTS),
+        "nonmonotonic_steps": sum(points[point]["falling"] for point in POINTS),
+        "dnl_lsb": max(points[point]["dnl"] for point in POINTS),
+        "tune_ratio_c16": gm_c16["high"] / gm_c16["low"],
+    }
+    for code in PRED_CODES:
+        errors = [abs(abs(gm_value(params, code, point)) / params[f"gm_pred_c{code}_{point}"] - 1)
+                  for point in POINTS]
+        result[f"pred_err_c{code}_pct"] = 100 * max(errors)
+    return result
+
+
+def pred_error_pct(spread):
+    # gm / pred - 1 for a prediction of gm (1 + s)
+    return 100 * abs(spread) / (1 + spread)
+
+
+def check_gm_log(log, params):
+    """Compare every gm table row and printed figure with the closed form."""
+    printed = figures(log)
+    assert set(GM_FIGURES) <= set(printed), f"missing figures, printed {printed}"
+
+    # gm table with its sign
+    rows = code_table(log, "gm_code")
+    assert [row[0] for row in rows] == list(range(1, 32))
+    for code, *measured in rows:
+        expected = [gm_value(params, int(code), point) for point in POINTS]
+        assert measured == pytest.approx(expected, rel=GM_REL), f"gm at code {code}"
+
+    # figures over the three points
+    expected = gm_figures(params)
+    for name in GM_FIGURES:
+        print(f"{name} {printed[name]:.8g} printed, {expected[name]:.8g} from the formula")
+        assert printed[name] == pytest.approx(expected[name], **GM_TOLERANCE[name]), name
+    return printed
+
+
+def run_gm(tmp_path, changes=None, spread=None):
+    """Run the gm body through both gm paths, check each, and return the figures of the ac path."""
+    printed = {}
+    for name, path in GM_PATHS.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        deck_changes = gm_changes(changes, spread, path)
+        code, log = run_body(folder, "gm", deck_changes)
+        assert code == 0, f"{name} path exit code"
+        printed[name] = check_gm_log(log, deck_params(deck_changes))
+
+    # compare the paths
+    for name in GM_FIGURES:
+        assert printed["dc"][name] == pytest.approx(printed["ac"][name], **GM_TOLERANCE[name]), name
+    return printed["ac"]
+
+
+def failing(values):
+    return [name for name in GM_FIGURES if not passes(name, values[name])]
+
+
+def test_gm_figures_from_formula(tmp_path):
+    # ratio (124 + 0.7) / 4.2 at vctrl_low, DNL 29 x 0.5 / 120.5 there, tune 320.7 / 64.7
+    expected = {"ratio_31_1": 29.6905, "nonmonotonic_steps": 0, "dnl_lsb": 0.12033, "tune_ratio_c16": 4.95672,
+                "pred_err_c1_pct": pred_error_pct(0.05), "pred_err_c16_pct": pred_error_pct(0.06),
+                "pred_err_c31_pct": pred_error_pct(-0.07)}
+    closed = gm_figures(deck_params(gm_changes()))
+    assert closed == pytest.approx(expected, abs=1e-4)
+
+    printed = run_gm(tmp_path)
+    assert failing(printed) == []
+
+
+# each figure just on the failing side of its limit, the others passing
+@pytest.mark.parametrize("changes, spread, figures_failing, value", [
+    # (124.5 + 0.467) / 4.467 at vctrl_low
+    ({"gm_base": 0.467e-6}, None, ["ratio_31_1"], 27.9756),
+    # 29 x 2.13 / (120 + 2.13) at vctrl_low, a wide step at code 16
+    ({"gm_step": 2.13e-6}, None, ["dnl_lsb"], 0.50577),
+    # 29 x 2.04 / (120 - 2.04), a narrow step
+    ({"gm_step": -2.04e-6}, None, ["dnl_lsb"], 0.50153),
+    # code 16 falls by 0.5 uS at vctrl_low alone; a flat or falling step is a DNL of 1 LSB or more
+    ({"gm_step": -4.5e-6}, None, ["nonmonotonic_steps", "dnl_lsb"], 1),
+    # (16 x 16.05 + 0.7) / 64.7
+    ({"gm_high": 16.05e-6}, None, ["tune_ratio_c16"], 3.97991),
+    ({}, {(1, "low"): 0.178}, ["pred_err_c1_pct"], pred_error_pct(0.178)),
+    ({}, {(16, "nom"): -0.1312}, ["pred_err_c16_pct"], pred_error_pct(-0.1312)),
+    ({}, {(31, "high"): 0.178}, ["pred_err_c31_pct"], pred_error_pct(0.178)),
+], ids=["ratio", "dnl_wide", "dnl_narrow", "falling_step", "tune_ratio", "pred_c1", "pred_c16", "pred_c31"])
+def test_gm_figure_past_limit(tmp_path, changes, spread, figures_failing, value):
+    closed = gm_figures(deck_params(gm_changes(changes, spread)))
+    assert closed[figures_failing[0]] == pytest.approx(value, abs=1e-4)
+    assert failing(closed) == figures_failing
+
+    printed = run_gm(tmp_path, changes, spread)
+    print(f"failing {failing(printed)}, limits {[LIMITS[name] for name in figures_failing]}")
+    assert failing(printed) == figures_failing
+
+
+# Reverse the gm over the points so that ratio and DNL are worst at vctrl_high. The tune ratio
+# is gm_high over gm_low at code 16, so it falls to 64.7 / 320.7 and fails.
+@pytest.mark.parametrize("changes, spread, worst, tune", [
+    ({}, {}, {"ratio": "low", "dnl": "low", 1: "low", 31: "high"}, 4.95672),
+    ({"gm_low": 20e-6, "gm_high": 4e-6},
+     {(1, "low"): 0.02, (1, "high"): 0.05, (31, "low"): -0.07, (31, "high"): 0.03},
+     {"ratio": "high", "dnl": "high", 1: "high", 31: "low"}, 0.20175),
+], ids=["rising_gm", "falling_gm"])
+def test_gm_worst_point(tmp_path, changes, spread, worst, tune):
+    params = deck_params(gm_changes(changes, spread))
+    points = {point: point_figures(params, point) for point in POINTS}
+    errors = {code: {point: abs(abs(gm_value(params, code, point)) / params[f"gm_pred_c{code}_{point}"] - 1)
+                     for point in POINTS} for code in (1, 31)}
+    assert min(POINTS, key=lambda point: points[point]["ratio"]) == worst["ratio"]
+    assert max(POINTS, key=lambda point: points[point]["dnl"]) == worst["dnl"]
+    assert max(POINTS, key=errors[1].get) == worst[1]
+    assert max(POINTS, key=errors[31].get) == worst[31]
+
+    printed = run_gm(tmp_path, changes, spread)
+    assert printed["ratio_31_1"] == pytest.approx(points[worst["ratio"]]["ratio"], rel=1e-8)
+    assert printed["dnl_lsb"] == pytest.approx(points[worst["dnl"]]["dnl"], abs=1e-7)
+    assert printed["pred_err_c1_pct"] == pytest.approx(100 * errors[1][worst[1]], abs=1e-6)
+    assert printed["pred_err_c31_pct"] == pytest.approx(100 * errors[31][worst[31]], abs=1e-6)
+    assert printed["tune_ratio_c16"] == pytest.approx(tune, abs=1e-5)
+
+
+# a falling step at code 16 where gm rises less per code than the step takes away
+@pytest.mark.parametrize("step, count", [(-4.5e-6, 1), (-12e-6, 2), (-21e-6, 3)],
+                         ids=["low", "low_nom", "all_points"])
+def test_gm_falling_steps(tmp_path, step, count):
+    printed = run_gm(tmp_path, {"gm_step": step})
+    assert printed["nonmonotonic_steps"] == count
+
+
+# gm of one sign everywhere is read by its magnitude
+def test_gm_inverted_sign(tmp_path):
+    inverted = {name: -value for name, value in GM_STANDIN.items() if name.startswith("gm_")}
+    printed = run_gm(tmp_path, inverted)
+    assert printed == pytest.approx(gm_figures(deck_params(gm_changes())), rel=1e-8, abs=1e-6)
+
+
+# The dc path reads the secant over Vid = +-5 mV, g (1 + a h^2) for I = g (v + a v^3) with
+# h = 5 mV, where the ac path reads g. The body solves each current to reltol 1e-5 and abstol
+# 1e-13 A, about 1e-5 of the 10 mV difference here, so each gm row is held to the secant within
+# 3e-5, the margin that the body states for the cell itself. That moves a prediction error by
+# up to 3e-3 % and a DNL by up to 2e-3 LSB between the paths.
+def test_gm_paths_with_cubic(tmp_path):
+    changes = {"cubic": -0.4, "cubic_tilt": 0.5}
+    logs = {}
+    for name, path in GM_PATHS.items():
+        folder = tmp_path / name
+        folder.mkdir()
+        code, logs[name] = run_body(folder, "gm", gm_changes(changes, path=path))
+        assert code == 0, f"{name} path exit code"
+    check_gm_log(logs["ac"], deck_params(gm_changes(changes)))
+
+    # compare the dc path with the ac path and the secant's closed form
+    for (code, *ac_row), (_, *dc_row) in zip(code_table(logs["ac"], "gm_code"), code_table(logs["dc"], "gm_code")):
+        cubic = changes["cubic"] * (1 + changes["cubic_tilt"] * (code - 16) / 15)
+        secant = [value * (1 + cubic * 0.005 ** 2) for value in ac_row]
+        assert dc_row == pytest.approx(secant, rel=3e-5), f"gm at code {code}"
+    ac_figures, dc_figures = figures(logs["ac"]), figures(logs["dc"])
+    print(f"ac path {ac_figures}, dc path {dc_figures}")
+    for name in GM_FIGURES:
+        assert dc_figures[name] == pytest.approx(ac_figures[name], rel=5e-5, abs=5e-3), name
+
+
+@pytest.mark.parametrize("changes", [
+    {"gm_base": -6e-6},
+    {"gm_high": -20e-6},
+    {"gm_base": -4e-6},
+], ids=["code1_low_negative", "high_negative", "code1_low_zero"])
+@pytest.mark.parametrize("path", ["ac", "dc"])
+def test_gm_sign_change(tmp_path, changes, path):
+    code, log = run_body(tmp_path, "gm", gm_changes(changes, path=GM_PATHS[path]))
+    expect_failure(code, log)
+    assert "Error: gm vanishes or changes sign between codes or Vctrl points" in log
+
+
+@pytest.mark.parametrize("name", [*BENCH, "dc_restarts", "gm_pred_c16_nom"])
+def test_gm_missing_parameter(tmp_path, name):
+    expect_failure(*run_body(tmp_path, "gm", gm_changes(), missing=[name]))
+
+
+# lin bench
+LIN_STANDIN = {"cubic": -0.4, "cubic_tilt": 0.5}
+LIN_CASES = [(code, point) for point in POINTS for code in PRED_CODES]
+LIN_VID = [round(-0.16 + 0.01 * step, 2) for step in range(33)]
+
+# The body echoes each case and sweep point to six significant digits
+LIN_REL = 1e-5
+LIN_ABS = 1e-4
+
+# The DC sweep through the cases, and the transient staircase that serves a kit in HSPICE
+# compatibility
+LIN_PATHS = pytest.mark.parametrize("path", [0, 1], ids=["sweep", "transient"])
+
+
+def cubic_at(params, code):
+    return params["cubic"] * (1 + params["cubic_tilt"] * (code - 16) / 15)
+
+
+def lin_current(params, code, point, vid):
+    return gm_value(params, code, point) * (vid + cubic_at(params, code) * vid ** 3)
+
+
+def lin_deviation_pct(params, code):
+    # Central differences over h = 10 mV give g (1 + a (3 v^2 + h^2)), so against Vid = 0 the
+    # deviation is 3 a v^2 / (1 + a h^2), largest at 150 mV.
+    a = cubic_at(params, code)
+    return 100 * abs(3 * a * 0.15 ** 2 / (1 + a * 0.01 ** 2))
+
+
+def lin_cases(log):
+    pattern = rf"(?m)^lin_case (\d+) vctrl_(\w+) ({NUMBER})\s*$"
+    return {(int(code), point): float(value) for code, point, value in re.findall(pattern, log)}
+
+
+def lin_sweep(log):
+    pattern = rf"(?m)^lin_sweep ({NUMBER}) ({NUMBER})\s*$"
+    return [(float(vid), float(current)) for vid, current in re.findall(pattern, log)]
+
+
+def check_lin_log(log, params):
+    """Compare gm_dev_pct, each case and the code 16 sweep with the closed form."""
+    printed = figures(log)
+    assert "gm_dev_pct" in printed, f"missing figure, printed {printed}"
+
+    # deviation of each case
+    cases = lin_cases(log)
+    assert set(cases) == set(LIN_CASES)
+    for (code, point), value in cases.items():
+        expected = lin_deviation_pct(params, code)
+        print(f"lin_case {code} vctrl_{point} {value} printed, {expected:.6g} from the formula")
+        assert value == pytest.approx(expected, rel=LIN_REL, abs=LIN_ABS), f"code {code}, vctrl_{point}"
+
+    # sweep of code 16 at vctrl_nom
+    sweep = lin_sweep(log)
+    assert [vid for vid, _ in sweep] == pytest.approx(LIN_VID, abs=1e-9)
+    expected = [lin_current(params, 16, "nom", vid) for vid in LIN_VID]
+    assert [current for _, current in sweep] == pytest.approx(expected, rel=LIN_REL, abs=1e-15)
+
+    expected = max(lin_deviation_pct(params, code) for code in PRED_CODES)
+    print(f"gm_dev_pct {printed['gm_dev_pct']:.6f} printed, {expected:.6f} from the formula")
+    assert printed["gm_dev_pct"] == pytest.approx(expected, rel=LIN_REL, abs=1e-9)
+    return printed
+
+
+# a stand-in without the cubic term has no deviation
+@LIN_PATHS
+def test_lin_linear_stand_in(tmp_path, path):
+    code, log = run_body(tmp_path, "lin", {"dc_restarts": path})
+    assert code == 0
+    printed = check_lin_log(log, deck_params())
+    assert printed["gm_dev_pct"] == pytest.approx(0, abs=1e-6)
+
+
+@LIN_PATHS
+def test_lin_figures_from_formula(tmp_path, path):
+    # 300 x 0.6 x 0.0225 / (1 - 0.6e-4) at code 31
+    params = deck_params(LIN_STANDIN)
+    assert [lin_deviation_pct(params, code) for code in PRED_CODES] == pytest.approx([1.35003, 2.70011, 4.05024],
+                                                                                     abs=1e-5)
+
+    code, log = run_body(tmp_path, "lin", {**LIN_STANDIN, "dc_restarts": path})
+    assert code == 0
+    printed = check_lin_log(log, params)
+    assert passes("gm_dev_pct", printed["gm_dev_pct"])
+
+
+# the tilt puts the largest cubic term, a = -0.75, on code 31 or on code 1
+@pytest.mark.parametrize("changes, worst", [
+    ({"cubic": -0.5, "cubic_tilt": 0.5}, 31),
+    ({"cubic": -0.5, "cubic_tilt": -0.5}, 1),
+], ids=["code31", "code1"])
+@LIN_PATHS
+def test_lin_worst_code(tmp_path, changes, worst, path):
+    params = deck_params(changes)
+    assert max(PRED_CODES, key=lambda code: lin_deviation_pct(params, code)) == worst
+
+    code, log = run_body(tmp_path, "lin", {**changes, "dc_restarts": path})
+    assert code == 0
+    check_lin_log(log, params)
+    cases = lin_cases(log)
+    largest = max(cases.values())
+    assert {code for (code, _), value in cases.items() if value == pytest.approx(largest, rel=LIN_REL)} == {worst}
+
+
+# 300 x 0.75 x 0.0225 / (1 - 0.75e-4) is just past the limit, and a = -0.73 just inside
+@pytest.mark.parametrize("cubic, value", [(-0.75, 5.06288), (-0.73, 4.92786)], ids=["past", "inside"])
+@LIN_PATHS
+def test_lin_limit(tmp_path, cubic, value, path):
+    params = deck_params({"cubic": cubic})
+    assert lin_deviation_pct(params, 16) == pytest.approx(value, abs=1e-5)
+
+    code, log = run_body(tmp_path, "lin", {"cubic": cubic, "dc_restarts": path})
+    assert code == 0
+    printed = check_lin_log(log, params)
+    assert passes("gm_dev_pct", printed["gm_dev_pct"]) == passes("gm_dev_pct", value)
+
+
+@pytest.mark.parametrize("name", [*BENCH, "dc_restarts"])
+def test_lin_missing_parameter(tmp_path, name):
+    expect_failure(*run_body(tmp_path, "lin", {"dc_restarts": 0}, missing=[name]))

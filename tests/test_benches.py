@@ -43,6 +43,28 @@ def table(log, header):
     return np.array(rows)
 
 
+def held_circuit(kit, code, params, point="nom"):
+    """The cell at CODE and Vctrl POINT, inputs at VCM +- Vid/2 with 1 V of differential AC, outputs held at VCM."""
+    bits = [f"Vb{bit} b{bit} 0 {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
+    return "\n".join([
+        f".param vdd={kit.supply}",
+        f".include {BUILD / kit.name / 'ota.spice'}",
+        f".include {params}",
+        "Vdd vdd 0 {vdd}",
+        "Vcm vcm 0 {vcm}",
+        "Ibias ib 0 {ibias}",
+        f"Vctrl vctrl 0 {{vctrl_{point}}}",
+        "Vid vid 0 dc 0 ac 1",
+        "Einp inp vcm vid 0 0.5",
+        "Einn inn vcm vid 0 -0.5",
+        "Voutp outp vcm 0",
+        "Voutn outn vcm 0",
+        *bits,
+        "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota",
+        "",
+    ])
+
+
 @pytest.fixture(scope="module")
 def gm_log(tmp_path_factory):
     return signoff_sim("gm", tmp_path_factory.mktemp("gm"))
@@ -88,8 +110,10 @@ def test_lin_figure_by_hand(lin_log):
     assert printed["gm_dev_pct"] == pytest.approx(max(cases.values()), rel=1e-5)
 
     # Check the sweep: 10 mV steps through Vid = 0, one step past 150 mV either way
-    sweep = table(lin_log, ["Index", "v-sweep", "vd", "ihalf"])
-    vid, ihalf = sweep[:, 1], sweep[:, 2]
+    sweep = np.array([[float(vd), float(ihalf)] for vd, ihalf in
+                      re.findall(rf"(?m)^lin_sweep ({NUMBER}) ({NUMBER})$", lin_log)])
+    assert sweep.shape == (33, 2)
+    vid, ihalf = sweep[:, 0], sweep[:, 1]
     assert np.allclose(np.diff(vid), 0.01)
     assert abs(vid[len(vid) // 2]) < 1e-12
     assert vid[0] < -0.15 and vid[-1] > 0.15
@@ -99,33 +123,15 @@ def test_lin_figure_by_hand(lin_log):
     deviation = 100 * np.max(np.abs(gm / gm[len(gm) // 2] - 1))
     print(f"code 16, vctrl_nom: gm(0) {gm[len(gm) // 2]:.4g} S, deviation {deviation:.4f} % "
           f"(bench {cases[16, 'nom']} %, figure {printed['gm_dev_pct']} %)")
-    assert deviation == pytest.approx(cases[16, "nom"], rel=1e-4)
+    # The sweep lines carry six significant digits, about 1e-5 of gm over 20 mV
+    assert deviation == pytest.approx(cases[16, "nom"], abs=1e-3)
 
 
 def test_gm_against_dc_difference(gm_log, sky130, tmp_path):
     bench_gm = abs(table(gm_log, ["Index", "gm_code"])[15, 2])
 
     # Run the cell at code 16 and vctrl_nom with Vid at -10 mV and +10 mV
-    circuit = f"""
-.param vdd={sky130.supply}
-.include {BUILD / 'sky130' / 'ota.spice'}
-.include {BUILD / 'sky130' / 'bench.params'}
-Vdd vdd 0 {{vdd}}
-Vcm vcm 0 {{vcm}}
-Ibias ib 0 {{ibias}}
-Vctrl vctrl 0 {{vctrl_nom}}
-Vid vid 0 0
-Einp inp vcm vid 0 0.5
-Einn inn vcm vid 0 -0.5
-Voutp outp vcm 0
-Voutn outn vcm 0
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vb4 b4 0 {{vdd}}
-Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
-"""
+    circuit = held_circuit(sky130, 16, BUILD / "sky130" / "bench.params")
     control = ["dc Vid -0.01 0.01 0.02", "let vd = v(inp) - v(inn)", "let ihalf = 0.5 * (i(voutp) - i(voutn))"]
     print("running the DC difference at code 16, vctrl_nom")
     result = spice.run(sky130, "gm_dc_difference", circuit, control, [["vd", "ihalf"]],
@@ -135,3 +141,25 @@ Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
     dc_gm = abs((ihalf[1] - ihalf[0]) / (vd[1] - vd[0]))
     print(f"code 16, vctrl_nom: gm {bench_gm:.5g} S from the bench, {dc_gm:.5g} S from the DC difference")
     assert dc_gm == pytest.approx(bench_gm, rel=0.01)
+
+
+# The lin bench solves its sweep to reltol 1e-5; the same sweep of code 16 at vctrl_nom solved
+# to 1e-6 must give the same deviation
+def test_lin_against_tight_sweep(lin_log, sky130, tmp_path):
+    bench = np.array([[float(vd), float(ihalf)] for vd, ihalf in
+                      re.findall(rf"(?m)^lin_sweep ({NUMBER}) ({NUMBER})$", lin_log)])
+    circuit = held_circuit(sky130, 16, BUILD / "sky130" / "bench.params")
+    control = ["dc Vid -0.16 0.16 0.01", "let vd = v(inp) - v(inn)", "let ihalf = 0.5 * (i(voutp) - i(voutn))"]
+    print("running the Vid sweep of code 16 at vctrl_nom to reltol 1e-6")
+    result = spice.run(sky130, "lin_tight", circuit, control, [["vd", "ihalf"]],
+                       options="reltol=1e-6 abstol=1e-13", build=tmp_path)
+    vd, ihalf = (np.real(result.plots[0][name]) for name in ("vd", "ihalf"))
+    assert vd == pytest.approx(bench[:, 0], abs=1e-9)
+
+    # Compare the deviations of the two sweeps
+    deviations = []
+    for current in (bench[:, 1], ihalf):
+        gm = (current[2:] - current[:-2]) / (vd[2:] - vd[:-2])
+        deviations.append(100 * np.max(np.abs(gm / gm[15] - 1)))
+    print(f"code 16, vctrl_nom: deviation {deviations[0]:.5f} % from the bench, {deviations[1]:.5f} % at 1e-6")
+    assert deviations[0] == pytest.approx(deviations[1], abs=2e-3)

@@ -1,8 +1,14 @@
 # Structure of the OTA netlist
 
+import dataclasses
+import json
 import re
 
 import pytest
+
+from paltrim.errors import PaltrimError
+from paltrim.netlist import bench_params
+from paltrim.sizer import START_NETS
 
 from conftest import BUILD, KITS
 
@@ -78,3 +84,38 @@ def test_groups_follow_their_bits(ota):
             assert pins(instances, f"XMS{side}_{bit}")[:3] == [line, f"B{bit}", "vcasc"]
             assert pins(instances, f"XMD{side}_{bit}")[:3] == [line, f"B{bit}_n", "VSS"]
         assert sum(1 for name in instances if name.startswith(f"X{side}_")) == 31
+
+
+# The bench parameters start every operating point at the sizer's confirmation point
+def test_bench_start_point(ota):
+    kit, text, instances = ota
+    params = (BUILD / kit / "bench.params").read_text()
+    starts = [line for line in params.splitlines() if line.startswith(".nodeset")]
+    assert len(starts) == 1
+    nets = re.findall(r"v\(xdut\.(\w+)\)=([-+\d.eE]+)", starts[0])
+    present = {node for nodes in instances.values() for node in nodes}
+    print(f"{kit}: start on {', '.join(net for net, _ in nets)}")
+    assert {net for net, _ in nets} == {net for net in START_NETS if net in present}
+    assert all(0 < float(value) < (1.8 if kit == "sky130" else 1.2) for _, value in nets)
+
+
+# The kit whose start-up names HSPICE compatibility takes .ac points, the other sweeps
+@pytest.mark.parametrize("kit_name, restarts", [("sky130", 1), ("ihp-sg13g2", 0)])
+def test_dc_restarts_follow_the_start_up(kit_name, restarts):
+    params = (BUILD / kit_name / "bench.params").read_text()
+    assert re.findall(r"(?m)^\.param dc_restarts=(\d)$", params) == [str(restarts)]
+
+
+@pytest.mark.parametrize("init, restarts", [(("set ngbehavior=hsa",), 1), (("set ngbehavior=hs",), 1),
+                                            (("set ngbehavior=psa",), 0), ((), 0)])
+def test_dc_restarts_from_the_start_up_lines(sky130, init, restarts):
+    sizing = json.loads((BUILD / "sky130" / "sizing.json").read_text())
+    text = bench_params(dataclasses.replace(sky130, spice_init=init), sizing, "sizing.json")
+    assert f".param dc_restarts={restarts}" in text
+
+
+def test_sizing_without_a_start_is_refused(sky130):
+    sizing = json.loads((BUILD / "sky130" / "sizing.json").read_text())
+    del sizing["confirmation"]["operating_point"]["start"]
+    with pytest.raises(PaltrimError, match="holds no start point for the benches; rerun python -m paltrim size"):
+        bench_params(sky130, sizing, "sizing.json")

@@ -222,7 +222,7 @@ def test_missing_sizing_is_refused(sky130, tmp_path):
 
 def test_garbled_sizing_is_refused(sky130, tmp_path):
     path = tmp_path / "sizing.json"
-    path.write_text('{"format": 1, "kit": "sky130",')
+    path.write_text('{"format": 2, "kit": "sky130",')
     with pytest.raises(PaltrimError, match="is not valid JSON .*rerun python -m paltrim size --kit sky130"):
         load_sizing(path, sky130)
 
@@ -230,7 +230,7 @@ def test_garbled_sizing_is_refused(sky130, tmp_path):
 def test_sizing_of_another_kit_is_refused(sky130, tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text((BUILD / "ihp-sg13g2" / "sizing.json").read_text())
-    with pytest.raises(PaltrimError, match="is not a format-1 sizing of kit sky130"):
+    with pytest.raises(PaltrimError, match="is not a format-2 sizing of kit sky130"):
         load_sizing(path, sky130)
 
 

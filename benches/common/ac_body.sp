@@ -1,29 +1,28 @@
 * ac bench body, shared by the kits
 
-* bring the parameters into the control block
-.csparam vsupply = {vdd}
-.csparam vctrl_low = {vctrl_low}
-.csparam vctrl_nom = {vctrl_nom}
-.csparam vctrl_high = {vctrl_high}
-
 * One instance serves every figure: 1 pF from each output to ground for the gain, the CMFB
 * loop and the supply current, and a 1 mOhm short from each output to VCM, switched in by
 * alter, for the gm bandwidth. The AC source moves between Vid and VCM.
 .param cload = 1p
 
-* supply, bias and Vctrl
+* supply and bias
 Vdd vdd 0 {vdd}
 Ibias ib 0 {ibias}
 Vcm vcm 0 dc {vcm} ac 0
 Vic ic 0 {vcm}
-Vctrl vctrl 0 {vctrl_nom}
 
-* code bits for the control block to set
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vb4 b4 0 0
+* Decode the state into the code bits and Vctrl: state 3 (k - 1) + p is code k at point p
+* (0 low, 1 nominal, 2 high), as in the gm bench
+Vstate state_in 0 0
+.func code_of(s) = floor((s + 0.5) / 3) + 1
+.func point_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
+.func bit_of(s, k) = floor(code_of(s) / pow(2, k)) - 2 * floor(code_of(s) / pow(2, k + 1))
+Bctrl vctrl 0 V = point_of(v(state_in)) < 0.5 ? {vctrl_low} : (point_of(v(state_in)) < 1.5 ? {vctrl_nom} : {vctrl_high})
+Bb0 b0 0 V = {vdd} * bit_of(v(state_in), 0)
+Bb1 b1 0 V = {vdd} * bit_of(v(state_in), 1)
+Bb2 b2 0 V = {vdd} * bit_of(v(state_in), 2)
+Bb3 b3 0 V = {vdd} * bit_of(v(state_in), 3)
+Bb4 b4 0 V = {vdd} * bit_of(v(state_in), 4)
 
 * differential input around the common mode, 1 V of AC across the pair
 Vid vid 0 dc 0 ac 1
@@ -33,6 +32,7 @@ Einn inn ic vid 0 -0.5
 Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
 Cp outp 0 {cload}
 Cn outn 0 {cload}
+.nodeset v(outp)={vcm} v(outn)={vcm}
 
 * outputs to VCM, open until the gm bandwidth case; each source carries the current out of its pin
 Rp_hold outp hold_p 1e15
@@ -43,6 +43,9 @@ Vn_hold hold_n vcm 0
 .control
 set num_threads=1
 set numdgt=10
+
+* solve every operating point to 1e-5, as in the gm bench
+option reltol=1e-5 abstol=1e-13
 set nobreak
 
 * Keep every result in the constants plot, which is current before the first analysis
@@ -52,116 +55,113 @@ let pm_all = vector(9) * 0 - 999
 let unity_all = vector(9) * 0
 let bw_c31 = vector(3) * 0 - 1
 let idd_c31 = 0 - 1
-let index = 0
+* Take the gain from one .ac point at 10 mHz, far below the output pole, for each state. A DC
+* sweep through the states with the outputs free fell back to gmin stepping at every code.
+let state = 0
+while state lt 93
+  alter vstate dc = state
+  ac lin 1 10m 10m
+  let code = floor(state / 3)
+  let index = 31 * (state - 3 * code) + code
+  let gain_all[index] = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))
+  destroy $curplot
+  let state = state + 1
+end
+
+* supply current at code 31 and the high Vctrl point
+alter vstate dc = 92
+op
+let idd_c31 = 0 - i(vdd)
+destroy $curplot
+
+* CMFB loop at codes 1, 16 and 31, and the gm bandwidth at code 31, at each Vctrl point
 let case = 0
 let point = 0
-
 foreach level low nom high
-  alter vctrl dc = vctrl_$level
-  let code = 1
-  while code le 31
-    alter vb0 dc = vsupply * (code - 2 * floor(code / 2))
-    alter vb1 dc = vsupply * (floor(code / 2) - 2 * floor(code / 4))
-    alter vb2 dc = vsupply * (floor(code / 4) - 2 * floor(code / 8))
-    alter vb3 dc = vsupply * (floor(code / 8) - 2 * floor(code / 16))
-    alter vb4 dc = vsupply * floor(code / 16)
+  foreach code_word 1 16 31
+    let code = $code_word
+    alter vstate dc = 3 * (code - 1) + point
 
-    * take the gain at 10 mHz, far below the output pole
-    ac lin 1 10m 10m
-    let gain_all[index] = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))
+    * move the AC source to VCM for the CMFB loop; the sweep starts below the output pole of code 1
+    alter vid acmag = 0
+    alter vcm acmag = 1
+    ac dec 10 100m 1g
+    let freq = real(frequency)
+    let points = length(freq)
+    alter vid acmag = 1
+    alter vcm acmag = 0
+
+    * CMFB loop gain from the closed loop: H is the output common mode over VCM, T = H/(1 - H)
+    let h = 0.5 * (v(outp) + v(outn)) / v(vcm)
+    let loop = h / (1 - h)
+    let loop_mag = mag(loop)
+    let loop_phase = 180 / pi * cph(loop)
+    let loop_wrapped = 180 / pi * ph(loop)
+    if loop_mag[0] le 1
+      echo "Error: the CMFB loop gain is below 1 at 0.1 Hz at code $&code, vctrl_$level"
+      quit 1
+    end
+    let crossing = 0 - 1
+    let step = 1
+    while step lt points
+      if crossing lt 0 and loop_mag[step] lt 1
+        let crossing = step
+      end
+      let step = step + 1
+    end
+    if crossing lt 0
+      echo "Error: the CMFB loop gain stays above 1 up to 1 GHz at code $&code, vctrl_$level"
+      quit 1
+    end
+
+    * interpolate the crossing on log magnitude against log frequency
+    let above = crossing - 1
+    let share = ln(loop_mag[above]) / (ln(loop_mag[above]) - ln(loop_mag[crossing]))
+    let unity_all[case] = exp(ln(freq[above]) + share * (ln(freq[crossing]) - ln(freq[above])))
+    * Take the phase at the crossing within one turn: the CMFB pair's finite common-mode
+    * rejection bends H/(1 - H) at low frequency, where T is far above 1, but not near 1.
+    let margin = 180 + loop_wrapped[above] + share * (loop_phase[crossing] - loop_phase[above])
+    if margin gt 180
+      let margin = margin - 360
+    end
+    if margin le -180
+      let margin = margin + 360
+    end
+    let pm_all[case] = margin
+    let unity = unity_all[case]
+    echo "cmfb_case $&code vctrl_$level unity $&unity Hz margin $&margin deg"
+
+    * gm bandwidth at code 31: the short-circuit gm 3 dB below its value at 1 kHz
     destroy $curplot
-
-    if code eq 1 or code eq 16 or code eq 31
-      * move the AC source to VCM for the CMFB loop; the sweep starts below the output pole of code 1
-      alter vid acmag = 0
-      alter vcm acmag = 1
-      ac dec 10 100m 1g
+    if code eq 31
+      alter rp_hold = 1m
+      alter rn_hold = 1m
+      ac dec 10 1k 1g
+      alter rp_hold = 1e15
+      alter rn_hold = 1e15
       let freq = real(frequency)
       let points = length(freq)
-      alter vid acmag = 1
-      alter vcm acmag = 0
-
-      * CMFB loop gain from the closed loop: H is the output common mode over VCM, T = H/(1 - H)
-      let h = 0.5 * (v(outp) + v(outn)) / v(vcm)
-      let loop = h / (1 - h)
-      let loop_mag = mag(loop)
-      let loop_phase = 180 / pi * cph(loop)
-      let loop_wrapped = 180 / pi * ph(loop)
-      if loop_mag[0] le 1
-        echo "Error: the CMFB loop gain is below 1 at 0.1 Hz at code $&code, vctrl_$level"
-        quit 1
-      end
-      let crossing = 0 - 1
+      let gm = mag(0.5 * (i(vp_hold) - i(vn_hold)) / (v(inp) - v(inn)))
+      let falling = 0 - 1
       let step = 1
       while step lt points
-        if crossing lt 0 and loop_mag[step] lt 1
-          let crossing = step
+        if falling lt 0 and gm[step] lt gm[0] / sqrt(2)
+          let falling = step
         end
         let step = step + 1
       end
-      if crossing lt 0
-        echo "Error: the CMFB loop gain stays above 1 up to 1 GHz at code $&code, vctrl_$level"
+      if falling lt 0
+        echo "Error: gm stays within 3 dB up to 1 GHz at vctrl_$level"
         quit 1
       end
-
-      * interpolate the crossing on log magnitude against log frequency
-      let above = crossing - 1
-      let share = ln(loop_mag[above]) / (ln(loop_mag[above]) - ln(loop_mag[crossing]))
-      let unity_all[case] = exp(ln(freq[above]) + share * (ln(freq[crossing]) - ln(freq[above])))
-      * Take the phase at the crossing within one turn: the CMFB pair's finite common-mode
-      * rejection bends H/(1 - H) at low frequency, where T is far above 1, but not near 1.
-      let margin = 180 + loop_wrapped[above] + share * (loop_phase[crossing] - loop_phase[above])
-      if margin gt 180
-        let margin = margin - 360
-      end
-      if margin le -180
-        let margin = margin + 360
-      end
-      let pm_all[case] = margin
-      let unity = unity_all[case]
-      echo "cmfb_case $&code vctrl_$level unity $&unity Hz margin $&margin deg"
-
-      * gm bandwidth at code 31: the short-circuit gm 3 dB below its value at 1 kHz
-      destroy $curplot
-      if code eq 31
-        alter rp_hold = 1m
-        alter rn_hold = 1m
-        ac dec 10 1k 1g
-        alter rp_hold = 1e15
-        alter rn_hold = 1e15
-        let freq = real(frequency)
-        let points = length(freq)
-        let gm = mag(0.5 * (i(vp_hold) - i(vn_hold)) / (v(inp) - v(inn)))
-        let falling = 0 - 1
-        let step = 1
-        while step lt points
-          if falling lt 0 and gm[step] lt gm[0] / sqrt(2)
-            let falling = step
-          end
-          let step = step + 1
-        end
-        if falling lt 0
-          echo "Error: gm stays within 3 dB up to 1 GHz at vctrl_$level"
-          quit 1
-        end
-        let above = falling - 1
-        let share = (ln(gm[above]) - ln(gm[0] / sqrt(2))) / (ln(gm[above]) - ln(gm[falling]))
-        let bw_c31[point] = exp(ln(freq[above]) + share * (ln(freq[falling]) - ln(freq[above])))
-        let bandwidth = bw_c31[point]
-        echo "gm_bw_case vctrl_$level $&bandwidth Hz"
-        destroy $curplot
-      end
-      let case = case + 1
-    end
-
-    * supply current at code 31 and the high Vctrl point
-    if code eq 31 and point eq 2
-      op
-      let idd_c31 = 0 - i(vdd)
+      let above = falling - 1
+      let share = (ln(gm[above]) - ln(gm[0] / sqrt(2))) / (ln(gm[above]) - ln(gm[falling]))
+      let bw_c31[point] = exp(ln(freq[above]) + share * (ln(freq[falling]) - ln(freq[above])))
+      let bandwidth = bw_c31[point]
+      echo "gm_bw_case vctrl_$level $&bandwidth Hz"
       destroy $curplot
     end
-    let code = code + 1
-    let index = index + 1
+    let case = case + 1
   end
   let point = point + 1
 end

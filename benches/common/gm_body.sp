@@ -2,9 +2,7 @@
 
 * bring the parameters into the control block
 .csparam vsupply = {vdd}
-.csparam vctrl_low = {vctrl_low}
-.csparam vctrl_nom = {vctrl_nom}
-.csparam vctrl_high = {vctrl_high}
+.csparam dc_restarts = {dc_restarts}
 .csparam gm_pred_c1_low = {gm_pred_c1_low}
 .csparam gm_pred_c1_nom = {gm_pred_c1_nom}
 .csparam gm_pred_c1_high = {gm_pred_c1_high}
@@ -15,11 +13,10 @@
 .csparam gm_pred_c31_nom = {gm_pred_c31_nom}
 .csparam gm_pred_c31_high = {gm_pred_c31_high}
 
-* set supply, bias and Vctrl
+* set supply and bias
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ibias ib 0 {ibias}
-Vctrl vctrl 0 {vctrl_nom}
 
 * drive the inputs at VCM +- Vid/2, with 1 V of differential AC
 Vid vid 0 dc 0 ac 1
@@ -30,12 +27,18 @@ Einn inn vcm vid 0 -0.5
 Voutp outp vcm 0
 Voutn outn vcm 0
 
-* hold the code bits for the control block to set
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Vb4 b4 0 0
+* Decode the state into the code bits and Vctrl: state 3 (k - 1) + p is code k at point p
+* (0 low, 1 nominal, 2 high), so one sweep of the state visits every code at all three points.
+Vstate state_in 0 0
+.func code_of(s) = floor((s + 0.5) / 3) + 1
+.func point_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
+.func bit_of(s, k) = floor(code_of(s) / pow(2, k)) - 2 * floor(code_of(s) / pow(2, k + 1))
+Bctrl vctrl 0 V = point_of(v(state_in)) < 0.5 ? {vctrl_low} : (point_of(v(state_in)) < 1.5 ? {vctrl_nom} : {vctrl_high})
+Bb0 b0 0 V = {vdd} * bit_of(v(state_in), 0)
+Bb1 b1 0 V = {vdd} * bit_of(v(state_in), 1)
+Bb2 b2 0 V = {vdd} * bit_of(v(state_in), 2)
+Bb3 b3 0 V = {vdd} * bit_of(v(state_in), 3)
+Bb4 b4 0 V = {vdd} * bit_of(v(state_in), 4)
 
 Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
 
@@ -45,26 +48,48 @@ set numdgt=10
 set nobreak
 
 * Keep every result in the constants plot, which is current before the first analysis
-* and is read from any plot. Each analysis plot is destroyed once its gm is stored.
+* and is read from any plot. gm of code k at point p goes to index 31 p + k - 1.
 let gm_signed = vector(93) * 0
-let index = 0
+let state = 0
 
-* measure gm at 1 kHz for codes 1 to 31 at each Vctrl point
-foreach level low nom high
-  alter vctrl dc = vctrl_$level
-  let code = 1
-  while code le 31
-    alter vb0 dc = vsupply * (code - 2 * floor(code / 2))
-    alter vb1 dc = vsupply * (floor(code / 2) - 2 * floor(code / 4))
-    alter vb2 dc = vsupply * (floor(code / 4) - 2 * floor(code / 8))
-    alter vb3 dc = vsupply * (floor(code / 8) - 2 * floor(code / 16))
-    alter vb4 dc = vsupply * floor(code / 16)
+* At ngspice's default reltol of 1e-3 the gates of the quad settle within a few tenths of a
+* millivolt, a few per cent of Vb at the low Vctrl point, so every point is solved to 1e-5.
+* A tighter abstol than 1e-13 A makes gmin stepping fail on some mismatch samples.
+option reltol=1e-5 abstol=1e-13
+
+if dc_restarts
+  * DC sweep points would each start from scratch here, so take one .ac point at 1 kHz for each state
+  while state lt 93
+    alter vstate dc = state
     ac lin 1 1k 1k
+    let code = floor(state / 3)
+    let index = 31 * (state - 3 * code) + code
     let gm_signed[index] = real(0.5 * (i(voutp) - i(voutn)) / (v(inp) - v(inn)))
     destroy $curplot
-    let code = code + 1
-    let index = index + 1
+    let state = state + 1
   end
+else
+  * Sweep the state with Vid at -5 mV and +5 mV inside each step, so that every operating
+  * point starts from the one before. On SG13G2 at tt, at ss_cold and on two mismatch samples
+  * the difference of the two currents was within 3e-5 of the .ac reading at every state, and
+  * the third-order term of the quad adds about 1e-5.
+  dc vid -5m 5m 10m vstate 0 92 1
+  let vd = v(inp) - v(inn)
+  let ihalf = 0.5 * (i(voutp) - i(voutn))
+  let points = length(vd)
+  if points ne 186
+    echo "Error: the state sweep gave $&points points, not 186"
+    quit 1
+  end
+  while state lt 93
+    let code = floor(state / 3)
+    let index = 31 * (state - 3 * code) + code
+    let low = 2 * state
+    let high = low + 1
+    let gm_signed[index] = (ihalf[high] - ihalf[low]) / (vd[high] - vd[low])
+    let state = state + 1
+  end
+  destroy $curplot
 end
 
 * list every gm with its sign, one row per code

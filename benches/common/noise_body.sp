@@ -18,10 +18,14 @@ Einn inn vcm vid 0 -0.5
 Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
 Cp outp 0 1p
 Cn outn 0 1p
+.nodeset v(outp)={vcm} v(outn)={vcm}
 
 .control
 set num_threads=1
 set numdgt=10
+
+* solve every operating point to 1e-5, as in the gm bench
+option reltol=1e-5 abstol=1e-13
 
 * refer the differential output noise at 500 kHz to Vid
 noise v(outp, outn) vid lin 1 500k 500k
