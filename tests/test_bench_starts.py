@@ -78,12 +78,15 @@ def test_start_against_scratch(kit_name, sky130, sg13g2, tmp_path):
     assert started == pytest.approx(scratch, rel=1e-4)
 
 
-# On SG13G2 the gm bench sweeps through the states; every state against its own .ac point
-def test_sg13g2_sweep_against_ac_points(sg13g2, tmp_path):
-    swept = bench_gm(sg13g2, tmp_path / "bench")
+# The gm bench sweeps through the states on SG13G2 and steps through one transient a code on
+# SKY130; every state against its own .ac point
+@pytest.mark.parametrize("kit_name", CONFIGS)
+def test_bench_against_ac_points(kit_name, sky130, sg13g2, tmp_path):
+    kit = {"sky130": sky130, "ihp-sg13g2": sg13g2}[kit_name]
+    stepped = bench_gm(kit, tmp_path / "bench")
     states = [(code, point) for code in range(1, 32) for point in ("low", "nom", "high")]
-    points = ac_gm(sg13g2, tmp_path, states, start=True, options=BENCH_OPTIONS).reshape(31, 3)
-    error = np.abs(swept / points - 1)
+    points = ac_gm(kit, tmp_path, states, start=True, options=BENCH_OPTIONS).reshape(31, 3)
+    error = np.abs(stepped / points - 1)
     worst = np.unravel_index(np.argmax(error), error.shape)
     print(f"largest difference {error.max():.3g} at code {worst[0] + 1}, vctrl_{POINTS[worst[1]]}")
     assert error.max() < 1e-4

@@ -99,7 +99,7 @@ def test_bench_start_point(ota):
     assert all(0 < float(value) < (1.8 if kit == "sky130" else 1.2) for _, value in nets)
 
 
-# The kit whose start-up names HSPICE compatibility takes .ac points, the other sweeps
+# The kit whose start-up names HSPICE compatibility steps through transients, the other sweeps
 @pytest.mark.parametrize("kit_name, restarts", [("sky130", 1), ("ihp-sg13g2", 0)])
 def test_dc_restarts_follow_the_start_up(kit_name, restarts):
     params = (BUILD / kit_name / "bench.params").read_text()
