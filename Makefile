@@ -62,9 +62,9 @@ test: build
 	$(MAKE) --no-print-directory pytest
 	$(MAKE) --no-print-directory signoff
 
-# One worker per core, each test file on one worker so that a file's bench runs once
+# One worker per core; a file whose module fixtures run a bench stays on one worker
 pytest: | $(STAMP)
-	$(TIMED) pytest $(PYTHON) -m pytest -n $$(nproc) --dist loadfile
+	$(TIMED) pytest $(PYTHON) -m pytest -n $$(nproc) --dist loadgroup
 
 # Both sign-offs side by side, each with its own log and wall time; either failing fails the target
 signoff: build

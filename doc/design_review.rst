@@ -29,7 +29,7 @@ Findings
      - Covered. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, and ``.ci/run`` prints every step's time. The budget is measured with ``taskset -c 0,1 bash .ci/run`` on a clean clone and given in the closing note of each issue.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
-     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm and lin benches sweep the states in one DC sweep. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there the gm and lin benches step through slow transients, one a code or case. ``test_bench_starts.py`` holds ``.ac`` points from the start to points solved from scratch on both kits, and the gm bench of each kit to an ``.ac`` point at every code and Vctrl point, within 1e-4. ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and both gm and lin paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.
+     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm and lin benches sweep the states in one DC sweep. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130) and ``test_bench_starts.py`` (SG13G2) hold the gm bench to ``.ac`` points solved from scratch at every code and Vctrl point, within 1e-4. ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and both gm and lin paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
      - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 155.7 µA (SKY130, ``make signoff`` at commit a429389) and 118.5 µA (SG13G2, ``signoff run`` at commit d3c5d9c) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.

@@ -48,7 +48,7 @@ def bench_params(kit, sizing, source):
         lines.append(".param " + " ".join(f"gm_pred_c{code}_{name}={values[code]:.6g}" for code in ("1", "16", "31")))
 
     # In HSPICE compatibility ngspice solves every point of a DC sweep from scratch, so there
-    # the benches step through slow transients instead of sweeping through the states
+    # the benches take .ac points and slow transients instead of sweeping through the states
     restarts = any(re.search(r"ngbehavior\s*=\s*\w*hs", line) for line in kit.spice_init)
     lines += [f"* DC sweep points {'are each solved from scratch' if restarts else 'start from the one before'} "
               f"under this kit's ngspice start-up", f".param dc_restarts={int(restarts)}"]

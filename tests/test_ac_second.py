@@ -15,6 +15,9 @@ from paltrim import spice
 from conftest import BUILD
 from test_benches import NUMBER, POINTS, figures, signoff_sim, table
 
+# The module fixtures run once when the whole file stays on one pytest worker
+pytestmark = pytest.mark.xdist_group("test_ac_second")
+
 ACCURATE = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
 
 # The steps are read to a few per cent, so the transients run at the benches' own tolerances

@@ -339,10 +339,9 @@ PRED_SPREAD = {(1, "low"): 0.05, (1, "nom"): -0.03, (1, "high"): 0.02,
                (16, "low"): -0.04, (16, "nom"): 0.06, (16, "high"): 0.01,
                (31, "low"): 0.03, (31, "nom"): 0.02, (31, "high"): -0.07}
 
-# Both paths take gm from the currents at Vid = -5 mV and +5 mV, the dc path from a DC sweep and
-# the transient path from the ends of slow steps. Without the cubic term the stand-in is linear
-# in Vid, so both read it to the solver's rounding.
-GM_PATHS = {"transient": 1, "dc": 0}
+# The ac path reads gm at 1 kHz, 1.1e-9 below its DC value at a 30 MHz gm pole. Without the
+# cubic term the stand-in is linear in Vid, so the dc path reads it to rounding.
+GM_PATHS = {"ac": 1, "dc": 0}
 GM_TOLERANCE = {"ratio_31_1": {"rel": 1e-8}, "nonmonotonic_steps": {"abs": 1e-9}, "dnl_lsb": {"abs": 1e-7},
                 "tune_ratio_c16": {"rel": 1e-8}, "pred_err_c1_pct": {"abs": 1e-6},
                 "pred_err_c16_pct": {"abs": 1e-6}, "pred_err_c31_pct": {"abs": 1e-6}}
@@ -416,7 +415,7 @@ def check_gm_log(log, params):
 
 
 def run_gm(tmp_path, changes=None, spread=None):
-    """Run the gm body through both gm paths, check each, and return the figures of the transient path."""
+    """Run the gm body through both gm paths, check each, and return the figures of the ac path."""
     printed = {}
     for name, path in GM_PATHS.items():
         folder = tmp_path / name
@@ -428,8 +427,8 @@ def run_gm(tmp_path, changes=None, spread=None):
 
     # compare the paths
     for name in GM_FIGURES:
-        assert printed["dc"][name] == pytest.approx(printed["transient"][name], **GM_TOLERANCE[name]), name
-    return printed["transient"]
+        assert printed["dc"][name] == pytest.approx(printed["ac"][name], **GM_TOLERANCE[name]), name
+    return printed["ac"]
 
 
 def failing(values):
@@ -515,32 +514,30 @@ def test_gm_inverted_sign(tmp_path):
     assert printed == pytest.approx(gm_figures(deck_params(gm_changes())), rel=1e-8, abs=1e-6)
 
 
-# Both paths read the secant over Vid = +-5 mV, g (1 + a h^2) for I = g (v + a v^3) with
-# h = 5 mV. The body solves each current to reltol 1e-5 and abstol 1e-13 A, about 1e-5 of the
-# 10 mV difference here, so each gm row is held to the secant within 3e-5, the margin that the
-# body states for the cell itself. That moves a prediction error by up to 3e-3 % and a DNL by
-# up to 2e-3 LSB between the paths.
+# The dc path reads the secant over Vid = +-5 mV, g (1 + a h^2) for I = g (v + a v^3) with
+# h = 5 mV, where the ac path reads g. The body solves each current to reltol 1e-5 and abstol
+# 1e-13 A, about 1e-5 of the 10 mV difference here, so each gm row is held to the secant within
+# 3e-5, the margin that the body states for the cell itself. That moves a prediction error by
+# up to 3e-3 % and a DNL by up to 2e-3 LSB between the paths.
 def test_gm_paths_with_cubic(tmp_path):
     changes = {"cubic": -0.4, "cubic_tilt": 0.5}
-    params = deck_params(gm_changes(changes))
     logs = {}
     for name, path in GM_PATHS.items():
         folder = tmp_path / name
         folder.mkdir()
         code, logs[name] = run_body(folder, "gm", gm_changes(changes, path=path))
         assert code == 0, f"{name} path exit code"
+    check_gm_log(logs["ac"], deck_params(gm_changes(changes)))
 
-        # each row against the secant's closed form
-        for code, *row in code_table(logs[name], "gm_code"):
-            cubic = changes["cubic"] * (1 + changes["cubic_tilt"] * (code - 16) / 15)
-            secant = [gm_value(params, int(code), point) * (1 + cubic * 0.005 ** 2) for point in POINTS]
-            assert row == pytest.approx(secant, rel=3e-5), f"{name} path, gm at code {code}"
-
-    # the figures of the two paths
-    transient_figures, dc_figures = figures(logs["transient"]), figures(logs["dc"])
-    print(f"transient path {transient_figures}, dc path {dc_figures}")
+    # compare the dc path with the ac path and the secant's closed form
+    for (code, *ac_row), (_, *dc_row) in zip(code_table(logs["ac"], "gm_code"), code_table(logs["dc"], "gm_code")):
+        cubic = changes["cubic"] * (1 + changes["cubic_tilt"] * (code - 16) / 15)
+        secant = [value * (1 + cubic * 0.005 ** 2) for value in ac_row]
+        assert dc_row == pytest.approx(secant, rel=3e-5), f"gm at code {code}"
+    ac_figures, dc_figures = figures(logs["ac"]), figures(logs["dc"])
+    print(f"ac path {ac_figures}, dc path {dc_figures}")
     for name in GM_FIGURES:
-        assert dc_figures[name] == pytest.approx(transient_figures[name], rel=5e-5, abs=5e-3), name
+        assert dc_figures[name] == pytest.approx(ac_figures[name], rel=5e-5, abs=5e-3), name
 
 
 @pytest.mark.parametrize("changes", [
@@ -548,7 +545,7 @@ def test_gm_paths_with_cubic(tmp_path):
     {"gm_high": -20e-6},
     {"gm_base": -4e-6},
 ], ids=["code1_low_negative", "high_negative", "code1_low_zero"])
-@pytest.mark.parametrize("path", ["transient", "dc"])
+@pytest.mark.parametrize("path", ["ac", "dc"])
 def test_gm_sign_change(tmp_path, changes, path):
     code, log = run_body(tmp_path, "gm", gm_changes(changes, path=GM_PATHS[path]))
     expect_failure(code, log)

@@ -10,14 +10,16 @@ from paltrim import spice
 
 from conftest import BUILD, ROOT
 
+# The module fixtures run once when the whole file stays on one pytest worker
+pytestmark = pytest.mark.xdist_group("test_benches")
+
 POINTS = ("low", "nom", "high")
 NUMBER = r"[-+]?\d[\d.]*(?:[eE][-+]?\d+)?"
 
 
-def signoff_sim(bench, out):
-    """Run one bench on the sky130 schematic at tt, and return its log."""
-    command = ["signoff", "sim", "signoff/ota_sky130.toml", bench, "--schematic", "--corner", "tt",
-               "--samples", "0", "--out", str(out)]
+def signoff_sim(bench, out, config="signoff/ota_sky130.toml"):
+    """Run one bench on the schematic of CONFIG's kit at tt, and return its log."""
+    command = ["signoff", "sim", config, bench, "--schematic", "--corner", "tt", "--samples", "0", "--out", str(out)]
     print(f"running {' '.join(command)}")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(done.stdout[-2000:] + done.stderr)
@@ -63,6 +65,51 @@ def held_circuit(kit, code, params, point="nom"):
         "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota",
         "",
     ])
+
+
+def bench_values(kit):
+    """The .param values of build/KIT/bench.params by name."""
+    text = (BUILD / kit.name / "bench.params").read_text()
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.eE]+)", "\n".join(
+        line for line in text.splitlines() if line.startswith(".param")))}
+
+
+def scratch_params(kit, folder):
+    """bench.params without its .nodeset line, copied into FOLDER."""
+    lines = (BUILD / kit.name / "bench.params").read_text().splitlines(keepends=True)
+    path = folder / "bench_scratch.params"
+    path.write_text("".join(line for line in lines if not line.startswith(".nodeset")))
+    return path
+
+
+def state_lines(kit, code, point):
+    """alter lines that set CODE and the Vctrl POINT."""
+    values = bench_values(kit)
+    lines = [f"alter vctrl dc = {values[f'vctrl_{point}']}"]
+    lines += [f"alter vb{bit} dc = {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
+    return lines
+
+
+def scratch_gm(kit, folder, states):
+    """gm of each (code, point) state from one .ac point at 1 kHz, each solved from scratch at ngspice's defaults."""
+    circuit = held_circuit(kit, 0, scratch_params(kit, folder))
+    control = []
+    for code, point in states:
+        control += [*state_lines(kit, code, point), "ac lin 1 1k 1k",
+                    "let gm = real(0.5 * (i(voutp) - i(voutn)) / (v(inp) - v(inn)))"]
+    print(f"running {len(states)} .ac points on {kit.name} from scratch")
+    result = spice.run(kit, "gm_points_scratch", circuit, control, [["gm"]] * len(states), build=folder)
+    return np.array([float(np.real(plot["gm"][0])) for plot in result.plots])
+
+def check_against_scratch(kit, log, folder):
+    """Hold the gm table of a gm bench log to .ac points solved from scratch, every state within 1e-4."""
+    bench = table(log, ["Index", "gm_code"])[:, 1:]
+    states = [(code, point) for code in range(1, 32) for point in POINTS]
+    scratch = scratch_gm(kit, folder, states).reshape(31, 3)
+    error = np.abs(bench / scratch - 1)
+    worst = np.unravel_index(np.argmax(error), error.shape)
+    print(f"{kit.name}: largest difference {error.max():.3g} at code {worst[0] + 1}, vctrl_{POINTS[worst[1]]}")
+    assert error.max() < 1e-4
 
 
 @pytest.fixture(scope="module")
@@ -163,3 +210,9 @@ def test_lin_against_tight_sweep(lin_log, sky130, tmp_path):
         deviations.append(100 * np.max(np.abs(gm / gm[15] - 1)))
     print(f"code 16, vctrl_nom: deviation {deviations[0]:.5f} % from the bench, {deviations[1]:.5f} % at 1e-6")
     assert deviations[0] == pytest.approx(deviations[1], abs=2e-3)
+
+
+# The gm bench, started from the sizer's point, against .ac points solved from scratch at
+# ngspice's defaults, as the bench read them before, at every code and Vctrl point
+def test_gm_against_scratch(gm_log, sky130, tmp_path):
+    check_against_scratch(sky130, gm_log, tmp_path)

@@ -12,6 +12,9 @@ from paltrim.sizer import START_NETS
 
 from conftest import BUILD, KITS
 
+# The module fixtures run once when the whole file stays on one pytest worker
+pytestmark = pytest.mark.xdist_group("test_netlist")
+
 GROUPS = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16}
 
 
@@ -99,7 +102,7 @@ def test_bench_start_point(ota):
     assert all(0 < float(value) < (1.8 if kit == "sky130" else 1.2) for _, value in nets)
 
 
-# The kit whose start-up names HSPICE compatibility steps through transients, the other sweeps
+# The kit whose start-up names HSPICE compatibility takes .ac points and transients, the other sweeps
 @pytest.mark.parametrize("kit_name, restarts", [("sky130", 1), ("ihp-sg13g2", 0)])
 def test_dc_restarts_follow_the_start_up(kit_name, restarts):
     params = (BUILD / kit_name / "bench.params").read_text()

@@ -20,6 +20,9 @@ from paltrim.sizer import (BUDGET_CORNERS, DNL_LIMIT, STEP_SIGMAS, SWING, Budget
 
 from conftest import BUILD, CASES, KITS, ROOT
 
+# The module fixtures run once when the whole file stays on one pytest worker
+pytestmark = pytest.mark.xdist_group("test_sizer")
+
 TERMS = ("tail", "quad strong inversion", "quad drain", "level shifters", "mirror input", "buffer",
          "output cascode", "output sources")
 

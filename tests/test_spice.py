@@ -7,6 +7,9 @@ from paltrim.kit import load_kit
 
 from conftest import CASES
 
+# The module fixtures run once when the whole file stays on one pytest worker
+pytestmark = pytest.mark.xdist_group("test_spice")
+
 DECKS = CASES / "spice"
 
 

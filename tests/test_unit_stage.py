@@ -11,6 +11,9 @@ from paltrim.netlist import sampler_netlist, unit_stage_netlist
 
 from conftest import BUILD
 
+# The module fixtures run once when the whole file stays on one pytest worker
+pytestmark = pytest.mark.xdist_group("test_unit_stage")
+
 
 @pytest.fixture(scope="module")
 def unit(built_sizing):

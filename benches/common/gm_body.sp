@@ -18,9 +18,8 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ibias ib 0 {ibias}
 
-* Drive the inputs at VCM +- Vid/2. The staircase serves the transient path below: Vid holds
-* -5 mV and +5 mV in turn for 0.9 s after each 0.1 s ramp, and is read at 1 s, 2 s and so on.
-Vid vid 0 dc 0 pwl(0 -0.005 1 -0.005 1.1 0.005 2 0.005 2.1 -0.005 3 -0.005 3.1 0.005 4 0.005 4.1 -0.005 5 -0.005 5.1 0.005 6 0.005)
+* drive the inputs at VCM +- Vid/2, with 1 V of differential AC
+Vid vid 0 dc 0 ac 1
 Einp inp vcm vid 0 0.5
 Einn inn vcm vid 0 -0.5
 
@@ -30,14 +29,11 @@ Voutn outn vcm 0
 
 * Decode the state into the code bits and Vctrl: state 3 (k - 1) + p is code k at point p
 * (0 low, 1 nominal, 2 high), so one sweep of the state visits every code at all three points.
-* The transient path holds the state at 3 (k - 1) and moves the point with the staircase of
-* Vlevel, on which VCTRL is piecewise linear, so that it never jumps.
 Vstate state_in 0 0
-Vlevel level_in 0 dc 0 pwl(0 0 1 0 1.1 0 2 0 2.1 1 3 1 3.1 1 4 1 4.1 2 5 2 5.1 2 6 2)
 .func code_of(s) = floor((s + 0.5) / 3) + 1
 .func point_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
 .func bit_of(s, k) = floor(code_of(s) / pow(2, k)) - 2 * floor(code_of(s) / pow(2, k + 1))
-Bctrl vctrl 0 V = pwl(point_of(v(state_in)) + v(level_in), 0, {vctrl_low}, 1, {vctrl_nom}, 2, {vctrl_high})
+Bctrl vctrl 0 V = point_of(v(state_in)) < 0.5 ? {vctrl_low} : (point_of(v(state_in)) < 1.5 ? {vctrl_nom} : {vctrl_high})
 Bb0 b0 0 V = {vdd} * bit_of(v(state_in), 0)
 Bb1 b1 0 V = {vdd} * bit_of(v(state_in), 1)
 Bb2 b2 0 V = {vdd} * bit_of(v(state_in), 2)
@@ -62,29 +58,17 @@ let state = 0
 option reltol=1e-5 abstol=1e-13
 
 if dc_restarts
-  * A DC sweep would solve every point from scratch here, so run one transient a code instead,
-  * one second a step, so slow against the cell's microseconds that each step ends at its DC
-  * point. On SKY130 at tt its gm was within 5e-6 of an .ac point at every state.
-  option method=gear
-  let code = 0
-  while code lt 31
-    alter vstate dc = 3 * code
-    tran 0.1 6 0 0.25
-    let current = 0.5 * (i(voutp) - i(voutn))
-    let differential = v(inp) - v(inn)
-
-    * put both on a 0.1 s grid, on which the end of step k is point 10 k
-    linearize current differential
-    let point = 0
-    while point lt 3
-      let low = 10 * (2 * point + 1)
-      let high = low + 10
-      let gm_signed[31 * point + code] = (current[high] - current[low]) / (differential[high] - differential[low])
-      let point = point + 1
-    end
+  * DC sweep points would each start from scratch here, so take one .ac point at 1 kHz for each
+  * state. Slow transient steps, as in the lin bench, read the 16-unit group 0.18 % high at
+  * ss_cold on SKY130, where .ac points from the start and from scratch agreed within 1e-7.
+  while state lt 93
+    alter vstate dc = state
+    ac lin 1 1k 1k
+    let code = floor(state / 3)
+    let index = 31 * (state - 3 * code) + code
+    let gm_signed[index] = real(0.5 * (i(voutp) - i(voutn)) / (v(inp) - v(inn)))
     destroy $curplot
-    destroy $curplot
-    let code = code + 1
+    let state = state + 1
   end
 else
   * Sweep the state with Vid at -5 mV and +5 mV inside each step, so that every operating

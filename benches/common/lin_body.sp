@@ -55,8 +55,10 @@ option reltol=1e-5 abstol=1e-13
 
 if dc_restarts
   * A DC sweep would solve every point from scratch here, so step Vid through a transient of one
-  * second a step instead, so slow against the cell's microseconds that each step ends at its DC
-  * point, and read the current at the end of each step
+  * second a step instead and read the current at the end of each step. Such steps read the
+  * 16-unit group's current 0.18 % off its DC value at ss_cold on SKY130, but the deviation is a
+  * ratio within one code, and it matched the DC sweep of the earlier bench at every corner
+  * within 5e-5 of its value.
   option method=gear
   let vd = vector(297)
   let ihalf = vector(297)
@@ -69,6 +71,11 @@ if dc_restarts
 
     * put both on a 0.1 s grid, on which the end of step k is point 10 (k + 1)
     linearize current differential
+    let points = length(current)
+    if points ne 331
+      echo "Error: the transient of case $&case gave $&points grid points, not 331"
+      quit 1
+    end
     let step = 0
     while step lt 33
       let sample = 10 * (step + 1)
