@@ -20,13 +20,13 @@ Findings
      - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
    * - D2
      - The quad in weak inversion is linear only to about ±15 mV
-     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. ``make signoff`` at commit a429389 measured ``gm_linearity`` at 1.3 % (SKY130, ff_cold) and 1.9 % (SG13G2, ss_hot) at worst over ±150 mV.
+     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. The sign-offs of the ``.ci/run`` of commit 28d25f9 measured ``gm_linearity`` at 1.33 % (SKY130, ff_cold) and 1.83 % (SG13G2, ss_hot) at worst over ±150 mV.
    * - D3
      - The Vb prediction ignores the body effect
      - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
    * - D4
      - The CI budget was over the limit before install and build
-     - Covered. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, and ``.ci/run`` prints every step's time. The budget is measured with ``taskset -c 0,1 bash .ci/run`` on a clean clone and given in the closing note of each issue.
+     - Partly. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit 28d25f9 under ``taskset -c 0,1`` with an empty HOME, ``.ci/run`` took 1577 s: tables 173 s, sizing 31 s, pytest 166 s and the sign-offs 1198 s (SKY130) and 947 s (SG13G2) side by side. That is inside the 60 minutes of CI and the plan's 50, but above the 25 minutes for ``.ci/run`` and 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA still fits.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
      - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm and lin benches sweep the states in one DC sweep. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130) and ``test_bench_starts.py`` (SG13G2) hold the gm bench to ``.ac`` points solved from scratch at every code and Vctrl point, within 1e-4. ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and both gm and lin paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.

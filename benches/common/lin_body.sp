@@ -58,7 +58,7 @@ if dc_restarts
   * second a step instead and read the current at the end of each step. Such steps read the
   * 16-unit group's current 0.18 % off its DC value at ss_cold on SKY130, but the deviation is a
   * ratio within one code, and it matched the DC sweep of the earlier bench at every corner
-  * within 5e-5 of its value.
+  * within 1e-4 of its value.
   option method=gear
   let vd = vector(297)
   let ihalf = vector(297)

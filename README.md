@@ -27,7 +27,7 @@ make            # installs the Python packages and builds every view into build/
 make test       # builds, runs pytest, then signoff run on both kits side by side
 ```
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). The tables take about three minutes on two cores and each sizing about a minute. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit 28d25f9 on two cores (`taskset -c 0,1`, empty `HOME`), the tables took 173 s, the sizing 25 s (SKY130) and 6 s (SG13G2), pytest 166 s and the two sign-offs side by side 1198 s (SKY130) and 947 s (SG13G2), 1577 s in all. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
@@ -164,7 +164,7 @@ A bench visits the codes and Vctrl points as states of one voltage source, which
 
 On SG13G2 the gm and lin benches sweep the state in one DC sweep, so that each point starts from the one before. The gm bench steps Vid to −5 mV and +5 mV at each state and takes gm from the difference of the output currents. A code change still defeats the Newton step, because the inverters' outputs swing rail to rail, so ngspice falls back to an operating point from the start at each new code.
 
-The SKY130 kit runs ngspice in HSPICE compatibility (`set ngbehavior=hsa`, from the kit's own start-up file and from `signoff`), in which a DC sweep solves every point from scratch. `bench.params` sets `dc_restarts` to 1 where the kit's start-up names `hs`, and the benches then take other routes. The gm bench takes one `.ac` point at 1 kHz for each state, each started from the sizer's point. The lin bench steps Vid through a slow transient for each case, 33 steps of 10 mV from −160 mV to +160 mV, each held for 0.9 s after a 0.1 s ramp, and reads the current at the end of each step, so each point starts from the one before. The cell settles in microseconds, and the deviation matched a DC sweep solved to reltol 1e-6 within 2e-5 of its value. The same steps gave gm within 5e-6 of the `.ac` points at tt, but read the 16-unit group 0.18 % high at ss_cold, where `.ac` points from the start and from scratch agreed within 1e-7, so gm stays on `.ac` points. The deviation is a ratio of two gm values of one code, in which that error cancels, and it matched the earlier bench at every corner within 5e-5. The compatibility mode stays, because without it the SKY130 models gave other figures at the ss and ff corners and other mismatch samples.
+The SKY130 kit runs ngspice in HSPICE compatibility (`set ngbehavior=hsa`, from the kit's own start-up file and from `signoff`), in which a DC sweep solves every point from scratch. `bench.params` sets `dc_restarts` to 1 where the kit's start-up names `hs`, and the benches then take other routes. The gm bench takes one `.ac` point at 1 kHz for each state, each started from the sizer's point. The lin bench steps Vid through a slow transient for each case, 33 steps of 10 mV from −160 mV to +160 mV, each held for 0.9 s after a 0.1 s ramp, and reads the current at the end of each step, so each point starts from the one before. The cell settles in microseconds, and the deviation matched a DC sweep solved to reltol 1e-6 within 2e-5 of its value. The same steps gave gm within 5e-6 of the `.ac` points at tt, but read the 16-unit group 0.18 % high at ss_cold, where `.ac` points from the start and from scratch agreed within 1e-7, so gm stays on `.ac` points. The deviation is a ratio of two gm values of one code, in which that error cancels, and it matched the earlier bench at every corner within 1e-4 of its value. The compatibility mode stays, because without it the SKY130 models gave other figures at the ss and ff corners and other mismatch samples.
 
 The ac bench reads its gains from one `.ac` point at 10 mHz for each state on both kits, because a DC sweep with the outputs free fell back to gmin stepping at every code on SG13G2.
 
@@ -177,22 +177,24 @@ The ac bench reads its gains from one `.ac` point at 10 mHz for each state on bo
 
 The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm body through both of its ways of reading gm, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py` (SG13G2) hold the gm bench at tt to `.ac` points solved from scratch at ngspice's defaults, as the bench read gm before, at every code and Vctrl point within 1e-4. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` holds the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch, within 1e-3 dB. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
 
-On the schematic, `make signoff` at commit a429389 (SKY130, whose circuit commit d3c5d9c leaves as it was) and `signoff run signoff/ota_sg13g2.toml` at commit d3c5d9c measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
+On the schematic, the two sign-offs of the `.ci/run` of commit 28d25f9 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
 | gm_ratio | at least 28 | 30.97 (ss_cold) | 30.98 (ff_hot) |
-| gm_dnl | at most 0.5 LSB | 0.024 LSB (ss_cold) | 5.1e-4 LSB (ff_hot) |
+| gm_dnl | at most 0.5 LSB | 0.024 LSB (ss_cold) | 1.9e-3 LSB (ff_hot) |
 | gm_dnl_mismatch | at most 0.5 LSB | 0.121 LSB (sample 16) | 0.168 LSB (sample 29) |
 | vctrl_range | at least 4 | 4.53 (ss_hot) | 5.23 (ff_hot) |
-| gm_linearity | at most 5 % | 1.33 % (ff_cold) | 1.93 % (ss_hot) |
+| gm_linearity | at most 5 % | 1.33 % (ff_cold) | 1.83 % (ss_hot) |
 | dc_gain | at least 40 dB | 48.7 dB (ff_cold) | 16.8 dB (ff_hot), unmet |
 | gm_bandwidth | at least 20 MHz | 23.3 MHz (ss_hot) | 44.0 MHz (ss_hot) |
 | cmfb_phase_margin | at least 45° | 65.3° (ss_cold) | 66.2° (ff_cold) |
 | pred_c1, pred_c16, pred_c31 | at most 15 % | 8.7 % | 3.2 % |
 | supply_current (stretch) | at most 60 µA | 155.7 µA (ff_hot) | 118.5 µA (ff_hot) |
 | input_noise (stretch) | printed | 2948 nV/√Hz (tt) | 1312 nV/√Hz (tt) |
+
+Every figure of every corner stayed within 0.1 % of the sign-offs at commit 962c986 except three. The SG13G2 linearity fell by 4 to 5 % at every corner, because the earlier bench solved its sweep at ngspice's default reltol of 1e-3, where the central differences over 20 mV carried the solver's error (at tt a sweep solved to 1e-6 gives 0.86205 %, as the bench does now, against 0.904 % before). The SG13G2 DNL moved between 2.6e-4 and 1.9e-3 LSB, which is the noise of a difference of two currents solved to 1e-5 and below 0.4 % of the limit. The SKY130 DNL at ss_hot moved from 8.78e-4 to 8.80e-4 LSB.
 
 ## The unit output stage
 
