@@ -735,8 +735,10 @@ def confirm(kit, sizing, netlist, tables, build="build"):
     probes = {"m1": kit.probe("pmos", "xota.xm1", "id"), "m3": kit.probe("pmos", "xota.xm3", "id"),
               "unit": kit.probe("nmos", "xota.x1_4_0.xm7a", "id")}
     present = {word for line in netlist.splitlines() if line.startswith("X") for word in line.split()[1:]}
-    nets = [net for net in START_NETS if net in present]
-    nodes = [f"v(xota.{net})" for net in nets]
+    missing = [net for net in START_NETS if net not in present]
+    if missing:
+        raise PaltrimError(f"the OTA netlist has no net {', '.join(missing)} for the benches' start point")
+    nodes = [f"v(xota.{net})" for net in START_NETS]
     control = [*spice.save_lines([*nodes, *probes.values(), "i(vop)", "i(von)"]), "op", "ac lin 1 1k 1k"]
     result = spice.run(kit, "size_confirm", _bench(kit, sizing, netlist, 16, sizing["vctrl"]["nominal"]), control,
                        [nodes + list(probes.values()), ["i(vop)", "i(von)"]], process=NOMINAL_CORNER, temp=27.0,
@@ -755,7 +757,7 @@ def confirm(kit, sizing, netlist, tables, build="build"):
     operating = {"run": str(result.deck), "corner": NOMINAL_CORNER, "code": 16, "vctrl": sizing["vctrl"]["nominal"],
                  "simulated": simulated, "predicted": expected,
                  "error_pct": {key: round(100 * (simulated[key] / value - 1), 2) for key, value in expected.items()},
-                 "start": {net: round(read[net], 4) for net in nets}}
+                 "start": {net: round(read[net], 4) for net in START_NETS}}
     return operating
 
 

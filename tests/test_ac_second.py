@@ -13,7 +13,7 @@ import pytest
 from paltrim import spice
 
 from conftest import BUILD
-from test_benches import NUMBER, POINTS, figures, signoff_sim, table
+from test_benches import NUMBER, POINTS, cell_deck, figures, scratch_params, signoff_sim, table
 
 # The module fixtures run once when the whole file stays on one pytest worker
 pytestmark = pytest.mark.xdist_group("test_ac_second")
@@ -83,20 +83,8 @@ def least_margin_point(bench, code):
 
 
 def deck(kit, bench, code, point, body, netlist=None, extra_ports=""):
-    """The cell at CODE and Vctrl POINT with supply, bias and code bits; BODY drives VCM, the inputs and the outputs."""
-    bits = [f"Vb{bit} b{bit} 0 {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
-    return "\n".join([
-        f".param vdd={kit.supply}",
-        f".include {netlist or bench.netlist}",
-        f".include {bench.params}",
-        "Vdd vdd 0 {vdd}",
-        "Ibias ib 0 {ibias}",
-        f"Vctrl vctrl 0 {{vctrl_{point}}}",
-        *bits,
-        body.strip("\n"),
-        f"Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4{extra_ports} ota",
-        "",
-    ])
+    """The cell of BENCH at CODE and Vctrl POINT; BODY drives VCM, the inputs and the outputs."""
+    return cell_deck(kit, netlist or bench.netlist, bench.params, code, point, body, extra_ports)
 
 
 def crossing_time(time, wave, level, start):
@@ -362,10 +350,7 @@ def test_cmfb_margin_against_loop_break(ac_bench, loop_break):
 def test_gains_against_scratch(ac_bench, sky130, tmp_path):
     column = int(np.argmin(ac_bench.gains.min(axis=0)))
     point = POINTS[column]
-    params = tmp_path / "bench_scratch.params"
-    params.write_text("".join(line for line in ac_bench.params.read_text().splitlines(keepends=True)
-                              if not line.startswith(".nodeset")))
-    scratch = dataclasses.replace(ac_bench, params=params)
+    scratch = dataclasses.replace(ac_bench, params=scratch_params(ac_bench.params, tmp_path))
     body = """
 Vcm vcm 0 {vcm}
 Vic ic 0 {vcm}

@@ -8,6 +8,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from paltrim.spice import ITERATION_LIMITS
+from test_benches import lin_sweep
 
 BODIES = ROOT / "benches" / "common"
 STANDIN = CASES / "benches" / "ota_standin.sp"
@@ -562,7 +563,7 @@ LIN_STANDIN = {"cubic": -0.4, "cubic_tilt": 0.5}
 LIN_CASES = [(code, point) for point in POINTS for code in PRED_CODES]
 LIN_VID = [round(-0.16 + 0.01 * step, 2) for step in range(33)]
 
-# The body echoes each case and sweep point to six significant digits
+# The body echoes each case to six significant digits
 LIN_REL = 1e-5
 LIN_ABS = 1e-4
 
@@ -589,11 +590,6 @@ def lin_deviation_pct(params, code):
 def lin_cases(log):
     pattern = rf"(?m)^lin_case (\d+) vctrl_(\w+) ({NUMBER})\s*$"
     return {(int(code), point): float(value) for code, point, value in re.findall(pattern, log)}
-
-
-def lin_sweep(log):
-    pattern = rf"(?m)^lin_sweep ({NUMBER}) ({NUMBER})\s*$"
-    return [(float(vid), float(current)) for vid, current in re.findall(pattern, log)]
 
 
 def check_lin_log(log, params):

@@ -45,26 +45,44 @@ def table(log, header):
     return np.array(rows)
 
 
-def held_circuit(kit, code, params, point="nom"):
-    """The cell at CODE and Vctrl POINT, inputs at VCM +- Vid/2 with 1 V of differential AC, outputs held at VCM."""
+def cell_deck(kit, netlist, params, code, point, body, extra_ports=""):
+    """The cell at CODE and Vctrl POINT with supply, bias and code bits; BODY drives VCM, the inputs and the outputs."""
     bits = [f"Vb{bit} b{bit} 0 {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
     return "\n".join([
         f".param vdd={kit.supply}",
-        f".include {BUILD / kit.name / 'ota.spice'}",
+        f".include {netlist}",
         f".include {params}",
         "Vdd vdd 0 {vdd}",
-        "Vcm vcm 0 {vcm}",
         "Ibias ib 0 {ibias}",
         f"Vctrl vctrl 0 {{vctrl_{point}}}",
-        "Vid vid 0 dc 0 ac 1",
-        "Einp inp vcm vid 0 0.5",
-        "Einn inn vcm vid 0 -0.5",
-        "Voutp outp vcm 0",
-        "Voutn outn vcm 0",
         *bits,
-        "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota",
+        body.strip("\n"),
+        f"Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4{extra_ports} ota",
         "",
     ])
+
+
+# Inputs at VCM +- Vid/2 with 1 V of differential AC, outputs held at VCM
+HELD = """
+Vcm vcm 0 {vcm}
+Vid vid 0 dc 0 ac 1
+Einp inp vcm vid 0 0.5
+Einn inn vcm vid 0 -0.5
+Voutp outp vcm 0
+Voutn outn vcm 0
+"""
+
+
+def held_circuit(kit, code, params, point="nom"):
+    """The built cell of KIT at CODE and Vctrl POINT, its outputs held at VCM."""
+    return cell_deck(kit, BUILD / kit.name / "ota.spice", params, code, point, HELD)
+
+
+def lin_sweep(log):
+    """The listed Vid sweep of code 16 at vctrl_nom, one (Vid, current) row per step."""
+    sweep = table(log, ["Index", "lin_vd", "lin_ihalf"])
+    assert sweep.shape == (33, 2), f"the lin bench listed a sweep of shape {sweep.shape}"
+    return sweep
 
 
 def bench_values(kit):
@@ -74,9 +92,9 @@ def bench_values(kit):
         line for line in text.splitlines() if line.startswith(".param")))}
 
 
-def scratch_params(kit, folder):
-    """bench.params without its .nodeset line, copied into FOLDER."""
-    lines = (BUILD / kit.name / "bench.params").read_text().splitlines(keepends=True)
+def scratch_params(source, folder):
+    """The bench parameters at SOURCE without their .nodeset line, copied into FOLDER."""
+    lines = source.read_text().splitlines(keepends=True)
     path = folder / "bench_scratch.params"
     path.write_text("".join(line for line in lines if not line.startswith(".nodeset")))
     return path
@@ -92,7 +110,7 @@ def state_lines(kit, code, point):
 
 def scratch_gm(kit, folder, states):
     """gm of each (code, point) state from one .ac point at 1 kHz, each solved from scratch at ngspice's defaults."""
-    circuit = held_circuit(kit, 0, scratch_params(kit, folder))
+    circuit = held_circuit(kit, 0, scratch_params(BUILD / kit.name / "bench.params", folder))
     control = []
     for code, point in states:
         control += [*state_lines(kit, code, point), "ac lin 1 1k 1k",
@@ -100,6 +118,15 @@ def scratch_gm(kit, folder, states):
     print(f"running {len(states)} .ac points on {kit.name} from scratch")
     result = spice.run(kit, "gm_points_scratch", circuit, control, [["gm"]] * len(states), build=folder)
     return np.array([float(np.real(plot["gm"][0])) for plot in result.plots])
+
+def check_start_taken(log):
+    """A gm bench log in which ngspice found every net of the start and never fell back to gmin stepping."""
+    assert re.search(r"(?m)^Index\s+gm_code\s", log), "the log holds no gm table"
+    missing = re.findall(r"(?m)^Warning : Nodeset on non-existent node - (\S+)", log)
+    assert not missing, f"the start names nets that the cell lacks: {', '.join(missing)}"
+    stepped = log.count("Starting dynamic gmin stepping")
+    assert stepped == 0, f"{stepped} operating points fell back to gmin stepping"
+
 
 def check_against_scratch(kit, log, folder):
     """Hold the gm table of a gm bench log to .ac points solved from scratch, every state within 1e-4."""
@@ -157,9 +184,7 @@ def test_lin_figure_by_hand(lin_log):
     assert printed["gm_dev_pct"] == pytest.approx(max(cases.values()), rel=1e-5)
 
     # Check the sweep: 10 mV steps through Vid = 0, one step past 150 mV either way
-    sweep = np.array([[float(vd), float(ihalf)] for vd, ihalf in
-                      re.findall(rf"(?m)^lin_sweep ({NUMBER}) ({NUMBER})$", lin_log)])
-    assert sweep.shape == (33, 2)
+    sweep = lin_sweep(lin_log)
     vid, ihalf = sweep[:, 0], sweep[:, 1]
     assert np.allclose(np.diff(vid), 0.01)
     assert abs(vid[len(vid) // 2]) < 1e-12
@@ -170,20 +195,23 @@ def test_lin_figure_by_hand(lin_log):
     deviation = 100 * np.max(np.abs(gm / gm[len(gm) // 2] - 1))
     print(f"code 16, vctrl_nom: gm(0) {gm[len(gm) // 2]:.4g} S, deviation {deviation:.4f} % "
           f"(bench {cases[16, 'nom']} %, figure {printed['gm_dev_pct']} %)")
-    # The sweep lines carry six significant digits, about 1e-5 of gm over 20 mV
-    assert deviation == pytest.approx(cases[16, "nom"], abs=1e-3)
+    assert deviation == pytest.approx(cases[16, "nom"], rel=1e-4)
+
+
+def vid_sweep(kit, steps, options, folder):
+    """Vid and the half difference of the output currents over a DC sweep of Vid by STEPS, at code 16 and vctrl_nom."""
+    circuit = held_circuit(kit, 16, BUILD / kit.name / "bench.params")
+    control = [f"dc Vid {steps}", "let vd = v(inp) - v(inn)", "let ihalf = 0.5 * (i(voutp) - i(voutn))"]
+    result = spice.run(kit, "vid_sweep", circuit, control, [["vd", "ihalf"]], options=options, build=folder)
+    return tuple(np.real(result.plots[0][name]) for name in ("vd", "ihalf"))
 
 
 def test_gm_against_dc_difference(gm_log, sky130, tmp_path):
     bench_gm = abs(table(gm_log, ["Index", "gm_code"])[15, 2])
 
     # Run the cell at code 16 and vctrl_nom with Vid at -10 mV and +10 mV
-    circuit = held_circuit(sky130, 16, BUILD / "sky130" / "bench.params")
-    control = ["dc Vid -0.01 0.01 0.02", "let vd = v(inp) - v(inn)", "let ihalf = 0.5 * (i(voutp) - i(voutn))"]
     print("running the DC difference at code 16, vctrl_nom")
-    result = spice.run(sky130, "gm_dc_difference", circuit, control, [["vd", "ihalf"]],
-                       options="reltol=1e-6 abstol=1e-15", build=tmp_path)
-    vd, ihalf = (np.real(result.plots[0][name]) for name in ("vd", "ihalf"))
+    vd, ihalf = vid_sweep(sky130, "-0.01 0.01 0.02", "reltol=1e-6 abstol=1e-15", tmp_path)
     assert vd.tolist() == pytest.approx([-0.01, 0.01])
     dc_gm = abs((ihalf[1] - ihalf[0]) / (vd[1] - vd[0]))
     print(f"code 16, vctrl_nom: gm {bench_gm:.5g} S from the bench, {dc_gm:.5g} S from the DC difference")
@@ -193,14 +221,9 @@ def test_gm_against_dc_difference(gm_log, sky130, tmp_path):
 # The lin bench solves its sweep to reltol 1e-5; the same sweep of code 16 at vctrl_nom solved
 # to 1e-6 must give the same deviation
 def test_lin_against_tight_sweep(lin_log, sky130, tmp_path):
-    bench = np.array([[float(vd), float(ihalf)] for vd, ihalf in
-                      re.findall(rf"(?m)^lin_sweep ({NUMBER}) ({NUMBER})$", lin_log)])
-    circuit = held_circuit(sky130, 16, BUILD / "sky130" / "bench.params")
-    control = ["dc Vid -0.16 0.16 0.01", "let vd = v(inp) - v(inn)", "let ihalf = 0.5 * (i(voutp) - i(voutn))"]
+    bench = lin_sweep(lin_log)
     print("running the Vid sweep of code 16 at vctrl_nom to reltol 1e-6")
-    result = spice.run(sky130, "lin_tight", circuit, control, [["vd", "ihalf"]],
-                       options="reltol=1e-6 abstol=1e-13", build=tmp_path)
-    vd, ihalf = (np.real(result.plots[0][name]) for name in ("vd", "ihalf"))
+    vd, ihalf = vid_sweep(sky130, "-0.16 0.16 0.01", "reltol=1e-6 abstol=1e-13", tmp_path)
     assert vd == pytest.approx(bench[:, 0], abs=1e-9)
 
     # Compare the deviations of the two sweeps
@@ -208,11 +231,37 @@ def test_lin_against_tight_sweep(lin_log, sky130, tmp_path):
     for current in (bench[:, 1], ihalf):
         gm = (current[2:] - current[:-2]) / (vd[2:] - vd[:-2])
         deviations.append(100 * np.max(np.abs(gm / gm[15] - 1)))
-    print(f"code 16, vctrl_nom: deviation {deviations[0]:.5f} % from the bench, {deviations[1]:.5f} % at 1e-6")
-    assert deviations[0] == pytest.approx(deviations[1], abs=2e-3)
+    print(f"code 16, vctrl_nom: deviation {deviations[0]:.7f} % from the bench, {deviations[1]:.7f} % at 1e-6")
+    assert deviations[0] == pytest.approx(deviations[1], abs=1e-4)
 
 
 # The gm bench, started from the sizer's point, against .ac points solved from scratch at
 # ngspice's defaults, as the bench read them before, at every code and Vctrl point
 def test_gm_against_scratch(gm_log, sky130, tmp_path):
     check_against_scratch(sky130, gm_log, tmp_path)
+
+
+# Every operating point of the gm bench at tt starts from the sizer's point and converges from it
+def test_gm_bench_takes_the_start(gm_log):
+    check_start_taken(gm_log)
+
+
+# Lines as ngspice writes them, around a gm table
+GM_TABLE = "Index   gm_code         gm_low          gm_nom          gm_high\n"
+MISSING_NET = "Warning : Nodeset on non-existent node - xdut.vbn, ignored\n"
+STEPPING = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+@pytest.mark.parametrize("log, message", [
+    (MISSING_NET + GM_TABLE, "the start names nets that the cell lacks: xdut.vbn"),
+    (STEPPING + GM_TABLE, "1 operating points fell back to gmin stepping"),
+    ("", "the log holds no gm table"),
+    (GM_TABLE.replace("gm_code", "gm_cod"), "the log holds no gm table"),
+])
+def test_start_check_refuses(log, message):
+    with pytest.raises(AssertionError, match=message):
+        check_start_taken(log)
+
+
+def test_start_check_passes_a_clean_log():
+    check_start_taken("Note: Simulation executed from .control section\n" + GM_TABLE)

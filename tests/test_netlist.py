@@ -8,7 +8,7 @@ import pytest
 
 from paltrim.errors import PaltrimError
 from paltrim.netlist import bench_params
-from paltrim.sizer import START_NETS
+from paltrim.sizer import START_NETS, confirm
 
 from conftest import BUILD, KITS
 
@@ -98,7 +98,8 @@ def test_bench_start_point(ota):
     nets = re.findall(r"v\(xdut\.(\w+)\)=([-+\d.eE]+)", starts[0])
     present = {node for nodes in instances.values() for node in nodes}
     print(f"{kit}: start on {', '.join(net for net, _ in nets)}")
-    assert {net for net, _ in nets} == {net for net in START_NETS if net in present}
+    assert [net for net, _ in nets] == list(START_NETS)
+    assert set(START_NETS) <= present
     assert all(0 < float(value) < (1.8 if kit == "sky130" else 1.2) for _, value in nets)
 
 
@@ -122,3 +123,12 @@ def test_sizing_without_a_start_is_refused(sky130):
     del sizing["confirmation"]["operating_point"]["start"]
     with pytest.raises(PaltrimError, match="holds no start point for the benches; rerun python -m paltrim size"):
         bench_params(sky130, sizing, "sizing.json")
+
+
+# A netlist that lacks a start net is refused before the sizer's confirmation point runs
+def test_netlist_without_a_start_net_is_refused(sky130, tmp_path):
+    sizing = json.loads((BUILD / "sky130" / "sizing.json").read_text())
+    netlist = re.sub(r"\bsteer_a\b", "steer_b", (BUILD / "sky130" / "ota.spice").read_text())
+    with pytest.raises(PaltrimError, match="the OTA netlist has no net steer_a for the benches' start point"):
+        confirm(sky130, sizing, netlist, None, tmp_path)
+    assert not any(tmp_path.iterdir())

@@ -91,8 +91,15 @@ else
   * Sweep Vid by 10 mV inside each of the nine cases, so that every operating point starts from
   * the one before
   dc vid -0.16 0.16 0.01 vcase 0 8 1
-  let vd = v(inp) - v(inn)
-  let ihalf = 0.5 * (i(voutp) - i(voutn))
+  let sweep_vd = v(inp) - v(inn)
+  let sweep_ihalf = 0.5 * (i(voutp) - i(voutn))
+
+  * keep both in the constants plot, as the transient path does, and drop the sweep
+  set sweep_plot = $curplot
+  setplot const
+  let vd = {$sweep_plot}.sweep_vd
+  let ihalf = {$sweep_plot}.sweep_ihalf
+  destroy $sweep_plot
 end
 let points = length(vd)
 if points ne 297
@@ -121,17 +128,11 @@ foreach level low nom high
   end
 end
 
-* list the sweep of code 16 at the nominal Vctrl point
-let step = 132
-while step le 164
-  let vd_point = vd[step]
-  let ihalf_point = ihalf[step]
-  echo "lin_sweep $&vd_point $&ihalf_point"
-  let step = step + 1
-end
-if dc_restarts eq 0
-  destroy $curplot
-end
+* list the sweep of code 16 at the nominal Vctrl point, to ten digits
+setplot const
+let lin_vd = vd[132,164]
+let lin_ihalf = ihalf[132,164]
+print lin_vd lin_ihalf
 
 * stop unless every case gave its figure
 if vecmin(gm_dev) lt 0
