@@ -1,6 +1,5 @@
 # OTA ac bench against second measurements
 
-import dataclasses
 import math
 import re
 import shutil
@@ -13,7 +12,7 @@ import pytest
 from paltrim import spice
 
 from conftest import BUILD
-from test_benches import NUMBER, POINTS, cell_deck, figures, scratch_params, signoff_sim, table
+from test_benches import NUMBER, POINTS, cell_deck, figures, scratch_gains, signoff_sim, table
 
 # The module fixtures run once when the whole file stays on one pytest worker
 pytestmark = pytest.mark.xdist_group("test_ac_second")
@@ -350,24 +349,7 @@ def test_cmfb_margin_against_loop_break(ac_bench, loop_break):
 def test_gains_against_scratch(ac_bench, sky130, tmp_path):
     column = int(np.argmin(ac_bench.gains.min(axis=0)))
     point = POINTS[column]
-    scratch = dataclasses.replace(ac_bench, params=scratch_params(ac_bench.params, tmp_path))
-    body = """
-Vcm vcm 0 {vcm}
-Vic ic 0 {vcm}
-Vid vid 0 dc 0 ac 1
-Einp inp ic vid 0 0.5
-Einn inn ic vid 0 -0.5
-Cp outp 0 1p
-Cn outn 0 1p
-"""
-    control = []
-    for code in range(1, 32):
-        control += [f"alter vb{bit} dc = {sky130.supply if code >> bit & 1 else 0}" for bit in range(5)]
-        control += ["ac lin 1 10m 10m", "let gain = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))"]
-    print(f"running the gain of every code at vctrl_{point} from scratch")
-    result = spice.run(sky130, "gain_scratch", deck(sky130, scratch, 1, point, body), control, [["gain"]] * 31,
-                       build=tmp_path)
-    gains = np.array([float(np.real(plot["gain"][0])) for plot in result.plots])
+    gains = scratch_gains(sky130, ac_bench.netlist, ac_bench.params, point, tmp_path)
     for code, (bench, other) in enumerate(zip(ac_bench.gains[:, column], gains), 1):
         print(f"code {code}, vctrl_{point}: {bench:.5f} dB from the bench, {other:.5f} dB from scratch")
     assert ac_bench.gains[:, column] == pytest.approx(gains, abs=1e-3)

@@ -188,13 +188,25 @@ def check_ac_log(log, params):
 
 
 # ac bench
-def test_ac_figures_by_hand(tmp_path):
+# The ac path reads each gain at 10 mHz, far below the stand-in's output pole. The stand-in is
+# linear in Vid, so the dc path reads it from its two Vid points to rounding.
+AC_PATHS = {"ac": 1, "dc": 0}
+AC_PATH = pytest.mark.parametrize("path", list(AC_PATHS))
+
+
+def ac_changes(changes=None, path="ac"):
+    """Stand-in CHANGES and the gain path of the ac body."""
+    return {**(changes or {}), "dc_restarts": AC_PATHS[path]}
+
+
+@AC_PATH
+def test_ac_figures_by_hand(tmp_path, path):
     # code 1 at vctrl_low gives 2 x 8 uS x 10 MOhm = 160, and 40 + 31 x 0.4 + 2 x 1.15 + 1 = 55.7 uA
     hand = hand_figures(deck_params())
     assert hand == pytest.approx({"gain_min_db": 44.082, "gm_bw_c31_mhz": 30, "cmfb_pm_deg": 54.322,
                                   "idd_c31_ua": 55.7}, abs=1e-3)
 
-    code, log = run_body(tmp_path, "ac")
+    code, log = run_body(tmp_path, "ac", ac_changes(path=path))
     assert code == 0
     printed = check_ac_log(log, deck_params())
     assert all(passes(name, printed[name]) for name in AC_FIGURES)
@@ -207,13 +219,14 @@ def test_ac_figures_by_hand(tmp_path):
     # 2 x 31 x 16 uS / (0.1 uS + 2 x 4 nS x 961) = 127.4
     ({"gd": 4e-9, "gm_low": 24e-6, "gm_nom": 20e-6, "gm_high": 16e-6}, (31, "high"), 42.10),
 ], ids=["code1_low", "code31_high"])
-def test_gain_worst_code(tmp_path, changes, worst, expected):
+@AC_PATH
+def test_gain_worst_code(tmp_path, changes, worst, expected, path):
     params = deck_params(changes)
     others = [gain_db(params, code, point) for code in range(1, 32) for point in POINTS if (code, point) != worst]
     assert gain_db(params, *worst) == pytest.approx(expected, abs=0.01)
     assert gain_db(params, *worst) < min(others)
 
-    code, log = run_body(tmp_path, "ac", changes)
+    code, log = run_body(tmp_path, "ac", ac_changes(changes, path))
     assert code == 0
     printed = check_ac_log(log, params)
     assert printed["gain_min_db"] == pytest.approx(expected, abs=0.01)
@@ -224,7 +237,7 @@ def test_gain_worst_code(tmp_path, changes, worst, expected):
     {"bw_low": 45e6, "bw_nom": 35e6, "bw_high": 25e6},
 ], ids=["low_least", "high_least"])
 def test_gm_bandwidth_worst_point(tmp_path, changes):
-    code, log = run_body(tmp_path, "ac", changes)
+    code, log = run_body(tmp_path, "ac", ac_changes(changes))
     assert code == 0
     printed = check_ac_log(log, deck_params(changes))
     assert printed["gm_bw_c31_mhz"] == pytest.approx(25, rel=BANDWIDTH_REL)
@@ -241,7 +254,7 @@ def test_cmfb_margin_worst_case(tmp_path, changes, worst):
     # second pole 0.8 x 150 MHz, unity near 115 MHz
     assert cmfb_loop(params, *worst)[1] == pytest.approx(46.24, abs=0.01)
 
-    code, log = run_body(tmp_path, "ac", changes)
+    code, log = run_body(tmp_path, "ac", ac_changes(changes))
     assert code == 0
     printed = check_ac_log(log, params)
     cases = margin_cases(log)
@@ -259,22 +272,23 @@ def test_cmfb_margin_worst_case(tmp_path, changes, worst):
     # 44.8 + 31 x 0.4 + 2 x 1.15 + 1 (bias)
     ({"idd_fixed": 44.8e-6}, "idd_c31_ua", 60.50),
 ], ids=["gain", "gm_bandwidth", "cmfb_margin", "supply_current"])
-def test_ac_figure_past_limit(tmp_path, changes, figure, expected):
+@AC_PATH
+def test_ac_figure_past_limit(tmp_path, changes, figure, expected, path):
     params = deck_params(changes)
     hand = hand_figures(params)
     assert hand[figure] == pytest.approx(expected, abs=0.01)
     assert [name for name in AC_FIGURES if not passes(name, hand[name])] == [figure]
 
-    code, log = run_body(tmp_path, "ac", changes)
+    code, log = run_body(tmp_path, "ac", ac_changes(changes, path))
     assert code == 0
     printed = check_ac_log(log, params)
     print(f"{figure} = {printed[figure]:.4f} printed, {hand[figure]:.4f} from the formula, limit {LIMITS[figure]}")
     assert [name for name in AC_FIGURES if not passes(name, printed[name])] == [figure]
 
 
-@pytest.mark.parametrize("name", list(BENCH))
+@pytest.mark.parametrize("name", [*BENCH, "dc_restarts"])
 def test_ac_missing_parameter(tmp_path, name):
-    expect_failure(*run_body(tmp_path, "ac", missing=[name]))
+    expect_failure(*run_body(tmp_path, "ac", ac_changes(), missing=[name]))
 
 
 @pytest.mark.parametrize("changes, error", [
@@ -284,14 +298,14 @@ def test_ac_missing_parameter(tmp_path, name):
     ({"idd_fixed": -100e-6}, "gave no figure"),
 ], ids=["cmfb_below_unity", "cmfb_no_crossing", "gm_flat", "supply_reversed"])
 def test_ac_garbled_input(tmp_path, changes, error):
-    code, log = run_body(tmp_path, "ac", changes)
+    code, log = run_body(tmp_path, "ac", ac_changes(changes))
     expect_failure(code, log)
     assert re.search(rf"(?m)^Error: .*{error}", log)
 
 
 # A CMFB loop of the wrong sign has T = -T0 at 0.1 Hz and is unstable; its margin must come out negative
 def test_ac_cmfb_wrong_sign(tmp_path):
-    code, log = run_body(tmp_path, "ac", {"gcm": -1e-3})
+    code, log = run_body(tmp_path, "ac", ac_changes({"gcm": -1e-3}))
     printed = figures(log)
     print(f"exit code {code}, cmfb_pm_deg {printed.get('cmfb_pm_deg')}")
     assert not passes("cmfb_pm_deg", printed.get("cmfb_pm_deg", 0))

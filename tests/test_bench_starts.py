@@ -1,6 +1,10 @@
-# The SG13G2 gm bench against .ac points solved from scratch
+# The SG13G2 gm and ac benches against .ac points solved from scratch
 
-from test_benches import check_against_scratch, check_start_taken, signoff_sim
+import numpy as np
+import pytest
+
+from conftest import BUILD
+from test_benches import POINTS, check_against_scratch, check_start_taken, scratch_gains, signoff_sim, table
 
 
 # The SG13G2 gm bench, which sweeps through the states from the sizer's point, against .ac
@@ -11,3 +15,20 @@ def test_sg13g2_bench_against_scratch(sg13g2, tmp_path):
     log = signoff_sim("gm", tmp_path / "bench", "signoff/ota_sg13g2.toml")
     check_start_taken(log)
     check_against_scratch(sg13g2, log, tmp_path)
+
+
+# The SG13G2 ac bench, which sweeps through the states with Vid at +-20 uV, against .ac points
+# at 10 mHz solved from scratch at ngspice's defaults, as the bench read them before, at every
+# code of the Vctrl point of the least gain; test_ac_second.py holds the SKY130 bench the same way.
+def test_sg13g2_gains_against_scratch(sg13g2, tmp_path):
+    log = signoff_sim("ac", tmp_path / "bench", "signoff/ota_sg13g2.toml")
+    check_start_taken(log, "gain_code")
+    bench = table(log, ["Index", "gain_code"])
+    assert bench.shape == (31, 4) and bench[:, 0].tolist() == list(range(1, 32))
+    column = int(np.argmin(bench[:, 1:].min(axis=0)))
+    point = POINTS[column]
+    gains = scratch_gains(sg13g2, BUILD / "ihp-sg13g2" / "ota.spice", BUILD / "ihp-sg13g2" / "bench.params",
+                          point, tmp_path)
+    for code, (swept, other) in enumerate(zip(bench[:, column + 1], gains), 1):
+        print(f"code {code}, vctrl_{point}: {swept:.5f} dB from the bench, {other:.5f} dB from scratch")
+    assert bench[:, column + 1] == pytest.approx(gains, abs=5e-3)

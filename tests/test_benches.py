@@ -119,13 +119,37 @@ def scratch_gm(kit, folder, states):
     result = spice.run(kit, "gm_points_scratch", circuit, control, [["gm"]] * len(states), build=folder)
     return np.array([float(np.real(plot["gm"][0])) for plot in result.plots])
 
-def check_start_taken(log):
-    """A gm bench log in which ngspice found every net of the start and never fell back to gmin stepping."""
-    assert re.search(r"(?m)^Index\s+gm_code\s", log), "the log holds no gm table"
+def check_start_taken(log, heading="gm_code"):
+    """A bench log with the table HEADING, in which ngspice found every net of the start and never fell back to gmin stepping."""
+    assert re.search(rf"(?m)^Index\s+{heading}\s", log), f"the log holds no {heading.split('_')[0]} table"
     missing = re.findall(r"(?m)^Warning : Nodeset on non-existent node - (\S+)", log)
     assert not missing, f"the start names nets that the cell lacks: {', '.join(missing)}"
     stepped = log.count("Starting dynamic gmin stepping")
     assert stepped == 0, f"{stepped} operating points fell back to gmin stepping"
+
+
+# Inputs at VCM +- Vid/2 with 1 V of differential AC, 1 pF from each output to ground
+LOADED = """
+Vcm vcm 0 {vcm}
+Vic ic 0 {vcm}
+Vid vid 0 dc 0 ac 1
+Einp inp ic vid 0 0.5
+Einn inn ic vid 0 -0.5
+Cp outp 0 1p
+Cn outn 0 1p
+"""
+
+
+def scratch_gains(kit, netlist, params, point, folder):
+    """The gain in dB of every code at Vctrl POINT from one .ac point at 10 mHz, each solved from scratch at ngspice's defaults."""
+    circuit = cell_deck(kit, netlist, scratch_params(params, folder), 1, point, LOADED)
+    control = []
+    for code in range(1, 32):
+        control += [f"alter vb{bit} dc = {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
+        control += ["ac lin 1 10m 10m", "let gain = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))"]
+    print(f"running the gain of every code at vctrl_{point} from scratch")
+    result = spice.run(kit, "gain_scratch", circuit, control, [["gain"]] * 31, build=folder)
+    return np.array([float(np.real(plot["gain"][0])) for plot in result.plots])
 
 
 def check_against_scratch(kit, log, folder):
@@ -265,3 +289,11 @@ def test_start_check_refuses(log, message):
 
 def test_start_check_passes_a_clean_log():
     check_start_taken("Note: Simulation executed from .control section\n" + GM_TABLE)
+
+
+# The ac bench's log is checked for its gain table, which a gm table does not stand in for
+def test_start_check_asks_for_its_table():
+    gain_table = GM_TABLE.replace("gm_code", "gain_code")
+    check_start_taken(gain_table, "gain_code")
+    with pytest.raises(AssertionError, match="the log holds no gain table"):
+        check_start_taken(GM_TABLE, "gain_code")

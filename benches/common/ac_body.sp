@@ -11,12 +11,16 @@ Ibias ib 0 {ibias}
 Vcm vcm 0 dc {vcm} ac 0
 Vic ic 0 {vcm}
 
-* Decode the state into the code bits and Vctrl: state 3 (k - 1) + p is code k at point p
-* (0 low, 1 nominal, 2 high), as in the gm bench
+* Decode the state into the code bits and Vctrl, so that one sweep of the state visits every code
+* at all three points, as in the gm bench, and each step changes one bit or moves Vctrl by one point. State
+* 3 (n - 1) + j is the n-th code of the Gray sequence, n XOR floor(n / 2) for n = 1 to 31, at
+* point j for odd n and at point 2 - j for even n (0 low, 1 nominal, 2 high).
 Vstate state_in 0 0
-.func code_of(s) = floor((s + 0.5) / 3) + 1
-.func point_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
-.func bit_of(s, k) = floor(code_of(s) / pow(2, k)) - 2 * floor(code_of(s) / pow(2, k + 1))
+.func order_of(s) = floor((s + 0.5) / 3) + 1
+.func order_bit(s, k) = floor(order_of(s) / pow(2, k)) - 2 * floor(order_of(s) / pow(2, k + 1))
+.func seat_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
+.func point_of(s) = order_bit(s, 0) * seat_of(s) + (1 - order_bit(s, 0)) * (2 - seat_of(s))
+.func bit_of(s, k) = abs(order_bit(s, k) - order_bit(s, k + 1))
 Bctrl vctrl 0 V = point_of(v(state_in)) < 0.5 ? {vctrl_low} : (point_of(v(state_in)) < 1.5 ? {vctrl_nom} : {vctrl_high})
 Bb0 b0 0 V = {vdd} * bit_of(v(state_in), 0)
 Bb1 b1 0 V = {vdd} * bit_of(v(state_in), 1)
@@ -40,6 +44,9 @@ Rn_hold outn hold_n 1e15
 Vp_hold hold_p vcm 0
 Vn_hold hold_n vcm 0
 
+* bring the start-up switch into the control block
+.csparam dc_restarts = {dc_restarts}
+
 .control
 set num_threads=1
 set numdgt=10
@@ -55,21 +62,69 @@ let pm_all = vector(9) * 0 - 999
 let unity_all = vector(9) * 0
 let bw_c31 = vector(3) * 0 - 1
 let idd_c31 = 0 - 1
-* Take the gain from one .ac point at 10 mHz, far below the output pole, for each state. A DC
-* sweep through the states with the outputs free fell back to gmin stepping at every code.
+
+* The slot of each state in the gain table, and the state of each slot: the gain of code k at
+* point p goes to index 31 p + k - 1
+let slot = vector(93)
+let state_of = vector(93)
 let state = 0
 while state lt 93
-  alter vstate dc = state
-  ac lin 1 10m 10m
-  let code = floor(state / 3)
-  let index = 31 * (state - 3 * code) + code
-  let gain_all[index] = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))
-  destroy $curplot
+  let order = floor(state / 3) + 1
+  let seat = state - 3 * (order - 1)
+  let odd = order - 2 * floor(order / 2)
+  let rest = order
+  let weight = 1
+  let code = 0
+  while rest gt 0
+    let low_bit = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let code = code + weight * abs(low_bit - (rest - 2 * floor(rest / 2)))
+    let weight = 2 * weight
+  end
+  let index = 31 * (odd * seat + (1 - odd) * (2 - seat)) + code - 1
+  let slot[state] = index
+  let state_of[index] = state
   let state = state + 1
+end
+let state = 0
+if dc_restarts
+  * DC sweep points would each start from scratch here, so take the gain from one .ac point at
+  * 10 mHz, far below the output pole, for each state.
+  while state lt 93
+    alter vstate dc = state
+    ac lin 1 10m 10m
+    let index = slot[state]
+    let gain_all[index] = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))
+    destroy $curplot
+    let state = state + 1
+  end
+else
+  * Sweep the state with Vid at -20 uV and +20 uV inside each step, so that every operating point
+  * starts from the one before. At 50 dB the outputs move by 6 mV. On SG13G2 at tt and tt_cold
+  * every gain was within 0.01 dB of an .ac point at 10 mHz, and at tt_cold each of those .ac
+  * points fell back to gmin stepping, from the sizer's point and from a start at every net of
+  * the solution alike.
+  dc vid -20u 20u 40u vstate 0 92 1
+  let vd = v(inp) - v(inn)
+  let vout = v(outp) - v(outn)
+  let points = length(vd)
+  if points ne 186
+    echo "Error: the state sweep gave $&points points, not 186"
+    quit 1
+  end
+  while state lt 93
+    let index = slot[state]
+    let low = 2 * state
+    let high = low + 1
+    let gain_all[index] = db(abs((vout[high] - vout[low]) / (vd[high] - vd[low])))
+    let state = state + 1
+  end
+  destroy $curplot
 end
 
 * supply current at code 31 and the high Vctrl point
-alter vstate dc = 92
+let target = state_of[92]
+alter vstate dc = target
 op
 let idd_c31 = 0 - i(vdd)
 destroy $curplot
@@ -80,7 +135,9 @@ let point = 0
 foreach level low nom high
   foreach code_word 1 16 31
     let code = $code_word
-    alter vstate dc = 3 * (code - 1) + point
+    let index = 31 * point + code - 1
+    let target = state_of[index]
+    alter vstate dc = target
 
     * move the AC source to VCM for the CMFB loop; the sweep starts below the output pole of code 1
     alter vid acmag = 0

@@ -27,12 +27,16 @@ Einn inn vcm vid 0 -0.5
 Voutp outp vcm 0
 Voutn outn vcm 0
 
-* Decode the state into the code bits and Vctrl: state 3 (k - 1) + p is code k at point p
-* (0 low, 1 nominal, 2 high), so one sweep of the state visits every code at all three points.
+* Decode the state into the code bits and Vctrl, so that one sweep of the state visits every code
+* at all three points and each step changes one bit or moves Vctrl by one point. State
+* 3 (n - 1) + j is the n-th code of the Gray sequence, n XOR floor(n / 2) for n = 1 to 31, at
+* point j for odd n and at point 2 - j for even n (0 low, 1 nominal, 2 high).
 Vstate state_in 0 0
-.func code_of(s) = floor((s + 0.5) / 3) + 1
-.func point_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
-.func bit_of(s, k) = floor(code_of(s) / pow(2, k)) - 2 * floor(code_of(s) / pow(2, k + 1))
+.func order_of(s) = floor((s + 0.5) / 3) + 1
+.func order_bit(s, k) = floor(order_of(s) / pow(2, k)) - 2 * floor(order_of(s) / pow(2, k + 1))
+.func seat_of(s) = floor(s + 0.5) - 3 * floor((s + 0.5) / 3)
+.func point_of(s) = order_bit(s, 0) * seat_of(s) + (1 - order_bit(s, 0)) * (2 - seat_of(s))
+.func bit_of(s, k) = abs(order_bit(s, k) - order_bit(s, k + 1))
 Bctrl vctrl 0 V = point_of(v(state_in)) < 0.5 ? {vctrl_low} : (point_of(v(state_in)) < 1.5 ? {vctrl_nom} : {vctrl_high})
 Bb0 b0 0 V = {vdd} * bit_of(v(state_in), 0)
 Bb1 b1 0 V = {vdd} * bit_of(v(state_in), 1)
@@ -48,8 +52,29 @@ set numdgt=10
 set nobreak
 
 * Keep every result in the constants plot, which is current before the first analysis
-* and is read from any plot. gm of code k at point p goes to index 31 p + k - 1.
+* and is read from any plot
 let gm_signed = vector(93) * 0
+
+* The slot of each state in the gm table: gm of code k at point p goes to index 31 p + k - 1
+let slot = vector(93)
+let state = 0
+while state lt 93
+  let order = floor(state / 3) + 1
+  let seat = state - 3 * (order - 1)
+  let odd = order - 2 * floor(order / 2)
+  let rest = order
+  let weight = 1
+  let code = 0
+  while rest gt 0
+    let low_bit = rest - 2 * floor(rest / 2)
+    let rest = floor(rest / 2)
+    let code = code + weight * abs(low_bit - (rest - 2 * floor(rest / 2)))
+    let weight = 2 * weight
+  end
+  let index = 31 * (odd * seat + (1 - odd) * (2 - seat)) + code - 1
+  let slot[state] = index
+  let state = state + 1
+end
 let state = 0
 
 * At ngspice's default reltol of 1e-3 the gates of the quad settle within a few tenths of a
@@ -64,8 +89,7 @@ if dc_restarts
   while state lt 93
     alter vstate dc = state
     ac lin 1 1k 1k
-    let code = floor(state / 3)
-    let index = 31 * (state - 3 * code) + code
+    let index = slot[state]
     let gm_signed[index] = real(0.5 * (i(voutp) - i(voutn)) / (v(inp) - v(inn)))
     destroy $curplot
     let state = state + 1
@@ -84,8 +108,7 @@ else
     quit 1
   end
   while state lt 93
-    let code = floor(state / 3)
-    let index = 31 * (state - 3 * code) + code
+    let index = slot[state]
     let low = 2 * state
     let high = low + 1
     let gm_signed[index] = (ihalf[high] - ihalf[low]) / (vd[high] - vd[low])

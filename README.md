@@ -160,22 +160,22 @@ The tail does not follow Vb, so at the low Vctrl point gm falls about five times
 
 Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params` and a body in `benches/common/`. The parameters are VCM, IBIAS, the Vctrl points, the nine predicted gm values, a `.nodeset` line and the switch `dc_restarts`. The gm and lin benches hold the outputs at VCM with sources. The ac and noise benches load each output with 1 pF to ground and close the CMFB loop.
 
-A bench visits the codes and Vctrl points as states of one voltage source, which the bench's own behavioural sources decode into B0 to B4 and VCTRL (state 3(k − 1) + p is code k at point p, with p = 0, 1, 2 for low, nominal and high). Every operating point starts from the sizer's confirmation point at tt, code 16 and the nominal Vctrl point, which `python -m paltrim size` records for 23 bias and signal nets of the OTA and `python -m paltrim netlist` writes as the `.nodeset` line on the instance `Xdut`. From there ngspice's direct Newton iteration converges in about 25 to 45 steps, where an operating point from zero fell back to gmin stepping every time. Every bench solves its points to reltol 1e-5 and abstol 1e-13 A. At ngspice's defaults an operating point started near its solution stops once each step is below 1e-3 of the node voltage. That left the quad's gates a few tenths of a millivolt off, a few per cent of Vb at the low Vctrl point, and moved the linearity figure by 0.1 point. An abstol below 1e-13 A made gmin stepping fail on some SG13G2 mismatch samples.
+A bench visits the codes and Vctrl points as states of one voltage source, which the bench's own behavioural sources decode into B0 to B4 and VCTRL. The lin bench visits codes 1, 16 and 31 at each Vctrl point. In the gm and ac benches the codes come in Gray order (n XOR ⌊n/2⌋ for n = 1 to 31), and the three Vctrl points forward at odd n and backward at even n (state 3(n − 1) + j is point j or 2 − j, with 0, 1, 2 for low, nominal and high), so that each step of a sweep switches one group or moves Vctrl by one point. Every operating point starts from the sizer's confirmation point at tt, code 16 and the nominal Vctrl point, which `python -m paltrim size` records for 23 bias and signal nets of the OTA and `python -m paltrim netlist` writes as the `.nodeset` line on the instance `Xdut`. From there ngspice's direct Newton iteration converges in about 25 to 45 steps, where an operating point from zero fell back to gmin stepping every time. Every bench solves its points to reltol 1e-5 and abstol 1e-13 A. At ngspice's defaults an operating point started near its solution stops once each step is below 1e-3 of the node voltage. That left the quad's gates a few tenths of a millivolt off, a few per cent of Vb at the low Vctrl point, and moved the linearity figure by 0.1 point. An abstol below 1e-13 A made gmin stepping fail on some SG13G2 mismatch samples.
 
-On SG13G2 the gm and lin benches sweep the state in one DC sweep, so that each point starts from the one before. The gm bench steps Vid to −5 mV and +5 mV at each state and takes gm from the difference of the output currents. A code change still defeats the Newton step, because the inverters' outputs swing rail to rail, so ngspice falls back to an operating point from the start at each new code.
+On SG13G2 the gm, lin and ac benches sweep the state in one DC sweep, so that each point starts from the one before. The gm bench steps Vid to −5 mV and +5 mV at each state and takes gm from the difference of the output currents, and the ac bench steps it to −20 µV and +20 µV and takes the gain from the difference of the output voltages. Where a code change defeats the Newton step, ngspice falls back to an operating point from the start. In binary order that happened 36 times over the 47 runs of the SG13G2 gm bench (7 corners and 40 samples) in the sign-off of the `.ci/run` at 6f974c0, and in Gray order 25 times, in `signoff sim signoff/ota_sg13g2.toml gm --schematic --samples 40` on the same netlist. Binary order also read the DNL of samples 3 and 38 2.3e-3 and 3.1e-3 LSB off `.ac` points from the sizer's point, and Gray order within 2e-5 LSB of them.
 
 The SKY130 kit runs ngspice in HSPICE compatibility (`set ngbehavior=hsa`, from the kit's own start-up file and from `signoff`), in which a DC sweep solves every point from scratch. `bench.params` sets `dc_restarts` to 1 where the kit's start-up names `hs`, and the benches then take other routes. The gm bench takes one `.ac` point at 1 kHz for each state, each started from the sizer's point. The lin bench steps Vid through a slow transient for each case, 33 steps of 10 mV from −160 mV to +160 mV, each held for 0.9 s after a 0.1 s ramp, and reads the current at the end of each step, so each point starts from the one before. The cell settles in microseconds, and the deviation matched a DC sweep solved to reltol 1e-6 within 2e-5 of its value. The same steps gave gm within 5e-6 of the `.ac` points at tt, but read the 16-unit group 0.18 % high at ss_cold, where `.ac` points from the start and from scratch agreed within 1e-7, so gm stays on `.ac` points. The deviation is a ratio of two gm values of one code, in which that error cancels, and it matched the earlier bench at every corner within 1e-4 of its value. The compatibility mode stays, because without it the SKY130 models gave other figures at the ss and ff corners and other mismatch samples.
 
-The ac bench reads its gains from one `.ac` point at 10 mHz for each state on both kits, because a DC sweep with the outputs free fell back to gmin stepping at every code on SG13G2.
+On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each state. On SG13G2 the `.ac` points at tt_cold fell back to gmin stepping at every state, from the sizer's point and from a start at every net of the solution alike, and the state sweep does not; its gains were within 0.003 dB of the `.ac` points at every corner (the largest, at ss_cold).
 
 | Bench | Figures |
 |---|---|
 | `gm.sp` | gm of all 31 codes at the three Vctrl points, from the currents at Vid = ±5 mV in the state sweep (SG13G2) or from a 1 kHz `.ac` point (SKY130): `ratio_31_1`, `nonmonotonic_steps`, `dnl_lsb`, `tune_ratio_c16`, `pred_err_c1_pct`, `pred_err_c16_pct`, `pred_err_c31_pct` |
 | `lin.sp` | a DC sweep of Vid over ±160 mV in 10 mV steps inside each of codes 1, 16 and 31 at the three Vctrl points, gm by central differences up to ±150 mV: `gm_dev_pct` |
-| `ac.sp` | the differential gain at 10 mHz for all 31 codes (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
+| `ac.sp` | the differential DC gain of all 31 codes, from ±20 µV in the state sweep (SG13G2) or from a 10 mHz `.ac` point (SKY130) (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm body through both of its ways of reading gm, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py` (SG13G2) hold the gm bench at tt to `.ac` points solved from scratch at ngspice's defaults, as the bench read gm before, at every code and Vctrl point within 1e-4. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` holds the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch, within 1e-3 dB. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py` (SG13G2) hold the gm bench at tt to `.ac` points solved from scratch at ngspice's defaults, as the bench read gm before, at every code and Vctrl point within 1e-4. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_scratch` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
 
 On the schematic, the two sign-offs of the `.ci/run` of commit 28d25f9 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
