@@ -83,6 +83,9 @@ def test_groups_follow_their_bits(ota):
             assert pins(instances, f"XMTS{side}_{bit}")[:3] == [top, f"B{bit}_n", "vcasc_top"]
             assert pins(instances, f"XMTD{side}_{bit}")[:3] == [top, f"B{bit}_n", "VSS"]
 
+            # A PMOS pulls the off group's second-cascode source up to VDD when B is low
+            assert pins(instances, f"XMOU{side}_{bit}")[:4] == [drain, f"B{bit}", "VDD", "VDD"]
+
             # The group switch passes vcasc when B is high, and the discharge switch grounds the line otherwise
             assert pins(instances, f"XMS{side}_{bit}")[:3] == [line, f"B{bit}", "vcasc"]
             assert pins(instances, f"XMD{side}_{bit}")[:3] == [line, f"B{bit}_n", "VSS"]
