@@ -29,7 +29,7 @@ Findings
      - Partly. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit 28d25f9 under ``taskset -c 0,1`` with an empty HOME, ``.ci/run`` took 1577 s: tables 173 s, sizing 31 s, pytest 166 s and the sign-offs 1198 s (SKY130) and 947 s (SG13G2) side by side. That is inside the 60 minutes of CI and the plan's 50, but above the 25 minutes for ``.ci/run`` and 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA still fits.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
-     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130) and ``test_bench_starts.py`` (SG13G2) hold the gm bench to ``.ac`` points solved from scratch at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_scratch`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.
+     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130) and ``test_bench_starts.py`` (SG13G2) hold the gm bench to ``.ac`` points solved from scratch at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch or, on SG13G2, from the start point) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
      - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 155.7 µA (SKY130, ``make signoff`` at commit a429389) and 118.5 µA (SG13G2, ``signoff run`` at commit d3c5d9c) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
@@ -59,7 +59,7 @@ Findings
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 16.8 dB (ff_hot) to 32.0 dB at commit d3c5d9c, unmet, with off-group leakage at ff_hot. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step.
+     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 27.6 dB (ff_hot) to 32.9 dB in ``signoff sim`` of the ac bench at commit 27276d1, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
      - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which costs up to 2° in the reading, on the safe side. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.

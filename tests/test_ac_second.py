@@ -12,7 +12,7 @@ import pytest
 from paltrim import spice
 
 from conftest import BUILD
-from test_benches import NUMBER, POINTS, cell_deck, figures, scratch_gains, signoff_sim, table
+from test_benches import NUMBER, POINTS, cell_deck, figures, ac_gains, signoff_sim, table
 
 # The module fixtures run once when the whole file stays on one pytest worker
 pytestmark = pytest.mark.xdist_group("test_ac_second")
@@ -349,7 +349,7 @@ def test_cmfb_margin_against_loop_break(ac_bench, loop_break):
 def test_gains_against_scratch(ac_bench, sky130, tmp_path):
     column = int(np.argmin(ac_bench.gains.min(axis=0)))
     point = POINTS[column]
-    gains = scratch_gains(sky130, ac_bench.netlist, ac_bench.params, point, tmp_path)
+    gains = ac_gains(sky130, ac_bench.netlist, ac_bench.params, point, tmp_path)
     for code, (bench, other) in enumerate(zip(ac_bench.gains[:, column], gains), 1):
         print(f"code {code}, vctrl_{point}: {bench:.5f} dB from the bench, {other:.5f} dB from scratch")
     assert ac_bench.gains[:, column] == pytest.approx(gains, abs=1e-3)

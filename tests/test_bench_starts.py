@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import BUILD
-from test_benches import POINTS, check_against_scratch, check_start_taken, scratch_gains, signoff_sim, table
+from test_benches import POINTS, check_against_scratch, check_start_taken, ac_gains, signoff_sim, table
 
 
 # The SG13G2 gm bench, which sweeps through the states from the sizer's point, against .ac
@@ -18,17 +18,19 @@ def test_sg13g2_bench_against_scratch(sg13g2, tmp_path):
 
 
 # The SG13G2 ac bench, which sweeps through the states with Vid at +-20 uV, against .ac points
-# at 10 mHz solved from scratch at ngspice's defaults, as the bench read them before, at every
-# code of the Vctrl point of the least gain; test_ac_second.py holds the SKY130 bench the same way.
-def test_sg13g2_gains_against_scratch(sg13g2, tmp_path):
+# at 10 mHz solved from the sizer's start point at ngspice's defaults, as the bench read them
+# before, at every code of the Vctrl point of the least gain. At tt those points need no gmin
+# stepping, which from scratch takes about 0.5 s a point; test_ac_second.py holds the SKY130
+# bench to points from scratch.
+def test_sg13g2_gains_against_ac_points(sg13g2, tmp_path):
     log = signoff_sim("ac", tmp_path / "bench", "signoff/ota_sg13g2.toml")
     check_start_taken(log, "gain_code")
     bench = table(log, ["Index", "gain_code"])
     assert bench.shape == (31, 4) and bench[:, 0].tolist() == list(range(1, 32))
     column = int(np.argmin(bench[:, 1:].min(axis=0)))
     point = POINTS[column]
-    gains = scratch_gains(sg13g2, BUILD / "ihp-sg13g2" / "ota.spice", BUILD / "ihp-sg13g2" / "bench.params",
-                          point, tmp_path)
+    gains = ac_gains(sg13g2, BUILD / "ihp-sg13g2" / "ota.spice", BUILD / "ihp-sg13g2" / "bench.params", point,
+                     tmp_path, scratch=False)
     for code, (swept, other) in enumerate(zip(bench[:, column + 1], gains), 1):
-        print(f"code {code}, vctrl_{point}: {swept:.5f} dB from the bench, {other:.5f} dB from scratch")
+        print(f"code {code}, vctrl_{point}: {swept:.5f} dB from the sweep, {other:.5f} dB from .ac points")
     assert bench[:, column + 1] == pytest.approx(gains, abs=5e-3)

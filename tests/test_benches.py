@@ -140,14 +140,19 @@ Cn outn 0 1p
 """
 
 
-def scratch_gains(kit, netlist, params, point, folder):
-    """The gain in dB of every code at Vctrl POINT from one .ac point at 10 mHz, each solved from scratch at ngspice's defaults."""
-    circuit = cell_deck(kit, netlist, scratch_params(params, folder), 1, point, LOADED)
+def ac_gains(kit, netlist, params, point, folder, scratch=True):
+    """The gain in dB of every code at Vctrl POINT from one .ac point at 10 mHz, each solved at ngspice's defaults,
+    from scratch or from the start point in PARAMS."""
+    if scratch:
+        circuit = cell_deck(kit, netlist, scratch_params(params, folder), 1, point, LOADED)
+    else:
+        # the outputs start at VCM, as in the ac bench
+        circuit = cell_deck(kit, netlist, params, 1, point, LOADED + ".nodeset v(outp)={vcm} v(outn)={vcm}\n")
     control = []
     for code in range(1, 32):
         control += [f"alter vb{bit} dc = {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["ac lin 1 10m 10m", "let gain = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))"]
-    print(f"running the gain of every code at vctrl_{point} from scratch")
+    print(f"running the gain of every code at vctrl_{point} from {'scratch' if scratch else 'the start point'}")
     result = spice.run(kit, "gain_scratch", circuit, control, [["gain"]] * 31, build=folder)
     return np.array([float(np.real(plot["gain"][0])) for plot in result.plots])
 

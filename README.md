@@ -104,7 +104,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB; with the pull-up it is 27.6 dB. Off copies of the steered level-shifter sinks load the M3 and M4 gates as the sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). Off copies of the steered level-shifter sinks load the M3 and M4 gates as the sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 gm is defined as half the difference of the two output currents over Vid, gm = K·Vb·A·a, with K = ½·µCox·W/L of the quad, A = code/N and a the level shifters' gain (equations 3 to 5 of the paper).
 
@@ -175,7 +175,7 @@ On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each s
 | `ac.sp` | the differential DC gain of all 31 codes, from ±20 µV in the state sweep (SG13G2) or from a 10 mHz `.ac` point (SKY130) (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py` (SG13G2) hold the gm bench at tt to `.ac` points solved from scratch at ngspice's defaults, as the bench read gm before, at every code and Vctrl point within 1e-4. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_scratch` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py` (SG13G2) hold the gm bench at tt to `.ac` points solved from scratch at ngspice's defaults, as the bench read gm before, at every code and Vctrl point within 1e-4. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch (SKY130) or from the start point (SG13G2). `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
 
 On the schematic, the two sign-offs of the `.ci/run` of commit 28d25f9 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
