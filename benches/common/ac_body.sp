@@ -11,10 +11,8 @@ Ibias ib 0 {ibias}
 Vcm vcm 0 dc {vcm} ac 0
 Vic ic 0 {vcm}
 
-* Decode the state into the code bits and Vctrl, so that one sweep of the state visits every code
-* at all three points, as in the gm bench, and each step changes one bit or moves Vctrl by one point. State
-* 3 (n - 1) + j is the n-th code of the Gray sequence, n XOR floor(n / 2) for n = 1 to 31, at
-* point j for odd n and at point 2 - j for even n (0 low, 1 nominal, 2 high).
+* Decode the state into the code bits and Vctrl as in the gm bench; state_slots.sp says how, and
+* maps each state to its slot in the gain table and back.
 Vstate state_in 0 0
 .func order_of(s) = floor((s + 0.5) / 3) + 1
 .func order_bit(s, k) = floor(order_of(s) / pow(2, k)) - 2 * floor(order_of(s) / pow(2, k + 1))
@@ -47,6 +45,8 @@ Vn_hold hold_n vcm 0
 * bring the start-up switch into the control block
 .csparam dc_restarts = {dc_restarts}
 
+.include state_slots.sp
+
 .control
 set num_threads=1
 set numdgt=10
@@ -63,29 +63,6 @@ let unity_all = vector(9) * 0
 let bw_c31 = vector(3) * 0 - 1
 let idd_c31 = 0 - 1
 
-* The slot of each state in the gain table, and the state of each slot: the gain of code k at
-* point p goes to index 31 p + k - 1
-let slot = vector(93)
-let state_of = vector(93)
-let state = 0
-while state lt 93
-  let order = floor(state / 3) + 1
-  let seat = state - 3 * (order - 1)
-  let odd = order - 2 * floor(order / 2)
-  let rest = order
-  let weight = 1
-  let code = 0
-  while rest gt 0
-    let low_bit = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
-    let code = code + weight * abs(low_bit - (rest - 2 * floor(rest / 2)))
-    let weight = 2 * weight
-  end
-  let index = 31 * (odd * seat + (1 - odd) * (2 - seat)) + code - 1
-  let slot[state] = index
-  let state_of[index] = state
-  let state = state + 1
-end
 let state = 0
 if dc_restarts
   * DC sweep points would each start from scratch here, so take the gain from one .ac point at

@@ -28,9 +28,8 @@ Voutp outp vcm 0
 Voutn outn vcm 0
 
 * Decode the state into the code bits and Vctrl, so that one sweep of the state visits every code
-* at all three points and each step changes one bit or moves Vctrl by one point. State
-* 3 (n - 1) + j is the n-th code of the Gray sequence, n XOR floor(n / 2) for n = 1 to 31, at
-* point j for odd n and at point 2 - j for even n (0 low, 1 nominal, 2 high).
+* at all three points and each step changes one bit or moves Vctrl by one point; state_slots.sp
+* says how, and maps each state to its slot in the gm table.
 Vstate state_in 0 0
 .func order_of(s) = floor((s + 0.5) / 3) + 1
 .func order_bit(s, k) = floor(order_of(s) / pow(2, k)) - 2 * floor(order_of(s) / pow(2, k + 1))
@@ -46,6 +45,8 @@ Bb4 b4 0 V = {vdd} * bit_of(v(state_in), 4)
 
 Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
 
+.include state_slots.sp
+
 .control
 set num_threads=1
 set numdgt=10
@@ -54,27 +55,6 @@ set nobreak
 * Keep every result in the constants plot, which is current before the first analysis
 * and is read from any plot
 let gm_signed = vector(93) * 0
-
-* The slot of each state in the gm table: gm of code k at point p goes to index 31 p + k - 1
-let slot = vector(93)
-let state = 0
-while state lt 93
-  let order = floor(state / 3) + 1
-  let seat = state - 3 * (order - 1)
-  let odd = order - 2 * floor(order / 2)
-  let rest = order
-  let weight = 1
-  let code = 0
-  while rest gt 0
-    let low_bit = rest - 2 * floor(rest / 2)
-    let rest = floor(rest / 2)
-    let code = code + weight * abs(low_bit - (rest - 2 * floor(rest / 2)))
-    let weight = 2 * weight
-  end
-  let index = 31 * (odd * seat + (1 - odd) * (2 - seat)) + code - 1
-  let slot[state] = index
-  let state = state + 1
-end
 let state = 0
 
 * At ngspice's default reltol of 1e-3 the gates of the quad settle within a few tenths of a
