@@ -20,7 +20,7 @@ pytestmark = pytest.mark.xdist_group("test_ac_second")
 ACCURATE = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
 
 # The steps are read to a few per cent, so the transients run at the benches' own tolerances
-STEPPED = "reltol=1e-5 abstol=1e-13"
+STEPPED = "reltol=1e-5 abstol=1e-12"
 
 # Inputs at the common mode and 1 pF from each output to ground
 LOADED = """

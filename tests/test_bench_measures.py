@@ -531,7 +531,7 @@ def test_gm_inverted_sign(tmp_path):
 
 # The dc path reads the secant over Vid = +-5 mV, g (1 + a h^2) for I = g (v + a v^3) with
 # h = 5 mV, where the ac path reads g. The body solves each current to reltol 1e-5 and abstol
-# 1e-13 A, about 1e-5 of the 10 mV difference here, so each gm row is held to the secant within
+# 1e-12 A, about 1e-5 of the 10 mV difference here, so each gm row is held to the secant within
 # 3e-5, the margin that the body states for the cell itself. That moves a prediction error by
 # up to 3e-3 % and a DNL by up to 2e-3 LSB between the paths.
 def test_gm_paths_with_cubic(tmp_path):

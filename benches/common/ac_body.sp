@@ -52,7 +52,7 @@ set num_threads=1
 set numdgt=10
 
 * solve every operating point to 1e-5, as in the gm bench
-option reltol=1e-5 abstol=1e-13
+option reltol=1e-5 abstol=1e-12
 set nobreak
 
 * Keep every result in the constants plot, which is current before the first analysis

@@ -59,8 +59,10 @@ let state = 0
 
 * At ngspice's default reltol of 1e-3 the gates of the quad settle within a few tenths of a
 * millivolt, a few per cent of Vb at the low Vctrl point, so every point is solved to 1e-5.
-* A tighter abstol than 1e-13 A makes gmin stepping fail on some mismatch samples.
-option reltol=1e-5 abstol=1e-13
+* abstol stays at ngspice's 1e-12 A. At 1e-13 A, dynamic gmin stepping failed at a code change
+* on SG13G2 mismatch sample 3, and the transient operating point that ngspice fell back to put
+* its DNL at 0.21 LSB against 0.035 LSB from .ac points; tighter still, it failed on more samples.
+option reltol=1e-5 abstol=1e-12
 
 if dc_restarts
   * DC sweep points would each start from scratch here, so take one .ac point at 1 kHz for each

@@ -51,7 +51,7 @@ let gm_dev = vector(9) * 0 - 1
 
 * Solve the currents to 1e-5: at ngspice's default reltol of 1e-3 the central difference over
 * 20 mV moved the figure by 0.1 point
-option reltol=1e-5 abstol=1e-13
+option reltol=1e-5 abstol=1e-12
 
 if dc_restarts
   * A DC sweep would solve every point from scratch here, so step Vid through a transient of one

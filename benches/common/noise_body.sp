@@ -25,7 +25,7 @@ set num_threads=1
 set numdgt=10
 
 * solve every operating point to 1e-5, as in the gm bench
-option reltol=1e-5 abstol=1e-13
+option reltol=1e-5 abstol=1e-12
 
 * refer the differential output noise at 500 kHz to Vid
 noise v(outp, outn) vid lin 1 500k 500k

@@ -160,7 +160,7 @@ The tail does not follow Vb, so at the low Vctrl point gm falls about five times
 
 Each kit has short decks in `benches/KIT/` that include `build/KIT/bench.params` and a body in `benches/common/`. The parameters are VCM, IBIAS, the Vctrl points, the nine predicted gm values, a `.nodeset` line and the switch `dc_restarts`. The gm and lin benches hold the outputs at VCM with sources. The ac and noise benches load each output with 1 pF to ground and close the CMFB loop.
 
-A bench visits the codes and Vctrl points as states of one voltage source, which the bench's own behavioural sources decode into B0 to B4 and VCTRL. The lin bench visits codes 1, 16 and 31 at each Vctrl point. In the gm and ac benches the codes come in Gray order (n XOR ⌊n/2⌋ for n = 1 to 31), and the three Vctrl points forward at odd n and backward at even n (state 3(n − 1) + j is point j or 2 − j, with 0, 1, 2 for low, nominal and high), so that each step of a sweep switches one group or moves Vctrl by one point. Every operating point starts from the sizer's confirmation point at tt, code 16 and the nominal Vctrl point, which `python -m paltrim size` records for 23 bias and signal nets of the OTA and `python -m paltrim netlist` writes as the `.nodeset` line on the instance `Xdut`. From there ngspice's direct Newton iteration converges in about 25 to 45 steps, where an operating point from zero fell back to gmin stepping every time. Every bench solves its points to reltol 1e-5 and abstol 1e-13 A. At ngspice's defaults an operating point started near its solution stops once each step is below 1e-3 of the node voltage. That left the quad's gates a few tenths of a millivolt off, a few per cent of Vb at the low Vctrl point, and moved the linearity figure by 0.1 point. An abstol below 1e-13 A made gmin stepping fail on some SG13G2 mismatch samples.
+A bench visits the codes and Vctrl points as states of one voltage source, which the bench's own behavioural sources decode into B0 to B4 and VCTRL. The lin bench visits codes 1, 16 and 31 at each Vctrl point. In the gm and ac benches the codes come in Gray order (n XOR ⌊n/2⌋ for n = 1 to 31), and the three Vctrl points forward at odd n and backward at even n (state 3(n − 1) + j is point j or 2 − j, with 0, 1, 2 for low, nominal and high), so that each step of a sweep switches one group or moves Vctrl by one point. Every operating point starts from the sizer's confirmation point at tt, code 16 and the nominal Vctrl point, which `python -m paltrim size` records for 23 bias and signal nets of the OTA and `python -m paltrim netlist` writes as the `.nodeset` line on the instance `Xdut`. From there ngspice's direct Newton iteration converges in about 25 to 45 steps, where an operating point from zero fell back to gmin stepping every time. Every bench solves its points to reltol 1e-5, with ngspice's abstol of 1e-12 A. At ngspice's default reltol an operating point started near its solution stops once each step is below 1e-3 of the node voltage. That left the quad's gates a few tenths of a millivolt off, a few per cent of Vb at the low Vctrl point, and moved the linearity figure by 0.1 point. A tighter abstol makes ngspice's gmin stepping fail more often: at 1e-13 A it failed at a code change on SG13G2 mismatch sample 3 in the `.ci/run` at 0dca1a2, and the transient operating point that ngspice fell back to put that sample's DNL at 0.21 LSB, against 0.035 LSB from `.ac` points. `signoff` notes such a fallback in its report ("converged only by ngspice's transient fallback") and does not fail the run.
 
 On SG13G2 the gm, lin and ac benches sweep the state in one DC sweep, so that each point starts from the one before. The gm bench steps Vid to −5 mV and +5 mV at each state and takes gm from the difference of the output currents, and the ac bench steps it to −20 µV and +20 µV and takes the gain from the difference of the output voltages. Where a code change defeats the Newton step, ngspice falls back to an operating point from the start. In binary order that happened 36 times over the 47 runs of the SG13G2 gm bench (7 corners and 40 samples) in the sign-off of the `.ci/run` at 6f974c0, and in Gray order 25 times, in `signoff sim signoff/ota_sg13g2.toml gm --schematic --samples 40` on the same netlist. Binary order also read the DNL of samples 3 and 38 2.3e-3 and 3.1e-3 LSB off `.ac` points from the sizer's point, and Gray order within 2e-5 LSB of them.
 
