@@ -108,14 +108,16 @@ def state_lines(kit, code, point):
     return lines
 
 
-def scratch_gm(kit, folder, states):
-    """gm of each (code, point) state from one .ac point at 1 kHz, each solved from scratch at ngspice's defaults."""
-    circuit = held_circuit(kit, 0, scratch_params(BUILD / kit.name / "bench.params", folder))
+def ac_gm(kit, folder, states, scratch=True):
+    """gm of each (code, point) state from one .ac point at 1 kHz, each solved at ngspice's defaults, from scratch
+    or from the start point in bench.params."""
+    params = BUILD / kit.name / "bench.params"
+    circuit = held_circuit(kit, 0, scratch_params(params, folder) if scratch else params)
     control = []
     for code, point in states:
         control += [*state_lines(kit, code, point), "ac lin 1 1k 1k",
                     "let gm = real(0.5 * (i(voutp) - i(voutn)) / (v(inp) - v(inn)))"]
-    print(f"running {len(states)} .ac points on {kit.name} from scratch")
+    print(f"running {len(states)} .ac points on {kit.name} from {'scratch' if scratch else 'the start point'}")
     result = spice.run(kit, "gm_points_scratch", circuit, control, [["gm"]] * len(states), build=folder)
     return np.array([float(np.real(plot["gm"][0])) for plot in result.plots])
 
@@ -157,12 +159,13 @@ def ac_gains(kit, netlist, params, point, folder, scratch=True):
     return np.array([float(np.real(plot["gain"][0])) for plot in result.plots])
 
 
-def check_against_scratch(kit, log, folder):
-    """Hold the gm table of a gm bench log to .ac points solved from scratch, every state within 1e-4."""
+def check_against_ac_points(kit, log, folder, scratch=True):
+    """Hold the gm table of a gm bench log to .ac points solved from scratch or from the start point, every
+    state within 1e-4."""
     bench = table(log, ["Index", "gm_code"])[:, 1:]
     states = [(code, point) for code in range(1, 32) for point in POINTS]
-    scratch = scratch_gm(kit, folder, states).reshape(31, 3)
-    error = np.abs(bench / scratch - 1)
+    points = ac_gm(kit, folder, states, scratch).reshape(31, 3)
+    error = np.abs(bench / points - 1)
     worst = np.unravel_index(np.argmax(error), error.shape)
     print(f"{kit.name}: largest difference {error.max():.3g} at code {worst[0] + 1}, vctrl_{POINTS[worst[1]]}")
     assert error.max() < 1e-4
@@ -267,7 +270,7 @@ def test_lin_against_tight_sweep(lin_log, sky130, tmp_path):
 # The gm bench, started from the sizer's point, against .ac points solved from scratch at
 # ngspice's defaults, as the bench read them before, at every code and Vctrl point
 def test_gm_against_scratch(gm_log, sky130, tmp_path):
-    check_against_scratch(sky130, gm_log, tmp_path)
+    check_against_ac_points(sky130, gm_log, tmp_path)
 
 
 # Every operating point of the gm bench at tt starts from the sizer's point and converges from it
