@@ -27,7 +27,7 @@ make            # installs the Python packages and builds every view into build/
 make test       # builds, runs pytest, then signoff run on both kits side by side
 ```
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit 28d25f9 on two cores (`taskset -c 0,1`, empty `HOME`), the tables took 173 s, the sizing 25 s (SKY130) and 6 s (SG13G2), pytest 166 s and the two sign-offs side by side 1198 s (SKY130) and 947 s (SG13G2), 1577 s in all. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit ceb02a0 on two cores (`taskset -c 0,1`, empty `HOME`), the tables took 205 s, the sizing 31 s (SKY130) and 6 s (SG13G2), pytest 182 s and the two sign-offs side by side 1113 s (SKY130) and 820 s (SG13G2), 1548 s in all. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
