@@ -2,6 +2,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 
 import pytest
@@ -51,15 +52,15 @@ def deck_params(changes=None, missing=()):
     return {name: value for name, value in params.items() if name not in missing}
 
 
-def run_body(tmp_path, body, changes=None, missing=()):
-    """Run one bench body on the stand-in, and return the exit code and stdout."""
+def run_body(tmp_path, body, changes=None, missing=(), bodies=BODIES):
+    """Run one bench body of BODIES on the stand-in, and return the exit code and stdout."""
     params = deck_params(changes, missing)
     lines = [f"* {body} bench body on the behavioural OTA stand-in"]
     lines += [f".param {name}={value!r}" for name, value in params.items()]
 
     # bound the run by ngspice's own iteration counts
     lines += [f".options {ITERATION_LIMITS}"]
-    lines += [f".include {STANDIN}", f".include {BODIES / f'{body}_body.sp'}", ".end", ""]
+    lines += [f".include {STANDIN}", f".include {bodies / f'{body}_body.sp'}", ".end", ""]
     deck = tmp_path / f"{body}.sp"
     deck.write_text("\n".join(lines))
     print(f"running ngspice -b {deck.name} ({body}, changes {changes or {}}, missing {list(missing)})")
@@ -570,6 +571,22 @@ def test_gm_sign_change(tmp_path, changes, path):
 @pytest.mark.parametrize("name", [*BENCH, "dc_restarts", "gm_pred_c16_nom"])
 def test_gm_missing_parameter(tmp_path, name):
     expect_failure(*run_body(tmp_path, "gm", gm_changes(), missing=[name]))
+
+
+# Deliberate test bug, applied to a copy of the bodies: the Gray code loses its top bit, so two
+# states share a slot and one slot keeps no state. Both bodies must refuse the map.
+@pytest.mark.parametrize("body", ["gm", "ac"])
+def test_state_slots_refuse_a_broken_map(tmp_path, body):
+    bodies = tmp_path / "bodies"
+    shutil.copytree(BODIES, bodies)
+    slots = bodies / "state_slots.sp"
+    text = slots.read_text()
+    assert text.count("while rest gt 0") == 1
+    slots.write_text(text.replace("while rest gt 0", "while rest gt 1"))
+    changes = gm_changes() if body == "gm" else ac_changes()
+    code, log = run_body(tmp_path, body, changes, bodies=bodies)
+    expect_failure(code, log)
+    assert "Error: the state slots are not a one-to-one map" in log
 
 
 # lin bench

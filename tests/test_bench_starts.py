@@ -7,22 +7,26 @@ from conftest import BUILD
 from test_benches import POINTS, ac_gains, check_against_ac_points, check_start_taken, signoff_sim, table
 
 
+# Codes held to points from scratch as well, so that a start point that led to another solution
+# would show; from scratch each SG13G2 point takes gmin stepping, about 0.55 s
+SCRATCH_CODES = (1, 15, 16, 31)
+
+
 # The SG13G2 gm bench, which sweeps through the states from the sizer's point, against .ac
-# points at 1 kHz from the same start at ngspice's defaults, at every code and Vctrl point. From
-# scratch each SG13G2 point takes gmin stepping, about 0.55 s, which put this test over a minute;
-# test_benches.py holds the SKY130 bench's .ac points from the start to points from scratch. The
-# bench must also have started every point from the sizer's point without gmin stepping.
+# points at 1 kHz from the same start at ngspice's defaults at every code and Vctrl point, and
+# against points from scratch, as the bench read them before, at SCRATCH_CODES. The bench must
+# also have started every point from the sizer's point without a fallback.
 def test_sg13g2_bench_against_ac_points(sg13g2, tmp_path):
     log = signoff_sim("gm", tmp_path / "bench", "signoff/ota_sg13g2.toml")
     check_start_taken(log)
-    check_against_ac_points(sg13g2, log, tmp_path, scratch=False)
+    check_against_ac_points(sg13g2, log, tmp_path / "start", scratch=False)
+    check_against_ac_points(sg13g2, log, tmp_path / "scratch", codes=SCRATCH_CODES)
 
 
 # The SG13G2 ac bench, which sweeps through the states with Vid at +-20 uV, against .ac points
 # at 10 mHz solved from the sizer's start point at ngspice's defaults, as the bench read them
-# before, at every code of the Vctrl point of the least gain. At tt those points need no gmin
-# stepping, which from scratch takes about 0.5 s a point; test_ac_second.py holds the SKY130
-# bench to points from scratch.
+# before, at every code of the Vctrl point of the least gain, and against points from scratch
+# at SCRATCH_CODES; test_ac_second.py holds the SKY130 bench to points from scratch.
 def test_sg13g2_gains_against_ac_points(sg13g2, tmp_path):
     log = signoff_sim("ac", tmp_path / "bench", "signoff/ota_sg13g2.toml")
     check_start_taken(log, "gain_code")
@@ -30,8 +34,11 @@ def test_sg13g2_gains_against_ac_points(sg13g2, tmp_path):
     assert bench.shape == (31, 4) and bench[:, 0].tolist() == list(range(1, 32))
     column = int(np.argmin(bench[:, 1:].min(axis=0)))
     point = POINTS[column]
-    gains = ac_gains(sg13g2, BUILD / "ihp-sg13g2" / "ota.spice", BUILD / "ihp-sg13g2" / "bench.params", point,
-                     tmp_path, scratch=False)
+    netlist, params = BUILD / "ihp-sg13g2" / "ota.spice", BUILD / "ihp-sg13g2" / "bench.params"
+    gains = ac_gains(sg13g2, netlist, params, point, tmp_path / "start", scratch=False)
     for code, (swept, other) in enumerate(zip(bench[:, column + 1], gains), 1):
         print(f"code {code}, vctrl_{point}: {swept:.5f} dB from the sweep, {other:.5f} dB from .ac points")
     assert bench[:, column + 1] == pytest.approx(gains, abs=5e-3)
+    scratch = ac_gains(sg13g2, netlist, params, point, tmp_path / "scratch", codes=SCRATCH_CODES)
+    print(f"codes {SCRATCH_CODES} from scratch: {np.round(scratch, 5)} dB")
+    assert bench[[code - 1 for code in SCRATCH_CODES], column + 1] == pytest.approx(scratch, abs=5e-3)

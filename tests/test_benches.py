@@ -95,6 +95,7 @@ def bench_values(kit):
 def scratch_params(source, folder):
     """The bench parameters at SOURCE without their .nodeset line, copied into FOLDER."""
     lines = source.read_text().splitlines(keepends=True)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "bench_scratch.params"
     path.write_text("".join(line for line in lines if not line.startswith(".nodeset")))
     return path
@@ -118,16 +119,23 @@ def ac_gm(kit, folder, states, scratch=True):
         control += [*state_lines(kit, code, point), "ac lin 1 1k 1k",
                     "let gm = real(0.5 * (i(voutp) - i(voutn)) / (v(inp) - v(inn)))"]
     print(f"running {len(states)} .ac points on {kit.name} from {'scratch' if scratch else 'the start point'}")
-    result = spice.run(kit, "gm_points_scratch", circuit, control, [["gm"]] * len(states), build=folder)
+    result = spice.run(kit, "gm_points_scratch" if scratch else "gm_points_start", circuit, control,
+                       [["gm"]] * len(states), build=folder)
     return np.array([float(np.real(plot["gm"][0])) for plot in result.plots])
 
+# ngspice's notes when an operating point falls back from its direct Newton step
+FALLBACKS = ("Starting dynamic gmin stepping", "Starting spice3 gmin stepping", "Starting source stepping",
+             "Transient op started")
+
+
 def check_start_taken(log, heading="gm_code"):
-    """A bench log with the table HEADING, in which ngspice found every net of the start and never fell back to gmin stepping."""
+    """A bench log with the table HEADING, in which ngspice found every net of the start and never fell back from
+    the direct Newton step."""
     assert re.search(rf"(?m)^Index\s+{heading}\s", log), f"the log holds no {heading.split('_')[0]} table"
     missing = re.findall(r"(?m)^Warning : Nodeset on non-existent node - (\S+)", log)
     assert not missing, f"the start names nets that the cell lacks: {', '.join(missing)}"
-    stepped = log.count("Starting dynamic gmin stepping")
-    assert stepped == 0, f"{stepped} operating points fell back to gmin stepping"
+    stepped = sum(log.count(note) for note in FALLBACKS)
+    assert stepped == 0, f"{stepped} fallbacks from the direct Newton step (gmin or source stepping, or a transient)"
 
 
 # Inputs at VCM +- Vid/2 with 1 V of differential AC, 1 pF from each output to ground
@@ -142,32 +150,35 @@ Cn outn 0 1p
 """
 
 
-def ac_gains(kit, netlist, params, point, folder, scratch=True):
-    """The gain in dB of every code at Vctrl POINT from one .ac point at 10 mHz, each solved at ngspice's defaults,
-    from scratch or from the start point in PARAMS."""
+def ac_gains(kit, netlist, params, point, folder, scratch=True, codes=range(1, 32)):
+    """The gain in dB of each of CODES at Vctrl POINT from one .ac point at 10 mHz, each solved at ngspice's
+    defaults, from scratch or from the start point in PARAMS."""
+    codes = list(codes)
     if scratch:
         circuit = cell_deck(kit, netlist, scratch_params(params, folder), 1, point, LOADED)
     else:
         # the outputs start at VCM, as in the ac bench
         circuit = cell_deck(kit, netlist, params, 1, point, LOADED + ".nodeset v(outp)={vcm} v(outn)={vcm}\n")
     control = []
-    for code in range(1, 32):
+    for code in codes:
         control += [f"alter vb{bit} dc = {kit.supply if code >> bit & 1 else 0}" for bit in range(5)]
         control += ["ac lin 1 10m 10m", "let gain = db(abs((v(outp) - v(outn)) / (v(inp) - v(inn))))"]
-    print(f"running the gain of every code at vctrl_{point} from {'scratch' if scratch else 'the start point'}")
-    result = spice.run(kit, "gain_scratch", circuit, control, [["gain"]] * 31, build=folder)
+    print(f"running the gain of {len(codes)} codes at vctrl_{point} from {'scratch' if scratch else 'the start point'}")
+    result = spice.run(kit, "gain_scratch" if scratch else "gain_start", circuit, control, [["gain"]] * len(codes),
+                       build=folder)
     return np.array([float(np.real(plot["gain"][0])) for plot in result.plots])
 
 
-def check_against_ac_points(kit, log, folder, scratch=True):
-    """Hold the gm table of a gm bench log to .ac points solved from scratch or from the start point, every
-    state within 1e-4."""
-    bench = table(log, ["Index", "gm_code"])[:, 1:]
-    states = [(code, point) for code in range(1, 32) for point in POINTS]
-    points = ac_gm(kit, folder, states, scratch).reshape(31, 3)
+def check_against_ac_points(kit, log, folder, scratch=True, codes=range(1, 32)):
+    """Hold the gm table of a gm bench log at CODES and every Vctrl point to .ac points solved from scratch or
+    from the start point, every state within 1e-4."""
+    codes = list(codes)
+    bench = table(log, ["Index", "gm_code"])[[code - 1 for code in codes], 1:]
+    states = [(code, point) for code in codes for point in POINTS]
+    points = ac_gm(kit, folder, states, scratch).reshape(len(codes), 3)
     error = np.abs(bench / points - 1)
     worst = np.unravel_index(np.argmax(error), error.shape)
-    print(f"{kit.name}: largest difference {error.max():.3g} at code {worst[0] + 1}, vctrl_{POINTS[worst[1]]}")
+    print(f"{kit.name}: largest difference {error.max():.3g} at code {codes[worst[0]]}, vctrl_{POINTS[worst[1]]}")
     assert error.max() < 1e-4
 
 
@@ -286,7 +297,8 @@ STEPPING = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping co
 
 @pytest.mark.parametrize("log, message", [
     (MISSING_NET + GM_TABLE, "the start names nets that the cell lacks: xdut.vbn"),
-    (STEPPING + GM_TABLE, "1 operating points fell back to gmin stepping"),
+    (STEPPING + GM_TABLE, "1 fallbacks from the direct Newton step"),
+    ("Note: Starting source stepping\nNote: Transient op started\n" + GM_TABLE, "2 fallbacks from the direct Newton step"),
     ("", "the log holds no gm table"),
     (GM_TABLE.replace("gm_code", "gm_cod"), "the log holds no gm table"),
 ])

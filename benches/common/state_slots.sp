@@ -8,6 +8,7 @@
 .control
 let slot = vector(93)
 let state_of = vector(93)
+let seen = vector(93) * 0
 let state = 0
 while state lt 93
   let order = floor(state / 3) + 1
@@ -25,6 +26,13 @@ while state lt 93
   let index = 31 * (odd * seat + (1 - odd) * (2 - seat)) + code - 1
   let slot[state] = index
   let state_of[index] = state
+  let seen[index] = seen[index] + 1
   let state = state + 1
+end
+
+* every slot must take exactly one state, or a table would keep a value that no state set
+if vecmin(seen) ne 1 or vecmax(seen) ne 1
+  echo "Error: the state slots are not a one-to-one map"
+  quit 1
 end
 .endc

@@ -175,7 +175,7 @@ On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each s
 | `ac.sp` | the differential DC gain of all 31 codes, from ±20 µV in the state sweep (SG13G2) or from a 10 mHz `.ac` point (SKY130) (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) hold the gm bench at tt to `.ac` points at ngspice's defaults at every code and Vctrl point within 1e-4: on SKY130 solved from scratch, as the bench read gm before, and on SG13G2 from the start point, because from scratch every SG13G2 point takes gmin stepping. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch (SKY130) or from the start point (SG13G2). `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) hold the gm bench at tt to `.ac` points at ngspice's defaults at every code and Vctrl point within 1e-4: on SKY130 solved from scratch, as the bench read gm before, and on SG13G2 from the start point at every state and from scratch at codes 1, 15, 16 and 31, because from scratch every SG13G2 point takes gmin stepping. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points, solved from scratch on SKY130, and on SG13G2 from the start point and, at codes 1, 15, 16 and 31, from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
 
 On the schematic, the two sign-offs of the `.ci/run` of commit 28d25f9 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
