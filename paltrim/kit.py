@@ -10,6 +10,7 @@ from .errors import KitError
 
 KIT_DIR = Path(__file__).parent / "kits"
 DEVICE_ROLES = ("nmos", "pmos", "mim")
+REPEAT = "repeat"
 MOS_ROLES = ("nmos", "pmos")
 PROCESSES = ("tt", "ss", "ff")
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "vth")
@@ -71,6 +72,7 @@ class Kit:
     devices: dict
     sources: dict
     spice_init: tuple
+    parallel: str
     grid: float = None
     layers: dict = None
     rules: dict = field(default=None, repr=False)
@@ -112,6 +114,17 @@ class Kit:
     def size(self, value):
         """A width or length in um as the kit's model cards take it."""
         return f"{value:.6g}{self.size_unit}"
+
+    def parallel_parts(self, name, parts):
+        """The instances that give device NAME of PARTS equal parts in parallel, each as its name and
+        the parameters after w and l: one instance with the kit's multiplier, or PARTS repeated ones."""
+        if not isinstance(parts, int) or isinstance(parts, bool) or parts < 1:
+            raise KitError(f"kit {self.name}: device {name} has {parts!r} parts, not a whole number of 1 or more")
+        if parts == 1:
+            return [(name, "")]
+        if self.parallel == REPEAT:
+            return [(f"{name}_p{part}", "") for part in range(parts)]
+        return [(name, " " + self.parallel.format(parts=parts))]
 
     def model_lines(self, process, mismatch=False):
         """The .lib lines that load every model library at PROCESS."""
@@ -330,6 +343,12 @@ def load_kit(name, directory=KIT_DIR):
     devices = _need(data, "devices", dict, where)
     for role in DEVICE_ROLES:
         _need(devices, role, str, f"{where} [devices]")
+    parallel = " ".join(_need(devices, "parallel", str, f"{where} [devices]").split())
+    items = parallel.split()
+    if parallel != REPEAT and ("m={parts}" not in items
+                               or not all(re.fullmatch(r"[a-z]\w*=\{parts\}", item) for item in items)):
+        raise KitError(f"{where} [devices]: parallel must be '{REPEAT}', or give m={{parts}} and may add other "
+                       f"NAME={{parts}} parameters, not {devices['parallel']!r}")
 
     # Sections that later steps need, each checked where it is given
     tables = _table_grid(_need(data, "tables", dict, where), supply, where) if "tables" in data else None
@@ -339,4 +358,5 @@ def load_kit(name, directory=KIT_DIR):
 
     return Kit(name=name, pdk=pdk, supply=supply, size_unit=size_unit, models=models,
                devices={role: devices[role] for role in DEVICE_ROLES}, sources=dict(sources), spice_init=init,
+               parallel=parallel,
                grid=grid, layers=layers, rules=rules, tables=tables, mismatch=mismatch, path=path)

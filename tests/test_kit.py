@@ -128,3 +128,29 @@ def test_one_wrong_line_in_the_kit_file(tmp_path, old, new, message):
     with pytest.raises(KitError, match=message) as error:
         load_kit("sky130", directory=tmp_path)
     print(error.value)
+
+
+@pytest.mark.parametrize("old, new", [
+    ('parallel = "m={parts} mult={parts}"', 'parallel = "mult={parts}"'),
+    ('parallel = "m={parts} mult={parts}"', 'parallel = "m=4"'),
+    ('parallel = "m={parts} mult={parts}"', 'parallel = "fold"'),
+    ('parallel = "m={parts} mult={parts}"', 'parallel = 4'),
+])
+def test_parallel_line_garbled(tmp_path, old, new):
+    text = (KIT_DIR / "sky130.toml").read_text()
+    assert old in text
+    (tmp_path / "sky130.toml").write_text(text.replace(old, new, 1))
+    with pytest.raises(KitError, match="parallel") as error:
+        load_kit("sky130", directory=tmp_path)
+    print(error.value)
+
+
+def test_parallel_parts_as_each_kit_gives_them():
+    sky130, sg13g2 = load_kit("sky130"), load_kit("ihp-sg13g2")
+    assert sky130.parallel_parts("XM1", 1) == [("XM1", "")]
+    assert sky130.parallel_parts("XM1", 3) == [("XM1", " m=3 mult=3")]
+    assert sg13g2.parallel_parts("XM1", 1) == [("XM1", "")]
+    assert sg13g2.parallel_parts("XM1", 3) == [("XM1_p0", ""), ("XM1_p1", ""), ("XM1_p2", "")]
+    for parts in (0, 1.5, True, "2"):
+        with pytest.raises(KitError, match="not a whole number of 1 or more"):
+            sky130.parallel_parts("XM1", parts)

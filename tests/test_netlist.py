@@ -7,6 +7,7 @@ import re
 import pytest
 
 from paltrim.errors import PaltrimError
+from paltrim.kit import load_kit
 from paltrim.netlist import bench_params
 from paltrim.sizer import START_NETS, confirm
 
@@ -36,9 +37,33 @@ def pins(instances, name):
     return instances.get(name) or instances[f"{name}_p0"]
 
 
-def test_no_multiplier_anywhere(ota):
-    kit, text, _ = ota
-    assert not re.search(r"\bm\s*=", text, re.I)
+# A subcircuit of the project never carries a multiplier, and a kit device carries the kit's own
+def test_multipliers_only_as_the_kit_gives_them(ota):
+    kit_name, text, _ = ota
+    kit = load_kit(kit_name)
+    kit_devices = {kit.devices["nmos"], kit.devices["pmos"]}
+    sizing = json.loads((BUILD / kit_name / "sizing.json").read_text())
+    folded = 0
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        model = next((word for word in words if word in kit_devices), None)
+        if model is None:
+            assert not re.search(r"\bm\s*=", line, re.I), line
+            continue
+        extra = " ".join(words[words.index(model) + 3:])
+        parts = re.fullmatch(r"m=(\d+).*", extra)
+        if parts:
+            folded += 1
+            assert int(parts.group(1)) > 1 and kit.parallel_parts("X", int(parts.group(1)))[0][1] == " " + extra, line
+        else:
+            assert extra == "", line
+
+    # The kit that repeats its parts has no multiplied device, and the other has one for each wide device
+    wide = sum(1 for device in sizing["devices"].values() if device["parts"] > 1)
+    print(f"{kit_name}: {folded} multiplied devices, {wide} device roles with parts")
+    assert (folded == 0) == (kit.parallel == "repeat") and (wide > 0)
 
 
 def test_no_ideal_element_in_ota(ota):

@@ -148,3 +148,41 @@ def test_clean_log_passes():
 def test_save_lines_split():
     lines = spice.save_lines([f"v(n{index})" for index in range(901)], per_line=400)
     assert [len(line.split()) - 1 for line in lines] == [400, 400, 101]
+
+
+
+def parallel_deck(kit, devices):
+    """NMOS devices of w 8 and l 4 at a fixed bias. Each entry of DEVICES is a drain name, a part
+    count, and whether the parts are repeated instances or given as the kit gives them."""
+    lines = [f"Vg g 0 {0.45 * kit.supply:.3f}"]
+    for drain, parts, repeated in devices:
+        lines.append(f"V{drain} {drain} 0 {0.5 * kit.supply:.3f}")
+        instances = ([(f"X{drain}_{part}", "") for part in range(parts)] if repeated
+                     else kit.parallel_parts(f"X{drain}", parts))
+        for instance, extra in instances:
+            lines.append(f"{instance} {drain} g 0 0 {kit.devices['nmos']} w={kit.size(8)} l={kit.size(4)}{extra}")
+    return "\n".join(lines)
+
+
+def drain_currents(kit, name, devices, build, mismatch=False):
+    vectors = [f"i(v{drain})" for drain, _, _ in devices]
+    result = spice.run(kit, name, parallel_deck(kit, devices), ["op"], [vectors], mismatch=mismatch, seed=3,
+                       build=build)
+    return [-float(result.plots[0][vector][0]) for vector in vectors]
+
+
+def test_multiplied_device_is_its_parts(sky130, tmp_path):
+    """A device that the kit multiplies carries the current of its repeated parts, and draws the
+    mismatch of its whole area: at one seed, its threshold shift moves the current by half as much
+    as that of one part."""
+    single, folded, repeated = drain_currents(sky130, "parallel", [("d1", 1, False), ("d4", 4, False),
+                                                                    ("r4", 4, True)], tmp_path)
+    print(f"one part {single:.6e} A, multiplied by 4 {folded:.6e} A, repeated 4 times {repeated:.6e} A")
+    assert folded == pytest.approx(repeated, rel=1e-9) and folded == pytest.approx(4 * single, rel=1e-9)
+
+    # The same seed draws the same sample for the one instance of each deck
+    one = drain_currents(sky130, "parallel_one_mm", [("d1", 1, False)], tmp_path, mismatch=True)[0]
+    four = drain_currents(sky130, "parallel_four_mm", [("d4", 4, False)], tmp_path, mismatch=True)[0]
+    ratio = (four / folded - 1) / (one / single - 1)
+    print(f"mismatch shift: one part {one / single - 1:.3e}, multiplied by 4 {four / folded - 1:.3e}, ratio {ratio:.4f}")
+    assert abs(one / single - 1) > 1e-3 and ratio == pytest.approx(0.5, abs=0.02)

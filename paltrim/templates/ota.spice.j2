@@ -2,8 +2,8 @@
 * written by paltrim netlist from {{ source }}; change the design file and size again, not this file
 {%- macro mos(name, drain, gate, source, bulk, role) %}
 {%- set device = devices[role] %}
-{%- for part in range(device.parts) %}
-X{{ name }}{{ "_p%d" % part if device.parts > 1 else "" }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[device.type] }} w={{ kit.size(device.part_w) }} l={{ kit.size(device.l) }}
+{%- for instance, extra in kit.parallel_parts(name, device.parts) %}
+X{{ instance }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[device.type] }} w={{ kit.size(device.part_w) }} l={{ kit.size(device.l) }}{{ extra }}
 {%- endfor %}
 {%- endmacro %}
 

@@ -22,6 +22,7 @@ corners = { tt = "tt", ss = "ss", ff = "ff" }
 nmos = "sky130_fd_pr__nfet_01v8"
 pmos = "sky130_fd_pr__pfet_01v8"
 mim = "sky130_fd_pr__cap_mim_m3_1"
+parallel = "m={parts} mult={parts}"
 
 [layers]
 diff = [65]
