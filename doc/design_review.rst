@@ -26,10 +26,10 @@ Findings
      - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
    * - D4
      - The CI budget was over the limit before install and build
-     - Partly. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit ceb02a0 under ``taskset -c 0,1`` with an empty HOME, ``.ci/run`` took 1548 s: tables 205 s, sizing 37 s, pytest 182 s and the sign-offs 1113 s (SKY130) and 820 s (SG13G2) side by side. That is inside the 60 minutes of CI and the plan's 50, but above the 25 minutes for ``.ci/run`` and 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA still fits.
+     - Covered on the schematic. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit bdefbdc under ``taskset -c 0,1`` with an empty HOME, ``.ci/run`` took 938 s: tables 168 s, sizing 28 s, pytest 141 s and the sign-offs 580 s (SKY130) and 593 s (SG13G2) side by side. That is inside the 25 minutes for ``.ci/run`` and the 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA can still fit the plan's 50 and 40. The extracted OTA is not drawn yet, so its share is not measured.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
-     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point, and from scratch at codes 1, 15, 16 and 31) hold the gm bench to ``.ac`` points at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch or, on SG13G2, from the start point) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core.
+     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point, and from scratch at codes 1, 15, 16 and 31) hold the gm bench to ``.ac`` points at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch or, on SG13G2, from the start point) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
      - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 155.7 µA (SKY130, ``make signoff`` at commit a429389) and 118.5 µA (SG13G2, ``signoff run`` at commit d3c5d9c) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.

@@ -27,7 +27,7 @@ make            # installs the Python packages and builds every view into build/
 make test       # builds, runs pytest, then signoff run on both kits side by side
 ```
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit ceb02a0 on two cores (`taskset -c 0,1`, empty `HOME`), the tables took 205 s, the sizing 31 s (SKY130) and 6 s (SG13G2), pytest 182 s and the two sign-offs side by side 1113 s (SKY130) and 820 s (SG13G2), 1548 s in all. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit bdefbdc on two cores (`taskset -c 0,1`, empty `HOME`), the tables took 168 s, the sizing 23 s (SKY130) and 5 s (SG13G2), pytest 141 s and the two sign-offs side by side 580 s (SKY130) and 593 s (SG13G2), 938 s in all. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
@@ -167,6 +167,21 @@ A bench visits the codes and Vctrl points as states of one voltage source, which
 On SG13G2 the gm, lin and ac benches sweep the state in one DC sweep, so that each point starts from the one before. The gm bench steps Vid to −5 mV and +5 mV at each state and takes gm from the difference of the output currents, and the ac bench steps it to −20 µV and +20 µV and takes the gain from the difference of the output voltages. Where a code change defeats the Newton step, ngspice falls back to an operating point from the start. In binary order that happened 36 times over the 47 runs of the SG13G2 gm bench (7 corners and 40 samples) in the sign-off of the `.ci/run` at 6f974c0, and in Gray order 25 times, in `signoff sim signoff/ota_sg13g2.toml gm --schematic --samples 40` on the same netlist. Binary order also read the DNL of samples 3 and 38 2.3e-3 and 3.1e-3 LSB off `.ac` points from the sizer's point, and Gray order within 2e-5 LSB of them.
 
 The SKY130 kit runs ngspice in HSPICE compatibility (`set ngbehavior=hsa`, from the kit's own start-up file and from `signoff`), in which a DC sweep solves every point from scratch. `bench.params` sets `dc_restarts` to 1 where the kit's start-up names `hs`, and the benches then take other routes. The gm bench takes one `.ac` point at 1 kHz for each state, each started from the sizer's point. The lin bench steps Vid through a slow transient for each case, 33 steps of 10 mV from −160 mV to +160 mV, each held for 0.9 s after a 0.1 s ramp, and reads the current at the end of each step, so each point starts from the one before. The cell settles in microseconds, and the deviation matched a DC sweep solved to reltol 1e-6 within 2e-5 of its value. The same steps gave gm within 5e-6 of the `.ac` points at tt, but read the 16-unit group 0.18 % high at ss_cold, where `.ac` points from the start and from scratch agreed within 1e-7, so gm stays on `.ac` points. The deviation is a ratio of two gm values of one code, in which that error cancels, and it matched the earlier bench at every corner within 1e-4 of its value. The compatibility mode stays, because without it the SKY130 models gave other figures at the ss and ff corners and other mismatch samples.
+
+One run of each bench at tt on one core took these CPU times in `scripts/bench_benches 962c986 --core 5 --repeat-parts`, which runs the bench files of commit 962c986 on the same sizing with every part of a wide device repeated, and the current bench files on the current netlist, in one session:
+
+| Kit | Bench | Before (s) | After (s) | Ratio |
+|---|---|---|---|---|
+| SKY130 | gm | 27.5 | 5.9 | 4.7 |
+| SKY130 | lin | 73.5 | 6.4 | 11.6 |
+| SKY130 | ac | 49.4 | 8.4 | 5.9 |
+| SKY130 | noise | 2.0 | 1.2 | 1.7 |
+| SG13G2 | gm | 46.3 | 6.6 | 7.0 |
+| SG13G2 | lin | 7.7 | 5.0 | 1.5 |
+| SG13G2 | ac | 131.4 | 12.0 | 10.9 |
+| SG13G2 | noise | 4.0 | 1.7 | 2.3 |
+
+The eight runs took 341.8 s before and 47.2 s after, 7.2 times less. On SKY130 most of the gain after the bench changes came from the multiplied parts: the SKY130 gm bench spent 1938 Newton iterations either way, and ngspice's `rusage` of one run at tt gave 3.4 ms of matrix load for each with 467 instances and 1.2 ms with 234. The SKY130 figures agree to the digits printed, except the DNL at tt, 1.7925e-5 against 1.7936e-5 LSB; on SG13G2 the DNL at tt read 4.7e-4 against 3.3e-4 LSB, from gm that differ by a few 1e-5 between the DC sweep and `.ac` points, and the linearity 0.862 % against 0.905 %, because the bench of 962c986 solved its sweep to ngspice's default reltol.
 
 On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each state. On SG13G2 the `.ac` points at tt_cold fell back to gmin stepping at every state, from the sizer's point and from a start at every net of the solution alike, and the state sweep does not; its gains were within 0.003 dB of the `.ac` points at every corner (the largest, at ss_cold).
 
