@@ -59,7 +59,7 @@ Findings
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 27.6 dB (ff_hot) to 32.9 dB in ``signoff sim`` of the ac bench at commit 27276d1, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step.
+     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 27.6 dB (ff_hot) to 32.9 dB in ``signoff sim`` of the ac bench at commit 27276d1, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The pending row gives every figure.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
      - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which costs up to 2° in the reading, on the safe side. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
