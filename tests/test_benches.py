@@ -123,6 +123,7 @@ def ac_gm(kit, folder, states, scratch=True):
                        [["gm"]] * len(states), build=folder)
     return np.array([float(np.real(plot["gm"][0])) for plot in result.plots])
 
+
 # ngspice's notes when an operating point falls back from its direct Newton step
 FALLBACKS = ("Starting dynamic gmin stepping", "Starting spice3 gmin stepping", "Starting source stepping",
              "Transient op started")

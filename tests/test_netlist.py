@@ -7,9 +7,9 @@ import re
 import pytest
 
 from paltrim.errors import PaltrimError
-from paltrim.kit import load_kit
-from paltrim.netlist import bench_params
-from paltrim.sizer import START_NETS, confirm
+from paltrim.kit import REPEAT, load_kit
+from paltrim.netlist import bench_params, ota_netlist
+from paltrim.sizer import START_NETS, confirm, load_sizing
 
 from conftest import BUILD, KITS
 
@@ -37,13 +37,14 @@ def pins(instances, name):
     return instances.get(name) or instances[f"{name}_p0"]
 
 
-# A subcircuit of the project never carries a multiplier, and a kit device carries the kit's own
+# A subcircuit of the project never carries a multiplier, and a kit device carries the kit's own.
+# Written out again part by part, the netlist must be the one with every part repeated, so that
+# each multiplier equals the part count of its device.
 def test_multipliers_only_as_the_kit_gives_them(ota):
     kit_name, text, _ = ota
     kit = load_kit(kit_name)
     kit_devices = {kit.devices["nmos"], kit.devices["pmos"]}
-    sizing = json.loads((BUILD / kit_name / "sizing.json").read_text())
-    folded = 0
+    expanded, folded = [], 0
     for line in text.splitlines():
         if not line.startswith("X"):
             continue
@@ -51,19 +52,24 @@ def test_multipliers_only_as_the_kit_gives_them(ota):
         model = next((word for word in words if word in kit_devices), None)
         if model is None:
             assert not re.search(r"\bm\s*=", line, re.I), line
+            expanded.append(line)
             continue
-        extra = " ".join(words[words.index(model) + 3:])
-        parts = re.fullmatch(r"m=(\d+).*", extra)
-        if parts:
+        head, extra = words[:words.index(model) + 3], " ".join(words[words.index(model) + 3:])
+        parts = re.fullmatch(r"m=(\d+)(?: .*)?", extra)
+        if extra:
+            assert parts and int(parts.group(1)) > 1, line
+            assert kit.parallel_parts(head[0], int(parts.group(1))) == [(head[0], " " + extra)], line
             folded += 1
-            assert int(parts.group(1)) > 1 and kit.parallel_parts("X", int(parts.group(1)))[0][1] == " " + extra, line
+            expanded += [" ".join([f"{head[0]}_p{part}", *head[1:]]) for part in range(int(parts.group(1)))]
         else:
-            assert extra == "", line
+            expanded.append(line)
 
-    # The kit that repeats its parts has no multiplied device, and the other has one for each wide device
-    wide = sum(1 for device in sizing["devices"].values() if device["parts"] > 1)
-    print(f"{kit_name}: {folded} multiplied devices, {wide} device roles with parts")
-    assert (folded == 0) == (kit.parallel == "repeat") and (wide > 0)
+    # The same sizing with every part an instance of its own
+    sizing_path = BUILD / kit_name / "sizing.json"
+    repeated = ota_netlist(dataclasses.replace(kit, parallel=REPEAT), load_sizing(sizing_path, kit), sizing_path)
+    print(f"{kit_name}: {folded} multiplied devices, {len(expanded)} instances written out")
+    assert expanded == [line for line in repeated.splitlines() if line.startswith("X")]
+    assert (folded == 0) == (kit.parallel == REPEAT)
 
 
 def test_no_ideal_element_in_ota(ota):

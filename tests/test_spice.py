@@ -150,7 +150,6 @@ def test_save_lines_split():
     assert [len(line.split()) - 1 for line in lines] == [400, 400, 101]
 
 
-
 def parallel_deck(kit, devices):
     """NMOS devices of w 8 and l 4 at a fixed bias. Each entry of DEVICES is a drain name, a part
     count, and whether the parts are repeated instances or given as the kit gives them."""
