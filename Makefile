@@ -1,9 +1,12 @@
 # Paltrim build and test
 
+# PYTHON only makes the virtual environment; every step after it runs the environment's own Python
 PYTHON ?= python3
 TIMED := scripts/timed
 BUILD := build
-STAMP := $(BUILD)/.installed
+VENV := $(BUILD)/venv
+TOOL := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
 SOURCES := $(shell find paltrim -name '*.py' -o -name '*.toml' -o -name '*.j2')
 
 # The tables depend only on the sources that decide what they hold, so a planted fault elsewhere
@@ -23,40 +26,46 @@ SG13G2_SPICE := $(BUILD)/ihp-sg13g2/ota.spice $(BUILD)/ihp-sg13g2/bench.params
 
 all: install build
 
-# Install the packages that pyproject.toml lists, not the project itself
+# Install the packages that pyproject.toml lists into a virtual environment, not the project itself.
+# A distribution's Python refuses pip outside one (PEP 668), and Debian ships venv and ensurepip apart.
 install: $(STAMP)
 $(STAMP): pyproject.toml
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null || \
+	{ echo "Paltrim needs Python 3.11 or later, and '$(PYTHON)' is $$($(PYTHON) --version 2>&1 || echo missing)"; exit 1; }
+	@$(PYTHON) -c 'import venv, ensurepip' 2>/dev/null || \
+	{ echo "'$(PYTHON)' has no venv module with pip; install your distribution's venv package for it (python3-venv on Debian)"; exit 1; }
 	mkdir -p $(BUILD)
-	$(PYTHON) -c "import tomllib; data = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
+	$(TIMED) "virtual environment" $(PYTHON) -m venv $(VENV)
+	$(TOOL) -c "import tomllib; data = tomllib.load(open('pyproject.toml', 'rb'))['project']; \
 	print('\n'.join(data['dependencies'] + data['optional-dependencies']['test']))" > $(BUILD)/requirements.txt
-	$(TIMED) "pip install" $(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(BUILD)/requirements.txt
+	$(TIMED) "pip install" $(TOOL) -m pip install --quiet --disable-pip-version-check -r $(BUILD)/requirements.txt
 	touch $@
 
 tables: $(TABLES)
 
 # Device tables and mismatch data of each kit, written together by one run
 $(BUILD)/sky130/tables.npz $(BUILD)/sky130/mismatch.json &: $(TABLE_SOURCES) paltrim/kits/sky130.toml | $(STAMP)
-	$(TIMED) "tables sky130" $(PYTHON) -m paltrim tables --kit sky130
+	$(TIMED) "tables sky130" $(TOOL) -m paltrim tables --kit sky130
 
 $(BUILD)/ihp-sg13g2/tables.npz $(BUILD)/ihp-sg13g2/mismatch.json &: $(TABLE_SOURCES) paltrim/kits/ihp-sg13g2.toml | $(STAMP)
-	$(TIMED) "tables ihp-sg13g2" $(PYTHON) -m paltrim tables --kit ihp-sg13g2
+	$(TIMED) "tables ihp-sg13g2" $(TOOL) -m paltrim tables --kit ihp-sg13g2
 
 sizing: $(SIZINGS)
 
 # Sizing of each kit from its design file and tables, confirmed by ngspice runs
 $(BUILD)/%/sizing.json: $(BUILD)/%/tables.npz $(BUILD)/%/mismatch.json designs/ota_%.toml $(SOURCES) | $(STAMP)
-	$(TIMED) "size $*" $(PYTHON) -m paltrim size --kit $*
+	$(TIMED) "size $*" $(TOOL) -m paltrim size --kit $*
 
 build: $(TABLES) $(SIZINGS) $(SKY130_GDS) $(SKY130_SPICE) $(SG13G2_SPICE)
 
 $(SKY130_GDS) &: $(BUILD)/sky130/sizing.json $(SOURCES) | $(STAMP)
-	$(TIMED) "layout sky130" $(PYTHON) -m paltrim layout --kit sky130
+	$(TIMED) "layout sky130" $(TOOL) -m paltrim layout --kit sky130
 
 $(SKY130_SPICE) &: $(BUILD)/sky130/sizing.json $(SOURCES) | $(STAMP)
-	$(TIMED) "netlist sky130" $(PYTHON) -m paltrim netlist --kit sky130
+	$(TIMED) "netlist sky130" $(TOOL) -m paltrim netlist --kit sky130
 
 $(SG13G2_SPICE) &: $(BUILD)/ihp-sg13g2/sizing.json $(SOURCES) | $(STAMP)
-	$(TIMED) "netlist ihp-sg13g2" $(PYTHON) -m paltrim netlist --kit ihp-sg13g2
+	$(TIMED) "netlist ihp-sg13g2" $(TOOL) -m paltrim netlist --kit ihp-sg13g2
 
 test: build
 	$(MAKE) --no-print-directory pytest
@@ -64,7 +73,7 @@ test: build
 
 # One worker per core; a file whose module fixtures run a bench stays on one worker
 pytest: | $(STAMP)
-	$(TIMED) pytest $(PYTHON) -m pytest -n $$(nproc) --dist loadgroup
+	$(TIMED) pytest $(TOOL) -m pytest -n $$(nproc) --dist loadgroup
 
 # Both sign-offs side by side, each with its own log and wall time; either failing fails the target
 signoff: build

@@ -21,7 +21,7 @@ def project(tmp_path):
         target = tmp_path / name
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, target)
-    built = [tmp_path / "build" / ".installed"]
+    built = [tmp_path / "build" / "venv" / ".installed"]
     built += [tmp_path / "build" / kit / name for kit in KITS for name in ("tables.npz", "mismatch.json", "sizing.json")]
     for path in built:
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -294,8 +294,8 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
 | `msb_group_halved_ratio`, `msb_group_halved_dnl` | `tests/faults/msb_group_halved.patch` gives the 16-stage group 8 stages in the group table | size and netlist of the kit | `spec:gm_ratio` and `spec:gm_dnl` |
-| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none on SKY130, size and netlist on SG13G2 | on SKY130 the command `python3 -m paltrim size --kit sky130`, which stops at the budget term `quad strong inversion`; on SG13G2 `spec:pred_c16` |
-| `sizer_k_inverted_fixed_quad` | the same patch | none | the command `python3 -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
+| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none on SKY130, size and netlist on SG13G2 | on SKY130 the command `build/venv/bin/python -m paltrim size --kit sky130`, which stops at the budget term `quad strong inversion`; on SG13G2 `spec:pred_c16` |
+| `sizer_k_inverted_fixed_quad` | the same patch | none | the command `build/venv/bin/python -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
 
 Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves the SKY130 quad (W/L 0.62) without its strong-inversion margin, so the patched sizer refuses its own quad and builds nothing to measure. The SG13G2 quad is near square (W/L 0.98) with six input units, so there the patched sizer completes, draws 3.05/3 µm and predicts it within 0.2 %, and the `pred_c16` entry is a listed miss on the pending list. The second entry shows on both kits that the patched K function misses a fixed W/L = 4 quad's operating point.
 
