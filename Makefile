@@ -31,7 +31,7 @@ all: install build
 install: $(STAMP)
 $(STAMP): pyproject.toml
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' 2>/dev/null || \
-	{ echo "Paltrim needs Python 3.11 or later, and '$(PYTHON)' is $$($(PYTHON) --version 2>&1 || echo missing)"; exit 1; }
+	{ echo "Paltrim needs Python 3.11 or later, and '$(PYTHON)' is $$($(PYTHON) --version 2>/dev/null || echo missing)"; exit 1; }
 	@$(PYTHON) -c 'import venv, ensurepip' 2>/dev/null || \
 	{ echo "'$(PYTHON)' has no venv module with pip; install your distribution's venv package for it (python3-venv on Debian)"; exit 1; }
 	mkdir -p $(BUILD)
@@ -84,7 +84,7 @@ signoff: build
 	cat $(BUILD)/signoff_sky130.out $(BUILD)/signoff_sg13g2.out; \
 	exit $$status
 
-# Unit stage after extraction at every corner, at half and all of the sized unit current
+# Unit stage after extraction at every corner, at 1 uA and 2 uA around the sized unit current
 characterise: build
 	$(TIMED) "unit stage characterisation" signoff sim signoff/ota_sky130.toml unit --at iunit=1u,2u
 

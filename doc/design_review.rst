@@ -26,7 +26,7 @@ Findings
      - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
    * - D4
      - The CI budget was over the limit before install and build
-     - Covered on the schematic. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit bdefbdc under ``taskset -c 0,1`` with an empty HOME, ``.ci/run`` took 938 s: tables 168 s, sizing 28 s, pytest 141 s and the sign-offs 580 s (SKY130) and 593 s (SG13G2) side by side. That is inside the 25 minutes for ``.ci/run`` and the 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA can still fit the plan's 50 and 40. The extracted OTA is not drawn yet, so its share is not measured.
+     - Covered on the schematic. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit a5dae91 under ``taskset -c 0,1`` with an empty HOME and the distribution's Python first in PATH, ``.ci/run`` took 970 s: the virtual environment and its packages 15 s, tables 168 s, sizing 26 s, pytest 143 s and the sign-offs 598 s (SKY130) and 611 s (SG13G2) side by side. With the machine's default PATH it took 971 s, on two other cores at the same time. That is inside the 25 minutes for ``.ci/run`` and the 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA can still fit the plan's 50 and 40. The extracted OTA is not drawn yet, so its share is not measured.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
      - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point, and from scratch at codes 1, 15, 16 and 31) hold the gm bench to ``.ac`` points at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch or, on SG13G2, from the start point) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
@@ -59,7 +59,7 @@ Findings
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 8 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 27.6 dB (ff_hot) to 32.9 dB in ``signoff sim`` of the ac bench at commit 27276d1, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The pending row gives every figure.
+     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 12 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 27.6 dB (ff_hot) to 32.9 dB in ``signoff sim`` of the ac bench at commit 27276d1, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The section "SG13G2 DC gain on the schematic" below gives every attempt and figure.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
      - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which costs up to 2° in the reading, on the safe side. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
@@ -95,7 +95,41 @@ The plan builds each filter section from four OTAs and two MIM capacitors, which
 
 The case holds for the plan. The filter and its CMFB are not built yet, so nothing was simulated. The trim study's description (``doc/trim.md``) requires a grounded capacitor on every output line, at least 1 pF for each OTA output joined at it, and a common-mode step transient of the filter at each corner. The transient stands on the pending list as ``paltrim:trim_study:cm_step``.
 
+SG13G2 DC gain on the schematic
+-------------------------------
+
+The ``dc_gain`` row is unmet on the SG13G2 schematic, and its pending row ``ota_sg13g2:spec:dc_gain/schematic`` points here. ``signoff sim`` of the ac bench at commit 27276d1 gave 27.6 dB at ff_hot and 32.9 dB at the best corner, at code 1 and the low Vctrl point, and 30.6 dB at code 31 at ss_cold. The gain is short because gm over the output current is K·Vb over the quad's drain current, 0.035 per volt at code 1 at tt.
+
+Attempts in the repository, in order:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Change
+     - Least gain
+   * - a second NMOS cascode above each unit group
+     - 10.4 to 23.3 dB at tt
+   * - 8 µm PMOS sources
+     - not recorded
+   * - the second cascode switched off with its group
+     - 31.5 dB at tt
+   * - a 2 µm second cascode
+     - 17.0 dB at ff_hot
+   * - the off groups' second-cascode source pulled up to VDD (kept)
+     - 27.6 dB at ff_hot
+
+Studies on copies of the netlist, changed outside the repository and not committed:
+
+- Switching off the off PMOS groups' sources and taking 3 µA from each quad drain gave 30.3 dB (ff_hot) to 38.2 dB (tt), with the gm bandwidth at 27 MHz or more. Taking out the off groups' PMOS cascodes as well gave 38.5 dB at ff_hot and code 1, and 42.7 dB without their NMOS second cascodes too, though each of those PMOS cascodes carries only about 1 nA at ff_hot at Vsg = 0 (one 7.86/1 µm device swept alone).
+- In copies of the SG13G2 netlist of commit bdefbdc, with the ac bench at every corner, sinking 3 µA of the 7 µA of each quad drain before its mirror input gave 38.2 dB (tt), 36.4 dB (tt_cold, ss_cold), 33.7 dB (ff_cold), 32.4 and 33.4 dB (tt_hot, ss_hot) and 28.3 dB (ff_hot), with the gm bandwidth at 27 MHz or more, the phase margin at 57° or more and the supply current at 84 µA. Sinking 5 µA took the bandwidth to 13 MHz.
+- The same 3 µA sink with the low Vctrl point at 0.49 V as well gave 40.4 to 41.4 dB at tt, tt_cold and ss_cold, 37.6 dB at ff_cold and 30.5 to 35.6 dB at the hot corners, where the tuning ratio fell to 4.04.
+- At the hot corners code 1 is held by the off devices on the outputs. An operating point at tt_hot shows 0.29 nA of subthreshold current in each off PMOS cascode at Vsg = 0, 14 pA of gate-drain tunnelling in each off NMOS second cascode, and the output common mode 90 to 100 mV above VCM. Switching off the off groups' PMOS sources and trims with their cascode source pulled to VSS gained 0.3 to 1.0 dB, and the off second-cascode gates at vbn 0.4 dB.
+- The same sink written into the sizer (share 0.4, not committed) made the unit's mismatch rule lengthen the unit from 2.52 to 3.17 µm of channel at 0.7 µA. That took the gm bandwidth to 13.7 MHz at ff_hot (17.7 MHz at share 0.25), for 31.3 to 37.0 dB.
+
+The low point's gain is the nominal point's times Vb_low/Vb_nom, 7.8/36.3 mV (−13.4 dB), so 40 dB there needs Vb_low above about 0.45·Vb_nom with the tuning ratio of 4 kept. The weak-inversion shifters' log law puts the nominal point above the geometric middle of the range: with Vb = n·Vt·ln(1 + steered share) alone, Vb_low/Vb_nom is 0.33 at a steering ratio of 3, with half of it steered at the nominal point, and the tuning ratio is 4.6. The next attempts are Vctrl points and steering that bring Vb_low nearer Vb_nom, taken with the Vb offset repair, and less off-device area on the outputs.
+
 Cells checked by sign-off
 -------------------------
 
-The cells that exist now are checked by ``signoff run signoff/ota_sky130.toml``: ``unit_stage``, ``unit_tile`` and ``primitives`` pass drc, lvs and pex. The OTA has a schematic on both kits, on which ``signoff run`` measures the gm, linearity and prediction rows, and no layout yet.
+The cells that exist now are checked by ``signoff run signoff/ota_sky130.toml``: ``unit_stage``, ``unit_tile`` and ``primitives`` pass drc, lvs and pex. The OTA has a schematic on both kits, on which ``signoff run`` measures every binding row with the gm, lin, ac and noise benches, and no layout yet.

@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import sys
 import time
 
 import pytest
@@ -92,3 +93,29 @@ def test_table_sources_remake_the_tables(project, source):
 
     # New tables size the kit again
     assert "sky130" in sized(output)
+
+
+def install(project, python):
+    (project / "build" / "venv" / ".installed").unlink()
+    result = subprocess.run(["make", "install", f"PYTHON={python}"], cwd=project, capture_output=True, text=True)
+    print(f"make install PYTHON={python}: exit {result.returncode}, {result.stdout.strip()}")
+    return result
+
+
+def test_missing_python_is_refused(project):
+    result = install(project, project / "nokit" / "python3")
+    assert result.returncode != 0
+    assert "Paltrim needs Python 3.11 or later" in result.stdout
+    assert not (project / "build" / "venv" / "bin").exists()
+    assert (project / "build" / "sky130" / "tables.npz").exists()
+
+
+def test_python_without_venv_is_refused(project):
+    # Stand in for a distribution's Python whose venv package is not installed
+    python = project / "python3"
+    python.write_text(f'#!/bin/sh\ncase "$*" in *ensurepip*) exit 1;; esac\nexec {sys.executable} "$@"\n')
+    python.chmod(0o755)
+    result = install(project, python)
+    assert result.returncode != 0
+    assert "has no venv module with pip" in result.stdout
+    assert not (project / "build" / "venv" / "bin").exists()

@@ -4,13 +4,13 @@ Paltrim sizes, draws and proves one circuit: the fully differential, digitally p
 
 You give Paltrim a design file and a kit. It writes the SPICE netlist with Jinja2 and the layout with gdstk into `build/KIT/`, and `signoff` proves the result on SKY130 (1.8 V) and, later, SG13G2 (1.2 V).
 
-This release draws the first central cell, the unit output stage of the programmable mirror, on SKY130, and builds the device tables and mismatch data of both kits, from which the sizer will choose every device. The sizer, the benches and the full OTA follow. The list of what is still open is `signoff/pending`.
+This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four and a sampler of the layout primitives, and `signoff` proves these cells in DRC, LVS and extraction. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the mirror array, the trim study and the later releases.
 
 ## What you need
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 or later with numpy, scipy, gdstk, jinja2, spicelib and pytest | the tool itself and its tests; `make` installs the packages from `pyproject.toml` |
+| Python 3.11 or later with its `venv` module (Debian ships it as `python3-venv`) | the tool itself and its tests; `make install` puts numpy, scipy, gdstk, jinja2, spicelib, pytest and pytest-xdist from `pyproject.toml` into a virtual environment of the project's own |
 | the process kits under `$PDK_ROOT` (`sky130A` and `ihp-sg13g2` with its compiled OSDI models) | models, layer table and design rules |
 | ngspice | the device tables, the mismatch data and the tests |
 | Magic, Netgen and KLayout | the checks that `signoff` runs |
@@ -23,15 +23,18 @@ This release draws the first central cell, the unit output stage of the programm
 On a fresh machine, from the project's root:
 
 ```
-make            # installs the Python packages and builds every view into build/
+make install    # a virtual environment in build/venv with the packages of pyproject.toml
+make            # installs if needed, then builds every view into build/
 make test       # builds, runs pytest, then signoff run on both kits side by side
 ```
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit bdefbdc on two cores (`taskset -c 0,1`, empty `HOME`), the tables took 168 s, the sizing 23 s (SKY130) and 5 s (SG13G2), pytest 141 s and the two sign-offs side by side 580 s (SKY130) and 593 s (SG13G2), 938 s in all. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make install` creates `build/venv` from the first `python3` in your PATH, or from the interpreter that you name with `make PYTHON=/usr/bin/python3`, and installs the packages there from PyPI. It needs network access to PyPI and leaves the interpreter's own packages alone, so it works on a distribution's Python that refuses `pip install` outside a virtual environment (PEP 668). An interpreter older than 3.11 or without `venv` is refused with a message. Every later step of the Makefile, the scripts in `scripts/` and the fault builds of the sign-off configurations run `build/venv/bin/python`. To run a step by hand, activate the environment first (`. build/venv/bin/activate`) or call that Python. `make clean` removes the environment with the rest of `build/`. `.ci/run` installs the distribution's venv package for the interpreter where it is missing and says so in its log. KLayout's Python, which `signoff` uses, is not touched.
+
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit a5dae91 on two cores (`taskset -c 0,1`, empty `HOME`, the distribution's Python 3.13 first in PATH), the install took 15 s, the tables 168 s, the sizing 21 s (SKY130) and 5 s (SG13G2), pytest 143 s and the two sign-offs side by side 598 s (SKY130) and 611 s (SG13G2), 970 s in all. The same commit with the machine's default PATH, whose first `python3` is a Python 3.11, took 971 s on two other cores at the same time. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
-Each step reads the kit file, the steps that draw also the design file, and each writes into `build/KIT/`.
+Each step reads the kit file, the steps that draw also the design file, and each writes into `build/KIT/`. The commands below run in the activated environment (`. build/venv/bin/activate`).
 
 ```
 python -m paltrim tables --kit ihp-sg13g2
@@ -82,7 +85,7 @@ The same step writes `build/KIT/mismatch.json`: the sigma of ΔI/I (%) and of Δ
 
 Each instance gets its bias current and gate voltage at the point's gm/ID from the tables, at Vds = 0.9 V on SKY130 and 0.6 V on SG13G2. A first operating point forces the current with the gate following the drain, which gives the spread of Vgs. A second ties every gate to the nominal Vgs and clamps every drain, which gives the spread of the current. A deck fails when its held instances do not carry their bias current within 5 % or hold their gates more than 5 mV, plus four standard errors, from the table's Vgs. `MismatchData.sigma` in `paltrim/lookup.py` interpolates sigma times sqrt(W·L) in log W, log L and gm/ID.
 
-`tests/test_mismatch.py` holds the second measurements. At gm/ID = 14, for both device types and every width, sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees within 4.7 % with the one that the Vgs spread predicts, sqrt(exp((gm/ID·σVgs)²) − 1), which is gm/ID·σVgs for a small spread. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % of the unit stage's `make mismatch`. Area alone does not predict the spread: at gm/ID = 14 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
+`tests/test_mismatch.py` holds the second measurements. At gm/ID = 14, for both device types and every width, sigma times sqrt(W·L) at L = 1 um and 4 um agree within their intervals on both kits. At every point the current spread agrees within 4.7 % with the one that the Vgs spread predicts, sqrt(exp((gm/ID·σVgs)²) − 1), which is gm/ID·σVgs for a small spread. A 4/4 um SKY130 nfet at 0.25 uA gave 2.04 % over 300 samples, so 2.89 % for a pair, against the 2.9 % that the unit stage's `make mismatch` gave for the 1/2 um unit of an earlier sizing. Area alone does not predict the spread: at gm/ID = 14 a 0.42/8 um SKY130 nfet shows 2.97 mV against 2.00 mV for a 2/1.68 um one.
 
 ## The simulation runner
 
@@ -135,9 +138,9 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 | top cascode | VCM minus the swing minus the second cascode's source voltage | saturation voltage of the second cascode |
 | output sources | VDD minus VCM minus the swing | saturation voltages of a PMOS source and its cascode at the unit current |
 
-Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget closed with at least 12 mV of margin on SKY130 (tail, ss_cold, low Vctrl point) and 0.3 mV on SG13G2 (buffer, ff_hot) in the sizing of the closing commit.
+Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of commit a5dae91 the budget closed with at least 6.8 mV of margin on SKY130 (quad strong inversion, ss_cold, high Vctrl point) and 0.5 mV on SG13G2 (buffer, ff_hot, low Vctrl point).
 
-| Sizing of commit d3c5d9c | SKY130 | SG13G2 |
+| Sizing of commit a5dae91 | SKY130 | SG13G2 |
 |---|---|---|
 | VCM | 0.95 V | 0.6 V |
 | Vctrl low, nominal, high | 0.825, 0.95, 1.15 V | 0.47, 0.6, 0.8 V |
@@ -146,10 +149,10 @@ Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget close
 | input units N | 3 | 6 |
 | unit M7a, M7b | 1/2.41 µm, 1/2 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
 | second cascode of each group | 4/1 µm for each unit | 4/1 µm for each unit |
-| units' drain voltage, second cascode's source | 0.305 V, 0.589 V | 0.223 V, 0.393 V |
-| PMOS source unit, trim share | 7.3/4 µm, a tenth | 10/8 µm, a tenth |
+| units' drain voltage, second cascode's source | 0.305 V, 0.589 V | 0.218 V, 0.385 V |
+| PMOS source unit, trim share | 7.3/4 µm, a tenth | 9.3/8 µm, a tenth |
 | unit current at the low Vctrl point | 1.83 µA | 1.17 µA |
-| unit sigma, 100 instances | 2.86 % (3.43 % allowed) | 3.14 % (3.43 % allowed) |
+| unit sigma, 100 instances | 2.86 % (3.43 % allowed) | 3.23 % (3.43 % allowed) |
 | mirror-node load, 31 + N gates | 0.47 pF | 0.66 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
 | predicted code-31 supply current | 151 µA | 113 µA |
@@ -194,24 +197,26 @@ On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each s
 
 The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) hold the gm bench at tt to `.ac` points at ngspice's defaults at every code and Vctrl point within 1e-4: on SKY130 solved from scratch, as the bench read gm before, and on SG13G2 from the start point at every state and from scratch at codes 1, 15, 16 and 31, because from scratch every SG13G2 point takes gmin stepping. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points, solved from scratch on SKY130, and on SG13G2 from the start point and, at codes 1, 15, 16 and 31, from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
 
-On the schematic, the two sign-offs of the `.ci/run` of commit 28d25f9 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
+On the schematic, the two sign-offs of the `.ci/run` of commit a5dae91 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
-| gm_ratio | at least 28 | 30.97 (ss_cold) | 30.98 (ff_hot) |
-| gm_dnl | at most 0.5 LSB | 0.024 LSB (ss_cold) | 1.9e-3 LSB (ff_hot) |
-| gm_dnl_mismatch | at most 0.5 LSB | 0.121 LSB (sample 16) | 0.168 LSB (sample 29) |
+| gm_ratio | at least 28 | 30.97 (ss_cold) | 31.01 (ss_cold) |
+| gm_dnl | at most 0.5 LSB | 0.024 LSB (ss_cold) | 2.1e-3 LSB (ff_hot) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.131 LSB (sample 34) | 0.180 LSB (sample 2) |
 | vctrl_range | at least 4 | 4.53 (ss_hot) | 5.23 (ff_hot) |
 | gm_linearity | at most 5 % | 1.33 % (ff_cold) | 1.83 % (ss_hot) |
-| dc_gain | at least 40 dB | 48.7 dB (ff_cold) | 16.8 dB (ff_hot), unmet |
+| dc_gain | at least 40 dB | 48.7 dB (ff_cold) | 27.6 dB (ff_hot), unmet |
 | gm_bandwidth | at least 20 MHz | 23.3 MHz (ss_hot) | 44.0 MHz (ss_hot) |
 | cmfb_phase_margin | at least 45° | 65.3° (ss_cold) | 66.2° (ff_cold) |
-| pred_c1, pred_c16, pred_c31 | at most 15 % | 8.7 % | 3.2 % |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 8.65 % | 3.20 % |
 | supply_current (stretch) | at most 60 µA | 155.7 µA (ff_hot) | 118.5 µA (ff_hot) |
 | input_noise (stretch) | printed | 2948 nV/√Hz (tt) | 1312 nV/√Hz (tt) |
 
-Every figure of every corner stayed within 0.1 % of the sign-offs at commit 962c986 except three. The SG13G2 linearity fell by 4 to 5 % at every corner, because the earlier bench solved its sweep at ngspice's default reltol of 1e-3, where the central differences over 20 mV carried the solver's error (at tt a sweep solved to 1e-6 gives 0.86205 %, as the bench does now, against 0.904 % before). The SG13G2 DNL moved between 2.6e-4 and 1.9e-3 LSB, which is the noise of a difference of two currents solved to 1e-5 and below 0.4 % of the limit. The SKY130 DNL at ss_hot moved from 8.78e-4 to 8.80e-4 LSB.
+Against the sign-offs of commit 28d25f9, the SG13G2 DC gain rose from 16.8 dB to 27.6 dB with the pull-up on the off groups' second cascodes (commit 27276d1). The worst mismatch samples moved, on SKY130 from 0.121 LSB at sample 16 to 0.131 LSB at sample 34 with the multiplied parts of commit bdefbdc, and on SG13G2 from 0.168 LSB at sample 29 to 0.180 LSB at sample 2, after the netlist gained the pull-up devices. The SG13G2 gm ratio moved from 30.98 (ff_hot) to 31.01 (ss_cold).
+
+At commit 28d25f9, every figure of every corner stayed within 0.1 % of the sign-offs at commit 962c986 except three. The SG13G2 linearity fell by 4 to 5 % at every corner, because the earlier bench solved its sweep at ngspice's default reltol of 1e-3, where the central differences over 20 mV carried the solver's error (at tt a sweep solved to 1e-6 gives 0.86205 %, as the bench does now, against 0.904 % before). The SG13G2 DNL moved between 2.6e-4 and 1.9e-3 LSB, which is the noise of a difference of two currents solved to 1e-5 and below 0.4 % of the limit. The SKY130 DNL at ss_hot moved from 8.78e-4 to 8.80e-4 LSB.
 
 ## The unit output stage
 
@@ -232,31 +237,31 @@ The sizes come from `build/sky130/sizing.json`, which the sizer writes:
 
 | Device | W | L | Fingers |
 |---|---|---|---|
-| M7a | 1 um | 2 um | 2 |
-| M7b | 1 um | 1 um | 2 |
+| M7a | 1 um | 2.41 um | 2 |
+| M7b | 1 um | 2 um | 2 |
 
-`signoff run` reports a drawn area (`unit_stage.area_um2`) of 29.9 um2 for this size.
+`signoff run` reports a drawn area (`unit_stage.area_um2`) of 33.5 um2 for this size, in the `.ci/run` of commit a5dae91.
 
 ## Characterising the unit stage
 
 The bench `benches/sky130/unit_stage.sp` drives one unit stage from a cascoded diode made of another, with the unit current `iunit` into the diode and 0.9 V on CASC and OUT. It prints the mirror error at 0.9 V (`ratio_err_pct`), the output resistance from a 10 Hz small-signal point (`rout_mohm`, in MOhm) and the lowest output voltage that keeps the current within 1 % of its value at 0.9 V (`vout_min_v`). No row of the specification reads these figures, so `signoff run` does not run the bench. You run it on the extracted cell with
 
 ```
-make characterise    # every corner, at 1 uA and at the sized unit current of 2 uA
+make characterise    # every corner, at 1 uA and 2 uA, around the sized unit current of 1.83 uA
 make mismatch        # 300 mismatch samples at tt, at 1 uA and 2 uA
 ```
 
-which call `signoff sim`. `make characterise` gave these figures for the sized 1/2 um unit, over the seven corners of the specification:
+which call `signoff sim`. In the `.ci/run` of commit a5dae91, `make characterise` gave these figures for the sized 1/2.41 um unit, over the seven corners of the specification:
 
 | Figure | 1 uA | 2 uA |
 |---|---|---|
-| `rout_mohm` | 157 to 502 | 19.3 to 58.1 |
-| `vout_min_v` | 0.24 to 0.30 V | 0.33 to 0.57 V |
-| `ratio_err_pct` | 0.055 to 0.115 | 0.15 to 0.25 |
+| `rout_mohm` | 59.2 to 368 | 9.50 to 33.5 |
+| `vout_min_v` | 0.26 to 0.42 V | 0.43 to 0.72 V |
+| `ratio_err_pct` | 0.069 to 0.27 | 0.068 to 0.31 |
 
-The bench holds CASC at 0.9 V, below the 1.04 V that the sizer's cascode bias gives. At 2 uA that leaves M7a near the edge of saturation, so the figures at 2 uA do not describe the unit inside the OTA, where the sizer's bias holds its drain at 0.27 V. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
+The bench holds CASC at 0.9 V, below the 1.11 V that the sizer's cascode bias gives at tt. At 2 uA that leaves M7a near the edge of saturation, so the figures at 2 uA do not describe the unit inside the OTA, where the sizer's bias holds its drain at 0.305 V. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
 
-`make mismatch` gave a standard deviation of the mirror error between the two unit stages of 6.96 % at 1 uA and 4.1 % at 2 uA, so one unit spreads by about 4.9 % and 2.9 %. The sizer's own run of 100 instances of one device at 2 uA gave 3.32 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which at the unit's gm/ID of about 10 is larger than the spread of the small-signal gain that sets the DNL. The 95 % interval of the sizer's run reaches 3.86 %, above the 3.43 %, so the rule rests on the point estimate.
+`make mismatch` at commit a5dae91 gave a standard deviation of the mirror error between the two unit stages of 5.44 % at 1 uA and 2.52 % at 2 uA, so one unit spreads by about 3.85 % and 1.78 %. The sizer's own run of 100 instances of one device at the unit current of 1.83 uA gave 2.86 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which at the unit's gm/ID of about 10 is larger than the spread of the small-signal gain that sets the DNL. The 95 % interval of the sizer's run reaches 3.32 %, inside the 3.43 %. The bench's 1.78 % at 2 uA lies below the sizer's figure, which fits M7a working near the edge of saturation there, where the current depends less on the threshold. That reading was not checked further.
 
 ## The design file
 
