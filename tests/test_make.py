@@ -103,7 +103,7 @@ def install(project, python):
 
 
 def test_missing_python_is_refused(project):
-    result = install(project, project / "nokit" / "python3")
+    result = install(project, project / "missing" / "python3")
     assert result.returncode != 0
     assert "Paltrim needs Python 3.11 or later" in result.stdout
     assert not (project / "build" / "venv" / "bin").exists()
