@@ -22,7 +22,7 @@ SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)
 SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice) $(BUILD)/sky130/ota.spice $(BUILD)/sky130/bench.params
 SG13G2_SPICE := $(BUILD)/ihp-sg13g2/ota.spice $(BUILD)/ihp-sg13g2/bench.params
 
-.PHONY: all install tables sizing build test pytest signoff characterise mismatch clean
+.PHONY: all install tables sizing build test pytest signoff characterise mismatch tuning-mismatch clean
 
 all: install build
 
@@ -91,6 +91,16 @@ characterise: build
 # The same bench over 300 mismatch samples at tt, for the sizing of the unit stage
 mismatch: build
 	$(TIMED) "unit stage mismatch" signoff sim signoff/ota_sky130.toml unit --corner tt --samples 300 --at iunit=1u,2u
+
+# The gm bench over 300 mismatch samples at tt on each kit's schematic, side by side, and the report
+# doc/tuning_mismatch.md. A sample whose gm changes sign makes signoff sim exit non-zero; the
+# study still reads every run, and fails on its own where a run cannot be read.
+tuning-mismatch: build
+	@for kit in sky130 sg13g2; do \
+	  ( $(TIMED) "tuning mismatch $$kit" signoff sim signoff/ota_$$kit.toml gm --corner tt --schematic --samples 300 \
+	    > $(BUILD)/tuning_$$kit.out 2>&1 || echo "signoff sim of $$kit ended non-zero; see $(BUILD)/tuning_$$kit.out" ) & \
+	done; wait
+	$(TOOL) -m paltrim.tuning --kit sky130 --kit ihp-sg13g2
 
 clean:
 	rm -rf $(BUILD)

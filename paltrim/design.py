@@ -9,7 +9,7 @@ from .errors import DesignError
 TARGET = {"gm_c16": float, "line_capacitance": float, "load_capacitance": float, "output_swing": float}
 CHOICE = {
     "vcm": float, "ibias": float, "input_units": int,
-    "tail_ratio": float, "follower_ratio": float, "steering_ratio": float, "buffer_ratio": float, "cmfb_ratio": float,
+    "tail_ratio": float, "follower_ratio": float, "floor_ratio": float, "steering_ratio": float, "steered_sink_scale": float, "buffer_ratio": float, "cmfb_ratio": float,
     "quad_length": float, "follower_width": float, "follower_length": float, "steering_width": float,
     "bias_length": float, "nmos_reference_width": float, "pmos_reference_width": float, "source_reference_width": float,
     "source_length": float, "trim_share": float,
@@ -19,8 +19,8 @@ CHOICE = {
 }
 SECTIONS = {"target": TARGET, "choice": CHOICE}
 
-# A zero length stacks no second cascode
-MAY_BE_ZERO = {"top_cascode_length"}
+# A zero length stacks no second cascode, and a zero floor draws no floor sinks
+MAY_BE_ZERO = {"top_cascode_length", "floor_ratio"}
 
 
 def _hand_value(table, key, kind, where):

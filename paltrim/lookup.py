@@ -379,6 +379,19 @@ class MismatchData:
                  _within("gm_id", gm_id, levels[0], levels[-1], where)]
         return float(interpolator([point])[0]) / math.sqrt(width * length)
 
+    def sigma_by_area(self, device, figure, width, length, gm_id):
+        """Sigma of one device of any size, by the area law of Pelgrom: sigma times sqrt(W L) read at W, L
+        and gm/ID held to the data's grid, over sqrt(W L) of the device itself. Past the grid's
+        weakest inversion, sigma of Vgs hardly moves with gm/ID (3.4 to 3.7 mV um on SKY130 NMOS
+        from gm/ID 14 to 24), and past its strongest it rises slowly."""
+        if figure not in FIGURES:
+            raise RangeError(f"no mismatch figure '{figure}' (figures: {', '.join(FIGURES)})")
+        if not all(value > 0 for value in (width, length, gm_id)):
+            raise RangeError(f"no mismatch of a {device} {width:g}/{length:g} um at gm/ID {gm_id:g}")
+        _, widths, lengths, levels = self._interpolator(device, figure)
+        held = [min(max(value, axis[0]), axis[-1]) for value, axis in ((width, widths), (length, lengths), (gm_id, levels))]
+        return self.sigma(device, figure, *held) * math.sqrt(held[0] * held[1] / (width * length))
+
 
 def _number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)

@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 from . import mismatch as mismatch_runs
+from . import offset
 from . import spice
 from .errors import PaltrimError
 from .files import write_file
 from .lookup import RangeError
 
-FORMAT = 2
+FORMAT = 3
 GROUPS = (1, 2, 4, 8, 16)
 CODES = (1, 16, 31)
 POINTS = ("low", "nominal", "high")
@@ -27,6 +28,9 @@ SWING = 0.075
 STEP_SIGMAS = 3.7
 DNL_LIMIT = 0.5
 
+# The least tuning ratio at code 16 of the specification's Vctrl range row
+TUNE_LIMIT = 4.0
+
 # Share of its saturation voltage that the buffer device above the mirror input keeps
 BUFFER_SHARE = 0.5
 
@@ -36,7 +40,7 @@ START_NETS = ("vbn", "vbv", "vcasc", "cascode_foot", "vcasc_top", "top_foot", "v
               "steer_a", "g1", "g2", "g3", "g4", "d1", "d2", "a1", "a2", "cmfb", "sense", "ct1", "ct2")
 
 SIZING_KEYS = ("vcm", "ibias", "vctrl", "devices", "input_units", "groups", "compensation", "unit_stage",
-               "predicted", "budget", "confirmation")
+               "predicted", "budget", "vb_offset", "confirmation")
 
 
 class BudgetError(PaltrimError):
@@ -114,9 +118,9 @@ class Sizer:
         return 2.0 * self.value(device, "id", corner, width, length, vgs, vds, vsb) / self.value(
             device, "gm", corner, width, length, vgs, vds, vsb)
 
-    def add(self, role, device, width, length, fingers=1):
-        """Record a device; one wider than the table is drawn as equal parallel instances."""
-        part, parts = self._fold(width)
+    def add(self, role, device, width, length, fingers=1, parts=None):
+        """Record a device; one wider than the table is drawn as equal parallel instances, PARTS of them where given."""
+        part, parts = self._fold(width) if parts is None else (width / parts, parts)
         self.devices[role] = {"type": device, "w": round(width, 3), "l": round(length, 3), "fingers": fingers,
                               "parts": parts, "part_w": round(part, 3)}
         return self.devices[role]
@@ -142,8 +146,14 @@ class Sizer:
         self.add("follower_sink", "nmos", nmos_width * choice["follower_ratio"], length)
         self.add("steer_tail", "nmos", nmos_width * choice["steering_ratio"], length)
         self.add("steer_diode_p", "pmos", pmos_width * choice["steering_ratio"], length)
-        self.add("steer_diode_n", "nmos", nmos_width, length)
-        self.add("steer_sink", "nmos", nmos_width, length)
+        # The steered sinks and their diode are a chosen number of reference widths wide: wide enough to
+        # saturate at the far end of the linear range with the whole steered current, narrow enough
+        # that their leakage at the low Vctrl point stays small against the floor at ff_hot
+        self.add("steer_diode_n", "nmos", nmos_width * choice["steered_sink_scale"], length)
+        self.add("steer_sink", "nmos", nmos_width * choice["steered_sink_scale"], length)
+        self.floor = choice["floor_ratio"] * self.follower
+        if self.floor > 0:
+            self.size_floor(nmos_width * choice["follower_ratio"] * choice["floor_ratio"], length)
         self.add("buffer_source", "pmos", pmos_width * choice["buffer_ratio"], length)
         self.add("cascode_source", "pmos", pmos_width, length)
         self.add("pcascode_sink", "nmos", nmos_width, length)
@@ -157,6 +167,20 @@ class Sizer:
             self.add(role, "nmos", width, short)
         self.add("inverter_p", "pmos", 2 * width, short)
         self.add("top_switch", "pmos", width, short)
+
+    def size_floor(self, width, length):
+        """The floor sink of g1 and g2, solved on the tables at the NMOS reference's gate for its share of the
+        follower current at the typical corner. A narrow copy carries less than its width ratio says
+        in weak inversion, so the width is solved rather than scaled."""
+        self.add("shifter_floor", "nmos", width, length)
+        vgs = self.reference_gates(NOMINAL_CORNER)[1]
+        drain = 0.3
+
+        def error(log_width):
+            return math.log(self.value("nmos", "id", NOMINAL_CORNER, math.exp(log_width), length, vgs, drain, 0.0)) - math.log(self.floor)
+
+        low, high = math.log(self.width_range[0]), math.log(4 * width)
+        self.add("shifter_floor", "nmos", math.exp(_solve(error, low, high, "shifter floor")), length)
 
     # Reference diodes and mirror copies
     def diode_gate(self, device, corner, current):
@@ -187,7 +211,8 @@ class Sizer:
 
     # Vctrl steering and the level shifters
     def steered(self, corner, vctrl):
-        """The VCTRL side's current of the steering pair, and the gate voltage of the sinks that copy it."""
+        """The VCTRL side's current of the steering pair, the gate voltage of the sinks that copy it, the
+        pair's tail and the VCTRL side's share of it."""
         pair = self.devices["steer_pair"]
         node, drain, share = self.vcm - 0.5 * self.vdd, 0.6 * self.vdd, 0.5
         for _ in range(4):
@@ -218,10 +243,11 @@ class Sizer:
         for _ in range(4):
             copied = self.value("pmos", "id", corner, diode_p["w"], diode_p["l"], vsg, self.vdd - vgs, 0.0)
             vgs = self.diode_gate(self.devices["steer_diode_n"], corner, copied)
-        return current, vgs
+        return current, vgs, tail, share
 
     def follower_out(self, corner, gate, sink, sink_gds):
-        """Source voltage and small-signal gain of a level shifter whose sink carries SINK(node) with SINK_GDS(node)."""
+        """Source voltage, small-signal gain, gm and current of a level shifter whose sink carries SINK(node)
+        with SINK_GDS(node)."""
         device = self.devices["follower"]
         node = gate - 0.6
         for _ in range(8):
@@ -230,24 +256,26 @@ class Sizer:
         gm = self.value("nmos", "gm", corner, device["w"], device["l"], vgs, self.vdd - node, node)
         gmb = self.value("nmos", "gmb", corner, device["w"], device["l"], vgs, self.vdd - node, node)
         gds = self.value("nmos", "gds", corner, device["w"], device["l"], vgs, self.vdd - node, node)
-        return node, gm / (gm + gmb + gds + sink_gds(node))
+        return node, gm / (gm + gmb + gds + sink_gds(node)), gm, sink(node)
 
     def shifters(self, corner, vctrl, gate=None):
         """Gate voltages of M1 and M3, Vb and the two followers' gains."""
         gate = self.vcm if gate is None else gate
-        steered, steer_gate = self.steered(corner, vctrl)
+        steered, steer_gate, steer_tail, share = self.steered(corner, vctrl)
         extra = self.devices["steer_sink"]
 
         def sink1(node, quantity="id"):
-            return self.copy(corner, "follower_sink", node, quantity) + self.value(
+            floor = self.copy(corner, "shifter_floor", node, quantity) if self.floor > 0 else 0.0
+            return self.copy(corner, "follower_sink", node, quantity) + floor + self.value(
                 "nmos", quantity, corner, extra["w"], extra["l"], steer_gate, node, 0.0)
 
         def sink3(node, quantity="id"):
             return self.copy(corner, "follower_sink", node, quantity)
 
-        g1, gain1 = self.follower_out(corner, gate, sink1, lambda node: sink1(node, "gds"))
-        g3, gain3 = self.follower_out(corner, gate, sink3, lambda node: sink3(node, "gds"))
-        return {"g1": g1, "g3": g3, "vb": g3 - g1, "gain1": gain1, "gain3": gain3, "extra": steered}
+        g1, gain1, gm1, current1 = self.follower_out(corner, gate, sink1, lambda node: sink1(node, "gds"))
+        g3, gain3, gm3, current3 = self.follower_out(corner, gate, sink3, lambda node: sink3(node, "gds"))
+        return {"g1": g1, "g3": g3, "vb": g3 - g1, "gain1": gain1, "gain3": gain3, "extra": steered, "steer_tail": steer_tail, "share": share,
+                "follower_gm1": gm1, "follower_gm3": gm3, "follower_current1": current1, "follower_current3": current3}
 
     # Quad
     def quad_point(self, corner, width, length, shift, drain):
@@ -284,8 +312,10 @@ class Sizer:
             point = self.quad_point(NOMINAL_CORNER, math.exp(log_width), length, shift, drain)
             return math.log(point["k"] * point["gain"] / gain_guess) - math.log(wanted)
 
-        # Bracket the width on a coarse grid first, because the far ends of the table may hold no operating point
-        grid = np.linspace(*(math.log(value) for value in self.width_range), 25)
+        # Bracket the width on a coarse grid first, because the far ends of the table may hold no operating point.
+        # A quad wider than the table is drawn as parallel parts, up to four of them.
+        widest = 4 * self.width_range[1]
+        grid = np.linspace(math.log(self.width_range[0]), math.log(widest), 25)
         errors = []
         for log_width in grid:
             try:
@@ -298,7 +328,7 @@ class Sizer:
                 raise BudgetError("quad width")
             width = math.exp(_solve(error, grid[brackets[0]], grid[brackets[0] + 1], "quad width"))
         except BudgetError:
-            raise BudgetError(f"quad: no width between {self.width_range[0]:g} and {self.width_range[1]:g} um "
+            raise BudgetError(f"quad: no width between {self.width_range[0]:g} and {widest:g} um "
                               f"at L = {length:g} um gives K = {wanted:.3g} A/V2 for the target gm") from None
         self.add("quad", "pmos", width, length)
         return width
@@ -456,13 +486,23 @@ class Sizer:
         for bit, stages in enumerate(GROUPS):
             wanted = (1 - share) * stages * current
 
-            def error(log_width, wanted=wanted):
-                return math.log(self.value("pmos", "id", NOMINAL_CORNER, math.exp(log_width), length, vsg, drop,
-                                           0.0)) - math.log(wanted)
-
-            main = math.exp(_solve(error, math.log(self.width_range[0]), math.log(4 * stages * width),
-                                   f"output source group {bit}"))
-            self.add(f"source_main_{bit}", "pmos", main, length)
+            # Solved for one part at a fixed part count: across a count's step the current jumps, and a
+            # solve over the whole width stopped on the step and left the 4-stage group short enough to
+            # hold the output common mode 47 mV below VCM at code 4 on SKY130
+            parts = max(1, math.ceil((1 - share) * stages * width / self.width_range[1]))
+            while True:
+                def part_error(log_width, wanted=wanted, parts=parts):
+                    return math.log(parts * self.value("pmos", "id", NOMINAL_CORNER, math.exp(log_width), length, vsg,
+                                                       drop, 0.0)) - math.log(wanted)
+                try:
+                    part = math.exp(_solve(part_error, math.log(self.width_range[0]), math.log(self.width_range[1]),
+                                           f"output source group {bit}"))
+                    break
+                except BudgetError:
+                    if parts > 4 * stages:
+                        raise
+                    parts += 1
+            self.add(f"source_main_{bit}", "pmos", parts * part, length, parts=parts)
             # The trim is solved the same way, and one narrower than the kit allows takes a longer channel instead
             wanted = share * stages * current
             narrowest = self.width_range[0]
@@ -508,22 +548,62 @@ class Sizer:
         return point["k"] * shift["vb"] * code / self.choice["input_units"] * point["gain"], shift, point
 
     def choose_vctrl(self):
-        """Low point: the highest VCTRL that keeps the code-16 tuning ratio at its target at ss_cold and ff_hot."""
+        """Low point: the highest VCTRL at which the code-16 tuning ratio holds at ss_cold and ff_hot, both
+        without an offset (at its target, which leaves room for the prediction's error) and with a
+        common offset of 3.7 sigma(Vb) in either sign (at the row's 4). Lower points only lower Vb
+        there, so where Vb at this point is short of five sigma at any corner, no point holds."""
         nominal = self.vcm
         high = self.vcm + self.choice["vctrl_high_offset"]
         target = self.choice["tune_target"]
-        tops = {corner: self.gm_at(corner, high, 16)[0] for corner in BUDGET_CORNERS}
+        corners = (NOMINAL_CORNER, *BUDGET_CORNERS)
+        tops = {corner: self.gm_at(corner, high, 16) for corner in BUDGET_CORNERS}
+        sigma_high = offset.vb_sigma(self, high)["sigma"]
         vctrl = nominal
         while vctrl > nominal - 0.5:
             vctrl = round(vctrl - 0.005, 3)
             try:
-                ratios = [tops[corner] / self.gm_at(corner, vctrl, 16)[0] for corner in BUDGET_CORNERS]
+                lows = {corner: self.gm_at(corner, vctrl, 16) for corner in corners}
+                sigma = offset.vb_sigma(self, vctrl)["sigma"]
             except (BudgetError, RangeError):
                 continue
-            if min(ratios) >= target:
-                return {"low": vctrl, "nominal": nominal, "high": high}
-        raise BudgetError(f"Vctrl range: no low point within 0.5 V below VCM reaches a tuning ratio of {target:g} "
-                          f"at {' and '.join(BUDGET_CORNERS)}")
+            ratios = [tops[corner][0] / lows[corner][0] for corner in BUDGET_CORNERS]
+            held = [offset.offset_ratio(tops[corner][0], tops[corner][1]["vb"], sigma_high, lows[corner][0],
+                                        lows[corner][1]["vb"], sigma) for corner in BUDGET_CORNERS]
+            if min(ratios) < target or min(held) < TUNE_LIMIT:
+                continue
+            floors = {corner: lows[corner][1]["vb"] / sigma for corner in corners}
+            corner = min(floors, key=floors.get)
+            if floors[corner] < offset.FLOOR_SIGMAS:
+                raise BudgetError(
+                    f"Vb offset: at VCTRL = {vctrl:.3f} V, the highest low point that holds the tuning ratio with a "
+                    f"{offset.RATIO_SIGMAS:g}-sigma offset, Vb is {1000 * lows[corner][1]['vb']:.1f} mV at {corner}, "
+                    f"{floors[corner]:.2f} times its sigma of {1000 * sigma:.2f} mV against {offset.FLOOR_SIGMAS:g}; "
+                    f"lower sigma(Vb) with larger quad and level-shifter devices, or raise Vb at the high point")
+            return {"low": vctrl, "nominal": nominal, "high": high}
+        raise BudgetError(f"Vctrl range: no low point within 0.5 V below VCM reaches a tuning ratio of {target:g}, "
+                          f"and {TUNE_LIMIT:g} with a {offset.RATIO_SIGMAS:g}-sigma offset of Vb, at "
+                          f"{' and '.join(BUDGET_CORNERS)}")
+
+    def offset_record(self):
+        """Sigma(Vb) with its parts at each Vctrl point, and the two rules at tt and the budget corners."""
+        record = {"source": f"mismatch data at {offset.CORNER}, each device at its drawn area by the area law",
+                  "floor_sigmas": offset.FLOOR_SIGMAS, "ratio_sigmas": offset.RATIO_SIGMAS,
+                  "sigma_mv": {}, "parts_mv": {}, "corners": {}}
+        sigmas = {}
+        for name in POINTS:
+            result = offset.vb_sigma(self, self.vctrl[name])
+            sigmas[name] = result["sigma"]
+            record["sigma_mv"][name] = round(1000 * result["sigma"], 4)
+            record["parts_mv"][name] = {part: round(1000 * value, 4) for part, value in result["parts"].items()}
+        for corner in (NOMINAL_CORNER, *BUDGET_CORNERS):
+            low, low_shift, _ = self.gm_at(corner, self.vctrl["low"], 16)
+            high, high_shift, _ = self.gm_at(corner, self.vctrl["high"], 16)
+            record["corners"][corner] = {
+                "vb_low_mv": round(1000 * low_shift["vb"], 3), "vb_high_mv": round(1000 * high_shift["vb"], 3),
+                "floor": round(low_shift["vb"] / sigmas["low"], 3), "ratio": round(high / low, 4),
+                "offset_ratio": round(offset.offset_ratio(high, high_shift["vb"], sigmas["high"], low, low_shift["vb"],
+                                                          sigmas["low"]), 4)}
+        return record
 
     # Headroom budget
     def budget(self, unit):
@@ -683,8 +763,9 @@ def size(kit, design, tables, mismatch, excluded=()):
     rows = sizer.budget(unit)
     sizer.check_budget(rows)
 
-    # Predictions and the mirror node's load
+    # Predictions, the offset of Vb and the mirror node's load
     prediction = sizer.predict(unit)
+    vb_offset = sizer.offset_record()
     load = (31 + choice["input_units"]) * unit["cgg_ff"] * 1e-15
     unit["a1_load_pf"] = load * 1e12
     mirror = sizer.devices["unit_mirror"]
@@ -710,6 +791,7 @@ def size(kit, design, tables, mismatch, excluded=()):
                        "cascode_l": devices["unit_cascode"]["l"], "cascode_fingers": 2},
         "unit": {key: (float(f"{value:.6g}") if isinstance(value, float) else value) for key, value in unit.items()},
         "budget": rows,
+        "vb_offset": vb_offset,
         "predicted": {"gm": prediction["gm"], "vb": prediction["vb"], "noise_500k_nv": prediction["noise_500k_nv"],
                       "idd_c31": prediction["idd_c31"], "dc_gain_db": prediction["dc_gain_db"],
                       "unit_current": prediction["unit_current"],

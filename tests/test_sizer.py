@@ -233,7 +233,7 @@ def test_garbled_sizing_is_refused(sky130, tmp_path):
 def test_sizing_of_another_kit_is_refused(sky130, tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text((BUILD / "ihp-sg13g2" / "sizing.json").read_text())
-    with pytest.raises(PaltrimError, match="is not a format-2 sizing of kit sky130"):
+    with pytest.raises(PaltrimError, match="is not a format-3 sizing of kit sky130"):
         load_sizing(path, sky130)
 
 

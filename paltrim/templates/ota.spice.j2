@@ -57,11 +57,22 @@ X{{ instance }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[de
 {%- endfor %}
 {{- mos("MFV1", "g1", "vbv", "VSS", "VSS", "steer_sink") }}
 {{- mos("MFV2", "g2", "vbv", "VSS", "VSS", "steer_sink") }}
+{%- if "shifter_floor" in devices %}
 
-* Off copies of the steered sinks load g3 and g4 as the sinks load g1 and g2. At the low Vctrl
+* A fixed floor current in the M1 and M2 shifters, a share of their own sink's, holds Vb at the low
+* Vctrl point to the log of a current ratio, where the steered current's tail would spread it with temperature
+{{- mos("MFF1", "g1", "vbn", "VSS", "VSS", "shifter_floor") }}
+{{- mos("MFF2", "g2", "vbn", "VSS", "VSS", "shifter_floor") }}
+{%- endif %}
+
+* Off copies of the steered and floor sinks load g3 and g4 as the sinks load g1 and g2. At the low Vctrl
 * point gm is a small difference of the M1 and M3 paths, so unequal gate loads there set the gm bandwidth.
 {{- mos("MFD3", "g3", "VSS", "VSS", "VSS", "steer_sink") }}
 {{- mos("MFD4", "g4", "VSS", "VSS", "VSS", "steer_sink") }}
+{%- if "shifter_floor" in devices %}
+{{- mos("MFE3", "g3", "VSS", "VSS", "VSS", "shifter_floor") }}
+{{- mos("MFE4", "g4", "VSS", "VSS", "VSS", "shifter_floor") }}
+{%- endif %}
 
 * cross-coupled quad, n-well on its own source node
 {{- mos("M1", "d1", "g1", "tail", "tail", "quad") }}

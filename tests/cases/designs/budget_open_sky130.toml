@@ -20,8 +20,8 @@ reason = "each output line swings 100 mV either way around VCM at the filter's l
 
 # Hand choices of the sizer
 [choice.vcm]
-value = 0.95
-reason = "the quad gates sit one level-shifter drop below VCM, and 0.95 V leaves the tail its saturation voltage at ss_cold while the shifter sinks stay saturated at -150 mV"
+value = 0.9
+reason = "the quad gates sit one level-shifter drop below VCM; 0.9 V leaves the tail its drop at the far end of the linear range at ss_cold with the larger quad and shifters that the Vb offset needs, and the shifter sinks still saturate there (gm 2.6 % off at ss_cold in the lin bench of trial designs)"
 
 [choice.ibias]
 value = 1.0e-6
@@ -29,19 +29,27 @@ reason = "reference current of the bench and of the trim study"
 
 [choice.input_units]
 value = 3
-reason = "three input units put the mirror node's pole near 24 MHz, because they add input gm at little more gate load than the 31 output units already give; A = code/3 needs a 9 uA tail for the target gm"
+reason = "three input units put the mirror node's pole near 24 MHz, because they add input gm at little more gate load than the 31 output units already give"
 
 [choice.tail_ratio]
-value = 9.0
-reason = "9 uA puts M3 and M4 about 0.25 V above threshold at rest for the quad that gives the target gm with A = code/3, enough for the strong-inversion term, and leaves the tail its saturation voltage at ss_cold"
+value = 8.0
+reason = "8 uA keeps M3 and M4 0.2 V over threshold at the high Vctrl point at ss_cold with the quad that reaches the target gm, and leaves the tail its drop at the low point; 9 uA closed the budget only with the gates 40 mV lower"
 
 [choice.follower_ratio]
 value = 1.0
-reason = "1 uA keeps the level shifters in weak inversion, where Vb follows the log of the current ratio"
+reason = "1 uA keeps the level shifters near weak inversion, where Vb follows the log of the current ratio"
+
+[choice.floor_ratio]
+value = 0.3
+reason = "a fixed 0.3 of the follower current in the M1 and M2 shifters sets Vb at the low Vctrl point by a current ratio, which keeps it five sigma above zero at ss_cold while the ratio holds at ff_hot; without it the steering pair's tail spread Vb at the low point 1.6 times between those corners"
 
 [choice.steering_ratio]
-value = 3.0
-reason = "the VCTRL side adds up to 3 uA to the M1 and M2 shifters, a current ratio of 4 and Vb near 60 mV at the high point"
+value = 4.0
+reason = "the VCTRL side adds up to 4 uA to the M1 and M2 shifters, which puts Vb near 70 mV at the high point at ss_cold, about 36 sigma of its offset, so that the tuning ratio holds with a 3.7-sigma offset in either sign"
+
+[choice.steered_sink_scale]
+value = 4.0
+reason = "the steered sinks and their diode take the follower sinks' width for each uA of the 4 uA steered current; at one reference width they left saturation at the far end of the linear range at ss_cold and the high Vctrl point, and gm fell 7 % there"
 
 [choice.buffer_ratio]
 value = 1.0
@@ -52,16 +60,16 @@ value = 2.0
 reason = "each CMFB pair runs at 2 uA"
 
 [choice.quad_length]
-value = 3.0
-reason = "a long quad device keeps the square law and the output resistance at the quad drains"
+value = 4.5
+reason = "4.5 um quad devices (about 10 um2 each) bring the quad pairs' share of sigma(Vb) to 1.2 mV; at 6 um the shifters' pole fell to about 35 MHz in the sizer's estimate"
 
 [choice.follower_width]
-value = 3.0
-reason = "the level shifters stay near weak inversion at 1 to 4 uA and drop the quad gates low enough for the tail"
+value = 9.0
+reason = "9/3 um shifters keep the W/L of the first 3/1 um ones and so their drop, with nine times the area, which brings their share of sigma(Vb) from 2.1 mV to 0.7 mV"
 
 [choice.follower_length]
-value = 1.0
-reason = "short enough for the shifters' pole to sit far above 20 MHz with the quad's gate load"
+value = 3.0
+reason = "three times the first 1 um, with the width, for the area that the Vb offset needs"
 
 [choice.steering_width]
 value = 2.0
@@ -77,7 +85,7 @@ reason = "16 um for each 1 uA keeps the NMOS sinks deep in weak inversion, so th
 
 [choice.pmos_reference_width]
 value = 32.0
-reason = "32 um for each 1 uA keeps the PMOS copies deep in weak inversion, so the 9 uA tail needs only about 0.11 V below VDD"
+reason = "32 um for each 1 uA keeps the PMOS copies deep in weak inversion, so the 8 uA tail needs only about 0.11 V below VDD"
 
 [choice.source_reference_width]
 value = 4.0

@@ -39,9 +39,17 @@ reason = ""
 value = 1.0
 reason = "1 uA keeps the level shifters in weak inversion, where Vb follows the log of the current ratio"
 
+[choice.floor_ratio]
+value = 0.3
+reason = "a fixed 0.3 of the follower current in the M1 and M2 shifters sets Vb at the low Vctrl point by a current ratio, which keeps it five sigma above zero at ss_cold while the ratio holds at ff_hot; without it the steering pair's tail spread Vb at the low point 1.6 times between those corners"
+
 [choice.steering_ratio]
 value = 3.0
 reason = "the VCTRL side adds up to 3 uA to the M1 and M2 shifters, a current ratio of 4 and Vb near 60 mV at the high point"
+
+[choice.steered_sink_scale]
+value = 4.0
+reason = "the steered sinks and their diode take the follower sinks' width for each uA of the 4 uA steered current; at one reference width they left saturation at the far end of the linear range at ss_cold and the high Vctrl point, and gm fell 7 % there"
 
 [choice.buffer_ratio]
 value = 1.0
