@@ -20,7 +20,7 @@ Findings
      - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
    * - D2
      - The quad in weak inversion is linear only to about ±15 mV
-     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. The sign-offs of the ``.ci/run`` of commit 28d25f9 measured ``gm_linearity`` at 1.33 % (SKY130, ff_cold) and 1.83 % (SG13G2, ss_hot) at worst over ±150 mV.
+     - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. The sign-offs of the ``.ci/run`` of commit 28d25f9 measured ``gm_linearity`` at 1.33 % (SKY130, ff_cold) and 1.83 % (SG13G2, ss_hot) at worst over ±150 mV. After the Vb offset repair, a SKY130 steered sink at one reference width for 4 µA gave 7.0 % at ss_cold and the high point, and four reference widths brought it back; the ``.ci/run`` of commit 912e9cc measured 2.61 % (SKY130, ss_cold) and 2.18 % (SG13G2, ss_hot).
    * - D3
      - The Vb prediction ignores the body effect
      - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
@@ -32,16 +32,16 @@ Findings
      - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point, and from scratch at codes 1, 15, 16 and 31) hold the gm bench to ``.ac`` points at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch or, on SG13G2, from the start point) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
-     - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 155.7 µA (SKY130, ``make signoff`` at commit a429389) and 118.5 µA (SG13G2, ``signoff run`` at commit d3c5d9c) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
+     - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 148.3 µA (SKY130) and 114.8 µA (SG13G2) at worst over the corners in the ``.ci/run`` of commit 912e9cc, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
    * - D7
      - A tail current set from an absolute VCTRL spreads about 10 times over corners
-     - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point for a predicted tuning ratio of 4.6 at ss_cold and ff_hot, and ``make signoff`` at commit a429389 measured ``vctrl_range`` at 4.53 or more at every corner of both kits.
+     - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point as the highest one with a predicted tuning ratio of 4.6 at ss_cold and ff_hot that also holds 4 with a 3.7-sigma offset of Vb in either sign (R8). A floor current in the M1 and M2 shifters keeps Vb at the low point from following the steering pair's tail, which spread it 1.6 (SKY130) and 3.4 times (SG13G2) between ss_cold and ff_hot. The ``.ci/run`` of commit 912e9cc measured ``vctrl_range`` at 5.39 (SKY130, ss_hot) and 5.43 (SG13G2, tt_hot) at worst.
    * - D8
      - Mismatch data at one bias and 3 σ sizing miss the 40-sample row
      - Covered on the schematic. The sizer takes the unit with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 step within 0.5 LSB, then runs 100 instances at the drawn size and takes the next unit where they spread more (``sizing.json``, key ``confirmation``). ``test_sizer.py::test_unit_holds_the_step`` checks both. ``gm_dnl_mismatch`` over the 40 samples was 0.12 LSB (SKY130, commit a429389) and 0.17 LSB (SG13G2, commit d3c5d9c) at worst.
    * - D9
      - The inverted-W/L fault could not fail the pred rows
-     - Covered on SKY130, a listed miss on SG13G2. ``k_factor`` in ``paltrim/sizer.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on SKY130 (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. The fixed-quad entry fails on both kits in ``signoff run``. With six input units the SG13G2 quad is near square (W/L 0.98), so there the patched sizer completes and predicts its own quad within 0.2 %; that entry now asks ``spec:pred_c16`` to fail and is a listed miss on the pending list, as the plan allows for a near-square quad.
+     - Covered. ``k_factor`` in ``paltrim/sizer.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on SKY130 (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. The fixed-quad entry fails on both kits in ``signoff run``. Until the Vb offset repair the SG13G2 quad was near square (W/L 0.98), the patched sizer completed there, and that entry was a listed miss. Since then the SG13G2 quad is 1.88/3 µm (W/L 0.63), the patched sizer refuses it at ``quad strong inversion`` as on SKY130, and both kits' entries pass in the ``.ci/run`` of commit 912e9cc.
    * - D10
      - Cutting one cascode gate leaves a floating node
      - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the faults (step 5).
@@ -53,22 +53,22 @@ Findings
      - Covered. ``benches/KIT/NAME.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values, the start point and the switch ``dc_restarts`` into ``bench.params``. The pred rows are measured at tt on both kits. ``test_netlist.py::test_bench_start_point`` and ``test_dc_restarts_follow_the_start_up`` check the start point and the switch, and ``test_netlist_without_a_start_net_is_refused`` a netlist that lacks a start net.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
-     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 65.3° (SKY130, ss_cold, commit a429389) and 66.2° (SG13G2, ff_cold, commit d3c5d9c) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
+     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 63.2° (SKY130, ss_cold) and 69.4° (SG13G2, ff_cold) at worst in the ``.ci/run`` of commit 912e9cc. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
    * - R1
      - The filter's capacitors give the CMFB loops no common-mode load
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Covered on SKY130, open on SG13G2. The tail is fixed at 9 µA (SKY130) or 12 µA (SG13G2) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 48.7 dB (SKY130, ff_cold) at worst in ``make signoff`` at commit a429389, and SG13G2 reaches 27.6 dB (ff_hot) to 32.9 dB in ``signoff sim`` of the ac bench at commit 27276d1, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The section "SG13G2 DC gain on the schematic" below gives every attempt and figure.
+     - Covered on SKY130, open on SG13G2. The tail is fixed at 8 µA (SKY130) or 10 µA (SG13G2) since the Vb offset repair (9 and 12 µA before) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 49.7 dB (SKY130, ff_cold) at worst in the ``.ci/run`` of commit 912e9cc, and SG13G2 reaches 27.4 dB (ff_hot) to 34.3 dB there, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The section "SG13G2 DC gain on the schematic" below gives every attempt and figure.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
-     - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which costs up to 2° in the reading, on the safe side. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
+     - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which cost up to 2° in the reading, on the safe side. Since the Vb offset repair the two part by 4.4° at code 31, the low point and tt (65.5° from the bench against 69.9° at the break), so the margin test is a listed miss (strict xfail); the unity-frequency test still holds. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
    * - R4
      - Tables without a width axis mislead the sizer
      - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 at commit a429389 that run refused 1/1.9 µm (3.61 % against 3.43 % allowed) and 1/2 µm (3.44 %), and kept 1/2.41 µm (2.86 %).
    * - R5
      - The inverted-K fault stops at the headroom budget
-     - Covered. On SKY130 the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term. On SG13G2 the patched sizer completes, so its entry asks ``spec:pred_c16`` to fail, which the near-square quad does not allow (D9). ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
+     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term; on SG13G2 since the Vb offset repair, before which its near-square quad let the patched sizer complete (D9). The quad width search now reaches four parts of the table's widest width, so that the patched SKY130 sizer, which needs a quad about 9 µm wide at 4.5 µm, reaches the budget rather than stopping at the width. ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
    * - R6
      - Fault builds would remake the tables
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.
@@ -77,10 +77,10 @@ Findings
      - Open. The structure check and the mirror array come with the SKY130 layout (step 5), with both column parities as cases that must pass. The check stands on the pending list as ``paltrim:layout_check``.
    * - R8
      - The tuning-ratio rule could not fail
-     - Open. The sizer does not yet predict the sigma of Vb or hold the ratio with the offset in both signs. That is the next repair before step 5.
+     - Covered on the schematic. The sizer predicts sigma(Vb) at each Vctrl point from the mismatch data at the drawn sizes (``paltrim/offset.py``), and picks the low Vctrl point as the highest one at which the code-16 ratio holds at ss_cold and ff_hot both without an offset (at the design's 4.6) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4, the lower of the two signs, and refuses a design whose Vb there is under five sigma at tt, ss_cold or ff_hot. ``test_offset.py`` holds the rule with each sign giving the lower ratio, a case just past 4 and an offset past the low point, and ``test_built_sizing_holds_both_rules`` both kits' sizings. See the section "Vb clear of its offset" below.
    * - R9
      - The low-Vctrl gm bandwidth rests on g1 matching g3, which the layout did not match
-     - Open for the layout (step 5). On the schematic, off copies of the steered sinks load g3 and g4 as the sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits.
+     - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (29.1 MHz on SKY130 and 27.1 MHz on SG13G2 at worst, ``.ci/run`` of commit 912e9cc).
    * - R10
      - A 20 % tolerance on the a1 load was looser than the bandwidth margin
      - Open for the layout (step 5), where the extracted a1 and a2 wiring of the array is added to the schematic OTA.
@@ -127,7 +127,27 @@ Studies on copies of the netlist, changed outside the repository and not committ
 - At the hot corners code 1 is held by the off devices on the outputs. An operating point at tt_hot shows 0.29 nA of subthreshold current in each off PMOS cascode at Vsg = 0, 14 pA of gate-drain tunnelling in each off NMOS second cascode, and the output common mode 90 to 100 mV above VCM. Switching off the off groups' PMOS sources and trims with their cascode source pulled to VSS gained 0.3 to 1.0 dB, and the off second-cascode gates at vbn 0.4 dB.
 - The same sink written into the sizer (share 0.4, not committed) made the unit's mismatch rule lengthen the unit from 2.52 to 3.17 µm of channel at 0.7 µA. That took the gm bandwidth to 13.7 MHz at ff_hot (17.7 MHz at share 0.25), for 31.3 to 37.0 dB.
 
-The low point's gain is the nominal point's times Vb_low/Vb_nom, 7.8/36.3 mV (−13.4 dB), so 40 dB there needs Vb_low above about 0.45·Vb_nom with the tuning ratio of 4 kept. The weak-inversion shifters' log law puts the nominal point above the geometric middle of the range: with Vb = n·Vt·ln(1 + steered share) alone, Vb_low/Vb_nom is 0.33 at a steering ratio of 3, with half of it steered at the nominal point, and the tuning ratio is 4.6. The next attempts are Vctrl points and steering that bring Vb_low nearer Vb_nom, taken with the Vb offset repair, and less off-device area on the outputs.
+The low point's gain is the nominal point's times Vb_low/Vb_nom, 7.8/36.3 mV (−13.4 dB), so 40 dB there needs Vb_low above about 0.45·Vb_nom with the tuning ratio of 4 kept. The weak-inversion shifters' log law puts the nominal point above the geometric middle of the range: with Vb = n·Vt·ln(1 + steered share) alone, Vb_low/Vb_nom is 0.33 at a steering ratio of 3, with half of it steered at the nominal point, and the tuning ratio is 4.6. The next attempts are Vctrl points and steering that bring Vb_low nearer Vb_nom, taken with the Vb offset repair, and less off-device area on the outputs. The Vb offset repair (commit 912e9cc: tail 10 µA, steering ratio 5, a floor current in the M1 and M2 shifters) raised the sizer's Vb at the low point at ff_hot from 16.7 to 22.2 mV, but the ac bench gave 27.4 dB at ff_hot and 34.3 dB at best, against 27.6 and 32.9 dB before; in trial designs of that repair with a 12 µA tail and a steering ratio of 4 it gave 26.3 dB at ff_hot. Why the larger Vb at ff_hot did not raise the gain there was not analysed; the row stays unmet.
+
+Vb clear of its offset (R8)
+---------------------------
+
+The finding: at commit 962c986, 300 mismatch samples of the SKY130 gm bench at tt gave one die whose gm changed sign at the low Vctrl point and ten whose code-16 tuning ratio fell below 4, because Vb at the low point (about 10 mV) stood near three sigma of the offset that the quad pairs, the level shifters and the steering copies add to it.
+
+The prediction. ``paltrim/offset.py`` sums, at each Vctrl point, the threshold offsets of M1 against M3, of the shifter F1 against F3, the current errors of the shifter sinks, the floor sink and the steered sink over the shifters' gm, and the steering copies (the PMOS diode and its copy, the NMOS diode, the pair's offset through the slope of the steered current, and the pair's tail). Each device's sigma of Vgs comes from ``mismatch.json`` at its own gm/ID and size, by the area law of Pelgrom from the data's grid (``MismatchData.sigma_by_area``). The parts of one side count over sqrt(2), because gm follows the mean of the two sides' Vb, and the steering copies count whole. ``sizing.json`` holds the sum and its parts (key ``vb_offset``). ``test_offset.py::test_quad_pair_part_against_hand_calculation`` holds the quad pair's part to a hand calculation on a made-up mismatch set whose sigma times sqrt(W·L) is a straight line in gm/ID. On the design of commit 3ab3018, before any change, the sum gave 3.34 mV (SKY130) and 2.49 mV (SG13G2) at the low point, and the 300-sample runs of that commit (``signoff sim ... gm --corner tt --schematic --samples 300``, read as the study below reads them) gave 3.36 mV and 2.67 mV. Those runs had no failed sample; SKY130 had five ratios below 4 (the least 3.34) and SG13G2 none (the least 4.50).
+
+What the corners showed. The rule at ss_cold and ff_hot could not hold on that design by any low point: Vb at a fixed low VCTRL rose 1.6 times (SKY130) and 3.4 times (SG13G2) from ss_cold to ff_hot, because the steering pair's tail current grows exponentially with temperature. Attempts, in order:
+
+1. The design of commit 3ab3018 under the new rules: refused on both kits ("Vctrl range: no low point ... reaches a tuning ratio of 4.6, and 4 with a 3.7-sigma offset"). The final SKY130 choices with the floor taken away are refused the same way (``test_offset.py::test_design_without_floor_is_refused``).
+2. A narrower steering pair, nearer strong inversion (0.5 µm wide), in the sizer's model of the shifters at ss_cold, tt and ff_hot: the spread of Vb at the low point stayed at 1.7 to 2.2 times, because the low point sits on the pair's tail in either case.
+3. A fixed floor current in the M1 and M2 shifters from the NMOS reference, a share of the follower current (``floor_ratio``), with off copies on the M3 and M4 gates for R9: Vb at the low point becomes the log of a current ratio, which only n·UT moves between corners. With the floor, larger shifters (9/3 µm SKY130, 6/2 µm SG13G2) and a longer SKY130 quad (4.5 µm), both kits sized, and the candidates ran the gm, lin and ac benches at every corner under ``signoff sim --schematic``. The first SKY130 candidate (VCM 0.9 V, steering ratio 4, tail 8 µA) gave 7.0 % in the lin bench at ss_cold: the steered sink, at one reference width for 4 µA, left saturation at the far end of the linear range at the high point, where a millivolt of Vb is 1.5 % of gm. VCM 0.95 V brought it to 0.8 % but does not close the tail term, and a sink four reference widths wide brought it to 2.5 %. On SG13G2 the wide sink leaked enough at ff_hot with the pair off to spread Vb 3.3 times again, so ``steered_sink_scale`` is 4 on SKY130 and 1 on SG13G2.
+4. In the SKY130 candidate the output common mode sat 47 mV below VCM at code 4, because the PMOS source of the 4-stage group had been solved over a width that crosses the step of its part count (24 µm, three parts of 8), where the current jumps. The sizer now solves each source group at a fixed part count; the common mode is within 1 mV of VCM at codes 1 and 4.
+
+The design that went in: SKY130 VCM 0.9 V, tail 8 µA, steering ratio 4, floor 0.3, quad 2.24/4.5 µm, shifters 9/3 µm; SG13G2 tail 10 µA, steering ratio 5, floor 0.35, quad 1.88/3 µm, shifters 6/2 µm. The sizer's figures are in the closing note of this repair and in ``sizing.json``.
+
+The study. ``make tuning-mismatch`` runs the gm bench on 300 samples at tt on each kit's schematic and writes ``doc/tuning_mismatch.md`` with ``python -m paltrim.tuning``: the failed runs, the least, first-percentile and median tuning ratio, each sample below 4 or with a sign change, and the measured sigma of Vb at the low point, read from each sample's gm at code 16 with K·A from the run without mismatch, against the prediction (within 25 %). The counts are a score, not a gate. ``test_offset.py`` holds the reading with runs written for the test: the least ratio and the flipped sample in both orders, a garbled, short or missing run, a missing run without mismatch, and agreement just inside and past 25 %.
+
+What it changed elsewhere. Under the inverted K function the SG13G2 quad (now W/L 0.63) loses its strong-inversion margin too, so ``sizer_k_inverted`` is a command fault on the size step on both kits, and its listed miss is gone from the pending list (D9, R5). The first operating point of the SG13G2 gm and ac sweeps, at the low point of 0.38 V, now takes dynamic gmin stepping from the sizer's start: a listed miss of ``test_bench_starts.py``, while both benches still agree with ``.ac`` points. The CMFB loop break and the bench's reading now part by 4.4° at code 31, the low point and tt (the bench the lower), against the 3° that ``test_ac_second.py`` allows: a listed miss, since VCM also drives the steering pair (R3).
 
 Cells checked by sign-off
 -------------------------

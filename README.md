@@ -30,7 +30,7 @@ make test       # builds, runs pytest, then signoff run on both kits side by sid
 
 `make install` creates `build/venv` from the first `python3` in your PATH, or from the interpreter that you name with `make PYTHON=/usr/bin/python3`, and installs the packages there from PyPI. It needs network access to PyPI and leaves the interpreter's own packages alone, so it works on a distribution's Python that refuses `pip install` outside a virtual environment (PEP 668). An interpreter older than 3.11 or without `venv` is refused with a message. Every later step of the Makefile, the scripts in `scripts/` and the fault builds of the sign-off configurations run `build/venv/bin/python`. To run a step by hand, activate the environment first (`. build/venv/bin/activate`) or call that Python. `make clean` removes the environment with the rest of `build/`. `.ci/run` installs the distribution's venv package for the interpreter where it is missing and says so in its log. KLayout's Python, which `signoff` uses, is not touched.
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit a5dae91 on two cores (`taskset -c 0,1`, empty `HOME`, the distribution's Python 3.13 first in PATH), the install took 15 s, the tables 168 s, the sizing 21 s (SKY130) and 5 s (SG13G2), pytest 143 s and the two sign-offs side by side 598 s (SKY130) and 611 s (SG13G2), 970 s in all. The same commit with the machine's default PATH, whose first `python3` is a Python 3.11, took 971 s on two other cores at the same time. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit 912e9cc on two cores (`taskset -c 0,1`, empty `HOME`, the distribution's Python 3.13 first in PATH), with the 300-sample study of `make tuning-mismatch` running on four other cores at the same time, the install took 16 s, the tables 224 s, the sizing 48 s (SKY130) and 14 s (SG13G2), pytest 268 s and the two sign-offs side by side 799 s (SKY130) and 822 s (SG13G2), 1401 s in all. The same steps at commit a5dae91, with nothing else running, took 970 s. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
@@ -46,11 +46,13 @@ python -m paltrim layout --kit sky130
 | Step | Reads | Writes |
 |---|---|---|
 | `tables` | kit file | `build/KIT/tables.npz` and `build/KIT/mismatch.json`, the device tables and mismatch data |
-| `size` | design file, tables, mismatch data | `build/KIT/sizing.json`, every device, bias, Vctrl point, the headroom budget, the predictions and the confirmation runs |
+| `size` | design file, tables, mismatch data | `build/KIT/sizing.json`, every device, bias, Vctrl point, the headroom budget, the sigma of Vb with its parts, the predictions and the confirmation runs |
 | `netlist` | sizing | `build/KIT/ota.spice` and `build/KIT/bench.params`, and on SKY130 `build/KIT/CELL.spice` of the drawn cells |
 | `layout` | sizing | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
 
 The drawn cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file. The OTA has a schematic on both kits and no layout yet.
+
+`python -m paltrim.tuning --kit sky130 --kit ihp-sg13g2` reads the runs of `signoff sim ... gm --samples 300` under `build/signoff/` and the sizings, and writes `doc/tuning_mismatch.md` (`make tuning-mismatch` runs both). A missing, short or garbled run log, or a missing run without mismatch, stops it with exit status 2.
 
 `python -m paltrim.quadcheck CASE` takes the fixed quad of a case file in `tests/cases/quad/` with an ideal gate drive and a fixed tail, predicts K·Vb with the sizer's K function, compares it with an ngspice operating point, and exits 1 when the two differ by more than 15 %.
 
@@ -107,7 +109,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). Off copies of the steered level-shifter sinks load the M3 and M4 gates as the sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Two replica unit stages, one on each mirror node, feed a PMOS diode whose gate biases nine tenths of every source group, so that the sources follow the unit current over corners and Vctrl. The last tenth of each group is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 A device wider than the widest part of the tables (8 µm on both kits) is drawn as equal parts in parallel, and the kit file says how the netlist gives them (`parallel` in `[devices]`). On SKY130 it is one instance with ngspice's multiplier and the models' own `mult`, `m=N mult=N`: the MOS subcircuits of the SKY130 models divide their threshold mismatch by sqrt(l·w·mult), so the instance draws the mismatch of its whole area. `test_spice.py::test_multiplied_device_is_its_parts` checks both: the instance carries the current of four repeated parts within 1e-9, and at one seed its mismatch moves its current by 0.4997 times as much as that of one part. The SKY130 OTA thus has 234 instances in place of 467, and one gm bench run at tt took 4.3 s of CPU against 11.7 s with every part repeated (`ngspice -b` of the same deck on one core), with every figure at the seven corners within 1e-4 of the repeated netlist's (`signoff sim signoff/ota_sky130.toml gm lin ac noise --schematic --samples 0` on both). The 40 mismatch samples draw other values, and the offset of Vb that they show, read from gm at code 16 at the low and nominal Vctrl points, has a sigma of 3.41 mV against 3.33 mV with the parts repeated. The SG13G2 subcircuits also take a multiplier, but they draw the width and length mismatch once for all copies, so a multiplied SG13G2 device would vary more than the parts that it stands for. On SG13G2 each part stays an instance of its own. No subcircuit of the project carries a multiplier, because ngspice can drop one silently: the unit stages are repeated instances.
 
@@ -121,7 +123,7 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, and whose drain voltage leaves the buffer device room at ss_cold and ff_hot;
 3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad width for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3;
 4. sizes the cascode biases, each on a triode foot under a replica of its cascode, the buffers and the PMOS output sources, solving each group's main and trim devices and the CMFB loads on the tables at the replica diode's gate, because current per width changes with the width, and biasing the PMOS cascodes with their body effect;
-5. picks the low Vctrl point as the highest one whose predicted code-16 tuning ratio reaches the design's target at ss_cold and ff_hot, with the high point a fixed offset above VCM;
+5. predicts the sigma of Vb at each Vctrl point from the mismatch data at the drawn sizes (the quad pairs, the level shifters, their sinks and the steering copies), and picks the low Vctrl point as the highest one at which the code-16 tuning ratio holds at ss_cold and ff_hot, both without an offset (at the design's target) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4 in the lower of the two signs; it stops with exit status 2 where Vb there is under five sigma at tt, ss_cold or ff_hot, naming the corner and sigma, and the high point is a fixed offset above VCM (see "Tuning range under mismatch");
 6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
 7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), the code-31 supply current, and the DC gain at each Vctrl point as twice gm over the conductance of one output (the cascoded units and their share of the PMOS sources, which both carry the code's current, so the gain hardly moves with the code);
 8. runs 100 instances of the unit at its drawn size and current, and takes the next unit when they spread more than the step allows, then runs one operating point of the whole OTA at code 16 and the nominal Vctrl point and writes its deviations from the prediction.
@@ -138,28 +140,30 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 | top cascode | VCM minus the swing minus the second cascode's source voltage | saturation voltage of the second cascode |
 | output sources | VDD minus VCM minus the swing | saturation voltages of a PMOS source and its cascode at the unit current |
 
-Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of commit a5dae91 the budget closed with at least 6.8 mV of margin on SKY130 (quad strong inversion, ss_cold, high Vctrl point) and 0.5 mV on SG13G2 (buffer, ff_hot, low Vctrl point).
+Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of commit 912e9cc the budget closed with at least 2.3 mV of margin on SKY130 (tail, ss_cold, low Vctrl point) and 0.9 mV on SG13G2 (buffer, ff_hot, low Vctrl point).
 
-| Sizing of commit a5dae91 | SKY130 | SG13G2 |
+| Sizing of commit 912e9cc | SKY130 | SG13G2 |
 |---|---|---|
-| VCM | 0.95 V | 0.6 V |
-| Vctrl low, nominal, high | 0.825, 0.95, 1.15 V | 0.47, 0.6, 0.8 V |
-| tail | 9 µA | 12 µA |
-| quad W/L | 1.864/3 µm | 2.953/3 µm |
+| VCM | 0.9 V | 0.6 V |
+| Vctrl low, nominal, high | 0.655, 0.9, 1.1 V | 0.38, 0.6, 0.8 V |
+| tail | 8 µA | 10 µA |
+| steered current at most, floor | 4 µA, 0.3 µA | 5 µA, 0.35 µA |
+| level shifters | 9/3 µm | 6/2 µm |
+| quad W/L | 2.239/4.5 µm | 1.88/3 µm |
 | input units N | 3 | 6 |
 | unit M7a, M7b | 1/2.41 µm, 1/2 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
 | second cascode of each group | 4/1 µm for each unit | 4/1 µm for each unit |
-| units' drain voltage, second cascode's source | 0.305 V, 0.589 V | 0.218 V, 0.385 V |
-| PMOS source unit, trim share | 7.3/4 µm, a tenth | 9.3/8 µm, a tenth |
-| unit current at the low Vctrl point | 1.83 µA | 1.17 µA |
-| unit sigma, 100 instances | 2.86 % (3.43 % allowed) | 3.23 % (3.43 % allowed) |
-| mirror-node load, 31 + N gates | 0.47 pF | 0.66 pF |
+| units' drain voltage, second cascode's source | 0.290 V, 0.561 V | 0.207 V, 0.368 V |
+| PMOS source unit, trim share | 6.7/4 µm, a tenth | 8/8 µm, a tenth |
+| unit current at the low Vctrl point | 1.64 µA | 0.99 µA |
+| unit sigma, 100 instances | 2.99 % (3.43 % allowed) | 3.41 % (3.43 % allowed) |
+| mirror-node load, 31 + N gates | 0.48 pF | 0.65 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
-| predicted code-31 supply current | 151 µA | 113 µA |
-| predicted input noise of the quad at 500 kHz | 616 nV/√Hz | 389 nV/√Hz |
-| estimated DC gain at the low, nominal and high Vctrl points | 53.9, 64.6, 68.8 dB | 33.0, 46.8, 51.5 dB |
+| predicted code-31 supply current | 143 µA | 108 µA |
+| predicted input noise of the quad at 500 kHz | 561 nV/√Hz | 330 nV/√Hz |
+| estimated DC gain at the low, nominal and high Vctrl points | 54.2, 66.0, 69.5 dB | 35.1, 48.1, 51.9 dB |
 
-The tail does not follow Vb, so at the low Vctrl point gm falls about five times while the output current stays, and the DC gain falls with it. The second cascode of each group carries the gain there: the sizer's estimate moved from 34 dB to 54 dB on SKY130 with it, and an open-loop run at code 16 and the low point gives 52.7 dB (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop`). A tail that follows Vb in part was tried in the sizer and gained only 1.5 dB, because the quad's strong-inversion term fixes most of the tail at the low point as well. Equation 7 covers the quad alone, and the noise bench measures about five times more (see below), most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The sizer's mirror-node pole, N·gm of the input units over the table gate capacitance of 31 + N units, reads 17.4 MHz (SKY130) and 21.2 MHz (SG13G2) against 25 MHz and more measured at the high Vctrl point at tt, a listed miss of `test_mirror_pole_against_gm_bandwidth`.
+The tail does not follow Vb, so at the low Vctrl point gm falls about five times while the output current stays, and the DC gain falls with it. The second cascode of each group carries the gain there: the sizer's estimate moved from 34 dB to 54 dB on SKY130 with it, and an open-loop run at code 16 and the low point gives 52.7 dB (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop`). A tail that follows Vb in part was tried in the sizer and gained only 1.5 dB, because the quad's strong-inversion term fixes most of the tail at the low point as well. Equation 7 covers the quad alone, and the noise bench measures about five times more (see below), most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The sizer's mirror-node pole, N·gm of the input units over the table gate capacitance of 31 + N units, reads 16.4 MHz (SKY130) and 19.7 MHz (SG13G2) against 25 MHz and more measured at the high Vctrl point at tt, a listed miss of `test_mirror_pole_against_gm_bandwidth`.
 
 ### Benches
 
@@ -195,28 +199,44 @@ On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each s
 | `ac.sp` | the differential DC gain of all 31 codes, from ±20 µV in the state sweep (SG13G2) or from a 10 mHz `.ac` point (SKY130) (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) hold the gm bench at tt to `.ac` points at ngspice's defaults at every code and Vctrl point within 1e-4: on SKY130 solved from scratch, as the bench read gm before, and on SG13G2 from the start point at every state and from scratch at codes 1, 15, 16 and 31, because from scratch every SG13G2 point takes gmin stepping. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points, solved from scratch on SKY130, and on SG13G2 from the start point and, at codes 1, 15, 16 and 31, from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads up to 2° more margin than the bench, because VCM also drives the Vctrl steering pair.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) hold the gm bench at tt to `.ac` points at ngspice's defaults at every code and Vctrl point within 1e-4: on SKY130 solved from scratch, as the bench read gm before, and on SG13G2 from the start point at every state and from scratch at codes 1, 15, 16 and 31, because from scratch every SG13G2 point takes gmin stepping. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points, solved from scratch on SKY130, and on SG13G2 from the start point and, at codes 1, 15, 16 and 31, from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads more margin than the bench, because VCM also drives the Vctrl steering pair: up to 2° before the Vb offset repair, and 4.4° at code 31, the low Vctrl point and tt since (69.9° against 65.5°), past the 3° that the test allows, so `test_cmfb_margin_against_loop_break` is a listed miss.
 
-On the schematic, the two sign-offs of the `.ci/run` of commit a5dae91 measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
+On the schematic, the two sign-offs of the `.ci/run` of commit 912e9cc measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
-| gm_ratio | at least 28 | 30.97 (ss_cold) | 31.01 (ss_cold) |
-| gm_dnl | at most 0.5 LSB | 0.024 LSB (ss_cold) | 2.1e-3 LSB (ff_hot) |
-| gm_dnl_mismatch | at most 0.5 LSB | 0.131 LSB (sample 34) | 0.180 LSB (sample 2) |
-| vctrl_range | at least 4 | 4.53 (ss_hot) | 5.23 (ff_hot) |
-| gm_linearity | at most 5 % | 1.33 % (ff_cold) | 1.83 % (ss_hot) |
-| dc_gain | at least 40 dB | 48.7 dB (ff_cold) | 27.6 dB (ff_hot), unmet |
-| gm_bandwidth | at least 20 MHz | 23.3 MHz (ss_hot) | 44.0 MHz (ss_hot) |
-| cmfb_phase_margin | at least 45° | 65.3° (ss_cold) | 66.2° (ff_cold) |
-| pred_c1, pred_c16, pred_c31 | at most 15 % | 8.65 % | 3.20 % |
-| supply_current (stretch) | at most 60 µA | 155.7 µA (ff_hot) | 118.5 µA (ff_hot) |
-| input_noise (stretch) | printed | 2948 nV/√Hz (tt) | 1312 nV/√Hz (tt) |
+| gm_ratio | at least 28 | 31.00 (ss_cold) | 31.01 (ss_hot) |
+| gm_dnl | at most 0.5 LSB | 3.0e-3 LSB (ss_cold) | 1.7e-3 LSB (ff_cold) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.121 LSB (sample 16) | 0.214 LSB (sample 22) |
+| vctrl_range | at least 4 | 5.39 (ss_hot) | 5.43 (tt_hot) |
+| gm_linearity | at most 5 % | 2.61 % (ss_cold) | 2.18 % (ss_hot) |
+| dc_gain | at least 40 dB | 49.7 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
+| gm_bandwidth | at least 20 MHz | 29.1 MHz (ss_hot) | 27.1 MHz (ff_hot) |
+| cmfb_phase_margin | at least 45° | 63.2° (ss_cold) | 69.4° (ff_cold) |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 7.23 % | 5.94 % |
+| supply_current (stretch) | at most 60 µA | 148.3 µA (ff_hot) | 114.8 µA (ff_hot) |
+| input_noise (stretch) | printed | 2688 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
 
-Against the sign-offs of commit 28d25f9, the SG13G2 DC gain rose from 16.8 dB to 27.6 dB with the pull-up on the off groups' second cascodes (commit 27276d1). The worst mismatch samples moved, on SKY130 from 0.121 LSB at sample 16 to 0.131 LSB at sample 34 with the multiplied parts of commit bdefbdc, and on SG13G2 from 0.168 LSB at sample 29 to 0.180 LSB at sample 2, after the netlist gained the pull-up devices. The SG13G2 gm ratio moved from 30.98 (ff_hot) to 31.01 (ss_cold).
+Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
-At commit 28d25f9, every figure of every corner stayed within 0.1 % of the sign-offs at commit 962c986 except three. The SG13G2 linearity fell by 4 to 5 % at every corner, because the earlier bench solved its sweep at ngspice's default reltol of 1e-3, where the central differences over 20 mV carried the solver's error (at tt a sweep solved to 1e-6 gives 0.86205 %, as the bench does now, against 0.904 % before). The SG13G2 DNL moved between 2.6e-4 and 1.9e-3 LSB, which is the noise of a difference of two currents solved to 1e-5 and below 0.4 % of the limit. The SKY130 DNL at ss_hot moved from 8.78e-4 to 8.80e-4 LSB.
+## Tuning range under mismatch
+
+Vb adds to the threshold mismatch of M1 and M3 (and M2 and M4) and to the offsets of the level shifters, their sinks and the steering copies, so on each die the whole tuning range moves by a common offset. The sizer predicts its sigma at each Vctrl point from the mismatch data at the drawn sizes and writes it with its parts into `sizing.json` (key `vb_offset`), and picks the low Vctrl point so that the code-16 tuning ratio holds with an offset of 3.7 sigma in either sign and Vb there stays five sigma above zero (see Sizing). In the sizing of commit 912e9cc:
+
+| At tt | SKY130 | SG13G2 |
+|---|---|---|
+| Vb at the low, nominal and high Vctrl points | 12.0, 49.5, 73.4 mV | 12.8, 55.9, 86.1 mV |
+| predicted sigma of Vb at the low point | 1.94 mV | 1.57 mV |
+| its parts: quad pairs, level shifters, shifter sinks, steered sinks, steering copies | 1.75, 0.69, 0.46, 0.01, 0.08 mV | 1.03, 1.04, 0.54, 0.03, 0.17 mV |
+| Vb at the low point over sigma, least of tt, ss_cold and ff_hot | 5.67 (ss_cold) | 6.57 (ss_cold) |
+| tuning ratio with a 3.7-sigma offset, least of ss_cold and ff_hot | 4.03 (ff_hot) | 4.05 (ff_hot) |
+
+```
+make tuning-mismatch    # the gm bench on 300 mismatch samples at tt on each kit's schematic, side by side
+```
+
+runs `signoff sim signoff/ota_KIT.toml gm --corner tt --schematic --samples 300` for both kits and writes `doc/tuning_mismatch.md` with `python -m paltrim.tuning`: the failed runs, the least, first-percentile and median tuning ratio, each sample below 4 or whose gm changes sign, and the sigma of Vb at the low point read from each sample's gm at code 16 with K·A from the run without mismatch, against the prediction. It is outside CI and took about 30 minutes on four cores beside a `.ci/run`. At commit 912e9cc no run failed, no sample fell below 4 (the least ratio 4.27 on SKY130 and 5.43 on SG13G2), and the measured sigma was 2.32 mV (SKY130) and 1.79 mV (SG13G2), 20 % and 14 % above the prediction, within the 25 % that the prediction must hold. Before the repair, at commit 3ab3018, the same reading of 300 samples gave five SKY130 ratios below 4 (the least 3.34).
 
 ## The unit output stage
 
@@ -240,18 +260,18 @@ The sizes come from `build/sky130/sizing.json`, which the sizer writes:
 | M7a | 1 um | 2.41 um | 2 |
 | M7b | 1 um | 2 um | 2 |
 
-`signoff run` reports a drawn area (`unit_stage.area_um2`) of 33.5 um2 for this size, in the `.ci/run` of commit a5dae91.
+`signoff run` reports a drawn area (`unit_stage.area_um2`) of 33.5 um2 for this size, in the `.ci/run` of commit 912e9cc.
 
 ## Characterising the unit stage
 
 The bench `benches/sky130/unit_stage.sp` drives one unit stage from a cascoded diode made of another, with the unit current `iunit` into the diode and 0.9 V on CASC and OUT. It prints the mirror error at 0.9 V (`ratio_err_pct`), the output resistance from a 10 Hz small-signal point (`rout_mohm`, in MOhm) and the lowest output voltage that keeps the current within 1 % of its value at 0.9 V (`vout_min_v`). No row of the specification reads these figures, so `signoff run` does not run the bench. You run it on the extracted cell with
 
 ```
-make characterise    # every corner, at 1 uA and 2 uA, around the sized unit current of 1.83 uA
+make characterise    # every corner, at 1 uA and 2 uA, around the sized unit current of 1.65 uA
 make mismatch        # 300 mismatch samples at tt, at 1 uA and 2 uA
 ```
 
-which call `signoff sim`. In the `.ci/run` of commit a5dae91, `make characterise` gave these figures for the sized 1/2.41 um unit, over the seven corners of the specification:
+which call `signoff sim`. In the `.ci/run` of commit 912e9cc, `make characterise` gave these figures for the sized 1/2.41 um unit, over the seven corners of the specification:
 
 | Figure | 1 uA | 2 uA |
 |---|---|---|
@@ -259,9 +279,9 @@ which call `signoff sim`. In the `.ci/run` of commit a5dae91, `make characterise
 | `vout_min_v` | 0.26 to 0.42 V | 0.43 to 0.72 V |
 | `ratio_err_pct` | 0.069 to 0.27 | 0.068 to 0.31 |
 
-The bench holds CASC at 0.9 V, below the 1.11 V that the sizer's cascode bias gives at tt. At 2 uA that leaves M7a near the edge of saturation, so the figures at 2 uA do not describe the unit inside the OTA, where the sizer's bias holds its drain at 0.305 V. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
+The bench holds CASC at 0.9 V, below the 1.09 V that the sizer's cascode bias gives at tt. At 2 uA that leaves M7a near the edge of saturation, so the figures at 2 uA do not describe the unit inside the OTA, where the sizer's bias holds its drain at 0.29 V. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
 
-`make mismatch` at commit a5dae91 gave a standard deviation of the mirror error between the two unit stages of 5.44 % at 1 uA and 2.52 % at 2 uA, so one unit spreads by about 3.85 % and 1.78 %. The sizer's own run of 100 instances of one device at the unit current of 1.83 uA gave 2.86 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which at the unit's gm/ID of about 10 is larger than the spread of the small-signal gain that sets the DNL. The 95 % interval of the sizer's run reaches 3.32 %, inside the 3.43 %. The bench's 1.78 % at 2 uA lies below the sizer's figure, which fits M7a working near the edge of saturation there, where the current depends less on the threshold. That reading was not checked further.
+`make mismatch` at commit a5dae91 gave a standard deviation of the mirror error between the two unit stages of 5.44 % at 1 uA and 2.52 % at 2 uA, so one unit spreads by about 3.85 % and 1.78 %. The unit has the same size at commit 912e9cc, and the sizer's own run of 100 instances of one device at its unit current of 1.64 uA gave 2.99 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which at the unit's gm/ID of about 10 is larger than the spread of the small-signal gain that sets the DNL. The 95 % interval of the sizer's run reaches 3.47 %, just past the 3.43 %; the sizer holds the run's value, not its interval, to the limit. The bench's 1.78 % at 2 uA lies below the sizer's figure, which fits M7a working near the edge of saturation there, where the current depends less on the threshold. That reading was not checked further.
 
 ## The design file
 
@@ -280,7 +300,7 @@ reason = "A = code/2 gives the target gm with a 6 uA tail"
 | `load_capacitance` | the load on each output of the CMFB phase-margin row, in F |
 | `output_swing` | the swing of each output around VCM that the headroom budget allows for, in V |
 
-The choices are the common mode VCM, IBIAS and the current ratios of the tail, the level shifters, the steering pair, the buffers and the CMFB, the input unit count N, the lengths and reference widths of the bias devices, the quad length, the level-shifter size, the cascode length, the margins of the units' drain voltage, of the output sources and of the quad's strong inversion, the high Vctrl offset, the tuning ratio that the low Vctrl point must reach, and the side of the compensation capacitor.
+The choices are the common mode VCM, IBIAS and the current ratios of the tail, the level shifters, the steering pair, the buffers and the CMFB, the input unit count N, the lengths and reference widths of the bias devices, the quad length, the level-shifter size, the cascode length, the margins of the units' drain voltage, of the output sources and of the quad's strong inversion, the high Vctrl offset, the tuning ratio that the low Vctrl point must reach, the floor current of the M1 and M2 shifters as a share of the follower current, the width of the steered sinks in reference widths, and the side of the compensation capacitor.
 
 ## The kit file
 
@@ -302,7 +322,7 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 | `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none on SKY130, size and netlist on SG13G2 | on SKY130 the command `build/venv/bin/python -m paltrim size --kit sky130`, which stops at the budget term `quad strong inversion`; on SG13G2 `spec:pred_c16` |
 | `sizer_k_inverted_fixed_quad` | the same patch | none | the command `build/venv/bin/python -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
 
-Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves the SKY130 quad (W/L 0.62) without its strong-inversion margin, so the patched sizer refuses its own quad and builds nothing to measure. The SG13G2 quad is near square (W/L 0.98) with six input units, so there the patched sizer completes, draws 3.05/3 µm and predicts it within 0.2 %, and the `pred_c16` entry is a listed miss on the pending list. The second entry shows on both kits that the patched K function misses a fixed W/L = 4 quad's operating point.
+Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves the quad (W/L 0.50 on SKY130, 0.63 on SG13G2) without its strong-inversion margin, so on both kits the patched sizer refuses its own quad and builds nothing to measure, and the entry is a command fault on the size step that names the term. Before the Vb offset repair the SG13G2 quad was near square (W/L 0.98), the patched sizer completed there, and the entry was a listed miss. The second entry shows on both kits that the patched K function misses a fixed W/L = 4 quad's operating point.
 
 ## Tests and CI
 
@@ -316,3 +336,4 @@ The tables of a kit depend only on the table, mismatch, runner and lookup module
 |---|---|
 | `doc/design_review.rst` | the review record: each finding of the design reviews (D1 to D13, R1 to R11) with the test or run that covers it |
 | `doc/trim.md` | the trim study and the rules that the filter sections must follow |
+| `doc/tuning_mismatch.md` | the report of `make tuning-mismatch`, generated by `python -m paltrim.tuning`: the tuning ratio and the offset of Vb over 300 mismatch samples on each kit |
