@@ -40,7 +40,7 @@ def sized(kit, tables, mismatch, sizing):
     return sizer
 
 
-# The quad pair's part, by hand, on the built SKY130 sizing at the nominal Vctrl point
+# The quad pair's part against the hand formula, on the built SKY130 sizing at the nominal Vctrl point
 def test_quad_pair_part_against_hand_calculation(sky130, built_tables, built_mismatch, built_sizing):
     sizing = built_sizing["sky130"]
     sizer = sized(sky130, built_tables["sky130"], synthetic(built_mismatch["sky130"]), sizing)
@@ -59,7 +59,7 @@ def test_quad_pair_part_against_hand_calculation(sky130, built_tables, built_mis
     # M1 and M3 of one side, and the mean of the two sides, which halves the variance
     hand = math.hypot(*sigmas) / math.sqrt(2)
     print(f"quad {quad['w']}/{quad['l']} um, gm/ID {levels[0]:.2f} and {levels[1]:.2f}: "
-          f"{hand:.4f} mV by hand, {1000 * result['parts']['quad pairs']:.4f} mV from the sum")
+          f"{hand:.4f} mV from the formula, {1000 * result['parts']['quad pairs']:.4f} mV from the sum")
     assert 1000 * result["parts"]["quad pairs"] == pytest.approx(hand, rel=1e-3)
 
     # The parts add as independent offsets
