@@ -77,7 +77,7 @@ Findings
      - Open. The structure check and the mirror array come with the SKY130 layout (step 5), with both column parities as cases that must pass. The check stands on the pending list as ``paltrim:layout_check``.
    * - R8
      - The tuning-ratio rule could not fail
-     - Covered on the schematic. The sizer predicts sigma(Vb) at each Vctrl point from the mismatch data at the drawn sizes (``paltrim/offset.py``), and picks the low Vctrl point as the highest one at which the code-16 ratio holds at ss_cold and ff_hot both without an offset (at the design's 4.6) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4, the lower of the two signs, and refuses a design whose Vb there is under five sigma at tt, ss_cold or ff_hot. ``test_offset.py`` holds the rule with each sign giving the lower ratio, a case just past 4 and an offset past the low point, and ``test_built_sizing_holds_both_rules`` both kits' sizings. See the section "Vb clear of its offset" below.
+     - Covered on the schematic. The sizer predicts sigma(Vb) at each Vctrl point from the mismatch data at the drawn sizes (``paltrim/offset.py``), and picks the low Vctrl point as the highest one at which the code-16 ratio holds at ss_cold and ff_hot both without an offset (at the design's 4.6) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4, the lower of the two signs, and refuses a design whose Vb there is under five sigma at tt, ss_cold or ff_hot. ``test_offset.py`` holds the rule with each sign giving the lower ratio, a case just past 4 and an offset past the low point, and ``test_built_sizing_holds_both_rules`` both kits' sizings. Because larger quad devices load the gate nodes that set the low-point gm bandwidth, the sizer also estimates their pole (the shifter's gm over the quad device's gate capacitance) at ss_cold and ff_hot and refuses one below 40 MHz; it reads 53.6 MHz (SKY130) and 78.0 MHz (SG13G2) at the slowest, g3 at ff_hot, in a ``make build`` of commit 9211298 with the check added (the sizing is otherwise unchanged), and ``test_offset.py`` holds it to the formula on the tables and to a case just past 40 MHz. The estimate leaves out the sinks' drains and reads high; ``gm_bandwidth`` in ``signoff run`` is the measurement. See the section "Vb clear of its offset" below.
    * - R9
      - The low-Vctrl gm bandwidth rests on g1 matching g3, which the layout did not match
      - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (29.1 MHz on SKY130 and 27.1 MHz on SG13G2 at worst, ``.ci/run`` of commit 912e9cc).

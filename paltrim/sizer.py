@@ -31,6 +31,10 @@ DNL_LIMIT = 0.5
 # The least tuning ratio at code 16 of the specification's Vctrl range row
 TUNE_LIMIT = 4.0
 
+# The quad's gate nodes must keep their pole at least twice the specification's 20 MHz gm bandwidth row,
+# because the mirror node's pole already sits near that row
+SHIFTER_POLE_MIN = 2 * 20e6
+
 # Share of its saturation voltage that the buffer device above the mirror input keeps
 BUFFER_SHARE = 0.5
 
@@ -605,6 +609,28 @@ class Sizer:
                                                           sigmas["low"]), 4)}
         return record
 
+    def shifter_poles(self):
+        """The pole of each quad gate node at the low Vctrl point at ss_cold and ff_hot: the shifter's gm over the
+        gate capacitance of its quad device. It leaves out the sinks' drains and the shifter's own source, so it
+        reads high; at the low point gm is the small difference of the M1 and M3 paths, where both poles count."""
+        rows = []
+        quad = self.devices["quad"]
+        for corner in BUDGET_CORNERS:
+            shift = self.shifters(corner, self.vctrl["low"])
+            point = self.quad_point(corner, quad["w"], quad["l"], shift, self.drain)
+            for node, gm, vsg in (("g1", shift["follower_gm1"], point["vsg1"]), ("g3", shift["follower_gm3"], point["vsg3"])):
+                cgg = self.value("pmos", "cgg", corner, quad["w"], quad["l"], vsg, point["vds"], 0.0)
+                rows.append({"corner": corner, "node": node, "pole_mhz": round(gm / (2 * math.pi * cgg) / 1e6, 2)})
+        return rows
+
+    @staticmethod
+    def check_shifter_poles(rows):
+        slowest = min(rows, key=lambda row: row["pole_mhz"])
+        if slowest["pole_mhz"] < SHIFTER_POLE_MIN / 1e6:
+            raise BudgetError(f"shifter pole: the {slowest['node']} node at {slowest['corner']}, low Vctrl point, has its pole "
+                              f"at {slowest['pole_mhz']:.1f} MHz against {SHIFTER_POLE_MIN / 1e6:g} MHz; a larger quad loads it, "
+                              f"so lower sigma(Vb) through the level shifters first")
+
     # Headroom budget
     def budget(self, unit):
         rows = []
@@ -766,6 +792,8 @@ def size(kit, design, tables, mismatch, excluded=()):
     # Predictions, the offset of Vb and the mirror node's load
     prediction = sizer.predict(unit)
     vb_offset = sizer.offset_record()
+    vb_offset["shifter_poles"] = sizer.shifter_poles()
+    sizer.check_shifter_poles(vb_offset["shifter_poles"])
     load = (31 + choice["input_units"]) * unit["cgg_ff"] * 1e-15
     unit["a1_load_pf"] = load * 1e12
     mirror = sizer.devices["unit_mirror"]

@@ -207,3 +207,35 @@ def test_design_without_floor_is_refused(sky130, built_tables, built_mismatch):
     with pytest.raises(BudgetError, match="Vctrl range|Vb offset"):
         size(sky130, design, built_tables["sky130"], built_mismatch["sky130"])
     assert np.isfinite(real["choice"]["floor_ratio"])
+
+
+# The quad gate nodes' pole at the low Vctrl point
+def pole_rows(first, second):
+    return [{"corner": "ss_cold", "node": "g1", "pole_mhz": first}, {"corner": "ff_hot", "node": "g3", "pole_mhz": second}]
+
+
+def test_shifter_pole_just_past_the_limit():
+    Sizer.check_shifter_poles(pole_rows(40.01, 90.0))
+    with pytest.raises(BudgetError, match="g1 node at ss_cold, low Vctrl point, has its pole at 40.0 MHz"):
+        Sizer.check_shifter_poles(pole_rows(39.99, 90.0))
+
+
+@pytest.mark.parametrize("first, second, node", [(30.0, 35.0, "g1"), (35.0, 30.0, "g3")])
+def test_shifter_pole_names_the_slower_node(first, second, node):
+    with pytest.raises(BudgetError, match=f"the {node} node"):
+        Sizer.check_shifter_poles(pole_rows(first, second))
+
+
+def test_shifter_pole_against_hand_formula(sky130, built_tables, built_mismatch, built_sizing):
+    # gm of the M3 shifter over the gate capacitance of M3 at ff_hot and the low point, from the tables directly
+    sizing = built_sizing["sky130"]
+    sizer = sized(sky130, built_tables["sky130"], built_mismatch["sky130"], sizing)
+    shift = sizer.shifters("ff_hot", sizing["vctrl"]["low"])
+    quad = sizing["devices"]["quad"]
+    point = sizer.quad_point("ff_hot", quad["w"], quad["l"], shift, sizing["unit_drain"])
+    cgg = built_tables["sky130"].value("pmos", "cgg", "ff_hot", quad["l"], quad["w"], point["vsg3"], point["vds"], 0.0)
+    hand = shift["follower_gm3"] / (2 * math.pi * cgg) / 1e6
+    recorded = {(row["corner"], row["node"]): row["pole_mhz"] for row in sizing["vb_offset"]["shifter_poles"]}
+    print(f"g3 at ff_hot: {hand:.2f} MHz from the formula, {recorded['ff_hot', 'g3']:.2f} MHz in sizing.json")
+    assert recorded["ff_hot", "g3"] == pytest.approx(hand, abs=0.01)
+    assert min(recorded.values()) >= 40.0

@@ -123,7 +123,7 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, and whose drain voltage leaves the buffer device room at ss_cold and ff_hot;
 3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad width for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3;
 4. sizes the cascode biases, each on a triode foot under a replica of its cascode, the buffers and the PMOS output sources, solving each group's main and trim devices and the CMFB loads on the tables at the replica diode's gate, because current per width changes with the width, and biasing the PMOS cascodes with their body effect;
-5. predicts the sigma of Vb at each Vctrl point from the mismatch data at the drawn sizes (the quad pairs, the level shifters, their sinks and the steering copies), and picks the low Vctrl point as the highest one at which the code-16 tuning ratio holds at ss_cold and ff_hot, both without an offset (at the design's target) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4 in the lower of the two signs; it stops with exit status 2 where Vb there is under five sigma at tt, ss_cold or ff_hot, naming the corner and sigma, and the high point is a fixed offset above VCM (see "Tuning range under mismatch");
+5. predicts the sigma of Vb at each Vctrl point from the mismatch data at the drawn sizes (the quad pairs, the level shifters, their sinks and the steering copies), and picks the low Vctrl point as the highest one at which the code-16 tuning ratio holds at ss_cold and ff_hot, both without an offset (at the design's target) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4 in the lower of the two signs; it stops with exit status 2 where Vb there is under five sigma at tt, ss_cold or ff_hot, naming the corner and sigma, and the high point is a fixed offset above VCM (see "Tuning range under mismatch"); it also estimates the pole of each quad gate node at the low point at ss_cold and ff_hot, the shifter's gm over the quad device's gate capacitance, and stops where one is below 40 MHz, twice the gm bandwidth row, since larger quad devices load those nodes;
 6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
 7. predicts gm at codes 1, 16 and 31 at the three Vctrl points, the input noise at 500 kHz from equation 7 of the paper (Section III-D), the code-31 supply current, and the DC gain at each Vctrl point as twice gm over the conductance of one output (the cascoded units and their share of the PMOS sources, which both carry the code's current, so the gain hardly moves with the code);
 8. runs 100 instances of the unit at its drawn size and current, and takes the next unit when they spread more than the step allows, then runs one operating point of the whole OTA at code 16 and the nominal Vctrl point and writes its deviations from the prediction.
