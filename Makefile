@@ -94,9 +94,11 @@ mismatch: build
 
 # The gm bench over 300 mismatch samples at tt on each kit's schematic, side by side, and the report
 # doc/tuning_mismatch.md. A sample whose gm changes sign makes signoff sim exit non-zero; the
-# study still reads every run, and fails on its own where a run cannot be read.
+# study still reads every run, and fails on its own where a run cannot be read. The runs of an
+# earlier study are removed first, so that a sim that stops early leaves nothing old to read.
 tuning-mismatch: build
 	@for kit in sky130 sg13g2; do \
+	  rm -rf $(BUILD)/signoff/ota_$$kit.sim.gm; \
 	  ( $(TIMED) "tuning mismatch $$kit" signoff sim signoff/ota_$$kit.toml gm --corner tt --schematic --samples 300 \
 	    > $(BUILD)/tuning_$$kit.out 2>&1 || echo "signoff sim of $$kit ended non-zero; see $(BUILD)/tuning_$$kit.out" ) & \
 	done; wait

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from .design import load_design
-from .errors import PaltrimError
+from .errors import PaltrimError, refused
 from .files import write_file
 from .kit import load_kit
 from .layout import sampler
@@ -73,8 +73,7 @@ def main(argv=None):
                     require_ports(path, name, ports, kit)
                 write_file(out / "gds" / f"{name}.gds", write)
     except PaltrimError as error:
-        print(f"paltrim: error: {error}", file=sys.stderr)
-        return 2
+        return refused(error)
     return 0
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .errors import DesignError, PaltrimError
+from .errors import DesignError, PaltrimError, refused
 from .kit import load_kit
 from .lookup import load_tables
 from .sizer import k_factor, mu_cox
@@ -105,8 +105,7 @@ def main(argv=None):
         predicted = predict(tables, case)
         simulated = simulate(kit, case, options.build)
     except PaltrimError as error:
-        print(f"quadcheck: error: {error}", file=sys.stderr)
-        return 2
+        return refused(error, "quadcheck")
     error = error_pct(predicted["gm"], simulated["gm"])
     print(f"quad {case['width']:g}/{case['length']:g} um ({kit.name}, tt): K = {predicted['k']:.4g} A/V2, "
           f"K Vb = {predicted['gm']:.4g} S, ngspice {simulated['gm']:.4g} S, error {error:+.1f} % "

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import PaltrimError
+from .errors import PaltrimError, refused
 from .files import write_file
 from .kit import load_kit
 from .sizer import TUNE_LIMIT, load_sizing
@@ -207,8 +207,7 @@ def main(argv=None):
         text = report(results, commit_name())
         write_file(Path(options.output), lambda path: path.write_text(text + "\n"))
     except PaltrimError as error:
-        print(f"paltrim: error: {error}", file=sys.stderr)
-        return 2
+        return refused(error)
     return 0
 
 

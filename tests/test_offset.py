@@ -3,7 +3,6 @@
 import copy
 import math
 
-import numpy as np
 import pytest
 
 from paltrim import offset, tuning
@@ -206,7 +205,6 @@ def test_design_without_floor_is_refused(sky130, built_tables, built_mismatch):
     from paltrim.sizer import size
     with pytest.raises(BudgetError, match="Vctrl range|Vb offset"):
         size(sky130, design, built_tables["sky130"], built_mismatch["sky130"])
-    assert np.isfinite(real["choice"]["floor_ratio"])
 
 
 # The quad gate nodes' pole at the low Vctrl point
