@@ -147,7 +147,7 @@ The design that went in: SKY130 VCM 0.9 V, tail 8 µA, steering ratio 4, floor 0
 
 The study. ``make tuning-mismatch`` runs the gm bench on 300 samples at tt on each kit's schematic and writes ``doc/tuning_mismatch.md`` with ``python -m paltrim.tuning``: the failed runs, the least, first-percentile and median tuning ratio, each sample below 4 or with a sign change, and the measured sigma of Vb at the low point, read from each sample's gm at code 16 with K·A from the run without mismatch, against the prediction (within 25 %). The counts are a score, not a gate. ``test_offset.py`` holds the reading with runs written for the test: the least ratio and the flipped sample in both orders, a garbled, short or missing run, a missing run without mismatch, and agreement just inside and past 25 %.
 
-What it changed elsewhere. Under the inverted K function the SG13G2 quad (now W/L 0.63) loses its strong-inversion margin too, so ``sizer_k_inverted`` is a command fault on the size step on both kits, and its listed miss is gone from the pending list (D9, R5). The first operating point of the SG13G2 gm and ac sweeps, at the low point of 0.38 V, now takes dynamic gmin stepping from the sizer's start: a listed miss of ``test_bench_starts.py``, while both benches still agree with ``.ac`` points. The CMFB loop break and the bench's reading now part by 4.4° at code 31, the low point and tt (the bench the lower), against the 3° that ``test_ac_second.py`` allows: a listed miss, since VCM also drives the steering pair (R3).
+What it changed elsewhere. Under the inverted K function the SG13G2 quad (now W/L 0.63) loses its strong-inversion margin too, so ``sizer_k_inverted`` is a command fault on the size step on both kits, and its listed miss is gone from the pending list (D9, R5). Since the low point moved to 0.38 V, points of the SG13G2 gm and ac sweeps take dynamic gmin stepping from the sizer's start (1 in the gm sweep and 14 in the ac bench, in pytest at commit 912e9cc): a listed miss of ``test_bench_starts.py``, while both benches still agree with ``.ac`` points. The CMFB loop break and the bench's reading now part by 4.4° at code 31, the low point and tt (the bench the lower), against the 3° that ``test_ac_second.py`` allows: a listed miss, since VCM also drives the steering pair (R3).
 
 Cells checked by sign-off
 -------------------------

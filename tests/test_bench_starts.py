@@ -23,11 +23,12 @@ def logs(tmp_path_factory):
 
 
 # Every point of both benches should start from the sizer's point without a fallback. Since the
-# low Vctrl point moved to 0.38 V for the Vb offset, the first point of each sweep takes dynamic
-# gmin stepping from that start: a listed miss, while the figures still agree with .ac points below.
+# low Vctrl point moved to 0.38 V for the Vb offset, some points take dynamic gmin stepping from
+# that start (1 in the gm sweep and 14 in the ac bench at commit 912e9cc): a listed miss, while the
+# figures still agree with .ac points below.
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the first operating point at the 0.38 V low Vctrl point takes dynamic gmin "
-                          "stepping from the sizer's start point (nominal Vctrl)")
+                   reason="listed miss: since the low Vctrl point moved to 0.38 V, points of both SG13G2 sweeps take "
+                          "dynamic gmin stepping from the sizer's start point (nominal Vctrl)")
 @pytest.mark.parametrize("bench, heading", [("gm", "gm_code"), ("ac", "gain_code")])
 def test_sg13g2_benches_start_without_fallback(logs, bench, heading):
     check_start_taken(logs[bench], heading)
