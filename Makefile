@@ -22,7 +22,7 @@ SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)
 SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice) $(BUILD)/sky130/ota.spice $(BUILD)/sky130/bench.params
 SG13G2_SPICE := $(BUILD)/ihp-sg13g2/ota.spice $(BUILD)/ihp-sg13g2/bench.params
 
-.PHONY: all install tables sizing build test pytest signoff characterise mismatch tuning-mismatch clean
+.PHONY: all install tables sizing build test pytest signoff characterise mismatch tuning-mismatch span clean
 
 all: install build
 
@@ -103,6 +103,14 @@ tuning-mismatch: build
 	    > $(BUILD)/tuning_$$kit.out 2>&1 || echo "signoff sim of $$kit ended non-zero; see $(BUILD)/tuning_$$kit.out" ) & \
 	done; wait
 	$(TOOL) -m paltrim.tuning --kit sky130 --kit ihp-sg13g2
+
+# The span of each kit's design file: a grid of targets sized and confirmed, both ends bisected, and the gm
+# bench at tt on the least, a middle and the greatest target under signoff sim; it writes
+# designs/span_KIT.json and doc/sizing_span_KIT.md. Not part of CI; each kit takes minutes.
+span: $(TABLES) | $(STAMP)
+	@for kit in $(KITS); do \
+	  $(TIMED) "span $$kit" $(TOOL) -m paltrim span --kit $$kit --bench || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

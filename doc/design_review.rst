@@ -41,7 +41,7 @@ Findings
      - Covered on the schematic. The sizer takes the unit with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 step within 0.5 LSB, then runs 100 instances at the drawn size and takes the next unit where they spread more (``sizing.json``, key ``confirmation``). ``test_sizer.py::test_unit_holds_the_step`` checks both. ``gm_dnl_mismatch`` over the 40 samples was 0.12 LSB (SKY130, commit a429389) and 0.17 LSB (SG13G2, commit d3c5d9c) at worst.
    * - D9
      - The inverted-W/L fault could not fail the pred rows
-     - Covered. ``k_factor`` in ``paltrim/sizer.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on SKY130 (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. The fixed-quad entry fails on both kits in ``signoff run``. Until the Vb offset repair the SG13G2 quad was near square (W/L 0.98), the patched sizer completed there, and that entry was a listed miss. Since then the SG13G2 quad is 1.88/3 µm (W/L 0.63), the patched sizer refuses it at ``quad strong inversion`` as on SKY130, and both kits' entries pass in the ``.ci/run`` of commit 912e9cc.
+     - Covered. ``k_factor`` in ``paltrim/sizer/quad.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on SKY130 (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. The fixed-quad entry fails on both kits in ``signoff run``. Until the Vb offset repair the SG13G2 quad was near square (W/L 0.98), the patched sizer completed there, and that entry was a listed miss. Since then the SG13G2 quad is 1.88/3 µm (W/L 0.63), the patched sizer refuses it at ``quad strong inversion`` as on SKY130, and both kits' entries pass in the ``.ci/run`` of commit 912e9cc.
    * - D10
      - Cutting one cascode gate leaves a floating node
      - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the faults (step 5).
@@ -68,7 +68,7 @@ Findings
      - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 at commit a429389 that run refused 1/1.9 µm (3.61 % against 3.43 % allowed) and 1/2 µm (3.44 %), and kept 1/2.41 µm (2.86 %).
    * - R5
      - The inverted-K fault stops at the headroom budget
-     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term; on SG13G2 since the Vb offset repair, before which its near-square quad let the patched sizer complete (D9). The quad width search now reaches four parts of the table's widest width, so that the patched SKY130 sizer, which needs a quad about 9 µm wide at 4.5 µm, reaches the budget rather than stopping at the width. ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
+     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term; on SG13G2 since the Vb offset repair, before which its near-square quad let the patched sizer complete (D9). Since the span work the quad is counted in parts of the chosen width, up to 32 of them, so the patched SKY130 sizer, which needs a quad about 9 µm wide at 4.5 µm, draws it in four parts and reaches the budget rather than stopping at the width; ``python -m paltrim size`` under the patch still stops at ``quad strong inversion`` (ss_cold, high Vctrl point, margin −99 mV), run on a copy with the patch applied. ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
    * - R6
      - Fault builds would remake the tables
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.
@@ -83,10 +83,10 @@ Findings
      - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (29.1 MHz on SKY130 and 27.1 MHz on SG13G2 at worst, ``.ci/run`` of commit 912e9cc).
    * - R10
      - A 20 % tolerance on the a1 load was looser than the bandwidth margin
-     - Open for the layout (step 5), where the extracted a1 and a2 wiring of the array is added to the schematic OTA.
+     - Open for the layout (step 5), where the extracted a1 and a2 wiring of the array is added to the schematic OTA. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
    * - R11
      - The span work would break the pytest budget and judge the pred rows itself
-     - Open. The span work is the third repair before step 5.
+     - Covered. ``make span`` (outside CI) runs the gm bench at tt on the schematic of the least, a middle and the greatest target of each kit's span under ``signoff sim``, on the kit's sign-off configuration with its ``[vars]`` entries ``build`` and ``decks`` pointed at the target's build folder, and writes pred_c1, pred_c16 and pred_c31 into ``doc/sizing_span_KIT.md``; the project runs no gm deck of its own for them. In CI, ``test_span.py::test_second_target_is_sized`` sizes one second target of each kit from ``tests/cases/designs/`` and holds the sizer's confirmation point (gm at code 16 against one ``.ac`` point) within 15 %, and the targets just outside each end of the span are sized without the confirmation runs. See the section "Span of targets" below for the figures and the pytest time.
 
 Filter capacitors give the CMFB no common-mode load (R1)
 --------------------------------------------------------
@@ -138,7 +138,7 @@ The prediction. ``paltrim/offset.py`` sums, at each Vctrl point, the threshold o
 
 What the corners showed. The rule at ss_cold and ff_hot could not hold on that design by any low point: Vb at a fixed low VCTRL rose 1.6 times (SKY130) and 3.4 times (SG13G2) from ss_cold to ff_hot, because the steering pair's tail current grows exponentially with temperature. Attempts, in order:
 
-1. The design of commit 3ab3018 under the new rules: refused on both kits ("Vctrl range: no low point ... reaches a tuning ratio of 4.6, and 4 with a 3.7-sigma offset"). The final SKY130 choices with the floor taken away are refused the same way (``test_offset.py::test_design_without_floor_is_refused``).
+1. The design of commit 3ab3018 under the new rules: refused on both kits ("Vctrl range: no low point ... reaches a tuning ratio of 4.6, and 4 with a 3.7-sigma offset"). The final SKY130 choices with the floor taken away are refused the same way at the design's three input units and one quad part (``test_offset.py::test_design_without_floor_is_refused``). Since the span work the sizer tries more input units after a refusal, and it sizes those choices at eight input units with a quad of three parts, whose larger area lowers sigma(Vb); that sizing was not run on any bench.
 2. A narrower steering pair, nearer strong inversion (0.5 µm wide), in the sizer's model of the shifters at ss_cold, tt and ff_hot: the spread of Vb at the low point stayed at 1.7 to 2.2 times, because the low point sits on the pair's tail in either case.
 3. A fixed floor current in the M1 and M2 shifters from the NMOS reference, a share of the follower current (``floor_ratio``), with off copies on the M3 and M4 gates for R9: Vb at the low point becomes the log of a current ratio, which only n·UT moves between corners. With the floor, larger shifters (9/3 µm SKY130, 6/2 µm SG13G2) and a longer SKY130 quad (4.5 µm), both kits sized, and the candidates ran the gm, lin and ac benches at every corner under ``signoff sim --schematic``. The first SKY130 candidate (VCM 0.9 V, steering ratio 4, tail 8 µA) gave 7.0 % in the lin bench at ss_cold: the steered sink, at one reference width for 4 µA, left saturation at the far end of the linear range at the high point, where a millivolt of Vb is 1.5 % of gm. VCM 0.95 V brought it to 0.8 % but does not close the tail term, and a sink four reference widths wide brought it to 2.5 %. On SG13G2 the wide sink leaked enough at ff_hot with the pair off to spread Vb 3.3 times again, so ``steered_sink_scale`` is 4 on SKY130 and 1 on SG13G2.
 4. In the SKY130 candidate the output common mode sat 47 mV below VCM at code 4, because the PMOS source of the 4-stage group had been solved over a width that crosses the step of its part count (24 µm, three parts of 8), where the current jumps. The sizer now solves each source group at a fixed part count; the common mode is within 1 mV of VCM at codes 1 and 4.
@@ -148,6 +148,24 @@ The design that went in: SKY130 VCM 0.9 V, tail 8 µA, steering ratio 4, floor 0
 The study. ``make tuning-mismatch`` runs the gm bench on 300 samples at tt on each kit's schematic and writes ``doc/tuning_mismatch.md`` with ``python -m paltrim.tuning``: the failed runs, the least, first-percentile and median tuning ratio, each sample below 4 or with a sign change, and the measured sigma of Vb at the low point, read from each sample's gm at code 16 with K·A from the run without mismatch, against the prediction (within 25 %). The counts are a score, not a gate. ``test_offset.py`` holds the reading with runs written for the test: the least ratio and the flipped sample in both orders, a garbled, short or missing run, a missing run without mismatch, and agreement just inside and past 25 %.
 
 What it changed elsewhere. Under the inverted K function the SG13G2 quad (now W/L 0.63) loses its strong-inversion margin too, so ``sizer_k_inverted`` is a command fault on the size step on both kits, and its listed miss is gone from the pending list (D9, R5). Since the low point moved to 0.38 V, points of the SG13G2 gm and ac sweeps take dynamic gmin stepping from the sizer's start (1 in the gm sweep and 14 in the ac bench, in pytest at commit 912e9cc): a listed miss of ``test_bench_starts.py``, while both benches still agree with ``.ac`` points. The CMFB loop break and the bench's reading now part by 4.4° at code 31, the low point and tt (the bench the lower), against the 3° that ``test_ac_second.py`` allows: a listed miss, since VCM also drives the steering pair (R3).
+
+Span of targets
+---------------
+
+The finding: at commit 962c986 a copy of either kit's design file with nothing changed but ``gm_c16``, or with IBIAS scaled with it, was refused at every target tried (halved, doubled, four times; 2.5 times on SG13G2), two of them by inner solvers that named neither the target nor the choice to change.
+
+What moved into the sizer. The tail is ``tail_per_quad_gm`` times the quad's gm at code 16, the target times N/16, in place of a fixed share of IBIAS. The quad is ``quad_width`` wide at ``quad_length`` for each part; the sizer counts it in parts of that width at their own current density, takes more input units N where the count falls under 0.9 of a part, and draws a larger count as whole parts of 0.9 to 1.02 chosen widths, up to 32. The level shifters, their sinks and the steering devices scale with the quad's gate area in quarter steps. The unit is held to a mirror-node pole estimate of 16 MHz (R10), and each unit count is tried in turn where that pole refuses. A buffer device narrower than the kit allows keeps its W/L at a longer channel, and every device below the kit's least size is refused naming its role. The design files' own targets size exactly as before on both kits (``sizing.json`` compared field by field with that of commit ecd1eb3, ``make build``), so the sign-off figures stand.
+
+Attempts, in order:
+
+1. A quad of one part whose width follows the target. Wider single quads carry about 10 % less current for each µm on SKY130, and at half the target, with N raised to 7, the tail term at ss_cold and the low Vctrl point fell to −6 mV; at 0.9 times, −7 mV. The quad is since counted in chosen widths at their own density.
+2. Parts of one to two chosen widths at a part count estimated from one part's K: the tail term lost the same millivolts at part widths above the chosen one, and the estimate missed whole counts at two to four times on SG13G2. The part width is since kept at 0.9 to 1.02 of the chosen one, with N as the fine step.
+3. A level-shifter scale that tracked the quad's width exactly: a scale a hair over 1 drew the 32 µm copies as five parts instead of four and moved Vb by 0.9 %, so the default sizing changed. The scale is since taken in quarter steps.
+4. Extending the mismatch data to 8 µm wide units for the high end: the SG13G2 tables run failed on a PMOS point at 8/8 µm in weak inversion (dynamic gmin and source stepping failed, transient operating point), so the data was left as it is.
+
+The spans (``make span``, commit COMMIT): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times; SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
+
+Checks. ``test_span.py`` sizes and confirms one second target of each kit (SKY130 at 6.4 µS; SG13G2 as the gm range 0.12 to 14 µS), sizes the first refused target beyond each end of each span and holds its message to the target, the term and the span, holds the span records to the design files' choices and the README to the records, the unit-count and part rules just past each limit, the pole estimate to its formula, and the gate area to a sum over the written netlist's transistors. That sum found the sizer's count leaving out the input units, which the first span reports carried. ``test_sizing_file.py`` runs the netlist step on a sizing with each kind of fault of ``tests/cases/sizing/`` and holds the earlier netlist in place. PYTEST_TIME
 
 Cells checked by sign-off
 -------------------------

@@ -14,11 +14,12 @@ from .layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
 from .lookup import load_mismatch, load_tables
 from .netlist import bench_params, ota_netlist, sampler_netlist, unit_stage_netlist, unit_tile_netlist
 from .sizer import load_sizing, save_sizing, size_and_confirm
+from .span import span
 from .tables import make
 
 # Kit sections that each step needs
 NEEDS = {"tables": ("tables", "mismatch"), "size": ("tables", "mismatch"), "netlist": (),
-         "layout": ("layers", "rules", "grid")}
+         "layout": ("layers", "rules", "grid"), "span": ("tables", "mismatch")}
 STEPS = tuple(NEEDS)
 
 
@@ -28,10 +29,14 @@ def main(argv=None):
     parser.add_argument("--kit", required=True, help="kit name, such as sky130")
     parser.add_argument("--design", help="design file (default designs/ota_KIT.toml)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
-    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the cores)")
+    parser.add_argument("--workers", type=int, help="ngspice runs side by side (default: the cores; 2 for span)")
+    parser.add_argument("--bench", action="store_true",
+                        help="span only: also run the gm bench at the least, a middle and the greatest target")
     options = parser.parse_args(argv)
     if options.workers is not None and options.workers < 1:
         parser.error("--workers must be 1 or more")
+    if options.bench and options.step != "span":
+        parser.error("--bench belongs to the span step")
 
     try:
         # Read and check every input before anything is written
@@ -41,6 +46,9 @@ def main(argv=None):
             make(kit, options.build, options.workers)
             return 0
         design_path = Path(options.design or f"designs/ota_{kit.name}.toml")
+        if options.step == "span":
+            span(kit, design_path, options.build, options.workers or 2, options.bench)
+            return 0
         design = load_design(design_path)
         if design["kit"] != kit.name:
             raise PaltrimError(f"{design_path} is a design for kit '{design['kit']}', not '{kit.name}'")

@@ -6,11 +6,14 @@ from pathlib import Path
 from .errors import DesignError
 
 # Entries of a design file: the target and the hand choices, each with its reason
-TARGET = {"gm_c16": float, "line_capacitance": float, "load_capacitance": float, "output_swing": float}
+TARGET = {"line_capacitance": float, "load_capacitance": float, "output_swing": float}
+# The gm is given at code 16 and the nominal Vctrl point, or as the range from code 1 at the low point
+# to code 31 at the high point; exactly one of the two
+GM_FORMS = {"gm_c16": float, "gm_range": list}
 CHOICE = {
     "vcm": float, "ibias": float, "input_units": int,
-    "tail_ratio": float, "follower_ratio": float, "floor_ratio": float, "steering_ratio": float, "steered_sink_scale": float, "buffer_ratio": float, "cmfb_ratio": float,
-    "quad_length": float, "follower_width": float, "follower_length": float, "steering_width": float,
+    "tail_per_quad_gm": float, "follower_ratio": float, "floor_ratio": float, "steering_ratio": float, "steered_sink_scale": float, "buffer_ratio": float, "cmfb_ratio": float,
+    "quad_length": float, "quad_width": float, "follower_width": float, "follower_length": float, "steering_width": float,
     "bias_length": float, "nmos_reference_width": float, "pmos_reference_width": float, "source_reference_width": float,
     "source_length": float, "trim_share": float,
     "cascode_length": float, "top_cascode_length": float, "unit_drain_margin": float, "source_drain_voltage": float,
@@ -30,6 +33,8 @@ def _hand_value(table, key, kind, where):
     if not isinstance(entry, dict) or set(entry) != {"value", "reason"}:
         raise DesignError(f"{where}: '{key}' must be {{ value = ..., reason = \"...\" }}")
     value, reason = entry["value"], entry["reason"]
+    if kind is list:
+        return _range(value, key, where)
     if kind is float and isinstance(value, int) and not isinstance(value, bool):
         value = float(value)
     if not isinstance(value, kind) or isinstance(value, bool):
@@ -39,6 +44,17 @@ def _hand_value(table, key, kind, where):
     if not isinstance(reason, str) or not reason.strip():
         raise DesignError(f"{where}: '{key}' needs a one-line reason")
     return value
+
+
+def _range(value, key, where):
+    numbers = isinstance(value, list) and len(value) == 2 and all(
+        isinstance(item, (int, float)) and not isinstance(item, bool) for item in value)
+    if not numbers:
+        raise DesignError(f"{where}: '{key}' must be [least, greatest] in S, not {value!r}")
+    least, greatest = (float(item) for item in value)
+    if not 0 < least < greatest:
+        raise DesignError(f"{where}: '{key}' must rise from a positive least gm to a greater one, not {value!r}")
+    return [least, greatest]
 
 
 def load_design(path):
@@ -60,8 +76,15 @@ def load_design(path):
         table = data.get(section)
         if not isinstance(table, dict):
             raise DesignError(f"{path}: missing table [{section}]")
-        unknown = set(table) - set(keys)
+        known = {**keys, **GM_FORMS} if section == "target" else keys
+        unknown = set(table) - set(known)
         if unknown:
             raise DesignError(f"{path}: unknown {section} entries {sorted(unknown)}")
         design[section] = {key: _hand_value(table, key, kind, f"{path} [{section}]") for key, kind in keys.items()}
+        if section == "target":
+            forms = [key for key in GM_FORMS if key in table]
+            if len(forms) != 1:
+                raise DesignError(f"{path} [target]: give the gm as exactly one of {' or '.join(GM_FORMS)}, not "
+                                  f"{' and '.join(forms) if forms else 'neither'}")
+            design["target"][forms[0]] = _hand_value(table, forms[0], GM_FORMS[forms[0]], f"{path} [target]")
     return design

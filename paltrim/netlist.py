@@ -36,6 +36,34 @@ def ota_netlist(kit, sizing, source):
                   input_units=sizing["input_units"], compensation=sizing["compensation"], groups=sizing["groups"])
 
 
+class _Counted(dict):
+    """Devices that count how often the template draws each role."""
+
+    def __init__(self, devices):
+        super().__init__(devices)
+        self.drawn = {}
+
+    def __getitem__(self, role):
+        self.drawn[role] = self.drawn.get(role, 0) + 1
+        return super().__getitem__(role)
+
+
+def gate_area(kit, sizing):
+    """Gate area of the whole OTA in um2: each role's W L times the instances that the netlist draws of it,
+    with the unit stage and the inverter counted once for each instance of their subcircuit."""
+    devices = _Counted(sizing["devices"])
+    text = render("ota.spice.j2", kit=kit, source="", devices=devices, input_units=sizing["input_units"],
+                  compensation=sizing["compensation"], groups=sizing["groups"])
+    instances = {cell: sum(1 for line in text.splitlines() if line.startswith("X") and line.split()[-1] == cell)
+                 for cell in ("unit_stage", "inverter")}
+    drawn = dict(devices.drawn)
+    # The subcircuit's own definition looked each of its roles up once; its instances draw them instead
+    for cell, roles in (("unit_stage", ("unit_mirror", "unit_cascode")), ("inverter", ("inverter_n", "inverter_p"))):
+        for role in roles:
+            drawn[role] += instances[cell] - 1
+    return sum(count * sizing["devices"][role]["w"] * sizing["devices"][role]["l"] for role, count in drawn.items())
+
+
 def bench_params(kit, sizing, source):
     """The .param lines that the benches include: bias, Vctrl points and the nine predicted gm values."""
     vctrl = sizing["vctrl"]

@@ -51,15 +51,15 @@ def vb_sigma(sizer, vctrl):
     """
     shift = sizer.shifters(CORNER, vctrl)
     quad = sizer.devices["quad"]
-    point = sizer.quad_point(CORNER, quad["w"], quad["l"], shift, sizer.drain)
+    point = sizer.quad_point(CORNER, quad["w"], quad["l"], shift, sizer.drain, quad["parts"])
     half = 0.5 * sizer.vdd
 
     # Quad: M1 and M3 at their own gm/ID
     parts = {}
     quad_sigmas = []
     for vsg in (point["vsg1"], point["vsg3"]):
-        current = sizer.value("pmos", "id", CORNER, quad["w"], quad["l"], vsg, point["vds"], 0.0)
-        gm = sizer.value("pmos", "gm", CORNER, quad["w"], quad["l"], vsg, point["vds"], 0.0)
+        current = sizer.value("pmos", "id", CORNER, quad["w"], quad["l"], vsg, point["vds"], 0.0, parts=quad["parts"])
+        gm = sizer.value("pmos", "gm", CORNER, quad["w"], quad["l"], vsg, point["vds"], 0.0, parts=quad["parts"])
         quad_sigmas.append(_sigma_vgs(sizer, "quad", gm / current))
     parts["quad pairs"] = math.hypot(*quad_sigmas)
 

@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from paltrim.design import CHOICE, TARGET, load_design
+from paltrim.design import CHOICE, GM_FORMS, TARGET, load_design
 from paltrim.errors import DesignError, RuleError
 from paltrim.kit import load_kit
 from paltrim.layout.unit_stage import unit_stage
@@ -35,9 +35,16 @@ def project(tmp_path):
 
 
 def place_sizing(project, kit="sky130", **unit):
-    """Copy the built sizing of KIT into the project, with the unit-stage entries in UNIT changed."""
+    """Copy the built sizing of KIT into the project, with the unit-stage entries in UNIT changed, and the
+    unit's devices with them, which the sizing's check holds to the unit stage."""
     sizing = json.loads((BUILD / kit / "sizing.json").read_text())
     sizing["unit_stage"].update(unit)
+    for device, role in (("mirror", "unit_mirror"), ("cascode", "unit_cascode")):
+        for size in ("w", "l"):
+            if f"{device}_{size}" in unit:
+                sizing["devices"][role][size] = unit[f"{device}_{size}"]
+                if size == "w":
+                    sizing["devices"][role]["part_w"] = unit[f"{device}_{size}"]
     path = project / "build" / kit / "sizing.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(sizing, indent=1) + "\n")
@@ -159,7 +166,7 @@ def test_missing_design_file(project):
 
 
 def test_hand_value_needs_a_reason():
-    with pytest.raises(DesignError, match=r"\[choice\]: 'tail_ratio' needs a one-line reason"):
+    with pytest.raises(DesignError, match=r"\[choice\]: 'tail_per_quad_gm' needs a one-line reason"):
         load_design(CASES / "designs" / "reason_missing.toml")
 
 
@@ -178,7 +185,7 @@ def test_every_hand_value_has_a_reason(kit):
     design = load_design(ROOT / "designs" / f"ota_{kit}.toml")
     print(f"{kit}: {len(design['target'])} targets, {len(design['choice'])} choices")
     assert design["kit"] == kit
-    assert set(design["target"]) == set(TARGET)
+    assert set(design["target"]) - set(TARGET) in [{form} for form in GM_FORMS]
     assert set(design["choice"]) == set(CHOICE)
 
 

@@ -70,7 +70,7 @@ def test_other_modules_leave_the_tables(project):
 
 @pytest.mark.parametrize("source, kits", [("designs/ota_sky130.toml", ["sky130"]),
                                           ("designs/ota_ihp-sg13g2.toml", ["ihp-sg13g2"]),
-                                          ("paltrim/sizer.py", list(KITS)),
+                                          ("paltrim/sizer/quad.py", list(KITS)),
                                           ("paltrim/design.py", list(KITS)),
                                           ("paltrim/templates/ota.spice.j2", list(KITS))])
 def test_sizing_sources_resize_without_tables(project, source, kits):

@@ -32,7 +32,7 @@ def synthetic(real):
 def sized(kit, tables, mismatch, sizing):
     """A sizer holding the built sizing's devices and points, without sizing again."""
     design = load_design(ROOT / "designs" / f"ota_{kit.name}.toml")
-    sizer = Sizer(kit, design, tables, mismatch)
+    sizer = Sizer(kit, design, tables, mismatch, sizing["sized_gm_c16"], sizing["shifter_scale"], sizing["input_units"])
     sizer.currents()
     sizer.devices = copy.deepcopy(sizing["devices"])
     sizer.drain, sizer.vctrl = sizing["unit_drain"], sizing["vctrl"]
@@ -198,13 +198,20 @@ def test_missing_runs_are_refused(tmp_path):
 
 def test_design_without_floor_is_refused(sky130, built_tables, built_mismatch):
     # The built SKY130 choices with the floor taken away: Vb at the low point follows the steering
-    # pair's tail, which spreads too far between ss_cold and ff_hot for both rules at once
+    # pair's tail, which spreads too far between ss_cold and ff_hot for both rules at once. Sized at
+    # the design's own three input units and one quad part; the sizer, free to take more units, finds
+    # the choices at eight units with a quad of three parts, whose larger area lowers sigma(Vb)
     design = load_design(CASES / "designs" / "no_floor_sky130.toml")
     real = load_design(ROOT / "designs" / "ota_sky130.toml")
     assert {key for key in real["choice"] if design["choice"][key] != real["choice"][key]} == {"floor_ratio"}
-    from paltrim.sizer import size
+    from paltrim.sizer import _size_layout, size
     with pytest.raises(BudgetError, match="Vctrl range|Vb offset"):
-        size(sky130, design, built_tables["sky130"], built_mismatch["sky130"])
+        _size_layout(sky130, design, built_tables["sky130"], built_mismatch["sky130"], design["target"]["gm_c16"], (),
+                     3, 1, 1.0)
+    sizing = size(sky130, design, built_tables["sky130"], built_mismatch["sky130"])
+    quad = sizing["devices"]["quad"]
+    print(f"without the floor: {sizing['input_units']} input units, quad {quad['parts']} x {quad['part_w']:g}/{quad['l']:g} um")
+    assert sizing["input_units"] > 3
 
 
 # The quad gate nodes' pole at the low Vctrl point
@@ -230,8 +237,9 @@ def test_shifter_pole_against_hand_formula(sky130, built_tables, built_mismatch,
     sizer = sized(sky130, built_tables["sky130"], built_mismatch["sky130"], sizing)
     shift = sizer.shifters("ff_hot", sizing["vctrl"]["low"])
     quad = sizing["devices"]["quad"]
-    point = sizer.quad_point("ff_hot", quad["w"], quad["l"], shift, sizing["unit_drain"])
-    cgg = built_tables["sky130"].value("pmos", "cgg", "ff_hot", quad["l"], quad["w"], point["vsg3"], point["vds"], 0.0)
+    point = sizer.quad_point("ff_hot", quad["w"], quad["l"], shift, sizing["unit_drain"], quad["parts"])
+    cgg = quad["parts"] * built_tables["sky130"].value("pmos", "cgg", "ff_hot", quad["l"], quad["part_w"],
+                                                       point["vsg3"], point["vds"], 0.0)
     hand = shift["follower_gm3"] / (2 * math.pi * cgg) / 1e6
     recorded = {(row["corner"], row["node"]): row["pole_mhz"] for row in sizing["vb_offset"]["shifter_poles"]}
     print(f"g3 at ff_hot: {hand:.2f} MHz from the formula, {recorded['ff_hot', 'g3']:.2f} MHz in sizing.json")

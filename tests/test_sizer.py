@@ -173,10 +173,13 @@ def test_headroom_terms_at_ss_cold(sky130, built_sizing, ss_cold):
 def test_open_budget_is_refused_before_any_run(tmp_path):
     case = CASES / "designs" / "budget_open_sky130.toml"
 
-    # Keep the case one entry away from the real design
+    # Keep the case two entries away from the real design: four times the target at the same tail,
+    # a quarter of the real tail for each S of the quad's gm
     design, real = load_design(case), load_design(ROOT / "designs" / "ota_sky130.toml")
-    assert design["choice"] == real["choice"]
+    assert {key for key in real["choice"] if design["choice"][key] != real["choice"][key]} == {"tail_per_quad_gm"}
+    assert design["choice"]["tail_per_quad_gm"] == pytest.approx(real["choice"]["tail_per_quad_gm"] / 4)
     assert {key for key in real["target"] if design["target"][key] != real["target"][key]} == {"gm_c16"}
+    assert design["target"]["gm_c16"] == pytest.approx(4 * real["target"]["gm_c16"])
 
     # Size in a build folder that holds only the tables and the mismatch data
     build = linked_build(tmp_path, "sky130")
@@ -233,7 +236,7 @@ def test_garbled_sizing_is_refused(sky130, tmp_path):
 def test_sizing_of_another_kit_is_refused(sky130, tmp_path):
     path = tmp_path / "sizing.json"
     path.write_text((BUILD / "ihp-sg13g2" / "sizing.json").read_text())
-    with pytest.raises(PaltrimError, match="is not a format-3 sizing of kit sky130"):
+    with pytest.raises(PaltrimError, match="is not a format-4 sizing of kit sky130"):
         load_sizing(path, sky130)
 
 

@@ -4,7 +4,7 @@ kit = "sky130"
 # Target and load
 [target.gm_c16]
 value = 12.8e-6
-reason = "four times the filter's gm at the same tail, so the quad needs four times the K and M3 and M4 fall out of strong inversion"
+reason = "four times the filter's gm"
 
 [target.line_capacitance]
 value = 2.04e-12
@@ -31,9 +31,9 @@ reason = "reference current of the bench and of the trim study"
 value = 3
 reason = "three input units put the mirror node's pole near 24 MHz, because they add input gm at little more gate load than the 31 output units already give"
 
-[choice.tail_ratio]
-value = 8.0
-reason = "8 uA keeps M3 and M4 0.2 V over threshold at the high Vctrl point at ss_cold with the quad that reaches the target gm, and leaves the tail its drop at the low point; 9 uA closed the budget only with the gates 40 mV lower"
+[choice.tail_per_quad_gm]
+value = 3.3333333333333335
+reason = "a quarter of the design's tail for each S, so that the tail stays at 8 uA, the quad needs four times the K at it and M3 and M4 fall out of strong inversion"
 
 [choice.follower_ratio]
 value = 1.0
@@ -61,7 +61,11 @@ reason = "each CMFB pair runs at 2 uA"
 
 [choice.quad_length]
 value = 4.5
-reason = "4.5 um quad devices (about 10 um2 each) bring the quad pairs' share of sigma(Vb) to 1.2 mV; at 6 um the shifters' pole fell to about 35 MHz in the sizer's estimate"
+reason = "the least quad length"
+
+[choice.quad_width]
+value = 2.239
+reason = "the least quad width"
 
 [choice.follower_width]
 value = 9.0

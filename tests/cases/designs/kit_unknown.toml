@@ -31,9 +31,9 @@ reason = "reference current of the bench and of the trim study"
 value = 2
 reason = "A = code/2 gives the target gm with a 7 uA tail; more input units would need a larger tail for the same gm"
 
-[choice.tail_ratio]
-value = 6.0
-reason = "6 uA puts M3 and M4 about 0.25 V above threshold at rest, enough for the strong-inversion term, and leaves the tail its saturation voltage at ss_cold"
+[choice.tail_per_quad_gm]
+value = 13.333333333333334
+reason = "the tail takes 13.3 A for each S of the quad pair's gm at code 16 and the nominal Vctrl point, the target gm_c16 times the input units over 16 (8 uA at 3.2 uS and three input units), so that the quad keeps its overdrive at every target; 8 uA keeps M3 and M4 0.2 V over threshold at the high Vctrl point at ss_cold and leaves the tail its drop at the low point, and 9 uA closed the budget only with the gates 40 mV lower"
 
 [choice.follower_ratio]
 value = 1.0
@@ -60,8 +60,12 @@ value = 2.0
 reason = "each CMFB pair runs at 2 uA"
 
 [choice.quad_length]
-value = 3.0
-reason = "a long quad device keeps the square law and the output resistance at the quad drains"
+value = 4.5
+reason = "the least quad length"
+
+[choice.quad_width]
+value = 2.239
+reason = "the least quad width"
 
 [choice.follower_width]
 value = 3.0

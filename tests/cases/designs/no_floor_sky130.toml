@@ -31,9 +31,9 @@ reason = "reference current of the bench and of the trim study"
 value = 3
 reason = "three input units put the mirror node's pole near 24 MHz, because they add input gm at little more gate load than the 31 output units already give"
 
-[choice.tail_ratio]
-value = 8.0
-reason = "8 uA keeps M3 and M4 0.2 V over threshold at the high Vctrl point at ss_cold with the quad that reaches the target gm, and leaves the tail its drop at the low point; 9 uA closed the budget only with the gates 40 mV lower"
+[choice.tail_per_quad_gm]
+value = 13.333333333333334
+reason = "the tail takes 13.3 A for each S of the quad pair's gm at code 16 and the nominal Vctrl point, the target gm_c16 times the input units over 16 (8 uA at 3.2 uS and three input units), so that the quad keeps its overdrive at every target; 8 uA keeps M3 and M4 0.2 V over threshold at the high Vctrl point at ss_cold and leaves the tail its drop at the low point, and 9 uA closed the budget only with the gates 40 mV lower"
 
 [choice.follower_ratio]
 value = 1.0
@@ -61,7 +61,11 @@ reason = "each CMFB pair runs at 2 uA"
 
 [choice.quad_length]
 value = 4.5
-reason = "4.5 um quad devices (about 10 um2 each) bring the quad pairs' share of sigma(Vb) to 1.2 mV; at 6 um the shifters' pole fell to about 35 MHz in the sizer's estimate"
+reason = "the least quad length"
+
+[choice.quad_width]
+value = 2.239
+reason = "the least quad width"
 
 [choice.follower_width]
 value = 9.0

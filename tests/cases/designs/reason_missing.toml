@@ -1,4 +1,4 @@
-# design whose tail ratio has an empty reason
+# design whose tail current for each S of gm has an empty reason
 kit = "sky130"
 
 # Target and load
@@ -31,8 +31,8 @@ reason = "reference current of the bench and of the trim study"
 value = 2
 reason = "A = code/2 gives the target gm with a 7 uA tail; more input units would need a larger tail for the same gm"
 
-[choice.tail_ratio]
-value = 6.0
+[choice.tail_per_quad_gm]
+value = 13.333333333333334
 reason = ""
 
 [choice.follower_ratio]
@@ -60,8 +60,12 @@ value = 2.0
 reason = "each CMFB pair runs at 2 uA"
 
 [choice.quad_length]
-value = 3.0
-reason = "a long quad device keeps the square law and the output resistance at the quad drains"
+value = 4.5
+reason = "the least quad length"
+
+[choice.quad_width]
+value = 2.239
+reason = "the least quad width"
 
 [choice.follower_width]
 value = 3.0

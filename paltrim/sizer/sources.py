@@ -1,0 +1,120 @@
+# PMOS output sources and the CMFB
+
+import math
+
+from ..lookup import RangeError
+from .common import GROUPS, NOMINAL_CORNER, BudgetError, solve
+
+
+class Sources:
+    """The PMOS output sources in groups with their trims and cascodes, the CMFB pairs and loads, and the
+    PMOS cascode bias."""
+
+    def __init__(self, circuit, bias, choice, vcm, unit_current):
+        self.circuit, self.bias, self.choice, self.vcm = circuit, bias, choice, vcm
+        self.current = unit_current
+        self.vcascp = None
+
+    def size(self):
+        circuit, choice, current = self.circuit, self.choice, self.current
+
+        # Each group copies the unit current from the replica diode, and a share of each group's width
+        # takes its gate from the CMFB, so that the loop's range and its loop gain follow the code
+        length = choice["source_length"]
+        width = choice["source_reference_width"] * current / 1e-6 * length / choice["bias_length"]
+        circuit.add("source_unit", "pmos", width, length)
+        diode = circuit.add("source_diode", "pmos", 2 * width, length)
+        vsg = circuit.diode_gate(diode, NOMINAL_CORNER, 2 * current)
+        drop, share = choice["source_drain_voltage"], choice["trim_share"]
+
+        # The trim devices keep the sources' W/L at a quarter of their length, so that the CMFB node carries little gate area
+        trim = max(circuit.length_range[0], length / 4)
+        for bit, stages in enumerate(GROUPS):
+            self.size_group(bit, stages, width, length, trim, vsg)
+        circuit.add("pull_up", "pmos", circuit.width_range[0], circuit.length_range[0])
+
+        # CMFB loads at the replica diode's gate voltage for their balanced current, so that the balanced pairs put the trim gates there
+        load = circuit.width_for("cmfb_load", "pmos", self.bias.cmfb, NOMINAL_CORNER, trim, vsg, vsg,
+                                 circuit.width_range[0], 64 * width)
+        circuit.add("cmfb_load", "pmos", load, trim)
+        circuit.add("cmfb_pair", "nmos", choice["steering_width"], choice["bias_length"] / 2)
+
+        # The cascodes' n-well sits on VDD, so their threshold carries the source drop as body bias
+        top = circuit.devices["source_cascode_0"]
+        vsg = circuit.vgs("pmos", NOMINAL_CORNER, current, top["w"], top["l"], circuit.vdd - drop - self.vcm, drop)
+        self.vcascp = circuit.vdd - drop - vsg
+        width, length, share = self.diode("pmos", NOMINAL_CORNER, choice["bias_length"], circuit.vdd - self.vcascp)
+        circuit.add("pcascode_diode", "pmos", width, length)
+        circuit.add("pcascode_sink", "nmos", choice["nmos_reference_width"] * share, choice["bias_length"])
+
+    def size_group(self, bit, stages, width, length, trim, vsg):
+        """The main device, trim and cascode of the source group of bit BIT, solved on the tables at the
+        diode's gate, because current per width moves with the width."""
+        circuit, current = self.circuit, self.current
+        drop, share = self.choice["source_drain_voltage"], self.choice["trim_share"]
+
+        # The trim is solved on the tables, and one narrower than the kit allows takes a longer channel instead.
+        # At the longest channel a trim of the narrowest width may still carry more than its share, as at
+        # low unit currents, and the main device then carries the rest of the group's current.
+        role = f"source_trim_{bit}"
+        wanted, main = share * stages * current, (1 - share) * stages * current
+        narrowest, longest = circuit.width_range[0], circuit.length_range[1]
+
+        def trim_current(device_width, channel):
+            return circuit.value("pmos", "id", NOMINAL_CORNER, device_width, channel, vsg, drop, 0.0)
+
+        def trim_error(log_size, narrow=False):
+            size = math.exp(log_size)
+            return math.log(trim_current(*((narrowest, size) if narrow else (size, trim)))) - math.log(wanted)
+
+        if trim_error(math.log(narrowest)) <= 0:
+            circuit.add(role, "pmos", math.exp(solve(trim_error, math.log(narrowest), math.log(4 * stages * width), role,
+                                                     quantity="width")), trim)
+        elif trim_error(math.log(longest), narrow=True) <= 0:
+            channel = math.exp(solve(lambda size: trim_error(size, narrow=True), math.log(trim), math.log(longest),
+                                     role, quantity="length"))
+            circuit.add(role, "pmos", narrowest, channel)
+        else:
+            circuit.add(role, "pmos", narrowest, longest)
+            carried = trim_current(narrowest, longest)
+            if carried >= 0.5 * stages * current:
+                raise BudgetError(f"term '{role}': the narrowest trim at the longest channel, {narrowest:g}/{longest:g} um, "
+                                  f"carries {carried:.3g} A, half or more of the group's {stages * current:.3g} A", role)
+            main = stages * current - carried
+
+        # Solved for one part at a fixed part count: across a count's step the current jumps, and a
+        # solve over the whole width stopped on the step and left the 4-stage group short enough to
+        # hold the output common mode 47 mV below VCM at code 4 on SKY130
+        role = f"source_main_{bit}"
+        parts = first = max(1, math.ceil((1 - share) * stages * width / circuit.width_range[1]))
+        while True:
+            try:
+                part = circuit.width_for(role, "pmos", main / parts, NOMINAL_CORNER, length, vsg, drop,
+                                         *circuit.width_range)
+                break
+            except BudgetError:
+                if parts > 4 * max(stages, first):
+                    raise
+                parts += 1
+        circuit.add(role, "pmos", parts * part, length, parts=parts)
+        circuit.add(f"source_cascode_{bit}", "pmos", stages * width, self.choice["cascode_length"])
+
+    def diode(self, device, corner, length, vgs):
+        """Width, length and current share of a diode that sits at VGS on a share of the reference.
+
+        The share is a power of 2 down to a quarter, and the length grows to the table's longest,
+        until the width lies inside the table.
+        """
+        circuit = self.circuit
+        for share in (1.0, 0.5, 0.25):
+            current = share * self.bias.reference
+            size = length
+            while size <= circuit.length_range[1]:
+                try:
+                    width = circuit.width_for("pcascode_diode", device, current, corner, size, vgs, vgs,
+                                              *circuit.width_range)
+                    return width, size, share
+                except (BudgetError, RangeError):
+                    size *= 2
+        raise BudgetError(f"term 'pcascode_diode': no {device} diode in the table grid carries a quarter of the "
+                          f"reference or more at {vgs:.3f} V", "pcascode_diode")

@@ -41,6 +41,7 @@ python -m paltrim tables --kit ihp-sg13g2
 python -m paltrim size --kit ihp-sg13g2
 python -m paltrim netlist --kit sky130
 python -m paltrim layout --kit sky130
+python -m paltrim span --kit sky130
 ```
 
 | Step | Reads | Writes |
@@ -49,6 +50,7 @@ python -m paltrim layout --kit sky130
 | `size` | design file, tables, mismatch data | `build/KIT/sizing.json`, every device, bias, Vctrl point, the headroom budget, the sigma of Vb with its parts, the predictions and the confirmation runs |
 | `netlist` | sizing | `build/KIT/ota.spice` and `build/KIT/bench.params`, and on SKY130 `build/KIT/CELL.spice` of the drawn cells |
 | `layout` | sizing | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
+| `span` | design file, tables, mismatch data | a sizing of each target of a grid in `build/span/KIT/`, the span record `designs/span_KIT.json` and the report `doc/sizing_span_KIT.md` (see "Span of targets") |
 
 The drawn cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file. The OTA has a schematic on both kits and no layout yet.
 
@@ -120,8 +122,8 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 `python -m paltrim size --kit KIT` reads the design file and the tables and writes `build/KIT/sizing.json`. In order, it:
 
 1. sets every bias current from IBIAS and the design's ratios, and the mirror copies from the reference widths;
-2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, and whose drain voltage leaves the buffer device room at ss_cold and ff_hot;
-3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad width for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3;
+2. sizes the unit output stage: of the sizes on the mismatch data's widths, the one with the least gate capacitance whose current sigma at the unit current keeps 3.7 σ of the 15 to 16 code step within 0.5 LSB, whose drain voltage leaves the buffer device room at ss_cold and ff_hot, and which keeps the mirror node's pole estimate (N·gm of the input units over the table gate capacitance of 31 + N units, at tt) at 16 MHz or more;
+3. solves the level shifters and the steering pair at the nominal Vctrl point with the body effect from the tables' Vsb axis, and sizes the quad for the target gm with the one K function, whose µCox comes from the slope of the table's gm between the gate voltages of M1 and M3. The quad is first counted in parts of the chosen width (`quad_width`) at its current density; a target that needs less than 0.9 of a part takes more input units N, since the quad's gm at code 16 is divided by N, and a larger count is drawn as whole parts of 0.9 to 1.02 chosen widths. Up to four such unit counts are tried in turn, the fewest first, and the first refusal is reported. A quad of more than one chosen part scales the level shifters, their sinks and the steering devices with its gate area, in quarter steps, so that the quad gate nodes keep their pole; the tail is `tail_per_quad_gm` times the quad's gm, the target times N/16;
 4. sizes the cascode biases, each on a triode foot under a replica of its cascode, the buffers and the PMOS output sources, solving each group's main and trim devices and the CMFB loads on the tables at the replica diode's gate, because current per width changes with the width, and biasing the PMOS cascodes with their body effect;
 5. predicts the sigma of Vb at each Vctrl point from the mismatch data at the drawn sizes (the quad pairs, the level shifters, their sinks and the steering copies), and picks the low Vctrl point as the highest one at which the code-16 tuning ratio holds at ss_cold and ff_hot, both without an offset (at the design's target) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4 in the lower of the two signs; it stops with exit status 2 where Vb there is under five sigma at tt, ss_cold or ff_hot, naming the corner and sigma, and the high point is a fixed offset above VCM (see "Tuning range under mismatch"); it also estimates the pole of each quad gate node at the low point at ss_cold and ff_hot, the shifter's gm over the quad device's gate capacitance, and stops where one is below 40 MHz, twice the gm bandwidth row, since larger quad devices load those nodes;
 6. checks the headroom budget at ss_cold and ff_hot at both Vctrl ends, term by term, and stops with exit status 2 naming the worst term when one has a negative margin;
@@ -164,6 +166,42 @@ Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of
 | estimated DC gain at the low, nominal and high Vctrl points | 54.2, 66.0, 69.5 dB | 35.1, 48.1, 51.9 dB |
 
 The tail does not follow Vb, so at the low Vctrl point gm falls about five times while the output current stays, and the DC gain falls with it. The second cascode of each group carries the gain there: the sizer's estimate moved from 34 dB to 54 dB on SKY130 with it, and an open-loop run at code 16 and the low point gives 52.7 dB (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop`). A tail that follows Vb in part was tried in the sizer and gained only 1.5 dB, because the quad's strong-inversion term fixes most of the tail at the low point as well. Equation 7 covers the quad alone, and the noise bench measures about five times more (see below), most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The sizer's mirror-node pole, N·gm of the input units over the table gate capacitance of 31 + N units, reads 16.4 MHz (SKY130) and 19.7 MHz (SG13G2) against 25 MHz and more measured at the high Vctrl point at tt, a listed miss of `test_mirror_pole_against_gm_bandwidth`.
+
+The sizer is the package `paltrim/sizer/`, one module for each part of the circuit, each reading its own choices:
+
+| Module | Sizes or works out |
+|---|---|
+| `bias.py` | reference diodes and their copies (tail, shifter sinks, floor, buffer sources, CMFB tail), the steering pair, switches and inverters |
+| `quad.py` | M1 to M4, their level shifters, the input units and quad parts for a target, and the quad gate nodes' pole |
+| `mirror.py` | the unit stage, its cascodes with their bias replicas, the second cascodes, the buffer device, and the mirror node's pole |
+| `sources.py` | the PMOS output sources with their trims and cascodes, the CMFB loads and pairs, and the PMOS cascode bias |
+| `vctrl.py` | the Vctrl points and the record of the offset of Vb |
+| `budget.py` | the headroom budget's rows |
+| `prediction.py` | gm at the nine points, the noise of equation 7, the supply current and the DC gain |
+| `confirm.py` | the unit's mismatch run and the confirmation operating point |
+| `sizing_file.py` | writing `sizing.json`, and the check of every field that a later step reads |
+| `target.py` | the target's text, the span record and the form of a refusal |
+| `__init__.py` | the order of the parts, the gm range, and the record |
+
+`sizing.json` is checked where the netlist, layout and study steps read it: every field that they use for its type, sign and bounds (VCM within the supply, the Vctrl points rising), every device for its type and its width being its parts times its part width, the unit stage against the unit's devices, and the predictions and start voltages. A field that fails stops the step with exit status 2, the field's path, the problem and the command that writes the file again, and the netlist written before stays. The cases are in `tests/cases/sizing/`.
+
+### Span of targets
+
+`python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
+
+| Span of the design file's choices (`make span` at commit COMMIT) | SKY130 | SG13G2 |
+|---|---|---|
+| gm_c16 | 0.872 to 33.2 uS, 38.1 times | 1.9 to 12.3 uS, 6.4 times |
+| refused below, term | 0.835 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
+| refused above, term | 34.7 µS, 'unit_mirror' | 12.8 µS, 'unit_mirror' |
+| input units, quad parts over the span | 20 to 3, 2 to 11 parts | 19 to 6, 2 to 4 parts |
+| supply current at code 31 over the span | 84.5 to 1190 µA | 107 to 355 µA |
+| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.59, 7.85 and 8.31 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
+| confirmation point's gm at code 16, over the span | −3.0 to −4.6 % | −2.0 to −3.4 % |
+
+Below the span the mirror node's pole sets the limit on both kits. The unit current follows the target (`tail_per_quad_gm` times gm_c16 over 32, and the buffer's share), while the unit's gate area is set by its matching, which needs more area as gm/ID rises at low currents, so the pole of N·gm over (31 + N) unit gates falls with the target; more input units raise it only towards the unit's own gm over its gate capacitance. Above the span the unit's current outgrows the mismatch data's sizes: no unit of those sizes, up to 4 µm wide, holds 3.43 % of current sigma, in the tables or in its mismatch run, with room for its cascode under VCM less the swing, 0.5 V on SG13G2's 1.2 V supply against 0.8 V on SKY130. On SG13G2 the span is under the factor of 10 that the span work asked for; the pending list holds it as `paltrim:ota_sg13g2:sizing_span`. The figures are read from `doc/sizing_span_sky130.md` and `doc/sizing_span_ihp-sg13g2.md`.
+
+A target that the sizer refuses stops `python -m paltrim size` with exit status 2 and one message that names the target, the limiting term, and the span of the design file's choices as the span record gives it, or says that the record is missing or of other choices. Every inner solver names the device or term that it was sizing in the same form (`term 'source_main_0': no width between ...`).
 
 ### Benches
 
@@ -293,14 +331,17 @@ value = 2
 reason = "A = code/2 gives the target gm with a 6 uA tail"
 ```
 
+The gm is given in one of two forms, and a file with both or neither is refused:
+
 | Target | Meaning |
 |---|---|
 | `gm_c16` | gm at code 16 and the nominal Vctrl point at tt, in S |
+| `gm_range` | `[least, greatest]` in S: the least gm, at code 1 and the low Vctrl point, and the greatest, at code 31 and the high point, each held at tt, ss_cold and ff_hot. The sizer sizes the gm at code 16 that leaves equal room at both ends, in up to four sizings, and refuses with term 'gm range' a range wider than the design reaches |
 | `line_capacitance` | the grounded capacitance of each line of the trim study's filter, in F |
 | `load_capacitance` | the load on each output of the CMFB phase-margin row, in F |
 | `output_swing` | the swing of each output around VCM that the headroom budget allows for, in V |
 
-The choices are the common mode VCM, IBIAS and the current ratios of the tail, the level shifters, the steering pair, the buffers and the CMFB, the input unit count N, the lengths and reference widths of the bias devices, the quad length, the level-shifter size, the cascode length, the margins of the units' drain voltage, of the output sources and of the quad's strong inversion, the high Vctrl offset, the tuning ratio that the low Vctrl point must reach, the floor current of the M1 and M2 shifters as a share of the follower current, the width of the steered sinks in reference widths, and the side of the compensation capacitor.
+Every choice that scales with the target is written per unit of target gm or is solved by the sizer: the tail is `tail_per_quad_gm` amperes for each siemens of the quad's gm, the quad is `quad_width` wide at `quad_length` for each part and its part count and the input units are solved, and the level shifters scale with the quad. The choices left are dimensionless or of the technology. They are the common mode VCM, IBIAS and the current ratios of the tail, the level shifters, the steering pair, the buffers and the CMFB, the least input unit count N, the lengths and reference widths of the bias devices, the quad's part width and length, the level-shifter size, the cascode length, the margins of the units' drain voltage, of the output sources and of the quad's strong inversion, the high Vctrl offset, the tuning ratio that the low Vctrl point must reach, the floor current of the M1 and M2 shifters as a share of the follower current, the width of the steered sinks in reference widths, and the side of the compensation capacitor.
 
 ## The kit file
 
