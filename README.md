@@ -189,7 +189,7 @@ The sizer is the package `paltrim/sizer/`, one module for each part of the circu
 
 `python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
 
-| Span of the design file's choices (`make span` at commit COMMIT) | SKY130 | SG13G2 |
+| Span of the design file's choices (`make span` at commit c8b17cf) | SKY130 | SG13G2 |
 |---|---|---|
 | gm_c16 | 0.872 to 33.2 uS, 38.1 times | 1.9 to 12.3 uS, 6.4 times |
 | refused below, term | 0.835 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
@@ -367,7 +367,7 @@ Under the inverted K function the sizer draws the inverse W/L at the same tail, 
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), each test file on one worker, so that a file's bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`.
+`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest takes about five minutes (305 s at commit c8b17cf), over the plan's four, most of it in the SG13G2 sweeps of `tests/test_bench_starts.py` against `.ac` points at every state; the pending list holds it.
 
 The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
