@@ -171,7 +171,8 @@ def span(kit, design_path, build="build", workers=2, bench=False):
                  "greatest": high[0]}
         for name, target in picks.items():
             benched[name] = bench_target(kit, worker.rows[round(math.log2(target), 9)])
-        record["benched"] = {name: {"gm_c16": result["gm_c16"], "rows": result["rows"]} for name, result in benched.items()}
+        record["benched"] = {name: {key: result[key] for key in ("gm_c16", "rows", "verdicts", "status")}
+                             for name, result in benched.items()}
 
     record_path = (RECORDS if own else worker.folder) / f"span_{kit.name}.json"
     report_path = (Path("doc") if own else worker.folder) / f"sizing_span_{kit.name}.md"
@@ -189,7 +190,7 @@ def bench_target(kit, row):
     # Decks take no [vars], so the variant's deck names its own bench parameters
     text = (f"* OTA gm over the codes at three Vctrl points ({kit.name}), at gm_c16 = {micro(row['gm_c16'])}\n"
             f"* written by python -m paltrim span for the sizing in {folder.as_posix()}\n"
-            f".include $ROOT/{folder.as_posix()}/{kit.name}/bench.params\n"
+            f".include {(folder / kit.name / 'bench.params').resolve().as_posix()}\n"
             f".include $ROOT/benches/common/gm_body.sp\n.end\n")
     write_file(decks / "gm.sp", lambda path: path.write_text(text))
     command = ["signoff", "sim", CONFIGS[kit.name], "gm", "--corner", "tt", "--schematic", "--samples", "0",
@@ -197,21 +198,25 @@ def bench_target(kit, row):
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / "signoff_sim.out").write_text(result.stdout + result.stderr)
     rows = parse_rows(result.stdout)
+    # A run that prints every row is read whatever its status, since an unmet row belongs in the report
     missing = [name for name in BENCH_ROWS if name not in rows]
-    if result.returncode != 0 or missing:
+    if missing:
         raise PaltrimError(f"signoff sim of the gm bench at gm_c16 = {micro(row['gm_c16'])} ended with status "
-                           f"{result.returncode} and no row {', '.join(missing) or '(none missing)'}; see "
+                           f"{result.returncode} and printed no row {', '.join(missing)}; see "
                            f"{folder / 'signoff_sim.out'}")
-    return {"gm_c16": row["gm_c16"], "command": " ".join(command), "rows": {name: rows[name] for name in BENCH_ROWS}}
+    return {"gm_c16": row["gm_c16"], "command": " ".join(command), "status": result.returncode,
+            "rows": {name: rows[name][0] for name in BENCH_ROWS},
+            "verdicts": {name: rows[name][1] for name in BENCH_ROWS}}
 
 
 def parse_rows(text):
-    """The pred rows that signoff sim prints, as 'row NAME, VERDICT: VALUE % (...)' lines, with their values."""
+    """The pred rows that signoff sim prints, as 'row NAME, VERDICT: VALUE % (...)' lines: each row's value and
+    signoff's verdict."""
     rows = {}
     for line in text.splitlines():
         match = re.match(r"row (pred_c\d+), ([^:]+): ([-+0-9.eE]+) %", line)
         if match:
-            rows[match.group(1)] = float(match.group(3))
+            rows[match.group(1)] = (float(match.group(3)), match.group(2))
     return rows
 
 
@@ -266,13 +271,16 @@ def report(kit, record, rows, benched):
     lines += ["", "## Benched targets", ""]
     if benched:
         lines += ["The gm bench at tt on the schematic of each sizing, under `signoff sim` on a variant of the kit's "
-                  f"configuration; each row is within the specification's {PRED_LIMIT_PCT:g} % or is on the pending list.",
+                  f"configuration, with signoff's verdict on each row against the specification's {PRED_LIMIT_PCT:g} %. "
+                  "A row that is not met at one of these targets belongs on the pending list.",
                   "", "| target | gm_c16 (uS) | " + " | ".join(f"{name} (%)" for name in BENCH_ROWS) + " |",
                   "|---|---|" + "---|" * len(BENCH_ROWS)]
         for name, result in benched.items():
             lines.append(f"| {name} | {_uS(result['gm_c16'])} | "
-                         + " | ".join(f"{result['rows'][row]:.2f}" for row in BENCH_ROWS) + " |")
-        lines += ["", "Commands:", ""] + [f"- `{result['command']}`" for result in benched.values()]
+                         + " | ".join(f"{result['rows'][row]:.2f} ({result['verdicts'][row]})" for row in BENCH_ROWS)
+                         + " |")
+        lines += ["", "Commands, with signoff's exit status:", ""]
+        lines += [f"- `{result['command']}` (status {result['status']})" for result in benched.values()]
     else:
         lines.append("Not run by this command; `make span` runs them.")
     return "\n".join(lines) + "\n"

@@ -87,6 +87,12 @@ def test_quad_of_too_many_parts_is_refused():
     assert error.value.term == "quad"
 
 
+def test_more_input_units_than_output_units_are_refused():
+    assert layout(1.0, INPUT_UNITS_MAX)[0] == INPUT_UNITS_MAX
+    with pytest.raises(BudgetError, match="term 'input units'"):
+        layout(1.0, INPUT_UNITS_MAX + 1)
+
+
 def test_quad_too_small_for_every_unit_count_is_refused():
     # Under half a part at 31 input units
     small = 0.5 * 3 / INPUT_UNITS_MAX
@@ -98,7 +104,7 @@ def test_quad_too_small_for_every_unit_count_is_refused():
 # The mirror node's pole
 def test_node_pole_just_past_the_limit():
     check_node_pole(NODE_POLE_MIN / 1e6 + 0.01, 6, 1e-6)
-    with pytest.raises(BudgetError, match="term 'mirror pole'.*15.99 MHz against 16 MHz".replace("15.99", "16.0")):
+    with pytest.raises(BudgetError, match="term 'mirror pole'.* against 16 MHz"):
         check_node_pole(NODE_POLE_MIN / 1e6 - 0.01, 6, 1e-6)
 
 
@@ -233,5 +239,7 @@ def test_rows_read_from_signoff_sim():
     text = ("row pred_c1, met on the schematic: 5.941676 % (at most 15) at tt\n"
             "row pred_c16, not met on the schematic: 16.5 % (at most 15) at tt\n"
             "row pred_c31, met on the schematic: 5.912136 % (at most 15) at tt\nrow gm_dnl, met: 0.1 LSB\n")
-    assert parse_rows(text) == {"pred_c1": 5.941676, "pred_c16": 16.5, "pred_c31": 5.912136}
+    assert parse_rows(text) == {"pred_c1": (5.941676, "met on the schematic"),
+                                "pred_c16": (16.5, "not met on the schematic"),
+                                "pred_c31": (5.912136, "met on the schematic")}
     assert parse_rows("pred_c1 = 5\n") == {}

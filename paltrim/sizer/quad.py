@@ -29,6 +29,9 @@ def layouts(count, units):
     UNITS up whose quad splits into parts of PART_SHARE_MIN to PART_SHARE_MAX of the chosen width is a
     choice, the fewest units first; where none does, the units whose parts come nearest the chosen
     width. Returns a list of (units, parts, quad count)."""
+    if units > INPUT_UNITS_MAX:
+        raise BudgetError(f"term 'input units': {units} input units are more than the {INPUT_UNITS_MAX} output "
+                          f"units of a mirror", "input units")
     choices, best = [], None
     for more in range(units, INPUT_UNITS_MAX + 1):
         scaled = count * more / units
