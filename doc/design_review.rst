@@ -163,7 +163,7 @@ Attempts, in order:
 3. A level-shifter scale that tracked the quad's width exactly: a scale a hair over 1 drew the 32 µm copies as five parts instead of four and moved Vb by 0.9 %, so the default sizing changed. The scale is since taken in quarter steps.
 4. Extending the mismatch data to 8 µm wide units for the high end: the SG13G2 tables run failed on a PMOS point at 8/8 µm in weak inversion (dynamic gmin and source stepping failed, transient operating point), so the data was left as it is.
 
-The spans (``make span``, commit c8b17cf): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times; SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
+The spans (``make span``, commits c8b17cf and 2025724, alike): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times; SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
 
 Checks. ``test_span.py`` sizes and confirms one second target of each kit (SKY130 at 6.4 µS; SG13G2 as the gm range 0.12 to 14 µS), sizes the first refused target beyond each end of each span and holds its message to the target, the term and the span, holds the span records to the design files' choices and the README to the records, the unit-count and part rules just past each limit, the pole estimate to its formula, and the gate area to a sum over the written netlist's transistors. That sum found the sizer's count leaving out the input units, which the first span reports carried. ``test_sizing_file.py`` runs the netlist step on a sizing with each kind of fault of ``tests/cases/sizing/`` and holds the earlier netlist in place. The whole of pytest took 305 s on two cores (``taskset -c 0,1``, two workers, the tree of commit c8b17cf with the span reports of ``make span``), over the plan's 240 s. Of the 546 s that its tests took in all, ``test_bench_starts.py`` took 218 s (the SG13G2 gm and ac sweeps against ``.ac`` points at every state, which it was before this work) and the span tests 45 s; the pytest step of the ``.ci/run`` of commit 912e9cc took 268 s. The time stands on the pending list as ``paltrim:pytest_time``.
 

@@ -189,7 +189,7 @@ The sizer is the package `paltrim/sizer/`, one module for each part of the circu
 
 `python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
 
-| Span of the design file's choices (`make span` at commit c8b17cf) | SKY130 | SG13G2 |
+| Span of the design file's choices (`make span` at commit 2025724) | SKY130 | SG13G2 |
 |---|---|---|
 | gm_c16 | 0.872 to 33.2 uS, 38.1 times | 1.9 to 12.3 uS, 6.4 times |
 | refused below, term | 0.835 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
