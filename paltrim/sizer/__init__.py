@@ -207,6 +207,7 @@ def _size_range(kit, design, tables, mismatch, excluded):
     # A first guess that puts code 1 at the low point a sixteenth of code 16 and a third of the nominal point
     target_gm = math.sqrt(least * greatest * 256 * 3 / 31)
     for _ in range(RANGE_SIZINGS):
+        sized = target_gm
         sizing = _size_at(kit, design, tables, mismatch, target_gm, excluded)
         reach = sizing["reach"]
         lowest = max(reach.values(), key=lambda row: row["least"])
@@ -222,7 +223,7 @@ def _size_range(kit, design, tables, mismatch, excluded):
                               f"{corners[low_end]})", "gm range")
         target_gm *= math.sqrt(least * greatest / (low_end * high_end))
     raise BudgetError(f"term 'gm range': {RANGE_SIZINGS} sizings did not cover the range, the last at gm_c16 = "
-                      f"{1e6 * target_gm:.4g} uS", "gm range")
+                      f"{1e6 * sized:.4g} uS", "gm range")
 
 
 def size(kit, design, tables, mismatch, excluded=()):
