@@ -9,10 +9,12 @@ from .errors import PaltrimError, refused
 from .files import write_file
 from .kit import load_kit
 from .layout import sampler
+from .layout.mirror_array import mirror_array
 from .layout.ports import require_ports
 from .layout.unit_stage import PORTS, tile_ports, unit_stage, unit_tile
 from .lookup import load_mismatch, load_tables
-from .netlist import bench_params, ota_netlist, sampler_netlist, unit_stage_netlist, unit_tile_netlist
+from .netlist import (bench_params, mirror_array_netlist, mirror_array_ports, ota_netlist, sampler_netlist, unit_stage_netlist,
+                      unit_tile_netlist)
 from .sizer import load_sizing, save_sizing, size_and_confirm
 from .span import span
 from .tables import make
@@ -68,13 +70,15 @@ def main(argv=None):
             # The cells that are drawn so far check their devices against the kit's rules
             if kit.rules is not None:
                 texts.update({"unit_stage.spice": unit_stage_netlist(kit, unit, source),
-                              "unit_tile.spice": unit_tile_netlist(kit, source), "primitives.spice": sampler_netlist(kit)})
+                              "unit_tile.spice": unit_tile_netlist(kit, source), "primitives.spice": sampler_netlist(kit),
+                              "mirror_array.spice": mirror_array_netlist(kit, sizing, source)})
             for name, text in texts.items():
                 write_file(out / name, lambda path, text=text: path.write_text(text))
         else:
             libraries = {"unit_stage": (unit_stage(kit, unit), PORTS),
                          "unit_tile": (unit_tile(kit, unit), tile_ports()),
-                         "primitives": (sampler.sampler(kit), sampler.PORTS)}
+                         "primitives": (sampler.sampler(kit), sampler.PORTS),
+                         "mirror_array": (mirror_array(kit, sizing)[0], mirror_array_ports(sizing))}
             for name, (library, ports) in libraries.items():
                 def write(path, library=library, name=name, ports=ports):
                     library.write_gds(str(path))

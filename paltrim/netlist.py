@@ -30,6 +30,20 @@ def unit_tile_netlist(kit, source, columns=2, rows=2, name="unit_tile"):
                   ports=tile_ports(columns, rows), design=Path(source).as_posix())
 
 
+def mirror_array_ports(sizing):
+    """Ports of the mirror array cell, named as the OTA's nets that they join."""
+    top = ["vcasc_top"] if "top_cascode" in sizing["devices"] else []
+    return (["VDD", "VSS", "a1", "a2", "d1", "d2", "OUTP", "OUTN", "vcasc"] + top
+            + [f"B{group['bit']}" for group in sizing["groups"]])
+
+
+def mirror_array_netlist(kit, sizing, source):
+    """Both mirrors' units, group switches, second cascodes and code inverters as subcircuit mirror_array,
+    written from the same template parts as the OTA."""
+    return render("mirror_array.spice.j2", kit=kit, source=Path(source).as_posix(), devices=sizing["devices"],
+                  input_units=sizing["input_units"], groups=sizing["groups"], ports=mirror_array_ports(sizing))
+
+
 def ota_netlist(kit, sizing, source):
     """The whole OTA as subcircuit ota, with its unit stage and inverter."""
     return render("ota.spice.j2", kit=kit, source=Path(source).as_posix(), devices=sizing["devices"],

@@ -9,14 +9,15 @@ from .primitives import mosfet, tap
 PORTS = ("GATE", "CASC", "OUT", "VSS")
 
 
-def unit_stage(kit, unit, name="unit_stage"):
+def unit_stage(kit, unit, name="unit_stage", pins=True):
     """Mirror device M7a under cascode M7b, between VSS rails on the cell's top and bottom edges.
 
     Both devices have an even finger count. The outer columns of M7a are its sources on the
     bottom rail, and the inner columns of M7b are its drains on the output bus.
 
     The rails and their substrate ties are centred on the edges and run the full width, so the
-    cell abuts itself in x and in y. Returns a gdstk library whose top cell is NAME.
+    cell abuts itself in x and in y. Returns a gdstk library whose top cell is NAME. Without PINS the
+    ports are kept as terminals only, with no label, for a copy that an array places many times.
     """
     if unit["mirror_fingers"] % 2 or unit["cascode_fingers"] % 2:
         raise RuleError("unit stage: both devices need an even finger count, so that "
@@ -93,20 +94,26 @@ def unit_stage(kit, unit, name="unit_stage"):
     for box in upper:
         painter.rect("met1", Box(box.x0, shared.y0, box.x1, box.y1))
 
-    # Cascode drains up to the output bus
+    # Cascode drains up to an output bus across the cell, so that a track above can land anywhere on it
     drains = terminal_boxes(cascode_terms, "D")
-    out = Box(min(box.x0 for box in drains) - 0.2, out_y, max(box.x1 for box in drains) + 0.2,
-              out_y + bus_height)
+    out = Box(met1_space, out_y, pitch_x - strap - met1_space, out_y + bus_height)
     painter.rect("met1", out)
     for box in drains:
         painter.rect("met1", Box(box.x0, box.y0, box.x1, out.y1))
 
     # Ports and boundary
-    painter.pin("GATE", "met1", terminal_boxes(mirror_terms, "G")[0])
-    painter.pin("CASC", "met1", terminal_boxes(cascode_terms, "G")[0])
-    painter.pin("OUT", "met1", out)
-    painter.pin("VSS", "met1", Box(0, -rail_height / 2, pitch_x, rail_height / 2))
+    mark = painter.pin if pins else painter.terminal
+    mark("GATE", "met1", terminal_boxes(mirror_terms, "G")[0])
+    mark("CASC", "met1", terminal_boxes(cascode_terms, "G")[0])
+    mark("OUT", "met1", out)
+    mark("VSS", "met1", Box(0, -rail_height / 2, pitch_x, rail_height / 2))
     painter.rect("boundary", Box(0, 0, pitch_x, pitch_y))
+
+    # Inner buses, for the array's ties of its dummies and input units
+    painter.terminal("SHARED", "met1", shared)
+    for box in upper:
+        painter.terminal("CASCODE_SOURCE", "met1", box)
+    painter.terminal("STRAP", "met1", Box(pitch_x - strap, 0, pitch_x, pitch_y))
 
     return library_of(painter.cell)
 

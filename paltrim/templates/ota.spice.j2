@@ -1,21 +1,7 @@
 * ota: digitally programmable fully differential OTA ({{ kit.name }})
 * written by paltrim netlist from {{ source }}; change the design file and size again, not this file
-{%- macro mos(name, drain, gate, source, bulk, role) %}
-{%- set device = devices[role] %}
-{%- for instance, extra in kit.parallel_parts(name, device.parts) %}
-X{{ instance }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[device.type] }} w={{ kit.size(device.part_w) }} l={{ kit.size(device.l) }}{{ extra }}
-{%- endfor %}
-{%- endmacro %}
-
-.subckt unit_stage GATE CASC OUT VSS
-{{- mos("M7a", "mid", "GATE", "VSS", "VSS", "unit_mirror") }}
-{{- mos("M7b", "OUT", "CASC", "mid", "VSS", "unit_cascode") }}
-.ends unit_stage
-
-.subckt inverter A Y VDD VSS
-{{- mos("MN", "Y", "A", "VSS", "VSS", "inverter_n") }}
-{{- mos("MP", "Y", "A", "VDD", "VDD", "inverter_p") }}
-.ends inverter
+{%- from "macros.j2" import mos with context %}
+{%- include "subcircuits.j2" %}
 
 .subckt ota VDD VSS INP INN OUTP OUTN VCM VCTRL IBIAS B0 B1 B2 B3 B4
 
@@ -82,38 +68,14 @@ X{{ instance }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} {{ kit.devices[de
 {%- for side in ("1", "2") %}
 
 * mirror G{{ side }}: {{ input_units }} input units, the buffer loop that holds a{{ side }}, and Cc
-{%- for unit in range(input_units) %}
-{{- mos("M5a" ~ side ~ "_" ~ unit, "d" ~ side, "a" ~ side, "VSS", "VSS", "unit_mirror") }}
-{%- endfor %}
+{%- include "mirror_inputs.j2" %}
 {{- mos("M5c" ~ side, "a" ~ side, "vcasc", "d" ~ side, "VSS", "buffer") }}
 {{- mos("M5d" ~ side, "a" ~ side, "IBIAS", "VDD", "VDD", "buffer_source") }}
 XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w) }} l={{ kit.size(compensation.l) }}
 
-* output stages of G{{ side }} in groups of 1, 2, 4, 8 and 16, switched on their cascode gates. An off group's second
-* cascode is switched off too, and its source is pulled up to VDD, so that its gate stands about 0.6 V below the output
-* and the off units' leakage comes from VDD. With its source left to the off units, it leaked 10 nA a device into
-* each output at ff_hot on SG13G2.
-{%- for group in groups %}
-{{- mos("MS" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit, "vcasc", "VSS", "switch") }}
-{{- mos("MD" ~ side ~ "_" ~ group.bit, "cg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "VSS", "VSS", "discharge") }}
-{%- set output = "OUTP" if side == "1" else "OUTN" %}
-{%- set drain = ("og" ~ side ~ "_" ~ group.bit) if "top_cascode" in devices else output %}
-{%- for stage in range(group.stages) %}
-X{{ side }}_{{ group.bit }}_{{ stage }} a{{ side }} cg{{ side }}_{{ group.bit }} {{ drain }} VSS unit_stage
+{%- include "mirror_groups.j2" %}
 {%- endfor %}
-{%- if "top_cascode" in devices %}
-{{- mos("MUC" ~ side ~ "_" ~ group.bit, output, "tg" ~ side ~ "_" ~ group.bit, drain, "VSS", "top_cascode_" ~ group.bit) }}
-{{- mos("MTS" ~ side ~ "_" ~ group.bit, "tg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "vcasc_top", "VDD", "top_switch") }}
-{{- mos("MTD" ~ side ~ "_" ~ group.bit, "tg" ~ side ~ "_" ~ group.bit, "B" ~ group.bit ~ "_n", "VSS", "VSS", "discharge") }}
-{{- mos("MOU" ~ side ~ "_" ~ group.bit, drain, "B" ~ group.bit, "VDD", "VDD", "pull_up") }}
-{%- endif %}
-{%- endfor %}
-{%- endfor %}
-
-* complements of the code bits
-{%- for group in groups %}
-XI{{ group.bit }} B{{ group.bit }} B{{ group.bit }}_n VDD VSS inverter
-{%- endfor %}
+{%- include "mirror_inverters.j2" %}
 
 * PMOS bias from two replica units, one on each mirror node, so that it follows the unit current
 Xrep1 a1 vcasc pbias VSS unit_stage
