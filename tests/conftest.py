@@ -14,6 +14,12 @@ BUILD = ROOT / "build"
 KITS = ("sky130", "ihp-sg13g2")
 
 
+def pytest_addoption(parser):
+    parser.addoption("--all-codes", action="store_true",
+                     help="hold the SG13G2 gm and ac benches of tests/test_bench_starts.py to .ac points at all 31 "
+                          "codes, not only codes 1, 15, 16 and 31 (make bench-starts)")
+
+
 @pytest.fixture(scope="session")
 def sky130():
     return load_kit("sky130")

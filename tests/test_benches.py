@@ -178,6 +178,10 @@ def check_against_ac_points(kit, log, folder, scratch=True, codes=range(1, 32)):
     states = [(code, point) for code in codes for point in POINTS]
     points = ac_gm(kit, folder, states, scratch).reshape(len(codes), 3)
     error = np.abs(bench / points - 1)
+    start = "scratch" if scratch else "the start point"
+    for (code, point), swept, other, apart in zip(states, bench.ravel(), points.ravel(), error.ravel()):
+        print(f"code {code}, vctrl_{point}: gm {swept:.7g} S from the bench, {other:.7g} S from .ac points from "
+              f"{start}, {apart:.2e} apart")
     worst = np.unravel_index(np.argmax(error), error.shape)
     print(f"{kit.name}: largest difference {error.max():.3g} at code {codes[worst[0]]}, vctrl_{POINTS[worst[1]]}")
     assert error.max() < 1e-4
