@@ -1,0 +1,20 @@
+# Two units of G1 B4 moved to dummy positions, its centroid 0.258 pitch from the centre
+grid = [
+    "1B4 2B4 1B3 2B4 1B4 ---",
+    "--- 2B3 1B4 2B4 1B4 2B4",
+    "1B2 2B2 1B3 2B3 1B4 2B4",
+    "--- 2B4 1B4 2B4 1B4 ---",
+    "--- 2B3 1B3 2B2 1B2 2B3",
+    "--- 2B4 --- --- 1B3 ---",
+    "1B4 2B1 1B1 2in 1in ---",
+    "--- 2in 1B0 2B0 1in ---",
+    "--- 2in 1in 2B1 1B1 ---",
+    "--- 2B3 --- 2B4 1B4 ---",
+    "1B3 2B2 1B2 2B3 1B3 ---",
+    "--- 2B4 1B4 2B4 1B4 ---",
+    "1B4 2B4 1B3 2B3 1B2 2B2",
+    "1B4 2B4 1B4 2B4 1B3 ---",
+    "1B4 2B4 --- 2B3 1B4 2B4",
+]
+verdict = "fail"
+fails = ["G1 B4"]
