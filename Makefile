@@ -17,12 +17,12 @@ TABLE_SOURCES := paltrim/tables.py paltrim/mismatch.py paltrim/spice.py paltrim/
 TABLES := $(KITS:%=$(BUILD)/%/tables.npz) $(KITS:%=$(BUILD)/%/mismatch.json)
 
 SIZINGS := $(KITS:%=$(BUILD)/%/sizing.json)
-SKY130_CELLS := unit_stage unit_tile primitives
+SKY130_CELLS := unit_stage unit_tile primitives mirror_array
 SKY130_GDS := $(SKY130_CELLS:%=$(BUILD)/sky130/gds/%.gds)
 SKY130_SPICE := $(SKY130_CELLS:%=$(BUILD)/sky130/%.spice) $(BUILD)/sky130/ota.spice $(BUILD)/sky130/bench.params
 SG13G2_SPICE := $(BUILD)/ihp-sg13g2/ota.spice $(BUILD)/ihp-sg13g2/bench.params
 
-.PHONY: all install tables sizing build test pytest signoff characterise mismatch tuning-mismatch span clean
+.PHONY: all install tables sizing build test pytest bench-starts signoff characterise mismatch tuning-mismatch span clean
 
 all: install build
 
@@ -75,6 +75,12 @@ test: build
 pytest: | $(STAMP)
 	$(TIMED) pytest $(TOOL) -m pytest -n $$(nproc) --dist loadgroup
 
+# The SG13G2 gm and ac benches at tt held to .ac points at all 31 codes and the three Vctrl points, from the
+# sizer's start point and from scratch, where pytest holds codes 1, 15, 16 and 31; it prints every comparison
+# and fails where one differs by more than the tests allow. Two workers, one for each bench; not part of CI.
+bench-starts: $(SG13G2_SPICE) | $(STAMP)
+	$(TIMED) "bench starts" $(TOOL) -m pytest tests/test_bench_starts.py --all-codes -n 2 --dist loadgroup -rA
+
 # Both sign-offs side by side, each with its own log and wall time; either failing fails the target
 signoff: build
 	@status=0; \
@@ -84,9 +90,21 @@ signoff: build
 	cat $(BUILD)/signoff_sky130.out $(BUILD)/signoff_sg13g2.out; \
 	exit $$status
 
-# Unit stage after extraction at every corner, at 1 uA and 2 uA around the sized unit current
+# Unit stage after extraction at every corner, at 1 uA and 2 uA around the sized unit current, and the
+# mirror array at every corner, extracted and on its schematic. Each array run gets its own folder,
+# because both would otherwise write build/signoff/ota_sky130.sim.array. Then the ac bench at every corner
+# on the OTA schematic whose mirror nodes carry the array's extracted wiring and the allowance for the
+# routes to the buffers; signoff sim fails there if the gm bandwidth or another binding row is missed.
 characterise: build
 	$(TIMED) "unit stage characterisation" signoff sim signoff/ota_sky130.toml unit --at iunit=1u,2u
+	$(TIMED) "mirror array, extracted" signoff sim signoff/ota_sky130.toml array --out $(BUILD)/signoff/array_extracted
+	$(TIMED) "mirror array, schematic" signoff sim signoff/ota_sky130.toml array --schematic \
+	  --out $(BUILD)/signoff/array_schematic
+	$(TOOL) -m paltrim.characterise --extracted $(BUILD)/signoff/array_extracted --schematic $(BUILD)/signoff/array_schematic
+	$(TIMED) "mirror array extraction" signoff extract signoff/ota_sky130.toml mirror_array
+	$(TIMED) "mirror-node wiring" $(TOOL) -m paltrim.wiring --kit sky130
+	$(TIMED) "ac bench with the array's wiring" signoff sim signoff/ota_sky130.toml ac -D build=$(BUILD)/variants/array_wiring \
+	  --out $(BUILD)/signoff/array_wiring
 
 # The same bench over 300 mismatch samples at tt, for the sizing of the unit stage
 mismatch: build

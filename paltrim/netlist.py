@@ -102,6 +102,14 @@ def bench_params(kit, sizing, source):
                            f"--kit {kit.name}")
     lines += ["* operating points start from the sizer's confirmation point (tt, code 16, nominal Vctrl) on Xdut",
               ".nodeset " + " ".join(f"v(xdut.{net})={value:.4g}" for net, value in start.items())]
+
+    # Bias of the mirror array bench, whose reference is the input units' share at the nominal Vctrl point
+    top = f" array_vcasc_top={sizing['vcasc_top']:.6g}" if "top_cascode" in sizing["devices"] else ""
+    lines += ["* mirror array: cascode biases, the units' drain and gate voltages, the unit current and the input units",
+              f".param array_vcasc={sizing['vcasc']:.6g}{top} array_drain={sizing['unit_drain']:.6g} "
+              f"array_gate={sizing['unit']['vgs']:.6g}",
+              f".param array_iunit={sizing['predicted']['unit_current']['nominal']:.6g} "
+              f"array_inputs={sizing['input_units']}"]
     return "\n".join(lines) + "\n"
 
 

@@ -106,6 +106,10 @@ def check(sizing, supply):
     checker.number("vcm", high=supply)
     checker.number("ibias")
     checker.number("unit_drain", high=supply)
+    checker.number("vcasc", high=supply)
+    checker.number("unit", "vgs", high=supply)
+    if isinstance(sizing.get("devices"), dict) and "top_cascode" in sizing["devices"]:
+        checker.number("vcasc_top", high=supply)
     points = [checker.number("vctrl", point, low=0.0, high=supply, low_open=False) for point in POINTS]
     if None not in points and not points[0] < points[1] < points[2]:
         checker.problems.append(f"vctrl must rise from low to nominal to high, not {points}")
@@ -157,6 +161,7 @@ def check(sizing, supply):
         for code in ("1", "16", "31"):
             checker.number("predicted", "gm", point, code)
         checker.number("predicted", "vb", point)
+        checker.number("predicted", "unit_current", point)
         checker.number("vb_offset", "sigma_mv", point)
     start = checker.get("confirmation", "operating_point")
     if isinstance(start, dict) and isinstance(start.get("start"), dict):

@@ -1,0 +1,6 @@
+# The corners of the good pair, slow first
+[[corner]]
+name = "ss_cold"
+
+[[corner]]
+name = "tt"

@@ -1,0 +1,6 @@
+* The cells of bench array
+* mirror_array
+.subckt mirror_array VDD VSS a1 a2 d1 d2 OUTP OUTN vcasc vcasc_top B0 B1 B2 B3 B4
+X0 d1 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.41
+C0 OUTP VSS 2.31f
+.ends mirror_array
