@@ -1,7 +1,7 @@
 Design review record
 ====================
 
-The plan was read against the specification in four reviews. The first named its findings D1 to D13, the second added R1, the third R2 to R6 and the fourth R7 to R11. This record gives, for each finding, the test or run that covers it now, or says that it is open and which step of the plan's order of work will cover it. The steps are: 1 primitives and the unit output stage, 2 the simulation runner, device tables and mismatch data, 3 the sizer, the whole-OTA netlist and the gm and lin benches, 4 the ac and noise benches, 5 the SKY130 layout with its structure check and faults, 6 the SG13G2 layout, 7 the trim study, 8 the studies and later releases.
+The plan was read against the specification in five reviews. The first named its findings D1 to D13, the second added R1, the third R2 to R6, the fourth R7 to R11 and the fifth R12 to R17. This record gives, for each finding, the test or run that covers it now, or says that it is open and which step of the plan's order of work will cover it. The steps are: 1 primitives and the unit output stage, 2 the simulation runner, device tables and mismatch data, 3 the sizer, the whole-OTA netlist and the gm and lin benches, 4 the ac and noise benches, 5 the SKY130 layout with its structure check and faults, 6 the SG13G2 layout, 7 the trim study, 8 the studies and later releases.
 
 The tests named here live in ``tests/``. ``make test`` runs all of them after ``make`` has built the tables of both kits, and ``.ci/run`` runs ``make test`` on a clean clone. Figures credited to ``make signoff`` come from the two sign-offs that it runs side by side, at the commit named, and sizing figures from the ``sizing.json`` that its build wrote.
 
@@ -29,7 +29,7 @@ Findings
      - Covered on the schematic. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit a5dae91 under ``taskset -c 0,1`` with an empty HOME and the distribution's Python first in PATH, ``.ci/run`` took 970 s: the virtual environment and its packages 15 s, tables 168 s, sizing 26 s, pytest 143 s and the sign-offs 598 s (SKY130) and 611 s (SG13G2) side by side. With the machine's default PATH it took 971 s, on two other cores at the same time. That is inside the 25 minutes for ``.ci/run`` and the 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA can still fit the plan's 50 and 40. The extracted OTA is not drawn yet, so its share is not measured.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
-     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point, and from scratch at codes 1, 15, 16 and 31) hold the gm bench to ``.ac`` points at every code and Vctrl point, within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch or, on SG13G2, from the start point) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
+     - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch, every code and Vctrl point) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point and from scratch at codes 1, 15, 16 and 31 and every Vctrl point; ``make bench-starts`` at all 31 codes, outside CI) hold the gm bench to ``.ac`` points within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch) and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (SG13G2, codes 1, 15, 16 and 31 at every Vctrl point, from the start point and from scratch) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
      - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 148.3 µA (SKY130) and 114.8 µA (SG13G2) at worst over the corners in the ``.ci/run`` of commit 912e9cc, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
@@ -44,7 +44,7 @@ Findings
      - Covered. ``k_factor`` in ``paltrim/sizer/quad.py`` serves the quad's size and the prediction. The patched sizer refuses its own quad on SKY130 (R5), and the second fault entry runs ``python -m paltrim.quadcheck`` on the W/L = 4 quads of ``tests/cases/quad/``, which the patch moves 94 % off the ngspice operating point. The fixed-quad entry fails on both kits in ``signoff run``. Until the Vb offset repair the SG13G2 quad was near square (W/L 0.98), the patched sizer completed there, and that entry was a listed miss. Since then the SG13G2 quad is 1.88/3 µm (W/L 0.63), the patched sizer refuses it at ``quad strong inversion`` as on SKY130, and both kits' entries pass in the ``.ci/run`` of commit 912e9cc.
    * - D10
      - Cutting one cascode gate leaves a floating node
-     - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the faults (step 5).
+     - Partly. The floating-gate probe of the review is ``tests/cases/spice/floating_gate.cir``, and ``test_spice.py::test_floating_gate_fails`` shows that the runner refuses it with all four log messages. The cut on the shared cascode-gate line of G1's one-stage group comes with the whole OTA's layout (step 5); the mirror array holds that line but not yet the OTA around it.
    * - D11
      - ngspice exits 0 after failed convergence
      - Covered. ``paltrim/spice.py`` reads the log of every run and fails on a singular matrix, failed gmin or source stepping, a transient operating point, an error line, a non-zero exit status, a missing or non-finite vector and a plot that its analysis did not leave. ``test_spice.py`` runs a deck in ``tests/cases/spice/`` for each of these, two of which show their message alone, and one good run.
@@ -74,7 +74,7 @@ Findings
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.
    * - R7
      - No correctly drawn mirror array could pass the centroid rule
-     - Open. The structure check and the mirror array come with the SKY130 layout (step 5), with both column parities as cases that must pass. The check stands on the pending list as ``paltrim:layout_check``.
+     - Covered on SKY130. Groups of four or more units are held to a quarter pitch, the one- and two-unit groups and the input units to one pitch, and each G1 and G2 pair's joint centroid to a quarter pitch, by the layout step's placement (``paltrim/layout/placement.py``) and by the structure check (``python -m paltrim.layout.check``), which reads the GDS alone. R12 replaced the case of an odd column count that must pass with one that must fail. ``tests/test_layout_check.py`` builds arrays of 6 and 8 columns, which pass, a group at exactly a quarter pitch, which passes, and one at 0.258 pitch and one moved by a row, which fail. On the array of commit 8e829c9 the groups of 4, 8 and 16 units lie on the centre, the one- and two-unit groups 0.5 pitch off, the input units 0.833 pitch, and every joint centroid on the centre. See the section "Mirror array" below.
    * - R8
      - The tuning-ratio rule could not fail
      - Covered on the schematic. The sizer predicts sigma(Vb) at each Vctrl point from the mismatch data at the drawn sizes (``paltrim/offset.py``), and picks the low Vctrl point as the highest one at which the code-16 ratio holds at ss_cold and ff_hot both without an offset (at the design's 4.6) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4, the lower of the two signs, and refuses a design whose Vb there is under five sigma at tt, ss_cold or ff_hot. ``test_offset.py`` holds the rule with each sign giving the lower ratio, a case just past 4 and an offset past the low point, and ``test_built_sizing_holds_both_rules`` both kits' sizings. Because larger quad devices load the gate nodes that set the low-point gm bandwidth, the sizer also estimates their pole (the shifter's gm over the quad device's gate capacitance) at ss_cold and ff_hot and refuses one below 40 MHz; it reads 53.6 MHz (SKY130) and 78.0 MHz (SG13G2) at the slowest, g3 at ff_hot, in a ``make build`` of commit 9211298 with the check added (the sizing is otherwise unchanged), and ``test_offset.py`` holds it to the formula on the tables and to a case just past 40 MHz. The estimate leaves out the sinks' drains and reads high; ``gm_bandwidth`` in ``signoff run`` is the measurement. See the section "Vb clear of its offset" below.
@@ -83,7 +83,25 @@ Findings
      - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (29.1 MHz on SKY130 and 27.1 MHz on SG13G2 at worst, ``.ci/run`` of commit 912e9cc).
    * - R10
      - A 20 % tolerance on the a1 load was looser than the bandwidth margin
-     - Open for the layout (step 5), where the extracted a1 and a2 wiring of the array is added to the schematic OTA. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
+     - Covered for the mirror array, open for the routes still to come. ``python -m paltrim.wiring`` measures a1 and a2 on the extracted array and on its schematic and loads the OTA schematic's mirror nodes with the difference, 125.0 and 126.6 fF, plus an allowance of 40 fF for the routes between the buffers and the array; ``make characterise`` runs the ac bench on that variant at every corner under ``signoff sim``, which fails on a missed row. At commit 8e829c9 the gm bandwidth was 21.56 MHz at worst (ss_hot). The extracted a1 load in the sizer's convention with Cc and the replica unit is 704.2 fF against the sizer's 543.3 fF, 29.6 % more, as a diagnostic of the load model; the model was not changed. ``tests/test_wiring.py`` holds the simulated wiring to the summed extracted capacitors and the schematic's node to its unit gates measured alone. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
+   * - R12
+     - An odd column count can never pass the joint-centroid rule
+     - Covered. ``paltrim/layout/placement.py`` refuses an odd count with a message, and the layout step chooses among even counts only (6 x 15 on SKY130). In ``tests/test_layout_check.py`` an array of 7 columns, built from a placement that the test writes, fails naming the pair G1 and G2 B0, whose joint centroid is 0.5 pitch off.
+   * - R13
+     - One shared output cascode cannot hold the SG13G2 stack over the codes
+     - Open. It belongs to the output stage (the work after the mirror array), where any shared cascode is tried with the headroom budget at codes 1 and 31 and the output at its low swing. Nothing of it is built.
+   * - R14
+     - One trimmed PMOS source cannot hold the output common mode over the codes
+     - Open, with the output stage. Today's sources are split into switched groups with a trim share in each, so the finding's single source is not built; the ac bench does not yet print the output common-mode error.
+   * - R15
+     - A quad check on pair centroids passes a layout with a gradient on Vb
+     - Open, with the quad cell (step 5). The structure check covers the mirror array only; the quad's centroid rule and its failing pair case come with the quad.
+   * - R16
+     - SG13G2 LVS in KLayout would be claimed without a run
+     - Open until an SG13G2 cell is drawn. No SG13G2 cell has a layout, so no SG13G2 LVS has run; the README says that ``signoff``'s LVS runs Magic and netgen on both kits and that the kit's KLayout LVS deck is not run.
+   * - R17
+     - The CI budget had no owner while every item must close within it
+     - Covered for now. pytest holds the SG13G2 bench starts at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate.
    * - R11
      - The span work would break the pytest budget and judge the pred rows itself
      - Covered. ``make span`` (outside CI) runs the gm bench at tt on the schematic of the least, a middle and the greatest target of each kit's span under ``signoff sim``, on the kit's sign-off configuration with its ``[vars]`` entries ``build`` and ``decks`` pointed at the target's build folder, and writes pred_c1, pred_c16 and pred_c31 into ``doc/sizing_span_KIT.md``; the project runs no gm deck of its own for them. In CI, ``test_span.py::test_second_target_is_sized`` sizes one second target of each kit from ``tests/cases/designs/`` and holds the sizer's confirmation point (gm at code 16 against one ``.ac`` point) within 15 %, and the targets just outside each end of the span are sized without the confirmation runs. See the section "Span of targets" below for the figures and the pytest time.
@@ -165,9 +183,20 @@ Attempts, in order:
 
 The spans (``make span``, commits c8b17cf and 2025724, alike): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times; SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
 
-Checks. ``test_span.py`` sizes and confirms one second target of each kit (SKY130 at 6.4 µS; SG13G2 as the gm range 0.12 to 14 µS), sizes the first refused target beyond each end of each span and holds its message to the target, the term and the span, holds the span records to the design files' choices and the README to the records, the unit-count and part rules just past each limit, the pole estimate to its formula, and the gate area to a sum over the written netlist's transistors. That sum found the sizer's count leaving out the input units, which the first span reports carried. ``test_sizing_file.py`` runs the netlist step on a sizing with each kind of fault of ``tests/cases/sizing/`` and holds the earlier netlist in place. The whole of pytest took 305 s on two cores (``taskset -c 0,1``, two workers, the tree of commit c8b17cf with the span reports of ``make span``), over the plan's 240 s. Of the 546 s that its tests took in all, ``test_bench_starts.py`` took 218 s (the SG13G2 gm and ac sweeps against ``.ac`` points at every state, which it was before this work) and the span tests 45 s; the pytest step of the ``.ci/run`` of commit 912e9cc took 268 s. The time stands on the pending list as ``paltrim:pytest_time``.
+Checks. ``test_span.py`` sizes and confirms one second target of each kit (SKY130 at 6.4 µS; SG13G2 as the gm range 0.12 to 14 µS), sizes the first refused target beyond each end of each span and holds its message to the target, the term and the span, holds the span records to the design files' choices and the README to the records, the unit-count and part rules just past each limit, the pole estimate to its formula, and the gate area to a sum over the written netlist's transistors. That sum found the sizer's count leaving out the input units, which the first span reports carried. ``test_sizing_file.py`` runs the netlist step on a sizing with each kind of fault of ``tests/cases/sizing/`` and holds the earlier netlist in place. The whole of pytest took 305 s on two cores (``taskset -c 0,1``, two workers, the tree of commit c8b17cf with the span reports of ``make span``), over the plan's 240 s. Of the 546 s that its tests took in all, ``test_bench_starts.py`` took 218 s (the SG13G2 gm and ac sweeps against ``.ac`` points at every state, which it was before this work) and the span tests 45 s; the pytest step of the ``.ci/run`` of commit 912e9cc took 268 s. The time stood on the pending list as ``paltrim:pytest_time`` until the mirror array work moved the full bench-start sweep out of pytest (R17).
+
+Mirror array
+------------
+
+The cell ``mirror_array`` (SKY130) holds the N input units and the 31 output units of each mirror as unit stages in a 6 x 15 array, G1 in the even columns and G2 at the point reflection of each G1 unit, with 22 dummies inside, a ring of 46 dummies and a closed p-tap guard ring; the group devices and inverters sit in rows above and below it. Even counts from 2 to 16 were weighed by the side of the square that the array and its ring fit: 6 columns of 15 rows need 63.75 um and 8 columns of 10 rows 74.8 um, while 2 and 4 columns could not centre the large groups in the rows tried. Each mirror's columns lie half a pitch to one side of the centre, so its large groups are centred only with dummies on its far side, which is why the array holds 22 of them besides the ring.
+
+The structure check reads the GDS with KLayout's extraction, names every group by the code bit of the switch on its cascode-gate line, and finds the ring positions from the grid of unit devices, so it depends on nothing that the generator records about itself. Its faults: ``guard_ring_missing`` and ``dummies_missing`` are patches on the generator, each built by the layout step alone, and each fails the check by its output (``no closed ring of tap diffusion`` and ``dummy ring: row``). Both were tried on a patched copy first, and both passed in ``signoff run signoff/ota_sky130.toml`` at commit 8e829c9, where drc, lvs and pex passed on the array and ``msb_group_halved``, whose build now reruns the layout too, still failed ``gm_ratio`` and ``gm_dnl``. Under that patch the array is 6 x 12 with B4 at 8 units, and the check passes it against its own patched group table.
+
+``make characterise`` simulates the extracted array at every corner beside its schematic, with an ideal gate drive from the input units and an ideal reference. At commit e00bc95 with the array work (the netlist and layout of commit 750dad5) the ratio of code 31 to code 1 was 30.99992 at worst (tt_cold) against 30.99986 on the schematic, the DNL 3.35e-3 LSB at worst (ff_hot) against 3.37e-3, and the extracted currents moved from the schematic's by 0.235 % at most (ss_cold).
+
+D10 stays open: the cut on the shared cascode-gate line of G1's one-unit group is a fault of the whole OTA's layout, which is not drawn yet.
 
 Cells checked by sign-off
 -------------------------
 
-The cells that exist now are checked by ``signoff run signoff/ota_sky130.toml``: ``unit_stage``, ``unit_tile`` and ``primitives`` pass drc, lvs and pex. The OTA has a schematic on both kits, on which ``signoff run`` measures every binding row with the gm, lin, ac and noise benches, and no layout yet.
+The cells that exist now are checked by ``signoff run signoff/ota_sky130.toml``: ``unit_stage``, ``unit_tile``, ``primitives`` and ``mirror_array`` pass drc, lvs and pex. The OTA has a schematic on both kits, on which ``signoff run`` measures every binding row with the gm, lin, ac and noise benches, and no layout yet.

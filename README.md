@@ -4,13 +4,13 @@ Paltrim sizes, draws and proves one circuit: the fully differential, digitally p
 
 You give Paltrim a design file and a kit. It writes the SPICE netlist with Jinja2 and the layout with gdstk into `build/KIT/`, and `signoff` proves the result on SKY130 (1.8 V) and, later, SG13G2 (1.2 V).
 
-This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four and a sampler of the layout primitives, and `signoff` proves these cells in DRC, LVS and extraction. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the mirror array, the trim study and the later releases.
+This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four, a sampler of the layout primitives and the mirror array, which holds both mirrors' units in common centroid inside a dummy ring and a guard ring, and `signoff` proves these cells in DRC, LVS and extraction. A structure check of the project's own proves the array's guard ring, dummies and group centroids. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the trim study and the later releases.
 
 ## What you need
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 or later with its `venv` module (Debian ships it as `python3-venv`) | the tool itself and its tests; `make install` puts numpy, scipy, gdstk, jinja2, spicelib, pytest and pytest-xdist from `pyproject.toml` into a virtual environment of the project's own |
+| Python 3.11 or later with its `venv` module (Debian ships it as `python3-venv`) | the tool itself and its tests; `make install` puts numpy, scipy, gdstk, jinja2, spicelib, klayout, pytest and pytest-xdist from `pyproject.toml` into a virtual environment of the project's own |
 | the process kits under `$PDK_ROOT` (`sky130A` and `ihp-sg13g2` with its compiled OSDI models) | models, layer table and design rules |
 | ngspice | the device tables, the mismatch data and the tests |
 | Magic, Netgen and KLayout | the checks that `signoff` runs |
@@ -30,7 +30,7 @@ make test       # builds, runs pytest, then signoff run on both kits side by sid
 
 `make install` creates `build/venv` from the first `python3` in your PATH, or from the interpreter that you name with `make PYTHON=/usr/bin/python3`, and installs the packages there from PyPI. It needs network access to PyPI and leaves the interpreter's own packages alone, so it works on a distribution's Python that refuses `pip install` outside a virtual environment (PEP 668). An interpreter older than 3.11 or without `venv` is refused with a message. Every later step of the Makefile, the scripts in `scripts/` and the fault builds of the sign-off configurations run `build/venv/bin/python`. To run a step by hand, activate the environment first (`. build/venv/bin/activate`) or call that Python. `make clean` removes the environment with the rest of `build/`. `.ci/run` installs the distribution's venv package for the interpreter where it is missing and says so in its log. KLayout's Python, which `signoff` uses, is not touched.
 
-`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`) and a sampler of the layout primitives (`primitives`). In the `.ci/run` of commit 912e9cc on two cores (`taskset -c 0,1`, empty `HOME`, the distribution's Python 3.13 first in PATH), with the 300-sample study of `make tuning-mismatch` running on four other cores at the same time, the install took 16 s, the tables 224 s, the sizing 48 s (SKY130) and 14 s (SG13G2), pytest 268 s and the two sign-offs side by side 799 s (SKY130) and 822 s (SG13G2), 1401 s in all. The same steps at commit a5dae91, with nothing else running, took 970 s. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
+`make` writes the device tables and mismatch data of both kits (`build/KIT/tables.npz` and `build/KIT/mismatch.json`), sizes the OTA of each kit (`build/KIT/sizing.json`), writes its netlist and bench parameters (`build/KIT/ota.spice` and `build/KIT/bench.params`), then `build/sky130/gds/unit_stage.gds` and `build/sky130/unit_stage.spice`, together with a 2 x 2 tile of the same cell (`unit_tile`), a sampler of the layout primitives (`primitives`) and the mirror array (`mirror_array`). In the `.ci/run` of commit 912e9cc on two cores (`taskset -c 0,1`, empty `HOME`, the distribution's Python 3.13 first in PATH), with the 300-sample study of `make tuning-mismatch` running on four other cores at the same time, the install took 16 s, the tables 224 s, the sizing 48 s (SKY130) and 14 s (SG13G2), pytest 268 s and the two sign-offs side by side 799 s (SKY130) and 822 s (SG13G2), 1401 s in all. The same steps at commit a5dae91, with nothing else running, took 970 s. Times vary by 15 % or more between runs on this machine, the tables' included. `make test` runs `signoff run` on `signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` at the same time, prints each one's wall time and log, and fails when a test fails or when either sign-off ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 ## Commands
 
@@ -52,9 +52,11 @@ python -m paltrim span --kit sky130
 | `layout` | sizing | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
 | `span` | design file, tables, mismatch data | a sizing of each target of a grid in `build/span/KIT/`, the span record `designs/span_KIT.json` and the report `doc/sizing_span_KIT.md` (see "Span of targets") |
 
-The drawn cells are `unit_stage`, `unit_tile` and `primitives`, on SKY130 only until the SG13G2 layer table and rules are in its kit file. The OTA has a schematic on both kits and no layout yet.
+The drawn cells are `unit_stage`, `unit_tile`, `primitives` and `mirror_array`, on SKY130 only until the SG13G2 layer table and rules are in its kit file. `python -m paltrim.layout.check --kit sky130 GDS` checks the structure of a mirror array (see "The mirror array"). The OTA has a schematic on both kits and no layout yet.
 
 `python -m paltrim.tuning --kit sky130 --kit ihp-sg13g2` reads the runs of `signoff sim ... gm --samples 300` under `build/signoff/` and the sizings, and writes `doc/tuning_mismatch.md` (`make tuning-mismatch` runs both). A missing, short or garbled run log, or a missing run without mismatch, stops it with exit status 2.
+
+`python -m paltrim.wiring --kit sky130` loads the OTA schematic's mirror nodes with the extracted mirror array's wiring, and `python -m paltrim.characterise` prints the array's extracted and schematic runs side by side (see "Characterising the mirror array").
 
 `python -m paltrim.quadcheck CASE` takes the fixed quad of a case file in `tests/cases/quad/` with an ideal gate drive and a fixed tail, predicts K·Vb with the sizer's K function, compares it with an ngspice operating point, and exits 1 when the two differ by more than 15 %.
 
@@ -237,7 +239,9 @@ On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each s
 | `ac.sp` | the differential DC gain of all 31 codes, from ±20 µV in the state sweep (SG13G2) or from a 10 mHz `.ac` point (SKY130) (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) hold the gm bench at tt to `.ac` points at ngspice's defaults at every code and Vctrl point within 1e-4: on SKY130 solved from scratch, as the bench read gm before, and on SG13G2 from the start point at every state and from scratch at codes 1, 15, 16 and 31, because from scratch every SG13G2 point takes gmin stepping. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) hold the gain of every code at the Vctrl point of the least gain to `.ac` points, solved from scratch on SKY130, and on SG13G2 from the start point and, at codes 1, 15, 16 and 31, from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads more margin than the bench, because VCM also drives the Vctrl steering pair: up to 2° before the Vb offset repair, and 4.4° at code 31, the low Vctrl point and tt since (69.9° against 65.5°), past the 3° that the test allows, so `test_cmfb_margin_against_loop_break` is a listed miss.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) holds the gm bench at tt to `.ac` points at ngspice's defaults within 1e-4 at every code and Vctrl point, solved from scratch, as the bench read gm before, and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) at codes 1, 15, 16 and 31 and every Vctrl point, solved from the start point and from scratch. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) holds the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch, and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) the gain at codes 1, 15, 16 and 31 and every Vctrl point to `.ac` points solved from the start point and from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads more margin than the bench, because VCM also drives the Vctrl steering pair: up to 2° before the Vb offset repair, and 4.4° at code 31, the low Vctrl point and tt since (69.9° against 65.5°), past the 3° that the test allows, so `test_cmfb_margin_against_loop_break` is a listed miss.
+
+`make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch (`build/venv/bin/python -m pytest tests/test_bench_starts.py --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
 On the schematic, the two sign-offs of the `.ci/run` of commit 912e9cc measured, worst over the seven corners (the pred rows at tt, the mismatch row over 40 samples at tt):
 
@@ -300,6 +304,65 @@ The sizes come from `build/sky130/sizing.json`, which the sizer writes:
 
 `signoff run` reports a drawn area (`unit_stage.area_um2`) of 33.5 um2 for this size, in the `.ci/run` of commit 912e9cc.
 
+## The mirror array
+
+The cell `mirror_array` holds the units of both programmable mirrors: the N input units and the 31 output units of G1 and of G2, each a unit stage as sized, M7a under M7b. The units sit in one array, G1 in the even columns and G2 in the odd ones, and every G2 unit is the point reflection of a G1 unit of the same group about the array's centre. A full ring of dummies of the unit's size surrounds them, with the gate, source and drain of both devices on VSS, so that every active unit sees the same neighbours, and a closed p-tap guard ring (tap, licon, li1, mcon and met1, on VSS) surrounds the dummies. Every VSS rail of the units runs out to the guard ring. Outside the ring, a row above the array holds G1's group devices and a row below it holds G2's: each group's switch and discharge switch on its cascode-gate line, its second cascode to the output with the switch and discharge switch of that cascode's gate and its pull-up, and, in G1's row, the five inverters for the complements of B0 to B4.
+
+An input unit is drawn as a whole unit stage, so that it has the same neighbours as an output unit, but its upper device has its gate, source and drain joined on the mirror input (d1 or d2). That shorted device and the dummies are left out of the schematic, and `signoff`'s LVS drops them. The extracted netlist keeps them, so the benches of the extracted cell see their capacitance.
+
+| Port | Description |
+|---|---|
+| a1, a2 | mirror nodes, the gates of every unit of G1 and G2 |
+| d1, d2 | mirror inputs, the drains of the input units |
+| OUTP, OUTN | outputs of G1 and G2, the drains of the groups' second cascodes |
+| vcasc, vcasc_top | cascode bias of the units and of the second cascodes |
+| B0 to B4 | mirror code, B4 switching the 16-unit group |
+| VDD, VSS | supplies; VSS also ties the guard ring and the dummies |
+
+### Placement
+
+The one- and two-unit groups and the input units of G1 take the positions nearest the centre, and the groups of 4, 8 and 16 the rest, each moved unit by unit until its centroid is as near the centre as the positions allow. Every large group ends within 0.05 pitch of the centre and the joint centroid of each G1 and G2 pair on it, because of the point reflection. The column count must be even: with an odd count a G1 unit sits an even number of pitches from the centre column and a G2 unit an odd number, so the joint centroid of the two one-unit groups is at least half a pitch off.
+
+Each mirror's columns lie half a pitch to one side of the centre, so its large groups can be centred only when some positions on its far side stay empty. Those positions hold dummies. The unit is 7.48 um wide and 3.75 um tall, so a near-square array has about twice as many rows as columns. For each even column count from 2 to 16 the layout step takes the fewest rows at which every large group reaches 0.05 pitch, and keeps the count whose array, dummy ring included, fits the smallest square.
+
+| Active columns | Rows | Side of the square, ring included | Positions with the ring |
+|---|---|---|---|
+| 2 or 4 | none up to 42 and 25 rows | | |
+| 6 | 15 | 63.75 um (chosen) | 136 |
+| 8 | 10 | 74.8 um | 120 |
+| 10 | 8 | 89.8 um | 120 |
+| 12 to 16 | 7 to 5 | 104.7 to 134.6 um | 126 to 128 |
+
+The SKY130 array has 6 x 15 active positions, with 68 units, 22 dummies among them and 46 in the ring, 59.84 x 63.75 um with the ring and 62.44 x 66.35 um with the guard ring. The whole cell, with both rows of group devices, their channels and rail bands, is 130.1 x 132.0 um, and `signoff` reports `mirror_array.area_um2` = 17173.
+
+### Routing
+
+Routing follows fixed layer directions: met1 inside the cells, met2 vertical, met3 horizontal and met4 vertical. Each active column carries met2 tracks over its units: the mirror gate over the units' gate contacts, and for each group in the column a cascode-gate track, reached from each unit's cascode gate by a short met3 strap, and an output track, which lands on the unit's output bus, and the input units' drain track. G1's cascode-gate and output tracks rise to met3 lines in a channel above the array, and G2's fall to a channel below it; a1 and d1 fall to the channel below and a2 and d2 rise to the one above. The group devices reach these lines with met4 stubs and their rail band with met2 stubs, and met2 lines on the left join the rails of the two bands.
+
+a1 and a2 run as a matched pair: each is one track in each of its mirror's three columns and one line of the same length in its channel, and the two are point reflections of each other, apart from the track's place in its column. Their extracted wiring is 99.7 and 100.9 fF as summed capacitors. Each G1 output line and its G2 twin are drawn to the same length, as are OUTP and OUTN.
+
+### Structure check
+
+`python -m paltrim.layout.check --kit sky130 GDS` extracts the GDS with KLayout's Python module, using the kit file's layers, and reads the group table from `build/KIT/sizing.json` (`--sizing FILE` for another). It reports:
+
+- the guard ring: a closed ring of tap that encloses every unit and dummy, with li1 and met1 closed over it, licon and mcon along every side with no run longer than 2 um without one, and the ring on VSS;
+- for each ring position of the grid of unit positions, a dummy of the unit's size (M7a and M7b of the unit's W and L) with gate, source and drain on VSS;
+- for each group of each mirror, named by the code bit of the switch on its cascode-gate line, and for the input units, its unit count against the group table and its centroid's distance from the centre of the grid, each axis in its own pitch. Groups of four or more must lie within a quarter pitch, the one- and two-unit groups and the input units within one pitch, and each G1 and G2 pair's joint centroid within a quarter pitch.
+
+It prints every figure, exits 1 naming each part that fails, and exits 2 for a missing or garbled GDS, a GDS without the top cell `mirror_array`, a missing or garbled sizing file or an unknown kit. On the array built at commit 8e829c9 it passes with these figures:
+
+| Figure | Value |
+|---|---|
+| guard ring | closed in tap, li1 and met1, inner box 61.44 x 65.35 um, on VSS |
+| longest run without a licon, an mcon | 0.46 um, 0.37 um (left and right sides) |
+| dummies | 46 of 46 ring positions |
+| groups B2, B3 and B4 of both mirrors | 0 pitch from the centre |
+| groups B0 and B1 of both mirrors | 0.5 pitch |
+| input units | 0.833 pitch |
+| joint centroid of every G1 and G2 pair | 0 pitch |
+
+`tests/test_layout_check.py` builds arrays from the placements of `tests/cases/layout/` with the layout step's own generator and edits some of them in the test: two even column counts (6 and 8), which pass, and an odd count (7), which must fail naming the one-unit pair; a group moved by one row; a group at exactly a quarter pitch, which passes, and one at 0.258 pitch, which fails; two groups off by unequal amounts in both orders, reported worst first; a ring cut through, a ring without cuts, a ring with a run of 2.21 um without licon (fails) and one of 1.99 um without mcon (passes); one ring dummy missing and one with its gate cut off VSS; a truncated GDS, a GDS of another cell, a missing or garbled sizing and the kit `nokit`.
+
 ## Characterising the unit stage
 
 The bench `benches/sky130/unit_stage.sp` drives one unit stage from a cascoded diode made of another, with the unit current `iunit` into the diode and 0.9 V on CASC and OUT. It prints the mirror error at 0.9 V (`ratio_err_pct`), the output resistance from a 10 Hz small-signal point (`rout_mohm`, in MOhm) and the lowest output voltage that keeps the current within 1 % of its value at 0.9 V (`vout_min_v`). No row of the specification reads these figures, so `signoff run` does not run the bench. You run it on the extracted cell with
@@ -320,6 +383,63 @@ which call `signoff sim`. In the `.ci/run` of commit 912e9cc, `make characterise
 The bench holds CASC at 0.9 V, below the 1.09 V that the sizer's cascode bias gives at tt. At 2 uA that leaves M7a near the edge of saturation, so the figures at 2 uA do not describe the unit inside the OTA, where the sizer's bias holds its drain at 0.29 V. The test `tests/test_unit_bench.py` runs the same deck through the runner on the schematic at tt and measures it a second way. The output resistance from the small-signal point agreed with a DC difference over 0.85 V to 0.95 V within 0.1 %, and the current 20 mV below `vout_min_v` lies under 99 % of its mid value while 20 mV above it lies over.
 
 `make mismatch` at commit a5dae91 gave a standard deviation of the mirror error between the two unit stages of 5.44 % at 1 uA and 2.52 % at 2 uA, so one unit spreads by about 3.85 % and 1.78 %. The unit has the same size at commit 912e9cc, and the sizer's own run of 100 instances of one device at its unit current of 1.64 uA gave 2.99 %. The two mirrors average each other's errors in gm, so the 15 to 16 step spreads by the square root of 15.5 times one unit's sigma, and 3.7 sigma within 0.5 LSB allows 3.43 % for one unit. This takes the spread of the current at a fixed gate voltage, which at the unit's gm/ID of about 10 is larger than the spread of the small-signal gain that sets the DNL. The 95 % interval of the sizer's run reaches 3.47 %, just past the 3.43 %; the sizer holds the run's value, not its interval, to the limit. The bench's 1.78 % at 2 uA lies below the sizer's figure, which fits M7a working near the edge of saturation there, where the current depends less on the threshold. That reading was not checked further.
+
+## Characterising the mirror array
+
+The cell `mirror_array` holds both programmable mirrors with their input units, groups, second cascodes and code inverters. The bench `benches/sky130/mirror_array.sp` drives it with an ideal gate drive. Each mirror input (d1, d2) takes N times the unit current at the nominal Vctrl point, and a voltage-controlled source with a gain of 10^6 drives the gate (a1, a2) to hold the input units' drains at the sized drain voltage. That source draws no current, so the input units carry exactly the reference. vcasc and vcasc_top come from ideal sources at the sizer's values, and OUTP and OUTN are held at VCM by sources whose currents are the outputs. `python -m paltrim netlist` writes these values into `build/sky130/bench.params`:
+
+| Parameter | Value from `sizing.json` |
+|---|---|
+| `array_vcasc`, `array_vcasc_top` | `vcasc`, `vcasc_top` |
+| `array_drain` | `unit_drain`, the input units' drain voltage |
+| `array_gate` | `unit.vgs`, the start of a1 and a2 |
+| `array_iunit` | `predicted.unit_current.nominal` |
+| `array_inputs` | `input_units`, N |
+
+A DC sweep of a code source from 1 to 31, decoded into B0 to B4 (high is VDD), visits every code. Under HSPICE compatibility each point is solved from scratch, and without the start on a1 and a2 every point of the extracted array took dynamic gmin stepping. The points are solved to reltol 1e-6, because at 1e-5 the DNL at ss_hot moved by 7 % with the start point. For each mirror the bench prints, with `outp` for G1 and `outn` for G2:
+
+| Figure | Meaning |
+|---|---|
+| `outp_ua_c1` to `outp_ua_c31` | the output current at each code, in uA |
+| `outp_ratio_c1` to `outp_ratio_c31` | the current of each code over that of code 1 |
+| `outp_ratio_31_1` | code 31 over code 1 |
+| `outp_dnl_lsb` | the largest \|I(k+1) − I(k) − LSB\| over the codes, in LSB = (I31 − I1)/30, as the gm bench takes it |
+
+The bench stops with an error when the bits do not spell the code or an input drain is more than 0.1 mV off its voltage. No row reads these figures, so `signoff run` does not run it. `make characterise` runs it after the unit stage at every corner, on the extracted cell and on the schematic, each into its own folder (`build/signoff/array_extracted` and `build/signoff/array_schematic`), and then prints both side by side with `python -m paltrim.characterise`. The table gives every code's current and ratio at each corner, and for each mirror the ratio 31/1, the DNL and the shift (the largest difference of an extracted current from the schematic one) at each corner, with the worst corner of each. A missing, short or garbled run log, a run without a code, a printed ratio or DNL that does not follow from the printed currents, and a folder whose runs simulated the other netlist stop it with exit status 2.
+
+`taskset -c 4,5 make characterise`, in a clone at commit e00bc95 with the uncommitted array work (the netlist and layout of the cell as committed in 750dad5), took 24 s for the extracted runs and 6 s for the schematic ones. The currents of the two mirrors agreed to the digits printed, and no point took gmin stepping. The reference at tt was 3 x 1.6474 uA.
+
+| Figure, both mirrors | Extracted | Schematic |
+|---|---|---|
+| code 1 at tt | 1.64873 uA | 1.64730 uA |
+| code 31 at tt | 51.1106 uA | 51.0664 uA |
+| ratio 31/1, least | 30.99992 (tt_cold) | 30.99986 (tt_cold) |
+| ratio 31/1, greatest | 31.02736 (ff_hot) | 31.02777 (ff_hot) |
+| DNL, worst | 3.35e-3 LSB (ff_hot) | 3.37e-3 LSB (ff_hot) |
+| DNL at the other corners | 8.9e-6 to 5.8e-4 LSB | 7.0e-6 to 5.8e-4 LSB |
+| shift of the extracted currents, least to worst | 0.070 % (tt_cold) to 0.235 % (ss_cold) | |
+
+The extracted currents lie above the schematic ones at the tt and ff corners and below them at the ss corners. At ff_hot each larger group reads slightly more than its share (code 16 is 16.016 times code 1), and the DNL there is largest at the step from code 15 to 16.
+
+`tests/test_array_bench.py` runs the deck at tt on the schematic with the reference of G2 lowered to 0.8 times that of G1, so that a bench that reads one mirror for the other fails. It compares codes 1 and 31 of both mirrors with a second calculation through the runner: a DC sweep of both gates with the bits set by its own sources and each input drain held at the sized voltage, read where the input units carry their reference. The two agreed within 1e-6 (G1 at code 31, 51.066398 uA from the bench and 51.066393 uA from the sweep), against the 1e-4 that the test allows, and each lies within 1 % of the code times the unit current. `tests/test_characterise.py` holds the table printer to the written runs in `tests/cases/characterise/`.
+
+### The mirror nodes with the array's wiring
+
+The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring on them is carried back into the OTA's schematic before any more of the OTA is drawn. `python -m paltrim.wiring --kit sky130` reads the flat extracted array that `signoff extract signoff/ota_sky130.toml mirror_array` writes (`build/extracted/mirror_array.spice`) and measures the capacitance of a1 and of a2 at tt and code 31, each with a 1 V AC drive at 1 MHz, the units at the sizer's bias and the other node held, once on the extracted netlist and once on the schematic. The difference is the wiring, the extraction less the schematic's devices. It writes a variant of the OTA schematic, `build/variants/array_wiring/sky130/ota.spice`, with each mirror node loaded to VSS by its wiring and an allowance of 40 fF for the routes still to come between the buffers and the array: 100 um of met3 on each node at the 0.4 fF/um that the array's own mirror-node wiring shows. `make characterise` then runs the ac bench at every corner on that variant (`signoff sim signoff/ota_sky130.toml ac -D build=build/variants/array_wiring`), and `signoff sim` fails if the gm bandwidth or any other binding row is missed there.
+
+| Mirror node, at tt and code 31 | a1 | a2 |
+|---|---|---|
+| extracted array | 636.1 fF | 637.6 fF |
+| schematic | 511.1 fF | 511.1 fF |
+| wiring, the difference | 125.0 fF | 126.6 fF |
+| wiring, summed from the extracted capacitors | 99.7 fF | 100.9 fF |
+| carried into the variant, with the allowance | 165.0 fF | 166.6 fF |
+
+The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` at commit 8e829c9 the ac bench on the variant gave a gm bandwidth of 21.56 MHz at worst (ss_hot), 23.75 MHz at tt and 26.49 MHz at best (ff_cold), against 29.1 MHz on the plain schematic in the last sign-off, and every other binding row of the ac bench met as on the plain schematic. The row is left 7.8 % of margin for the rest of the OTA's layout.
+
+The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica unit (15.0 fF, one unit gate of the schematic). The sizer counts 31 + N unit gates from its tables, 475.3 fF, which gives 543.3 fF in that convention, against 704.2 fF extracted, 29.6 % more. The schematic's own devices read 7.5 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replica, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
+
+`tests/test_wiring.py` holds the tool to written netlists in `tests/cases/wiring/` (a good one, a garbled value, a node without a capacitor, a truncated file and a missing one), holds the schematic's node to 31 + N unit gates measured alone (within 15 %; 511.1 fF against 34 x 14.15 fF), Cc to its area at 2 fF/um2 (53.0 against 50.0 fF), and the simulated wiring to the summed capacitors (between 1.0 and 1.4 times).
 
 ## The design file
 
@@ -351,7 +471,7 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 
 ## Sign-off and open items
 
-`signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` include the locked specifications `signoff/ota_sky130.limits.toml` and `signoff/ota_sg13g2.limits.toml`, list the cells with their GDS and schematic, the gm, lin, ac and noise benches, and the planted faults. Until the OTA has a layout, `signoff` measures each row on its schematic as the item `ROW/schematic`, and the row itself stays open for the layout. The limits files are copies of the locked specification and are never edited here. To take in a new version of the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
+`signoff/ota_sky130.toml` and `signoff/ota_sg13g2.toml` include the locked specifications `signoff/ota_sky130.limits.toml` and `signoff/ota_sg13g2.limits.toml`, list the cells with their GDS and schematic, the gm, lin, ac and noise benches, and the planted faults. Until the OTA has a layout, `signoff` measures each row on its schematic as the item `ROW/schematic`, and the row itself stays open for the layout. `signoff`'s LVS extracts with Magic and compares with netgen on both kits; the SG13G2 kit's KLayout LVS deck is not run, and no SG13G2 cell is drawn yet. The limits files are copies of the locked specification and are never edited here. To take in a new version of the specification, run `rsync -rl --exclude pending ../shared/lock/ .` from the project's root.
 
 `signoff/pending` lists every open item on its own row, with its reason. Rows under `ota_sky130:` and `ota_sg13g2:` are items that `signoff` judges and that are not met yet. Rows under `paltrim:` are parts of the specification that `signoff` does not judge or that are not built yet, among them the stretch rows, the planted faults of the layout and the later releases. CI prints the list at the end of every run, and no release is cut while it holds a row.
 
@@ -359,7 +479,9 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 
 | Fault | Patch | Build | Must fail |
 |---|---|---|---|
-| `msb_group_halved_ratio`, `msb_group_halved_dnl` | `tests/faults/msb_group_halved.patch` gives the 16-stage group 8 stages in the group table | size and netlist of the kit | `spec:gm_ratio` and `spec:gm_dnl` |
+| `msb_group_halved_ratio`, `msb_group_halved_dnl` | `tests/faults/msb_group_halved.patch` gives the 16-stage group 8 stages in the group table | size and netlist of the kit, and on SKY130 the layout, whose mirror array then holds 8 units in that group | `spec:gm_ratio` and `spec:gm_dnl` |
+| `guard_ring_missing` (SKY130) | `tests/faults/guard_ring_missing.patch` leaves the mirror array's guard ring out of the layout generator | the layout step | the command `build/venv/bin/python -m paltrim.layout.check --kit sky130 build/sky130/gds/mirror_array.gds`, which must print `no closed ring of tap diffusion` |
+| `dummies_missing` (SKY130) | `tests/faults/dummies_missing.patch` leaves every ring position of the mirror array empty | the layout step | the same command, which must name the dummy ring's positions (`dummy ring: row`) |
 | `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none on SKY130, size and netlist on SG13G2 | on SKY130 the command `build/venv/bin/python -m paltrim size --kit sky130`, which stops at the budget term `quad strong inversion`; on SG13G2 `spec:pred_c16` |
 | `sizer_k_inverted_fixed_quad` | the same patch | none | the command `build/venv/bin/python -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
 
@@ -367,7 +489,7 @@ Under the inverted K function the sizer draws the inverse W/L at the same tail, 
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest takes about five minutes (305 s at commit c8b17cf), over the plan's four, most of it in the SG13G2 sweeps of `tests/test_bench_starts.py` against `.ac` points at every state; the pending list holds it.
+`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest takes about three and a half minutes, inside the plan's four: 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the change, against 236 s without it on the same clone (305 s at commit c8b17cf). `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
 
 The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
@@ -375,6 +497,6 @@ The tables of a kit depend only on the table, mismatch, runner and lookup module
 
 | Document | Contents |
 |---|---|
-| `doc/design_review.rst` | the review record: each finding of the design reviews (D1 to D13, R1 to R11) with the test or run that covers it |
+| `doc/design_review.rst` | the review record: each finding of the design reviews (D1 to D13, R1 to R17) with the test or run that covers it |
 | `doc/trim.md` | the trim study and the rules that the filter sections must follow |
 | `doc/tuning_mismatch.md` | the report of `make tuning-mismatch`, generated by `python -m paltrim.tuning`: the tuning ratio and the offset of Vb over 300 mismatch samples on each kit |
