@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass, field
 
+import gdstk
+
 from ..errors import RuleError
 from .geometry import Box, Painter, terminal_boxes, terminals
 from .placement import DUMMY, INPUT, choose
@@ -474,12 +476,10 @@ def mirror_array(kit, sizing, placement=None, name=NAME):
         for level, net in enumerate(order):
             lines[net] = Net(net, start + sign * (level + 0.5) * LINE_PITCH)
         row_y = start + sign * (len(order) * LINE_PITCH + 0.5)
-        painter.cell.add(__import__("gdstk").Reference(row_painter.cell, (kit.snap(row_x), kit.snap(row_y)),
-                                                          x_reflection=sign < 0))
+        painter.cell.add(gdstk.Reference(row_painter.cell, (kit.snap(row_x), kit.snap(row_y)), x_reflection=sign < 0))
         band = row_y + sign * (info.top + 0.8)
         for level, net in enumerate(_rail_order(side, groups)):
-            key = net if net in side_names or net == "tg" else net
-            rails[(side, key)] = Net(net, band + sign * (level + 0.5) * LINE_PITCH)
+            rails[(side, net)] = Net(net, band + sign * (level + 0.5) * LINE_PITCH)
         ends[side] = band + sign * (len(_rail_order(side, groups)) * LINE_PITCH)
 
         # Stubs up to the rails on met2, down to the channel on met4
