@@ -83,7 +83,7 @@ Findings
      - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (29.1 MHz on SKY130 and 27.1 MHz on SG13G2 at worst, ``.ci/run`` of commit 912e9cc).
    * - R10
      - A 20 % tolerance on the a1 load was looser than the bandwidth margin
-     - Covered for the mirror array, open for the routes still to come. ``python -m paltrim.wiring`` measures a1 and a2 on the extracted array and on its schematic and loads the OTA schematic's mirror nodes with the difference, 125.0 and 126.6 fF, plus an allowance of 40 fF for the routes between the buffers and the array; ``make characterise`` runs the ac bench on that variant at every corner under ``signoff sim``, which fails on a missed row. At commit 8e829c9 the gm bandwidth was 21.56 MHz at worst (ss_hot). The extracted a1 load in the sizer's convention with Cc and the replica unit is 704.2 fF against the sizer's 543.3 fF, 29.6 % more, as a diagnostic of the load model; the model was not changed. ``tests/test_wiring.py`` holds the simulated wiring to the summed extracted capacitors and the schematic's node to its unit gates measured alone. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
+     - Covered for the mirror array, open for the routes still to come. ``python -m paltrim.wiring`` measures a1 and a2 on the extracted array and on its schematic and loads the OTA schematic's mirror nodes with the difference, 125.0 and 126.6 fF, plus an allowance of 60 fF for the routes between the buffers and the array (100 um at the 0.6 fF/um of the array's own a1); ``make characterise`` runs the ac bench on that variant at every corner under ``signoff sim``, which fails on a missed row. The gm bandwidth was 20.84 MHz at worst (ss_hot), 4.2 % over the row, so the routes still to come have little room. The extracted a1 load in the sizer's convention with Cc and the replica unit is 704.2 fF against the sizer's 543.3 fF, 29.6 % more, as a diagnostic of the load model; the model was not changed. ``tests/test_wiring.py`` holds the simulated wiring to the summed extracted capacitors and the schematic's node to its unit gates measured alone. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
    * - R12
      - An odd column count can never pass the joint-centroid rule
      - Covered. ``paltrim/layout/placement.py`` refuses an odd count with a message, and the layout step chooses among even counts only (6 x 15 on SKY130). In ``tests/test_layout_check.py`` an array of 7 columns, built from a placement that the test writes, fails naming the pair G1 and G2 B0, whose joint centroid is 0.5 pitch off.

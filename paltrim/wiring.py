@@ -17,9 +17,9 @@ from .sizer import load_sizing
 
 NODES = ("a1", "a2")
 
-# Routes still to come between the buffers and the array's a1 and a2 ports: 100 um of met3 each, at
-# the 0.4 fF/um that the array's own mirror-node wiring shows (about 100 fF over 250 um of tracks and lines)
-ALLOWANCE_F = 40e-15
+# Routes still to come between the buffers and the array's a1 and a2 ports: 100 um each, at the 0.6 fF/um
+# that the array's own a1 shows (125 fF simulated over its three 60 um tracks and 30 um line)
+ALLOWANCE_F = 60e-15
 
 VALUE = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 

@@ -170,6 +170,9 @@ def _column_tracks(placement, geometry, origin_x, origin_y, slots):
         if not members:
             continue
         mirror = members[0][1][0]
+        if any(label[0] != mirror for _, label in members):
+            raise RuleError(f"column {column} of the mirror array holds units of both mirrors, which one gate track "
+                            f"would join")
         side = mirror[1]
         upward = mirror == "G1"
 

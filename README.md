@@ -425,7 +425,7 @@ The extracted currents lie above the schematic ones at the tt and ff corners and
 
 ### The mirror nodes with the array's wiring
 
-The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring on them is carried back into the OTA's schematic before any more of the OTA is drawn. `python -m paltrim.wiring --kit sky130` reads the flat extracted array that `signoff extract signoff/ota_sky130.toml mirror_array` writes (`build/extracted/mirror_array.spice`) and measures the capacitance of a1 and of a2 at tt and code 31, each with a 1 V AC drive at 1 MHz, the units at the sizer's bias and the other node held, once on the extracted netlist and once on the schematic. The difference is the wiring, the extraction less the schematic's devices. It writes a variant of the OTA schematic, `build/variants/array_wiring/sky130/ota.spice`, with each mirror node loaded to VSS by its wiring and an allowance of 40 fF for the routes still to come between the buffers and the array: 100 um of met3 on each node at the 0.4 fF/um that the array's own mirror-node wiring shows. `make characterise` then runs the ac bench at every corner on that variant (`signoff sim signoff/ota_sky130.toml ac -D build=build/variants/array_wiring`), and `signoff sim` fails if the gm bandwidth or any other binding row is missed there.
+The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring on them is carried back into the OTA's schematic before any more of the OTA is drawn. `python -m paltrim.wiring --kit sky130` reads the flat extracted array that `signoff extract signoff/ota_sky130.toml mirror_array` writes (`build/extracted/mirror_array.spice`) and measures the capacitance of a1 and of a2 at tt and code 31, each with a 1 V AC drive at 1 MHz, the units at the sizer's bias and the other node held, once on the extracted netlist and once on the schematic. The difference is the wiring, the extraction less the schematic's devices. It writes a variant of the OTA schematic, `build/variants/array_wiring/sky130/ota.spice`, with each mirror node loaded to VSS by its wiring and an allowance of 60 fF for the routes still to come between the buffers and the array: 100 um on each node at the 0.6 fF/um that the array's own a1 shows (125 fF over its three tracks of 60 um and its 30 um line). `make characterise` then runs the ac bench at every corner on that variant (`signoff sim signoff/ota_sky130.toml ac -D build=build/variants/array_wiring`), and `signoff sim` fails if the gm bandwidth or any other binding row is missed there.
 
 | Mirror node, at tt and code 31 | a1 | a2 |
 |---|---|---|
@@ -433,9 +433,9 @@ The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring 
 | schematic | 511.1 fF | 511.1 fF |
 | wiring, the difference | 125.0 fF | 126.6 fF |
 | wiring, summed from the extracted capacitors | 99.7 fF | 100.9 fF |
-| carried into the variant, with the allowance | 165.0 fF | 166.6 fF |
+| carried into the variant, with the allowance | 185.0 fF | 186.6 fF |
 
-The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` at commit 8e829c9 the ac bench on the variant gave a gm bandwidth of 21.56 MHz at worst (ss_hot), 23.75 MHz at tt and 26.49 MHz at best (ff_cold), against 29.1 MHz on the plain schematic in the last sign-off, and every other binding row of the ac bench met as on the plain schematic. The row is left 7.8 % of margin for the rest of the OTA's layout.
+The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` with the 60 fF allowance (commit after 33e4917) the ac bench on the variant gave a gm bandwidth of 20.84 MHz at worst (ss_hot), 22.85 MHz at tt and 25.67 MHz at best (ff_cold), against 29.1 MHz on the plain schematic in the last sign-off, and every other binding row of the ac bench met as on the plain schematic. The row keeps 4.2 % of margin for the rest of the OTA's layout. With the 40 fF allowance of commit 33e4917, taken from a density of 0.4 fF/um that had not been measured, it gave 21.56 MHz.
 
 The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica unit (15.0 fF, one unit gate of the schematic). The sizer counts 31 + N unit gates from its tables, 475.3 fF, which gives 543.3 fF in that convention, against 704.2 fF extracted, 29.6 % more. The schematic's own devices read 7.5 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replica, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
 
