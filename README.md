@@ -435,7 +435,7 @@ The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring 
 | wiring, summed from the extracted capacitors | 99.7 fF | 100.9 fF |
 | carried into the variant, with the allowance | 185.0 fF | 186.6 fF |
 
-The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` with the 60 fF allowance (commit after 33e4917) the ac bench on the variant gave a gm bandwidth of 20.84 MHz at worst (ss_hot), 22.85 MHz at tt and 25.67 MHz at best (ff_cold), against 29.1 MHz on the plain schematic in the last sign-off, and every other binding row of the ac bench met as on the plain schematic. The row keeps 4.2 % of margin for the rest of the OTA's layout. With the 40 fF allowance of commit 33e4917, taken from a density of 0.4 fF/um that had not been measured, it gave 21.56 MHz.
+The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` with the 60 fF allowance (commit 001dc80) the ac bench on the variant gave a gm bandwidth of 20.84 MHz at worst (ss_hot), 22.85 MHz at tt and 25.67 MHz at best (ff_cold), against 29.1 MHz on the plain schematic in the last sign-off, and every other binding row of the ac bench met as on the plain schematic. The row keeps 4.2 % of margin for the rest of the OTA's layout. With the 40 fF allowance of commit 33e4917, taken from a density of 0.4 fF/um that had not been measured, it gave 21.56 MHz.
 
 The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica unit (15.0 fF, one unit gate of the schematic). The sizer counts 31 + N unit gates from its tables, 475.3 fF, which gives 543.3 fF in that convention, against 704.2 fF extracted, 29.6 % more. The schematic's own devices read 7.5 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replica, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
 
