@@ -22,8 +22,17 @@ CHOICE = {
 }
 SECTIONS = {"target": TARGET, "choice": CHOICE}
 
+# Choices that a design file may leave out, with the value that the sizer then takes. A choice left
+# out stays out of the span record's fingerprint.
+OPTIONAL_CHOICE = {"replica_units": (int, 1)}
+
 # A zero length stacks no second cascode, and a zero floor draws no floor sinks
 MAY_BE_ZERO = {"top_cascode_length", "floor_ratio"}
+
+
+def optional_choice(choice, key):
+    """The value of an optional choice, or its default where the design file leaves it out."""
+    return choice.get(key, OPTIONAL_CHOICE[key][1])
 
 
 def _hand_value(table, key, kind, where):
@@ -76,11 +85,14 @@ def load_design(path):
         table = data.get(section)
         if not isinstance(table, dict):
             raise DesignError(f"{path}: missing table [{section}]")
-        known = {**keys, **GM_FORMS} if section == "target" else keys
+        known = {**keys, **GM_FORMS} if section == "target" else {**keys, **OPTIONAL_CHOICE}
         unknown = set(table) - set(known)
         if unknown:
             raise DesignError(f"{path}: unknown {section} entries {sorted(unknown)}")
         design[section] = {key: _hand_value(table, key, kind, f"{path} [{section}]") for key, kind in keys.items()}
+        if section == "choice":
+            design[section].update({key: _hand_value(table, key, kind, f"{path} [choice]")
+                                    for key, (kind, _) in OPTIONAL_CHOICE.items() if key in table})
         if section == "target":
             forms = [key for key in GM_FORMS if key in table]
             if len(forms) != 1:

@@ -47,7 +47,8 @@ def mirror_array_netlist(kit, sizing, source):
 def ota_netlist(kit, sizing, source):
     """The whole OTA as subcircuit ota, with its unit stage and inverter."""
     return render("ota.spice.j2", kit=kit, source=Path(source).as_posix(), devices=sizing["devices"],
-                  input_units=sizing["input_units"], compensation=sizing["compensation"], groups=sizing["groups"])
+                  input_units=sizing["input_units"], compensation=sizing["compensation"], groups=sizing["groups"],
+                  replica_units=sizing.get("replica_units", 1))
 
 
 class _Counted(dict):
@@ -67,7 +68,7 @@ def gate_area(kit, sizing):
     with the unit stage and the inverter counted once for each instance of their subcircuit."""
     devices = _Counted(sizing["devices"])
     text = render("ota.spice.j2", kit=kit, source="", devices=devices, input_units=sizing["input_units"],
-                  compensation=sizing["compensation"], groups=sizing["groups"])
+                  compensation=sizing["compensation"], groups=sizing["groups"], replica_units=sizing.get("replica_units", 1))
     instances = {cell: sum(1 for line in text.splitlines() if line.startswith("X") and line.split()[-1] == cell)
                  for cell in ("unit_stage", "inverter")}
     drawn = dict(devices.drawn)

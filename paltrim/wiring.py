@@ -137,10 +137,10 @@ def main(argv=None):
         variant = Path(options.variant) / kit.name
         write_file(variant / "ota.spice", lambda path: path.write_text(text))
 
-        # The sizer's mirror-node load against the extraction, both with Cc and the replica unit
+        # The sizer's mirror-node load against the extraction, both with Cc and the replica units
         units = 31 + sizing["input_units"]
         cc = mim_capacitance(kit, sizing["compensation"], "wiring_cc", options.build)
-        replica = schematic["a1"] / units
+        replica = sizing.get("replica_units", 1) * schematic["a1"] / units
         model = sizing["unit"]["a1_load_pf"] * 1e-12
         record = {"extracted_netlist": str(options.extracted), "allowance_ff": ALLOWANCE_F * 1e15,
                   "cc_ff": cc * 1e15, "replica_ff": replica * 1e15, "sizer_load_ff": model * 1e15,
@@ -155,7 +155,7 @@ def main(argv=None):
                   f"{summed[node] * 1e15:9.1f}{(wiring[node] + ALLOWANCE_F) * 1e15:9.1f}")
         with_both = (extracted["a1"] + cc + replica) * 1e15
         sizer_both = (model + cc + replica) * 1e15
-        print(f"a1 load with Cc ({cc * 1e15:.1f} fF) and the replica unit ({replica * 1e15:.1f} fF): "
+        print(f"a1 load with Cc ({cc * 1e15:.1f} fF) and the replica units ({replica * 1e15:.1f} fF): "
               f"{with_both:.1f} fF extracted against {sizer_both:.1f} fF in the sizer's model, "
               f"{100 * (with_both / sizer_both - 1):+.1f} %")
         write_file(variant / "wiring.json", lambda path: path.write_text(json.dumps(record, indent=1) + "\n"))

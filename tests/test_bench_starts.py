@@ -38,14 +38,16 @@ def codes(pytestconfig):
 
 
 # Every point of both benches should start from the sizer's point without a fallback. Since the
-# low Vctrl point moved to 0.38 V for the Vb offset, some points take dynamic gmin stepping from
-# that start (1 in the gm sweep and 14 in the ac bench at commit 912e9cc): a listed miss, while the
-# figures still agree with .ac points below.
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: since the low Vctrl point moved to 0.38 V, points of both SG13G2 sweeps take "
-                          "dynamic gmin stepping from the sizer's start point (nominal Vctrl)")
+# low Vctrl point moved to 0.38 V for the Vb offset, some points of the ac bench take dynamic gmin
+# stepping from that start: a listed miss, while the figures still agree with .ac points below.
+# The gm sweep had one such point at commit 912e9cc and none since the buffers took their own bias.
+MISSED_START = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                 reason="listed miss: since the low Vctrl point moved to 0.38 V, points of the SG13G2 ac "
+                                        "sweep take dynamic gmin stepping from the sizer's start point (nominal Vctrl)")
+
+
 @pytest.mark.parametrize("bench, heading", [pytest.param("gm", "gm_code", marks=GM),
-                                            pytest.param("ac", "gain_code", marks=AC)])
+                                            pytest.param("ac", "gain_code", marks=[AC, MISSED_START])])
 def test_sg13g2_benches_start_without_fallback(request, bench, heading):
     check_start_taken(request.getfixturevalue(f"{bench}_log"), heading)
 

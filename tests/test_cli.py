@@ -9,10 +9,11 @@ import sys
 
 import pytest
 
-from paltrim.design import CHOICE, GM_FORMS, TARGET, load_design
+from paltrim.design import CHOICE, GM_FORMS, OPTIONAL_CHOICE, TARGET, load_design, optional_choice
 from paltrim.errors import DesignError, RuleError
 from paltrim.kit import load_kit
 from paltrim.layout.unit_stage import unit_stage
+from paltrim.sizer.target import fingerprint
 
 from conftest import BUILD, CASES, KITS, ROOT
 
@@ -186,7 +187,30 @@ def test_every_hand_value_has_a_reason(kit):
     print(f"{kit}: {len(design['target'])} targets, {len(design['choice'])} choices")
     assert design["kit"] == kit
     assert set(design["target"]) - set(TARGET) in [{form} for form in GM_FORMS]
-    assert set(design["choice"]) == set(CHOICE)
+    assert set(CHOICE) <= set(design["choice"]) <= set(CHOICE) | set(OPTIONAL_CHOICE)
+
+
+def test_optional_choice_left_out(tmp_path):
+    # the SG13G2 file leaves the replica count out: the sizer takes one, and the fingerprint has no entry for it
+    design = load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")
+    assert "replica_units" not in design["choice"]
+    assert optional_choice(design["choice"], "replica_units") == 1
+    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
+    written = tmp_path / "ota.toml"
+    written.write_text(text + '\n[choice.replica_units]\nvalue = 1\nreason = "one on each mirror node"\n')
+    given = load_design(written)
+    print(f"fingerprints {fingerprint('ihp-sg13g2', design['choice'])} and {fingerprint('ihp-sg13g2', given['choice'])}")
+    assert optional_choice(given["choice"], "replica_units") == 1
+    assert fingerprint("ihp-sg13g2", design["choice"]) != fingerprint("ihp-sg13g2", given["choice"])
+
+
+@pytest.mark.parametrize("value", ["0", "1.5", '"two"'])
+def test_optional_choice_checked(tmp_path, value):
+    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
+    written = tmp_path / "ota.toml"
+    written.write_text(text + f'\n[choice.replica_units]\nvalue = {value}\nreason = "replicas"\n')
+    with pytest.raises(DesignError, match="'replica_units' must be"):
+        load_design(written)
 
 
 def test_odd_fingers_refused(built_sizing):

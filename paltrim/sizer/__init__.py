@@ -2,6 +2,7 @@
 
 import math
 
+from ..design import optional_choice
 from ..lookup import RangeError
 from .bias import Bias
 from .budget import SWING
@@ -183,7 +184,7 @@ def _size_layout(kit, design, tables, mismatch, target_gm, excluded, units, part
         "stack": mirror.stack, "vcasc_top": mirror.vcasc_top,
         "currents": {"tail": bias.tail, "follower": bias.follower, "steering": bias.steering,
                      "buffer": bias.buffer, "cmfb": bias.cmfb, "unit": mirror.current},
-        "input_units": sizer.input_units,
+        "input_units": sizer.input_units, "replica_units": optional_choice(choice, "replica_units"),
         "groups": [{"bit": bit, "stages": stages} for bit, stages in enumerate(GROUPS)],
         "devices": devices,
         "well_ties": {"quad": "tail", "pmos": "VDD", "nmos": "VSS"},

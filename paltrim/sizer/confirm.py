@@ -9,7 +9,7 @@ from .common import NOMINAL_CORNER
 
 # Nets of the OTA that barely move with the code, recorded at the confirmation point as the
 # start of every bench's operating points
-START_NETS = ("vbn", "vbv", "vcasc", "cascode_foot", "vcasc_top", "top_foot", "vcascp", "pbias", "tail", "steer",
+START_NETS = ("vbn", "vbv", "vcasc", "cascode_foot", "vcasc_buffer", "buffer_foot", "vcasc_top", "top_foot", "vcascp", "pbias", "tail", "steer",
               "steer_a", "g1", "g2", "g3", "g4", "d1", "d2", "a1", "a2", "cmfb", "sense", "ct1", "ct2")
 
 

@@ -2,6 +2,7 @@
 
 import math
 
+from ..design import optional_choice
 from .common import CODES, NOMINAL_CORNER, POINTS
 
 BOLTZMANN = 1.380649e-23
@@ -31,7 +32,8 @@ def predict(circuit, bias, quad, mirror, vctrl, choice):
     high = units["high"]
     tail = input_units * 2 * high - 2 * bias.buffer
     supply = (4 * bias.reference + tail + bias.steering + extra + 4 * bias.follower + 2 * extra
-              + 2 * bias.buffer + 2 * 31 * high + 2 * high + 2 * bias.cmfb)
+              + 2 * bias.buffer + 2 * 31 * high + 2 * optional_choice(choice, "replica_units") * high
+              + 2 * bias.cmfb)
     # Each output carries gm times Vid, so the differential output is twice gm over one output's conductance
     gain = {name: 20 * math.log10(2 * gm[name]["1"] / output_conductance(circuit, mirror, choice, units[name]))
             for name in POINTS}

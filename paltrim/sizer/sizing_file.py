@@ -114,6 +114,7 @@ def check(sizing, supply):
     if None not in points and not points[0] < points[1] < points[2]:
         checker.problems.append(f"vctrl must rise from low to nominal to high, not {points}")
     checker.whole("input_units")
+    checker.whole("replica_units")
     checker.number("compensation", "w")
     checker.number("compensation", "l")
 

@@ -2,6 +2,7 @@
 
 import math
 
+from ..design import optional_choice
 from ..lookup import RangeError
 from .common import GROUPS, NOMINAL_CORNER, BudgetError, solve
 
@@ -23,8 +24,9 @@ class Sources:
         length = choice["source_length"]
         width = choice["source_reference_width"] * current / 1e-6 * length / choice["bias_length"]
         circuit.add("source_unit", "pmos", width, length)
-        diode = circuit.add("source_diode", "pmos", 2 * width, length)
-        vsg = circuit.diode_gate(diode, NOMINAL_CORNER, 2 * current)
+        replicas = 2 * optional_choice(choice, "replica_units")
+        diode = circuit.add("source_diode", "pmos", replicas * width, length)
+        vsg = circuit.diode_gate(diode, NOMINAL_CORNER, replicas * current)
         drop, share = choice["source_drain_voltage"], choice["trim_share"]
 
         # The trim devices keep the sources' W/L at a quarter of their length, so that the CMFB node carries little gate area

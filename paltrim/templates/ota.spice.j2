@@ -22,6 +22,12 @@
 {{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "pcascode_sink") }}
 {{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "pcascode_diode") }}
 
+* The buffer devices take their gate from a copy of the cascode bias. Switching a group on charges its cascode-gate
+* line from vcasc, and with the buffers on vcasc that sag drove both mirror nodes up and the outputs to VSS.
+{{- mos("MPCB", "vcasc_buffer", "IBIAS", "VDD", "VDD", "cascode_source") }}
+{{- mos("MNCB", "vcasc_buffer", "vcasc_buffer", "buffer_foot", "VSS", "cascode_diode") }}
+{{- mos("MNCB2", "buffer_foot", "vcasc_buffer", "VSS", "VSS", "cascode_foot") }}
+
 * tail of the quad, a fixed share of IBIAS
 {{- mos("MPT", "tail", "IBIAS", "VDD", "VDD", "tail") }}
 
@@ -69,7 +75,7 @@
 
 * mirror G{{ side }}: {{ input_units }} input units, the buffer loop that holds a{{ side }}, and Cc
 {%- include "mirror_inputs.j2" %}
-{{- mos("M5c" ~ side, "a" ~ side, "vcasc", "d" ~ side, "VSS", "buffer") }}
+{{- mos("M5c" ~ side, "a" ~ side, "vcasc_buffer", "d" ~ side, "VSS", "buffer") }}
 {{- mos("M5d" ~ side, "a" ~ side, "IBIAS", "VDD", "VDD", "buffer_source") }}
 XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w) }} l={{ kit.size(compensation.l) }}
 
@@ -77,9 +83,12 @@ XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w
 {%- endfor %}
 {%- include "mirror_inverters.j2" %}
 
-* PMOS bias from two replica units, one on each mirror node, so that it follows the unit current
-Xrep1 a1 vcasc pbias VSS unit_stage
-Xrep2 a2 vcasc pbias VSS unit_stage
+* PMOS bias from replica units on both mirror nodes, so that it follows the unit current
+{%- for replica in range(replica_units) %}
+{%- set suffix = "" if replica_units == 1 else "_" ~ replica %}
+Xrep1{{ suffix }} a1 vcasc pbias VSS unit_stage
+Xrep2{{ suffix }} a2 vcasc pbias VSS unit_stage
+{%- endfor %}
 {{- mos("MPR", "pbias", "pbias", "VDD", "VDD", "source_diode") }}
 {%- for side in ("1", "2") %}
 

@@ -1,0 +1,36 @@
+* OTA in its filter connection: output common mode after a power-up at code 16 (sky130)
+.include $ROOT/build/sky130/bench.params
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The OTA as a biquad's damping element, each output driving the opposite input through 1 kOhm,
+* with 1 pF from each output to ground, powered up over 100 us at code 16 and the nominal Vctrl point
+Vdd vdd 0 pwl(0 0 100u {vdd})
+Vcm vcm 0 {vcm}
+Vctrl vctrl 0 {vctrl_nom}
+Iref vdd nref {ibias}
+Xref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4
+Xsink ib nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4
+Xbuf0 0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+Xbuf1 0 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+Xbuf2 0 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+Xbuf3 0 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+Xbuf4 vdd 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
+Rp outp inn 1k
+Rn outn inp 1k
+Cp outp 0 1p
+Cn outn 0 1p
+
+.control
+set num_threads=1
+tran 100n 130u
+
+* Take the swing of the output common mode over the last 20 us. A die whose outputs came to rest
+* holds it within a few mV, and the oscillation of a starved quad tail swings from rail to rail.
+let cm = 0.5 * (v(outp) + v(outn))
+meas tran cm_low min cm from=110u to=130u
+meas tran cm_high max cm from=110u to=130u
+let cm_swing_mv = 1000 * (cm_high - cm_low)
+print cm_swing_mv
+.endc
+.end
