@@ -76,10 +76,11 @@ pytest: | $(STAMP)
 	$(TIMED) pytest $(TOOL) -m pytest -n $$(nproc) --dist loadgroup
 
 # The SG13G2 gm and ac benches at tt held to .ac points at all 31 codes and the three Vctrl points, from the
-# sizer's start point and from scratch, where pytest holds codes 1, 15, 16 and 31; it prints every comparison
-# and fails where one differs by more than the tests allow. Two workers, one for each bench; not part of CI.
-bench-starts: $(SG13G2_SPICE) | $(STAMP)
-	$(TIMED) "bench starts" $(TOOL) -m pytest tests/test_bench_starts.py --all-codes -n 2 --dist loadgroup -rA
+# sizer's start point and from scratch, and the SKY130 gm bench from scratch, where pytest holds codes 1, 15, 16
+# and 31; it prints every comparison and fails where one differs by more than the tests allow. Not part of CI.
+bench-starts: $(SG13G2_SPICE) $(SKY130_SPICE) | $(STAMP)
+	$(TIMED) "bench starts" $(TOOL) -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch \
+	  --all-codes -n 2 --dist loadgroup -rA
 
 # Both sign-offs side by side, each with its own log and wall time; either failing fails the target
 signoff: build

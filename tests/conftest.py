@@ -16,8 +16,9 @@ KITS = ("sky130", "ihp-sg13g2")
 
 def pytest_addoption(parser):
     parser.addoption("--all-codes", action="store_true",
-                     help="hold the SG13G2 gm and ac benches of tests/test_bench_starts.py to .ac points at all 31 "
-                          "codes, not only codes 1, 15, 16 and 31 (make bench-starts)")
+                     help="hold the SG13G2 gm and ac benches of tests/test_bench_starts.py and the SKY130 gm bench of "
+                          "tests/test_benches.py::test_gm_against_scratch to .ac points at all 31 codes, not only "
+                          "codes 1, 15, 16 and 31 (make bench-starts)")
 
 
 @pytest.fixture(scope="session")

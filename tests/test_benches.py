@@ -283,10 +283,16 @@ def test_lin_against_tight_sweep(lin_log, sky130, tmp_path):
     assert deviations[0] == pytest.approx(deviations[1], abs=1e-4)
 
 
+@pytest.fixture
+def codes(pytestconfig):
+    """Codes 1, 15, 16 and 31, or every code under --all-codes."""
+    return range(1, 32) if pytestconfig.getoption("all_codes") else (1, 15, 16, 31)
+
+
 # The gm bench, started from the sizer's point, against .ac points solved from scratch at
-# ngspice's defaults, as the bench read them before, at every code and Vctrl point
-def test_gm_against_scratch(gm_log, sky130, tmp_path):
-    check_against_ac_points(sky130, gm_log, tmp_path)
+# ngspice's defaults, as the bench read them before, at the held codes and every Vctrl point
+def test_gm_against_scratch(gm_log, sky130, tmp_path, codes):
+    check_against_ac_points(sky130, gm_log, tmp_path, codes=codes)
 
 
 # Every operating point of the gm bench at tt starts from the sizer's point and converges from it

@@ -22,8 +22,8 @@
 {{- mos("MNCP", "vcascp", "vbn", "VSS", "VSS", "pcascode_sink") }}
 {{- mos("MPCP", "vcascp", "vcascp", "VDD", "VDD", "pcascode_diode") }}
 
-* The buffer devices take their gate from a copy of the cascode bias. Switching a group on charges its cascode-gate
-* line from vcasc, and with the buffers on vcasc that sag drove both mirror nodes up and the outputs to VSS.
+* The buffer devices take their gate from a copy of the cascode bias, because switching a group on charges its
+* cascode-gate line from vcasc, and a sag on the buffers' gates drives both mirror nodes up and the outputs to VSS.
 {{- mos("MPCB", "vcasc_buffer", "IBIAS", "VDD", "VDD", "cascode_source") }}
 {{- mos("MNCB", "vcasc_buffer", "vcasc_buffer", "buffer_foot", "VSS", "cascode_diode") }}
 {{- mos("MNCB2", "buffer_foot", "vcasc_buffer", "VSS", "VSS", "cascode_foot") }}

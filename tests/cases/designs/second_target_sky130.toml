@@ -51,6 +51,10 @@ reason = "the VCTRL side adds up to 4 uA to the M1 and M2 shifters, which puts V
 value = 4.0
 reason = "the steered sinks and their diode take the follower sinks' width for each uA of the 4 uA steered current; at one reference width they left saturation at the far end of the linear range at ss_cold and the high Vctrl point, and gm fell 7 % there"
 
+[choice.replica_units]
+value = 2
+reason = "two replica units on each mirror node feed the PMOS diode twice the current of one, which halves the lag of the sources' bias behind the mirror nodes; with one, 2 of 40 mismatch samples at tt kept the output common mode oscillating after a power-up in the filter connection, and three settled them too but took 5 % of the gm bandwidth at ss_hot"
+
 [choice.buffer_ratio]
 value = 1.0
 reason = "the buffer device of each mirror input carries 1 uA at all codes"
@@ -100,8 +104,8 @@ value = 4.0
 reason = "the PMOS output sources take the bias length, because their output conductance counts as much as the units' in the DC gain; the trim devices still load the CMFB node with under 0.3 pF"
 
 [choice.trim_share]
-value = 0.1
-reason = "the CMFB trims a tenth of each source group, enough for the spread between the PMOS and NMOS copies, and its loop gain stays a tenth of the sources' own"
+value = 0.15
+reason = "the CMFB trims 0.15 of each source group. In the filter connection a tenth let a code step or a power-up leave the output common mode in a rail-to-rail oscillation at the cold corners, because the replica-biased main sources lag the mirror nodes when the inputs starve the quad's tail; 0.2 cut the CMFB phase margin to 41 deg at ss_cold"
 
 [choice.cascode_length]
 value = 2.0
