@@ -5,9 +5,12 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from paltrim import spice
+
+from conftest import BUILD, CASES, ROOT
 
 FILTER = ROOT / "benches" / "sky130" / "filter.sp"
 MISMATCH = ROOT / "benches" / "sky130" / "filter_mismatch.sp"
@@ -130,3 +133,24 @@ def test_missing_parameters_fail(sky130, tmp_path, deck):
     code, figures, log = run_deck(sky130, tmp_path, deck.read_text().splitlines(), params=False)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 or not any(name.endswith("_mv") for name in figures)
+
+
+def test_starved_tail_turns_the_sources_off(sky130, built_sizing, tmp_path):
+    # Inputs and outputs held together at 1.7 V starve the quad's tail at code 16. The units keep the buffers'
+    # share of their current, code/N of the buffer current on each output, while the PMOS sources follow the
+    # quad's share alone, so the OTA must pull its outputs down by most of the units' current.
+    sizing = built_sizing["sky130"]
+    units = 2 * 16 / sizing["input_units"] * sizing["currents"]["buffer"]
+    circuit = [f".include {BUILD / 'sky130' / 'ota.spice'}", f".include {BUILD / 'sky130' / 'bench.params'}",
+               f"Vdd vdd 0 {sky130.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_nom}", "Ibias ib 0 {ibias}",
+               *(f"Vb{bit} b{bit} 0 {sky130.supply if bit == 4 else 0}" for bit in range(5)),
+               "Vo vo 0 1.7", "Vop outp vo 0", "Von outn vo 0",
+               "Xdut vdd 0 vo vo outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"]
+    result = spice.run(sky130, "starved_tail", "\n".join(circuit), ["op"], [["i(vop)", "i(von)", "v(xdut.tail)"]], build=tmp_path)
+    plot = result.plots[0]
+    pushed = float(np.real(plot["i(vop)"][0] + plot["i(von)"][0]))
+    tail = float(np.real(plot["v(xdut.tail)"][0]))
+    print(f"tail node {tail:.4f} V, the OTA pushes {pushed * 1e6:.3f} uA into its outputs against "
+          f"{-units * 1e6:.3f} uA from the units alone")
+    assert tail > sky130.supply - 0.02
+    assert pushed < -0.6 * units

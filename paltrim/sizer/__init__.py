@@ -47,7 +47,7 @@ class Sizer:
         self.bias = Bias(self.circuit, self.choice, self.vcm, tail, scale)
         self.quad = Quad(self.circuit, self.bias, self.choice, self.vcm, units)
         self.mirror = Mirror(self.circuit, self.bias, mismatch, self.choice, self.vcm, units, self.target["output_swing"])
-        self.sources = Sources(self.circuit, self.bias, self.choice, self.vcm, self.mirror.current)
+        self.sources = Sources(self.circuit, self.bias, self.choice, self.vcm, self.mirror.current, units)
         self.vctrl = None
 
     # The records that the offset of Vb and the tests read

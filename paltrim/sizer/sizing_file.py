@@ -15,7 +15,7 @@ SIZING_KEYS = ("vcm", "ibias", "vctrl", "devices", "input_units", "groups", "com
 ROLES = ("bias_p", "bias_copy_p", "bias_n", "tail", "follower_sink", "steer_tail", "steer_diode_p", "steer_diode_n",
          "steer_sink", "buffer_source", "cascode_source", "pcascode_sink", "cmfb_tail", "follower", "steer_pair",
          "switch", "discharge", "inverter_n", "inverter_p", "top_switch", "unit_mirror", "unit_cascode", "quad",
-         "cascode_diode", "cascode_foot", "buffer", "source_unit", "source_diode", "pull_up", "cmfb_load", "cmfb_pair",
+         "cascode_diode", "cascode_foot", "buffer", "source_unit", "source_diode", "replica_offset", "pull_up", "cmfb_load", "cmfb_pair",
          "pcascode_diode", *(f"{role}_{bit}" for role in ("source_main", "source_trim", "source_cascode")
                              for bit in range(len(GROUPS))))
 STACK_ROLES = ("top_cascode", "top_cascode_diode", "top_cascode_foot", "top_cascode_source",

@@ -11,9 +11,10 @@ class Sources:
     """The PMOS output sources in groups with their trims and cascodes, the CMFB pairs and loads, and the
     PMOS cascode bias."""
 
-    def __init__(self, circuit, bias, choice, vcm, unit_current):
+    def __init__(self, circuit, bias, choice, vcm, unit_current, input_units):
         self.circuit, self.bias, self.choice, self.vcm = circuit, bias, choice, vcm
         self.current = unit_current
+        self.input_units = input_units
         self.vcascp = None
 
     def size(self):
@@ -25,8 +26,15 @@ class Sources:
         width = choice["source_reference_width"] * current / 1e-6 * length / choice["bias_length"]
         circuit.add("source_unit", "pmos", width, length)
         replicas = 2 * optional_choice(choice, "replica_units")
-        diode = circuit.add("source_diode", "pmos", replicas * width, length)
-        vsg = circuit.diode_gate(diode, NOMINAL_CORNER, replicas * current)
+
+        # The replicas carry the buffers' share of the unit current besides the quad's. A copy of that share from the
+        # PMOS reference feeds the diode's node, so that the diode and the sources follow the quad's share alone and
+        # turn off when a high input common mode starves the quad's tail, while the units keep the buffers' share.
+        offset = replicas * self.bias.buffer / self.input_units
+        self.size_offset(offset)
+        carried = replicas * current - offset
+        diode = circuit.add("source_diode", "pmos", replicas * width * carried / (replicas * current), length)
+        vsg = circuit.diode_gate(diode, NOMINAL_CORNER, carried)
         drop, share = choice["source_drain_voltage"], choice["trim_share"]
 
         # The trim devices keep the sources' W/L at a quarter of their length, so that the CMFB node carries little gate area
@@ -48,6 +56,24 @@ class Sources:
         width, length, share = self.diode("pmos", NOMINAL_CORNER, choice["bias_length"], circuit.vdd - self.vcascp)
         circuit.add("pcascode_diode", "pmos", width, length)
         circuit.add("pcascode_sink", "nmos", choice["nmos_reference_width"] * share, choice["bias_length"])
+
+    def size_offset(self, offset):
+        """The copy of the buffers' share, solved on the tables at the PMOS reference's gate for one part, from the
+        least part count up, because current per width moves with the width."""
+        circuit, length = self.circuit, self.choice["bias_length"]
+        vsg = self.bias.reference_gates(NOMINAL_CORNER)[0]
+        estimate = self.choice["pmos_reference_width"] * offset / self.bias.reference
+        parts = first = max(1, math.ceil(estimate / circuit.width_range[1]))
+        while True:
+            try:
+                part = circuit.width_for("replica_offset", "pmos", offset / parts, NOMINAL_CORNER, length, vsg, vsg,
+                                         *circuit.width_range)
+                break
+            except BudgetError:
+                if parts > 4 * first:
+                    raise
+                parts += 1
+        circuit.add("replica_offset", "pmos", parts * part, length, parts=parts)
 
     def size_group(self, bit, stages, width, length, trim, vsg):
         """The main device, trim and cascode of the source group of bit BIT, solved on the tables at the

@@ -90,6 +90,10 @@ Xrep1{{ suffix }} a1 vcasc pbias VSS unit_stage
 Xrep2{{ suffix }} a2 vcasc pbias VSS unit_stage
 {%- endfor %}
 {{- mos("MPR", "pbias", "pbias", "VDD", "VDD", "source_diode") }}
+
+* A copy of the buffers' share of the replicas' current feeds pbias, so that the sources follow the quad's
+* share alone and turn off when a high input common mode starves the quad's tail
+{{- mos("MPF", "pbias", "IBIAS", "VDD", "VDD", "replica_offset") }}
 {%- for side in ("1", "2") %}
 
 * PMOS output sources of {{ "OUTP" if side == "1" else "OUTN" }} in groups of 1, 2, 4, 8 and 16 units; the CMFB trims a share of each
