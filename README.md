@@ -113,7 +113,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 A device wider than the widest part of the tables (8 µm on both kits) is drawn as equal parts in parallel, and the kit file says how the netlist gives them (`parallel` in `[devices]`). On SKY130 it is one instance with ngspice's multiplier and the models' own `mult`, `m=N mult=N`: the MOS subcircuits of the SKY130 models divide their threshold mismatch by sqrt(l·w·mult), so the instance draws the mismatch of its whole area. `test_spice.py::test_multiplied_device_is_its_parts` checks both: the instance carries the current of four repeated parts within 1e-9, and at one seed its mismatch moves its current by 0.4997 times as much as that of one part. The SKY130 OTA thus has 234 instances in place of 467, and one gm bench run at tt took 4.3 s of CPU against 11.7 s with every part repeated (`ngspice -b` of the same deck on one core), with every figure at the seven corners within 1e-4 of the repeated netlist's (`signoff sim signoff/ota_sky130.toml gm lin ac noise --schematic --samples 0` on both). The 40 mismatch samples draw other values, and the offset of Vb that they show, read from gm at code 16 at the low and nominal Vctrl points, has a sigma of 3.41 mV against 3.33 mV with the parts repeated. The SG13G2 subcircuits also take a multiplier, but they draw the width and length mismatch once for all copies, so a multiplied SG13G2 device would vary more than the parts that it stands for. On SG13G2 each part stays an instance of its own. No subcircuit of the project carries a multiplier, because ngspice can drop one silently: the unit stages are repeated instances.
 
@@ -192,7 +192,7 @@ The sizer is the package `paltrim/sizer/`, one module for each part of the circu
 
 `python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
 
-| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit 2e839d6, SG13G2 at 2025724) | SKY130 | SG13G2 |
+| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit cfa2968, SG13G2 at 2025724) | SKY130 | SG13G2 |
 |---|---|---|
 | gm_c16 | 0.993 to 33.2 uS, 33.4 times | 1.9 to 12.3 uS, 6.4 times |
 | refused below, term | 0.951 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
@@ -240,18 +240,18 @@ On SKY130 the ac bench reads its gains from one `.ac` point at 10 mHz for each s
 | `ac.sp` | the differential DC gain of all 31 codes, from ±20 µV in the state sweep (SG13G2) or from a 10 mHz `.ac` point (SKY130) (`gain_min_db`); at codes 1, 16 and 31 the CMFB loop gain T = H/(1 − H), with H the output common mode over an AC source on VCM, and its phase at the unity crossing (`cmfb_pm_deg`); at code 31 the −3 dB frequency of gm with the outputs shorted to VCM by 1 mΩ (`gm_bw_c31_mhz`); the supply current at code 31 and the high Vctrl point (`idd_c31_ua`); every figure the worst over the three Vctrl points |
 | `noise.sp` | the input-referred noise density at 500 kHz, code 16 and the nominal Vctrl point, from `.noise` on the differential output (`vn_500k_nv`) |
 
-The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) holds the gm bench at tt to `.ac` points at ngspice's defaults within 1e-4 at codes 1, 15, 16 and 31 and every Vctrl point, solved from scratch, as the bench read gm before, and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) at codes 1, 15, 16 and 31 and every Vctrl point, solved from the start point and from scratch. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) holds the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch, and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) the gain at codes 1, 15, 16 and 31 and every Vctrl point to `.ac` points solved from the start point and from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads more margin than the bench, because VCM also drives the Vctrl steering pair: up to 2° before the Vb offset repair, and 4.4° at code 31, the low Vctrl point and tt since (69.9° against 65.5°), past the 3° that the test allows, so `test_cmfb_margin_against_loop_break` is a listed miss.
+The inputs of the ac bench sit on their own source at the VCM voltage, so that the AC on VCM reaches the outputs only through the CMFB. The CMFB pairs' finite common-mode rejection makes H exceed 1 by about 1 % at low frequency on SKY130, where T is above 100, so H/(1 − H) is read only near its crossing, where that error is of the same 1 %. The phase there is taken within one turn, so a loop of the wrong sign reads a negative margin. `tests/test_bench_measures.py` runs all four bodies on a behavioural stand-in whose figures have closed forms, the gm and ac bodies through both of their ways of reading gm and the gain, with a case just past each limit, the worst code and Vctrl point in both orders, and missing or garbled inputs that must fail. `tests/test_benches.py::test_gm_against_scratch` (SKY130) holds the gm bench at tt to `.ac` points at ngspice's defaults within 1e-4 at codes 1, 15, 16 and 31 and every Vctrl point, solved from scratch, as the bench read gm before, and `tests/test_bench_starts.py::test_sg13g2_bench_against_ac_points` (SG13G2) at codes 1, 15, 16 and 31 and every Vctrl point, solved from the start point and from scratch. From the start point those `.ac` points stop 2.6e-4 off the bench at the high Vctrl point, a listed miss, while the ones from scratch agree within 4e-6. `tests/test_benches.py::test_lin_against_tight_sweep` holds the SKY130 lin bench's deviation at code 16 and the nominal point to a DC sweep solved to reltol 1e-6, and `tests/test_ac_second.py::test_gains_against_scratch` (SKY130, within 1e-3 dB) holds the gain of every code at the Vctrl point of the least gain to `.ac` points solved from scratch, and `tests/test_bench_starts.py::test_sg13g2_gains_against_ac_points` (SG13G2, within 5e-3 dB) the gain at codes 1, 15, 16 and 31 and every Vctrl point to `.ac` points solved from the start point and from scratch. `tests/test_ac_second.py` checks each ac figure against a second measurement on the SKY130 schematic at tt: the gain against gm times an output resistance from a DC step, the gm bandwidth against the rise time of a Vid step, the phase margin against the overshoot of a VCM step and against a true loop break in a test-only variant, and the supply current against the sum of the device currents. The loop break reads more margin than the bench, because VCM also drives the Vctrl steering pair: up to 2° before the Vb offset repair, and 4.4° at code 31, the low Vctrl point and tt since (69.9° against 65.5°), past the 3° that the test allows, so `test_cmfb_margin_against_loop_break` is a listed miss.
 
 `make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch, and the SKY130 `test_gm_against_scratch` at all 31 codes (`build/venv/bin/python -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
-On the schematic, `signoff run` on each configuration at commit 2e839d6 measured, worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt):
+On the schematic, `signoff run` on each configuration at commit cfa2968 measured, worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt):
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
 | gm_ratio | at least 28 | 31.00 (ss_cold) | 31.01 (ss_hot) |
-| gm_dnl | at most 0.5 LSB | 3.0e-3 LSB (ss_cold) | 1.6e-3 LSB (ff_cold) |
-| gm_dnl_mismatch | at most 0.5 LSB | 0.118 LSB (sample 23) | 0.245 LSB (sample 16) |
+| gm_dnl | at most 0.5 LSB | 3.0e-3 LSB (ss_cold) | 1.1e-3 LSB (ff_hot) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.117 LSB (sample 23) | 0.245 LSB (sample 16) |
 | vctrl_range | at least 4 | 5.39 (ss_hot) | 5.43 (tt_hot) |
 | gm_linearity | at most 5 % | 2.61 % (ss_cold) | 2.18 % (ss_hot) |
 | dc_gain | at least 40 dB | 48.9 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
@@ -260,14 +260,14 @@ On the schematic, `signoff run` on each configuration at commit 2e839d6 measured
 | pred_c1, pred_c16, pred_c31 | at most 15 % | 7.23 % | 5.94 % |
 | supply_current (stretch) | at most 60 µA | 153.6 µA (ff_hot) | 115.8 µA (ff_hot) |
 | input_noise (stretch) | printed | 2688 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
-| filter_code_step, filter_power_up, filter_low_start (project rows) | at most 25 mV | 10.5, 10.7 and 10.9 mV (ss_cold) | not built |
-| filter_power_up_mismatch (project row) | at most 20 mV | 1589 mV (sample 25), unmet; the other 39 within 9.3 mV | not built |
+| filter_code_step, filter_power_up, filter_low_start (project rows) | at most 25 mV | 9.3, 9.6 and 10.1 mV (ss_cold) | not built |
+| filter_power_up_mismatch (project row) | at most 20 mV | 10.6 mV (sample 4) | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
 ### The filter connection
 
-In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source until the tail runs out of drop (from about 1.1 V of input common mode at ss_cold), and the quad's current falls. The mirror nodes follow at once, while the PMOS sources' bias follows through the replica diode and the 13 pF of source gates on it. If the outputs are carried up there, by a code step or a power-up, the NMOS units lose current before the sources do and the outputs run to the rail, and the common mode can settle into a rail-to-rail oscillation. Three parts of the design keep the common-mode loop out of it on SKY130. The buffers take their gate from their own copy of the cascode bias, so that the charge drawn by a group's cascode line when it switches on does not move a1 and a2. The trims carry 0.15 of each source group, which the fast CMFB node controls. Two replica units on each mirror node give the source diode twice the current, which halves the lag of the sources' bias.
+In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source until the tail runs out of drop (from about 1.1 V of input common mode at ss_cold), and the quad's current falls. The mirror nodes follow at once, while the PMOS sources' bias follows through the replica diode and the 13 pF of source gates on it. If the outputs are carried up there, by a code step or a power-up, the NMOS units lose current before the sources do and the outputs run to the rail, and the common mode can settle into a rail-to-rail oscillation. Four parts of the design keep the common-mode loop out of it. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that a starved quad turns the sources off while the units keep the buffers' share, and the OTA then pulls its outputs down by nearly the whole units' current (10.4 µA at code 16 and tt with the inputs and outputs at 1.7 V, in `test_starved_tail_turns_the_sources_off` at commit cfa2968). The buffers take their gate from their own copy of the cascode bias, so that the charge drawn by a group's cascode line when it switches on does not move a1 and a2. On SKY130 the trims carry 0.15 of each source group, which the fast CMFB node controls, and two replica units on each mirror node give the source diode twice the current, which halves the lag of the sources' bias.
 
 Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells.
 
@@ -276,9 +276,9 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 | `filter.sp` | three sections at the nominal Vctrl point, every corner: the code stepped from 1 to 31 at 10 µs, a 100 ns supply ramp at code 31, and a start at code 31 with both outputs held at VSS in the operating point | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`step_cm_error_mv`, `power_up_cm_error_mv`, `low_start_cm_error_mv`) |
 | `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, powered up over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`) |
 
-The rows `filter_code_step`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, and `filter_power_up_mismatch` holds the swing at 20 mV. A settled section sits within the CMFB's static error of VCM, about 10 mV at ss_cold, while the oscillation moves the common mode by 0.8 V or more. Under mismatch a die may rest with its outputs apart and its common mode off VCM, so the mismatch row reads the swing rather than the distance. At commit 2e839d6 every corner holds, and 39 samples swing by 9.3 mV at most, while sample 25 still oscillates (1589 mV). That row stays open on the pending list, so a die of this design cannot yet be expected to come back from every power-up in a closed loop.
+The rows `filter_code_step`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, and `filter_power_up_mismatch` holds the swing at 20 mV. A settled section sits within the CMFB's static error of VCM, about 10 mV at ss_cold, while the oscillation moves the common mode by 0.8 V or more. Under mismatch a die may rest with its outputs apart and its common mode off VCM, so the mismatch row reads the swing rather than the distance. Each row holds on the schematic at every corner and on every sample (see the table above).
 
-`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine and a ramp. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the three sections in both orders, and checks that a deck without its bench parameters prints no figure.
+`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine and a ramp. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the three sections in both orders, and checks that a deck without its bench parameters prints no figure. `test_starved_tail_turns_the_sources_off` holds the built SKY130 OTA, with its inputs and outputs at 1.7 V at code 16 and tt, to a pull-down of at least 0.6 of the units' current, code/N of the buffer current on each output.
 
 ## Tuning range under mismatch
 
