@@ -108,13 +108,17 @@ def test_each_section_has_its_figure(sky130, tmp_path, order):
         assert figures[name] == pytest.approx(expected[section], rel=SINE_REL)
 
 
-@pytest.mark.parametrize("changes, expected", [
-    ({"offset": 0.2, "slope": 0.95e3}, 19.0),
-    ({"slope": -1.05e3}, 21.0),
-    ({"offset": 0.2, "swing": 0.8}, 1600.0),
+# The window runs from 110 to 130 us, so a ramp's distance from VCM is largest at its end
+@pytest.mark.parametrize("changes, expected, distance", [
+    ({"offset": 0.2, "slope": 0.95e3}, 19.0, 200 + 0.95e3 * 130e-3),
+    ({"slope": -1.05e3}, 21.0, 1.05e3 * 130e-3),
+    ({"offset": 0.2, "swing": 0.8}, 1600.0, 1000.0),
+    ({"offset": 0.0249}, 0.0, 24.9),
+    ({"offset": -0.0251}, 0.0, 25.1),
 ])
-def test_swing(sky130, tmp_path, changes, expected):
-    # an offset adds no swing, and a drift of slope times the 20 us window falls either side of the limit
+def test_swing(sky130, tmp_path, changes, expected, distance):
+    # an offset adds no swing, and a drift of slope times the 20 us window falls either side of the limit;
+    # the distance from VCM counts the offset in either sign, on either side of its own limit
     lines = MISMATCH.read_text().splitlines()
     instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"
     assert lines.count(instance) == 1
@@ -125,6 +129,9 @@ def test_swing(sky130, tmp_path, changes, expected):
     print(f"cm_swing_mv = {figures['cm_swing_mv']:.4f} mV against {expected} mV")
     assert figures["cm_swing_mv"] == pytest.approx(expected, rel=SINE_REL, abs=1e-3)
     assert (figures["cm_swing_mv"] <= SWING_LIMIT) == (expected <= SWING_LIMIT)
+    print(f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {distance:.4f} mV")
+    assert figures["cm_error_mv"] == pytest.approx(distance, rel=SINE_REL, abs=1e-3)
+    assert (figures["cm_error_mv"] <= ERROR_LIMIT) == (distance <= ERROR_LIMIT)
 
 
 @pytest.mark.parametrize("deck", [FILTER, MISMATCH], ids=["filter", "filter_mismatch"])

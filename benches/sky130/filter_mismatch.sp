@@ -21,16 +21,23 @@ Rn outn inp 1k
 Cp outp 0 1p
 Cn outn 0 1p
 
+* bring VCM into the control block
+.csparam vcm_level = {vcm}
+
 .control
 set num_threads=1
 tran 100n 130u
 
-* Take the swing of the output common mode over the last 20 us. A die whose outputs came to rest
-* holds it within a few mV, and the oscillation of a starved quad tail swings from rail to rail.
+* Take the swing of the output common mode over the last 20 us, and its largest distance from VCM.
+* A die whose outputs came to rest holds the swing within a few mV, and the oscillation of a starved
+* quad tail swings from rail to rail; a die that rests with its outputs apart moves the distance.
 let cm = 0.5 * (v(outp) + v(outn))
+let error = abs(cm - vcm_level)
 meas tran cm_low min cm from=110u to=130u
 meas tran cm_high max cm from=110u to=130u
+meas tran worst max error from=110u to=130u
 let cm_swing_mv = 1000 * (cm_high - cm_low)
-print cm_swing_mv
+let cm_error_mv = 1000 * worst
+print cm_swing_mv cm_error_mv
 .endc
 .end

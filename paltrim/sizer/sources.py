@@ -30,10 +30,13 @@ class Sources:
         # The replicas carry the buffers' share of the unit current besides the quad's. A copy of that share from the
         # PMOS reference feeds the diode's node, so that the diode and the sources follow the quad's share alone and
         # turn off when a high input common mode starves the quad's tail, while the units keep the buffers' share.
+        # The copy sits near the diode's drop, which the reference's own gate stands for.
         offset = replicas * self.bias.buffer / self.input_units
-        self.size_offset(offset)
+        reference = self.bias.reference_gates(NOMINAL_CORNER)[0]
+        estimate = choice["pmos_reference_width"] * offset / self.bias.reference
+        self.add_in_parts("replica_offset", offset, choice["bias_length"], reference, reference, estimate)
         carried = replicas * current - offset
-        diode = circuit.add("source_diode", "pmos", replicas * width * carried / (replicas * current), length)
+        diode = circuit.add("source_diode", "pmos", width * carried / current, length)
         vsg = circuit.diode_gate(diode, NOMINAL_CORNER, carried)
         drop, share = choice["source_drain_voltage"], choice["trim_share"]
 
@@ -57,23 +60,24 @@ class Sources:
         circuit.add("pcascode_diode", "pmos", width, length)
         circuit.add("pcascode_sink", "nmos", choice["nmos_reference_width"] * share, choice["bias_length"])
 
-    def size_offset(self, offset):
-        """The copy of the buffers' share, solved on the tables at the PMOS reference's gate for one part, from the
-        least part count up, because current per width moves with the width."""
-        circuit, length = self.circuit, self.choice["bias_length"]
-        vsg = self.bias.reference_gates(NOMINAL_CORNER)[0]
-        estimate = self.choice["pmos_reference_width"] * offset / self.bias.reference
+    def add_in_parts(self, role, current, length, vsg, vsd, estimate, most=None):
+        """A PMOS of ROLE that carries CURRENT, solved on the tables for one part at a fixed part count, from the
+        count that ESTIMATE (um) needs up to MOST, or four times that count.
+
+        Across a count's step the current jumps, and a solve over the whole width stopped on the step and left the
+        4-stage group short enough to hold the output common mode 47 mV below VCM at code 4 on SKY130."""
+        circuit = self.circuit
         parts = first = max(1, math.ceil(estimate / circuit.width_range[1]))
         while True:
             try:
-                part = circuit.width_for("replica_offset", "pmos", offset / parts, NOMINAL_CORNER, length, vsg, vsg,
+                part = circuit.width_for(role, "pmos", current / parts, NOMINAL_CORNER, length, vsg, vsd,
                                          *circuit.width_range)
                 break
             except BudgetError:
-                if parts > 4 * first:
+                if parts > (most or 4 * first):
                     raise
                 parts += 1
-        circuit.add("replica_offset", "pmos", parts * part, length, parts=parts)
+        circuit.add(role, "pmos", parts * part, length, parts=parts)
 
     def size_group(self, bit, stages, width, length, trim, vsg):
         """The main device, trim and cascode of the source group of bit BIT, solved on the tables at the
@@ -110,21 +114,9 @@ class Sources:
                                   f"carries {carried:.3g} A, half or more of the group's {stages * current:.3g} A", role)
             main = stages * current - carried
 
-        # Solved for one part at a fixed part count: across a count's step the current jumps, and a
-        # solve over the whole width stopped on the step and left the 4-stage group short enough to
-        # hold the output common mode 47 mV below VCM at code 4 on SKY130
-        role = f"source_main_{bit}"
-        parts = first = max(1, math.ceil((1 - share) * stages * width / circuit.width_range[1]))
-        while True:
-            try:
-                part = circuit.width_for(role, "pmos", main / parts, NOMINAL_CORNER, length, vsg, drop,
-                                         *circuit.width_range)
-                break
-            except BudgetError:
-                if parts > 4 * max(stages, first):
-                    raise
-                parts += 1
-        circuit.add(role, "pmos", parts * part, length, parts=parts)
+        estimate = (1 - share) * stages * width
+        first = max(1, math.ceil(estimate / circuit.width_range[1]))
+        self.add_in_parts(f"source_main_{bit}", main, length, vsg, drop, estimate, 4 * max(stages, first))
         circuit.add(f"source_cascode_{bit}", "pmos", stages * width, self.choice["cascode_length"])
 
     def diode(self, device, corner, length, vgs):
