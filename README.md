@@ -262,6 +262,7 @@ On the schematic, `signoff run` on each configuration at commit cfa2968 measured
 | input_noise (stretch) | printed | 2688 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
 | filter_code_step, filter_power_up, filter_low_start (project rows) | at most 25 mV | 9.3, 9.6 and 10.1 mV (ss_cold) | not built |
 | filter_power_up_mismatch (project row) | at most 20 mV | 10.6 mV (sample 4) | not built |
+| filter_power_up_mismatch_cm (project row) | at most 25 mV | 238 mV (sample 23, signoff sim at cc433fd), unmet on 9 of 40 samples | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
@@ -274,9 +275,9 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 | Bench | Conditions | Figures, in mV |
 |---|---|---|
 | `filter.sp` | three sections at the nominal Vctrl point, every corner: the code stepped from 1 to 31 at 10 µs, a 100 ns supply ramp at code 31, and a start at code 31 with both outputs held at VSS in the operating point | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`step_cm_error_mv`, `power_up_cm_error_mv`, `low_start_cm_error_mv`) |
-| `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, powered up over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`) |
+| `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, powered up over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`) and its largest distance from VCM there (`cm_error_mv`) |
 
-The rows `filter_code_step`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, and `filter_power_up_mismatch` holds the swing at 20 mV. A settled section sits within the CMFB's static error of VCM, about 10 mV at ss_cold, while the oscillation moves the common mode by 0.8 V or more. Under mismatch a die may rest with its outputs apart and its common mode off VCM, so the mismatch row reads the swing rather than the distance. Each row holds on the schematic at every corner and on every sample (see the table above).
+The rows `filter_code_step`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, `filter_power_up_mismatch` holds the swing at 20 mV and `filter_power_up_mismatch_cm` the distance at 25 mV. A settled section sits within the CMFB's static error of VCM, about 10 mV at ss_cold, while the oscillation moves the common mode by 0.8 V or more. Under mismatch a die may rest with its outputs apart and its common mode off VCM, so the swing row shows the oscillation on its own and the distance row shows where the common mode rests. Every row but the distance row holds on the schematic at every corner and on every sample (see the table above). The distance row misses on 9 of the 40 samples, each resting with its outputs 0.1 to 1.3 V apart: four with one output near 0.3 V, held by the offset and the fold-back of the quad's output current, and five with their outputs 0.1 to 0.2 V apart and the common mode 28 to 67 mV off VCM, which was not analysed further. So a die of this design comes back from a code step or a power-up without oscillating, but on about a quarter of the dies its outputs do not rest at VCM.
 
 `tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine and a ramp. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the three sections in both orders, and checks that a deck without its bench parameters prints no figure. `test_starved_tail_turns_the_sources_off` holds the built SKY130 OTA, with its inputs and outputs at 1.7 V at code 16 and tt, to a pull-down of at least 0.6 of the units' current, code/N of the buffer current on each output.
 
