@@ -71,7 +71,8 @@ def main(argv=None):
             if kit.rules is not None:
                 texts.update({"unit_stage.spice": unit_stage_netlist(kit, unit, source),
                               "unit_tile.spice": unit_tile_netlist(kit, source), "primitives.spice": sampler_netlist(kit),
-                              "mirror_array.spice": mirror_array_netlist(kit, sizing, source)})
+                              "mirror_array.spice": mirror_array_netlist(kit, sizing, source),
+                              "ota_with_array.spice": ota_netlist(kit, sizing, source, array_cell=True)})
             for name, text in texts.items():
                 write_file(out / name, lambda path, text=text: path.write_text(text))
         else:

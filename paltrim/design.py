@@ -24,10 +24,13 @@ SECTIONS = {"target": TARGET, "choice": CHOICE}
 
 # Choices that a design file may leave out, with the value that the sizer then takes. A choice left
 # out stays out of the span record's fingerprint.
-OPTIONAL_CHOICE = {"replica_units": (int, 1)}
+OPTIONAL_CHOICE = {"replica_units": (int, 1), "clamp_share": (float, 0.0)}
 
-# A zero length stacks no second cascode, and a zero floor draws no floor sinks
-MAY_BE_ZERO = {"top_cascode_length", "floor_ratio"}
+# A zero length stacks no second cascode, a zero floor draws no floor sinks and a zero clamp share no tail clamp
+MAY_BE_ZERO = {"top_cascode_length", "floor_ratio", "clamp_share"}
+
+# The clamp share is a share of a current, below one
+BELOW_ONE = {"clamp_share"}
 
 
 def optional_choice(choice, key):
@@ -50,6 +53,8 @@ def _hand_value(table, key, kind, where):
         raise DesignError(f"{where}: '{key}' must be {'a whole number' if kind is int else 'a number'}, not {value!r}")
     if value < 0 or (value == 0 and key not in MAY_BE_ZERO):
         raise DesignError(f"{where}: '{key}' must be positive, not {value}")
+    if key in BELOW_ONE and value >= 1:
+        raise DesignError(f"{where}: '{key}' is a share of a current and must be below 1, not {value}")
     if not isinstance(reason, str) or not reason.strip():
         raise DesignError(f"{where}: '{key}' needs a one-line reason")
     return value

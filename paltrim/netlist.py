@@ -41,14 +41,16 @@ def mirror_array_netlist(kit, sizing, source):
     """Both mirrors' units, group switches, second cascodes and code inverters as subcircuit mirror_array,
     written from the same template parts as the OTA."""
     return render("mirror_array.spice.j2", kit=kit, source=Path(source).as_posix(), devices=sizing["devices"],
-                  input_units=sizing["input_units"], groups=sizing["groups"], ports=mirror_array_ports(sizing))
+                  input_units=sizing["input_units"], groups=sizing["groups"], array_ports=mirror_array_ports(sizing))
 
 
-def ota_netlist(kit, sizing, source):
-    """The whole OTA as subcircuit ota, with its unit stage and inverter."""
+def ota_netlist(kit, sizing, source, array_cell=False):
+    """The whole OTA as subcircuit ota, with its unit stage and inverter. With ARRAY_CELL it is subcircuit
+    ota_with_array instead, whose mirror units, switches and inverters are an instance of mirror_array."""
     return render("ota.spice.j2", kit=kit, source=Path(source).as_posix(), devices=sizing["devices"],
                   input_units=sizing["input_units"], compensation=sizing["compensation"], groups=sizing["groups"],
-                  replica_units=sizing.get("replica_units", 1))
+                  replica_units=sizing.get("replica_units", 1), array_cell=array_cell,
+                  name="ota_with_array" if array_cell else "ota", array_ports=mirror_array_ports(sizing))
 
 
 class _Counted(dict):
@@ -68,7 +70,8 @@ def gate_area(kit, sizing):
     with the unit stage and the inverter counted once for each instance of their subcircuit."""
     devices = _Counted(sizing["devices"])
     text = render("ota.spice.j2", kit=kit, source="", devices=devices, input_units=sizing["input_units"],
-                  compensation=sizing["compensation"], groups=sizing["groups"], replica_units=sizing.get("replica_units", 1))
+                  compensation=sizing["compensation"], groups=sizing["groups"], replica_units=sizing.get("replica_units", 1),
+                  array_cell=False, name="ota", array_ports=mirror_array_ports(sizing))
     instances = {cell: sum(1 for line in text.splitlines() if line.startswith("X") and line.split()[-1] == cell)
                  for cell in ("unit_stage", "inverter")}
     drawn = dict(devices.drawn)

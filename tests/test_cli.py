@@ -217,3 +217,34 @@ def test_odd_fingers_refused(built_sizing):
     unit = dict(built_sizing["sky130"]["unit_stage"], mirror_fingers=3)
     with pytest.raises(RuleError, match="even finger count"):
         unit_stage(load_kit("sky130"), unit)
+
+
+@pytest.mark.parametrize("value, message", [("1.0", "is a share of a current and must be below 1, not 1.0"),
+                                            ("1.01", "is a share of a current and must be below 1, not 1.01"),
+                                            ("-0.1", "must be positive"), ('"most"', "must be a number")])
+def test_clamp_share_checked(tmp_path, value, message):
+    # a share of a current: zero draws no clamp, and one or more is refused
+    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
+    written = tmp_path / "ota.toml"
+    written.write_text(text + f'\n[choice.clamp_share]\nvalue = {value}\nreason = "the clamp"\n')
+    with pytest.raises(DesignError, match=f"'clamp_share' {message}"):
+        load_design(written)
+
+
+def test_clamp_share_just_below_one_and_zero(tmp_path):
+    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
+    for value in ("0.99", "0"):
+        written = tmp_path / f"ota_{value}.toml"
+        written.write_text(text + f'\n[choice.clamp_share]\nvalue = {value}\nreason = "the clamp"\n')
+        assert load_design(written)["choice"]["clamp_share"] == float(value)
+    assert optional_choice(load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")["choice"], "clamp_share") == 0.0
+
+
+def test_clamp_drawn_only_where_chosen(built_sizing):
+    # SKY130 chooses the clamp and SG13G2 leaves it out, so only the SKY130 sizing and netlist hold its devices
+    for kit, drawn in (("sky130", True), ("ihp-sg13g2", False)):
+        roles = {role for role in built_sizing[kit]["devices"] if role.startswith("clamp_")}
+        text = (BUILD / kit / "ota.spice").read_text()
+        print(f"{kit}: {sorted(roles)}")
+        assert roles == ({"clamp_source", "clamp_sink", "clamp_diode", "clamp_bypass"} if drawn else set())
+        assert ("XMPX1 d1 clamp_gate tail tail" in text) == drawn

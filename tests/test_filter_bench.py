@@ -16,6 +16,7 @@ FILTER = ROOT / "benches" / "sky130" / "filter.sp"
 MISMATCH = ROOT / "benches" / "sky130" / "filter_mismatch.sp"
 STANDIN = CASES / "benches" / "filter_standin.sp"
 PARAMS = ".include $ROOT/build/sky130/bench.params"
+OTA = ".include $ROOT/build/sky130/ota_with_array.spice"
 CELLS = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BUFFER = "sky130_fd_sc_hd__buf_2"
 VCM = 0.9
@@ -37,6 +38,10 @@ def run_deck(kit, folder, lines, params=True):
     else:
         body = [line for line in body if line != PARAMS.replace("$ROOT", str(ROOT))]
         body.insert(1, ".param ibias=1e-6 vctrl_nom=0.9")
+
+    # The stand-in takes the place of the OTA's netlist
+    assert body.count(OTA.replace("$ROOT", str(ROOT))) == 1, f"no line {OTA!r} in the deck"
+    body = [line for line in body if line != OTA.replace("$ROOT", str(ROOT))]
 
     # Take the one buffer cell from the kit's library, whose whole text took most of each run
     library = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
@@ -60,10 +65,10 @@ def run_deck(kit, folder, lines, params=True):
 
 
 def sectioned(lines, sections):
-    """The filter deck with the stand-in's parameters given to each of its sections s, r and v."""
+    """The filter deck with the stand-in's parameters given to each of its sections s, l, h, r and v."""
     names = "offset swing slope".split()
     heading = ".subckt filter_section supply code0 code1 outp outn vcm vctrl"
-    instance = "Xdut supply 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"
+    instance = "Xdut supply 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
     for section in sections:
         assert sum(line.startswith(f"X{section} ") and line.endswith(" filter_section") for line in lines) == 1
     assert lines.count(heading) == 1 and lines.count(instance) == 1
@@ -81,29 +86,34 @@ def sectioned(lines, sections):
     return edited
 
 
+# Each figure of the filter deck and the section that it reads
+FIGURES = (("step_cm_error_mv", "s"), ("step_low_cm_error_mv", "l"), ("step_high_cm_error_mv", "h"),
+           ("power_up_cm_error_mv", "r"), ("low_start_cm_error_mv", "v"))
+
+
 def test_error_just_at_the_limit(sky130, tmp_path):
-    # the three sections on either side of the limit, above and below VCM
-    offsets = {"s": 0.0249, "r": 0.0251, "v": -0.0251}
+    # the five sections on either side of the limit, above and below VCM
+    offsets = {"s": 0.0249, "l": -0.0249, "h": 0.0251, "r": 0.0251, "v": -0.0251}
     lines = sectioned(FILTER.read_text().splitlines(), {section: {"offset": value} for section, value in offsets.items()})
     code, figures, _ = run_deck(sky130, tmp_path, lines)
     assert code == 0
-    for name, section in (("step_cm_error_mv", "s"), ("power_up_cm_error_mv", "r"), ("low_start_cm_error_mv", "v")):
+    for name, section in FIGURES:
         offset = offsets[section]
         print(f"{name} = {figures[name]:.4f} mV against {1000 * abs(offset):.4f} mV")
         assert figures[name] == pytest.approx(1000 * abs(offset), abs=1e-3)
         assert (figures[name] <= ERROR_LIMIT) == (abs(offset) < 0.025)
 
 
-@pytest.mark.parametrize("order", ["srv", "vrs"])
+@pytest.mark.parametrize("order", ["slhrv", "vrhls"])
 def test_each_section_has_its_figure(sky130, tmp_path, order):
     # unequal errors in both orders, one an oscillation, so that no figure reads another section
-    values = [{"offset": 0.004}, {"offset": -0.012}, {"swing": 0.3}]
+    values = [{"offset": 0.004}, {"offset": -0.012}, {"offset": 0.007}, {"offset": -0.019}, {"swing": 0.3}]
     sections = dict(zip(order, values))
     code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections))
     assert code == 0
     expected = {section: 1000 * (abs(values.get("offset", 0)) + values.get("swing", 0))
                 for section, values in sections.items()}
-    for name, section in (("step_cm_error_mv", "s"), ("power_up_cm_error_mv", "r"), ("low_start_cm_error_mv", "v")):
+    for name, section in FIGURES:
         print(f"{name} = {figures[name]:.3f} mV against {expected[section]:.3f} mV")
         assert figures[name] == pytest.approx(expected[section], rel=SINE_REL)
 
@@ -120,7 +130,7 @@ def test_swing(sky130, tmp_path, changes, expected, distance):
     # an offset adds no swing, and a drift of slope times the 20 us window falls either side of the limit;
     # the distance from VCM counts the offset in either sign, on either side of its own limit
     lines = MISMATCH.read_text().splitlines()
-    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"
+    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
     assert lines.count(instance) == 1
     lines = [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
              for line in lines]
@@ -142,22 +152,93 @@ def test_missing_parameters_fail(sky130, tmp_path, deck):
     assert code != 0 or not any(name.endswith("_mv") for name in figures)
 
 
-def test_starved_tail_turns_the_sources_off(sky130, built_sizing, tmp_path):
-    # Inputs and outputs held together at 1.7 V starve the quad's tail at code 16. The units keep the buffers'
-    # share of their current, code/N of the buffer current on each output, while the PMOS sources follow the
-    # quad's share alone, so the OTA must pull its outputs down by most of the units' current.
-    sizing = built_sizing["sky130"]
-    units = 2 * 16 / sizing["input_units"] * sizing["currents"]["buffer"]
-    circuit = [f".include {BUILD / 'sky130' / 'ota.spice'}", f".include {BUILD / 'sky130' / 'bench.params'}",
-               f"Vdd vdd 0 {sky130.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_nom}", "Ibias ib 0 {ibias}",
-               *(f"Vb{bit} b{bit} 0 {sky130.supply if bit == 4 else 0}" for bit in range(5)),
-               "Vo vo 0 1.7", "Vop outp vo 0", "Von outn vo 0",
+def common_mode_sweep(kit, netlist, folder, process, temp):
+    """The OTA's inputs and outputs held together at V from 0.1 V to VDD - 0.05 V, as the filter connection holds
+    them in common mode, at code 31 and the low Vctrl point: the current that it pushes into its outputs, the
+    current of the tail device and a1 at each V. The tail device's drain goes through a 0 V source in a copy of
+    the netlist, so that its current is read."""
+    text = Path(netlist).read_text()
+    device = re.compile(r"(?m)^(XMPT )tail( IBIAS VDD VDD .*)$")
+    assert len(device.findall(text)) == 1, f"{netlist} has no one tail device XMPT"
+    metered = folder / "metered.spice"
+    metered.write_text(device.sub(r"\1tail_meter\2\nVmeter tail_meter tail 0", text))
+    circuit = [f".include {metered}", f".include {BUILD / 'sky130' / 'bench.params'}",
+               f"Vdd vdd 0 {kit.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_low}", "Ibias ib 0 {ibias}",
+               *(f"Vb{bit} b{bit} 0 {kit.supply}" for bit in range(5)),
+               "Vo vo 0 0.9", "Vop outp vo 0", "Von outn vo 0",
                "Xdut vdd 0 vo vo outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"]
-    result = spice.run(sky130, "starved_tail", "\n".join(circuit), ["op"], [["i(vop)", "i(von)", "v(xdut.tail)"]], build=tmp_path)
+    control = [f"dc vo 0.1 {kit.supply - 0.05:.3f} 0.01"]
+    result = spice.run(kit, "common_mode_sweep", "\n".join(circuit), control,
+                       [["v(vo)", "i(vop)", "i(von)", "i(v.xdut.vmeter)", "v(xdut.a1)"]], process=process, temp=temp,
+                       build=folder)
     plot = result.plots[0]
-    pushed = float(np.real(plot["i(vop)"][0] + plot["i(von)"][0]))
-    tail = float(np.real(plot["v(xdut.tail)"][0]))
-    print(f"tail node {tail:.4f} V, the OTA pushes {pushed * 1e6:.3f} uA into its outputs against "
-          f"{-units * 1e6:.3f} uA from the units alone")
-    assert tail > sky130.supply - 0.02
-    assert pushed < -0.6 * units
+    pushed = np.real(plot["i(vop)"] + plot["i(von)"])
+    return np.real(plot["v(vo)"]), pushed, np.abs(np.real(plot["i(v.xdut.vmeter)"])), np.real(plot["v(xdut.a1)"])
+
+
+def clamp_holds(level, pushed, tail, vcm, share):
+    """Whether the common-mode current restores toward VCM beyond 50 mV either way, and the tail device keeps its
+    current at VCM from VCM up to within 0.05 of SHARE of it: a list of what fails. The bypass pair settles a
+    little off the diode that it copies, at another drain and body voltage, so the share holds to 0.05."""
+    rest = float(np.interp(vcm, level, tail))
+    above, below = level > vcm + 0.05, level < vcm - 0.05
+    faults = []
+    if not np.all(pushed[above] < 0):
+        faults.append(f"pushes up at {level[above][pushed[above] >= 0][0]:.2f} V")
+    if not np.all(pushed[below] > 0):
+        faults.append(f"pulls down at {level[below][pushed[below] <= 0][0]:.2f} V")
+    kept = tail[level >= vcm] / rest
+    if kept.min() < share - 0.05:
+        faults.append(f"the tail keeps {kept.min():.3f} of its current at {level[level >= vcm][kept.argmin()]:.2f} V")
+    return faults
+
+
+@pytest.mark.parametrize("process, temp", [("tt", 27.0), ("ss", 0.0)], ids=["tt", "ss_cold"])
+def test_tail_clamp_holds_the_common_mode(sky130, built_sizing, tmp_path, process, temp):
+    # In the filter connection the inputs follow the outputs. The tail clamp keeps at least its share of the quad's
+    # tail current flowing into the mirror inputs when the common mode rises, so that the mirror nodes hold and the
+    # OTA pulls its outputs back down over the whole swing, at the corner where the tail has least room and at tt.
+    sizing = built_sizing["sky130"]
+    level, pushed, tail, a1 = common_mode_sweep(sky130, BUILD / "sky130" / "ota.spice", tmp_path, process, temp)
+    for point in range(0, len(level), 20):
+        print(f"V = {level[point]:.2f}: pushes {pushed[point] * 1e6:8.2f} uA, tail {tail[point] * 1e6:.3f} uA, "
+              f"a1 {a1[point]:.4f} V")
+    rest = float(np.interp(sizing["vcm"], level, tail))
+    print(f"from VCM up the tail keeps at least {(tail[level >= sizing['vcm']] / rest).min():.3f} of its current at VCM")
+    assert clamp_holds(level, pushed, tail, sizing["vcm"], sizing["choice"]["clamp_share"]) == []
+
+
+def test_without_the_bypass_the_tail_starves(sky130, built_sizing, tmp_path):
+    # Deliberate test bug: a copy of the built netlist without the clamp's bypass pair, so that the same sweep shows
+    # the starved tail that the clamp prevents; the check above must find it at ss_cold
+    text = (BUILD / "sky130" / "ota.spice").read_text()
+    kept = [line for line in text.splitlines() if not re.match(r"XMPX[12]\b", line)]
+    assert len(kept) == len(text.splitlines()) - 2, "the built netlist has no bypass pair XMPX1 and XMPX2"
+    netlist = tmp_path / "without_bypass.spice"
+    netlist.write_text("\n".join(kept) + "\n")
+    level, pushed, tail, _ = common_mode_sweep(sky130, netlist, tmp_path, "ss", 0.0)
+    sizing = built_sizing["sky130"]
+    faults = clamp_holds(level, pushed, tail, sizing["vcm"], sizing["choice"]["clamp_share"])
+    print(faults)
+    assert any(fault.startswith("the tail keeps") for fault in faults)
+
+
+@pytest.mark.parametrize("case, expected", [
+    ("restores", []),
+    ("pushes_up", ["pushes up at 1.20 V"]),
+    ("pulls_down", ["pulls down at 0.51 V"]),
+    ("tail_starved", ["the tail keeps 0.649 of its current at 1.50 V"]),
+])
+def test_clamp_check_cases(case, expected):
+    # the check on made-up sweeps: just past each limit, in either sense, and just inside the share
+    level = np.round(np.arange(0.1, 1.751, 0.01), 3)
+    pushed = np.where(level > 0.9, -1e-6, 1e-6)
+    tail = np.full(level.shape, 8e-6)
+    tail[(level >= 1.2) & (level < 1.5)] = 0.651 * 8e-6
+    if case == "pushes_up":
+        pushed[level >= 1.2] = 1e-9
+    elif case == "pulls_down":
+        pushed[(level > 0.5) & (level <= 0.6)] = -1e-9
+    elif case == "tail_starved":
+        tail[level >= 1.5] = 0.649 * 8e-6
+    assert clamp_holds(level, pushed, tail, 0.9, 0.7) == expected

@@ -166,3 +166,33 @@ def test_netlist_without_a_start_net_is_refused(sky130, tmp_path):
     with pytest.raises(PaltrimError, match="the OTA netlist has no net steer_a for the benches' start point"):
         confirm(sky130, sizing, netlist, None, tmp_path)
     assert not any(tmp_path.iterdir())
+
+
+def _subcircuit(text, name):
+    """The instance lines of subcircuit NAME, as lists of words."""
+    body = text[text.index(f".subckt {name} "):text.index(f".ends {name}")]
+    return [line.split() for line in body.splitlines()[1:] if line.startswith("X")]
+
+
+def test_ota_with_array_is_the_ota():
+    # The filter benches run ota_with_array, whose mirror units, switches and inverters are an instance of the
+    # array cell. With that instance written out from the array's own subcircuit, it must be the ota, line for line
+    # apart from the order.
+    text = (BUILD / "sky130" / "ota.spice").read_text()
+    hierarchical = (BUILD / "sky130" / "ota_with_array.spice").read_text()
+    array = hierarchical[hierarchical.index(".subckt mirror_array "):]
+    ports = array.splitlines()[0].split()[2:]
+    flat = []
+    for words in _subcircuit(hierarchical, "ota_with_array"):
+        if words[-1] != "mirror_array":
+            flat.append(words)
+            continue
+        assert len(words) - 2 == len(ports), words
+        joined = dict(zip(ports, words[1:-1]))
+        for inner in _subcircuit(array, "mirror_array"):
+            nodes = [joined.get(word, word) for word in inner[1:]]
+            flat.append([inner[0], *nodes])
+    expected = _subcircuit(text, "ota")
+    print(f"{len(flat)} instances in ota_with_array with its array written out, {len(expected)} in ota")
+    assert sorted(flat) == sorted(expected)
+    assert sum(words[-1] == "mirror_array" for words in _subcircuit(hierarchical, "ota_with_array")) == 1

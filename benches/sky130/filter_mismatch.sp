@@ -1,12 +1,16 @@
 * OTA in its filter connection: output common mode after a power-up at code 16 (sky130)
 .include $ROOT/build/sky130/bench.params
+.include $ROOT/build/sky130/ota_with_array.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The OTA as a biquad's damping element, each output driving the opposite input through 1 kOhm,
-* with 1 pF from each output to ground, powered up over 100 us at code 16 and the nominal Vctrl point
+* with 1 pF from each output to ground, at code 16 and the nominal Vctrl point. VDD, VCM and VCTRL
+* rise together from 0 over 100 us, as references made from the supply do.
+* The OTA's mirror units are an instance of the drawn cell mirror_array, whose extraction signoff
+* simulates (signoff sim --schematic: its schematic).
 Vdd vdd 0 pwl(0 0 100u {vdd})
-Vcm vcm 0 {vcm}
-Vctrl vctrl 0 {vctrl_nom}
+Vcm vcm 0 pwl(0 0 100u {vcm})
+Vctrl vctrl 0 pwl(0 0 100u {vctrl_nom})
 Iref vdd nref {ibias}
 Xref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4
 Xsink ib nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4
@@ -15,7 +19,7 @@ Xbuf1 0 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
 Xbuf2 0 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
 Xbuf3 0 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
 Xbuf4 vdd 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
-Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota
+Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array
 Rp outp inn 1k
 Rn outn inp 1k
 Cp outp 0 1p

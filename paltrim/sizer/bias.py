@@ -1,5 +1,6 @@
 # Bias currents, mirror copies and the Vctrl steering pair
 
+from ..design import optional_choice
 from .common import NOMINAL_CORNER, solve
 
 
@@ -48,6 +49,9 @@ class Bias:
         circuit.add("pcascode_sink", "nmos", nmos_width, length)
         circuit.add("cmfb_tail", "nmos", nmos_width * choice["cmfb_ratio"], length)
         circuit.add("steer_pair", "nmos", choice["steering_width"] * scale, length / 2)
+        share = optional_choice(choice, "clamp_share")
+        if share > 0:
+            self.draw_clamp(share, pmos_width, nmos_width, length)
 
         # Switches and inverters at the kit's smallest device
         width, short = circuit.width_range[0], circuit.length_range[0]
@@ -55,6 +59,26 @@ class Bias:
             circuit.add(role, "nmos", width, short)
         circuit.add("inverter_p", "pmos", 2 * width, short)
         circuit.add("top_switch", "pmos", width, short)
+
+    def draw_clamp(self, share, pmos_width, nmos_width, length):
+        """The tail clamp. A copy of the tail device at the reference current feeds a PMOS diode into a sink of
+        SHARE of the reference, so that the diode's source sits where the tail device keeps SHARE of its
+        current, and the bypass pair, the diode copied for the tail's kept share, joins the tail node to d1 and
+        d2. The diode and the bypass run at four times the reference copies' current density at half the bias
+        length, because the bypass's capacitance on the tail node lets a fast rise of the inputs starve the quad
+        for as long as the tail current takes to charge it: at the bias length the code step at the low Vctrl
+        point still oscillated at ff_cold.
+
+        The bypass is drawn in parts of the diode's width, one for each reference current of its half of the
+        tail, because a narrower PMOS carries more current for its width: with parts twice the diode's width the
+        tail device kept only 0.6 of its current where 0.7 was chosen, at ss_cold."""
+        circuit = self.circuit
+        short = length / 2
+        circuit.add("clamp_source", "pmos", pmos_width, length)
+        circuit.add("clamp_sink", "nmos", nmos_width * share, length)
+        circuit.add("clamp_diode", "pmos", pmos_width / 8 * share, short)
+        parts = max(1, round(self.tail / self.reference / 2))
+        circuit.add("clamp_bypass", "pmos", pmos_width / 8 * share * self.tail / self.reference / 2, short, parts=parts)
 
     def draw_floor(self, width, length):
         """The floor sink of g1 and g2, solved on the tables at the NMOS reference's gate for its share of the

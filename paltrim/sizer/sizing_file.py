@@ -11,13 +11,14 @@ from .common import FORMAT, GROUPS, POINTS
 SIZING_KEYS = ("vcm", "ibias", "vctrl", "devices", "input_units", "groups", "compensation", "unit_stage",
                "predicted", "budget", "vb_offset", "confirmation")
 
-# Devices that the netlist always draws; the floor sinks and the second cascodes are drawn only where sized
+# Devices that the netlist always draws; the floor sinks, the second cascodes and the tail clamp are drawn only where sized
 ROLES = ("bias_p", "bias_copy_p", "bias_n", "tail", "follower_sink", "steer_tail", "steer_diode_p", "steer_diode_n",
          "steer_sink", "buffer_source", "cascode_source", "pcascode_sink", "cmfb_tail", "follower", "steer_pair",
          "switch", "discharge", "inverter_n", "inverter_p", "top_switch", "unit_mirror", "unit_cascode", "quad",
          "cascode_diode", "cascode_foot", "buffer", "source_unit", "source_diode", "replica_offset", "pull_up", "cmfb_load", "cmfb_pair",
          "pcascode_diode", *(f"{role}_{bit}" for role in ("source_main", "source_trim", "source_cascode")
                              for bit in range(len(GROUPS))))
+CLAMP_ROLES = ("clamp_source", "clamp_sink", "clamp_diode", "clamp_bypass")
 STACK_ROLES = ("top_cascode", "top_cascode_diode", "top_cascode_foot", "top_cascode_source",
                *(f"top_cascode_{bit}" for bit in range(len(GROUPS))))
 
@@ -131,7 +132,7 @@ def check(sizing, supply):
     # Devices, each drawn as parts of equal width
     devices = checker.get("devices")
     if isinstance(devices, dict):
-        needed = ROLES + (STACK_ROLES if "top_cascode" in devices else ())
+        needed = ROLES + (STACK_ROLES if "top_cascode" in devices else ()) + (CLAMP_ROLES if "clamp_bypass" in devices else ())
         for role in needed:
             if role not in devices:
                 checker.problems.append(f"devices.{role} is missing")

@@ -1,9 +1,18 @@
-* ota: digitally programmable fully differential OTA ({{ kit.name }})
+* {{ name }}: digitally programmable fully differential OTA ({{ kit.name }})
 * written by paltrim netlist from {{ source }}; change the design file and size again, not this file
+{%- if array_cell %}
+* The mirrors' units, switches and inverters are an instance of the drawn cell mirror_array, so that a bench
+* that runs this subcircuit under signoff gets the array's extraction; the schematic definition below serves
+* a bench run by hand and signoff sim --schematic
+{%- endif %}
 {%- from "macros.j2" import mos with context %}
 {%- include "subcircuits.j2" %}
+{%- if array_cell %}
 
-.subckt ota VDD VSS INP INN OUTP OUTN VCM VCTRL IBIAS B0 B1 B2 B3 B4
+{% include "mirror_array_subckt.j2" %}
+{%- endif %}
+
+.subckt {{ name }} VDD VSS INP INN OUTP OUTN VCM VCTRL IBIAS B0 B1 B2 B3 B4
 
 * bias: IBIAS is sunk from the cell through a PMOS diode
 {{- mos("MPB", "IBIAS", "IBIAS", "VDD", "VDD", "bias_p") }}
@@ -71,17 +80,41 @@
 {{- mos("M2", "d2", "g2", "tail", "tail", "quad") }}
 {{- mos("M3", "d2", "g3", "tail", "tail", "quad") }}
 {{- mos("M4", "d1", "g4", "tail", "tail", "quad") }}
+{%- if "clamp_bypass" in devices %}
+
+* Tail clamp: a copy of the tail device feeds clamp_q, and a diode takes clamp_share of its current, so clamp_q sits
+* where the tail device keeps that share. When a high input common mode lifts the tail node to clamp_q, the bypass
+* pair carries the tail current into d1 and d2 alike, so that the mirror nodes, the units and the sources' bias hold
+{{- mos("MPQ", "clamp_q", "IBIAS", "VDD", "VDD", "clamp_source") }}
+{{- mos("MPXD", "clamp_gate", "clamp_gate", "clamp_q", "clamp_q", "clamp_diode") }}
+{{- mos("MNXS", "clamp_gate", "vbn", "VSS", "VSS", "clamp_sink") }}
+{{- mos("MPX1", "d1", "clamp_gate", "tail", "tail", "clamp_bypass") }}
+{{- mos("MPX2", "d2", "clamp_gate", "tail", "tail", "clamp_bypass") }}
+{%- endif %}
 {%- for side in ("1", "2") %}
+{%- if array_cell %}
+
+* buffer loop of mirror G{{ side }}, which holds a{{ side }}, and Cc; its units are in the array
+{%- else %}
 
 * mirror G{{ side }}: {{ input_units }} input units, the buffer loop that holds a{{ side }}, and Cc
 {%- include "mirror_inputs.j2" %}
+{%- endif %}
 {{- mos("M5c" ~ side, "a" ~ side, "vcasc_buffer", "d" ~ side, "VSS", "buffer") }}
 {{- mos("M5d" ~ side, "a" ~ side, "IBIAS", "VDD", "VDD", "buffer_source") }}
 XCc{{ side }} a{{ side }} VSS {{ kit.devices.mim }} w={{ kit.size(compensation.w) }} l={{ kit.size(compensation.l) }}
 
+{%- if not array_cell %}
 {%- include "mirror_groups.j2" %}
+{%- endif %}
 {%- endfor %}
+{%- if array_cell %}
+
+* both mirrors' units, group switches, second cascodes and code inverters
+Xarray {{ array_ports | join(" ") }} mirror_array
+{%- else %}
 {%- include "mirror_inverters.j2" %}
+{%- endif %}
 
 * PMOS bias from replica units on both mirror nodes, so that it follows the unit current
 {%- for replica in range(replica_units) %}
@@ -115,4 +148,4 @@ Xrep2{{ suffix }} a2 vcasc pbias VSS unit_stage
 {{- mos("MC4", "cmfb", "VCM", "ct2", "VSS", "cmfb_pair") }}
 {{- mos("MCL1", "sense", "sense", "VDD", "VDD", "cmfb_load") }}
 {{- mos("MCL2", "cmfb", "cmfb", "VDD", "VDD", "cmfb_load") }}
-.ends ota
+.ends {{ name }}
