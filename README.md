@@ -4,7 +4,7 @@ Paltrim sizes, draws and proves one circuit: the fully differential, digitally p
 
 You give Paltrim a design file and a kit. It writes the SPICE netlist with Jinja2 and the layout with gdstk into `build/KIT/`, and `signoff` proves the result on SKY130 (1.8 V) and, later, SG13G2 (1.2 V).
 
-This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. Two more SKY130 benches run the OTA in its filter connection through code steps and power-ups. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four, a sampler of the layout primitives and the mirror array, which holds both mirrors' units in common centroid inside a dummy ring and a guard ring, and `signoff` proves these cells in DRC, LVS and extraction. A structure check of the project's own proves the array's guard ring, dummies and group centroids. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the trim study and the later releases.
+This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. Two more SKY130 benches run the OTA in its filter connection through code steps and power-ups, with the extracted mirror array in place of its schematic. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four, a sampler of the layout primitives and the mirror array, which holds both mirrors' units in common centroid inside a dummy ring and a guard ring, and `signoff` proves these cells in DRC, LVS and extraction. A structure check of the project's own proves the array's guard ring, dummies and group centroids. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off; the filter rows that `signoff run` counts as met ran the extracted mirror array with the rest of the OTA as its schematic. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the trim study and the later releases.
 
 ## What you need
 
@@ -48,7 +48,7 @@ python -m paltrim span --kit sky130
 |---|---|---|
 | `tables` | kit file | `build/KIT/tables.npz` and `build/KIT/mismatch.json`, the device tables and mismatch data |
 | `size` | design file, tables, mismatch data | `build/KIT/sizing.json`, every device, bias, Vctrl point, the headroom budget, the sigma of Vb with its parts, the predictions and the confirmation runs |
-| `netlist` | sizing | `build/KIT/ota.spice` and `build/KIT/bench.params`, and on SKY130 `build/KIT/CELL.spice` of the drawn cells |
+| `netlist` | sizing | `build/KIT/ota.spice` and `build/KIT/bench.params`, and on SKY130 `build/KIT/CELL.spice` of the drawn cells and `build/sky130/ota_with_array.spice`, the OTA with its mirror units as an instance of `mirror_array` |
 | `layout` | sizing | `build/KIT/gds/CELL.gds`, each read back to confirm its top cell and port labels |
 | `span` | design file, tables, mismatch data | a sizing of each target of a grid in `build/span/KIT/`, the span record `designs/span_KIT.json` and the report `doc/sizing_span_KIT.md` (see "Span of targets") |
 
@@ -113,7 +113,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.6 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.6 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 A device wider than the widest part of the tables (8 µm on both kits) is drawn as equal parts in parallel, and the kit file says how the netlist gives them (`parallel` in `[devices]`). On SKY130 it is one instance with ngspice's multiplier and the models' own `mult`, `m=N mult=N`: the MOS subcircuits of the SKY130 models divide their threshold mismatch by sqrt(l·w·mult), so the instance draws the mismatch of its whole area. `test_spice.py::test_multiplied_device_is_its_parts` checks both: the instance carries the current of four repeated parts within 1e-9, and at one seed its mismatch moves its current by 0.4997 times as much as that of one part. The SKY130 OTA thus has 234 instances in place of 467, and one gm bench run at tt took 4.3 s of CPU against 11.7 s with every part repeated (`ngspice -b` of the same deck on one core), with every figure at the seven corners within 1e-4 of the repeated netlist's (`signoff sim signoff/ota_sky130.toml gm lin ac noise --schematic --samples 0` on both). The 40 mismatch samples draw other values, and the offset of Vb that they show, read from gm at code 16 at the low and nominal Vctrl points, has a sigma of 3.41 mV against 3.33 mV with the parts repeated. The SG13G2 subcircuits also take a multiplier, but they draw the width and length mismatch once for all copies, so a multiplied SG13G2 device would vary more than the parts that it stands for. On SG13G2 each part stays an instance of its own. No subcircuit of the project carries a multiplier, because ngspice can drop one silently: the unit stages are repeated instances.
 
@@ -160,11 +160,12 @@ Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of
 | units' drain voltage, second cascode's source | 0.290 V, 0.561 V | 0.207 V, 0.368 V |
 | PMOS source unit, trim share | 6.7/4 µm, 0.15 | 8/8 µm, a tenth |
 | replica units on each mirror node | 2 | 1 |
+| tail clamp: share kept, diode and bypass pair | 0.6, 2.4/2 µm and 2 x 9.6/2 µm in parts of 2.4 µm | none |
 | unit current at the low Vctrl point | 1.64 µA | 0.99 µA |
 | unit sigma, 100 instances | 2.99 % (3.43 % allowed) | 3.41 % (3.43 % allowed) |
 | mirror-node load, 31 + N gates | 0.48 pF | 0.65 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
-| predicted code-31 supply current | 146 µA | 108 µA |
+| predicted code-31 supply current | 147 µA | 108 µA |
 | predicted input noise of the quad at 500 kHz | 561 nV/√Hz | 330 nV/√Hz |
 | estimated DC gain at the low, nominal and high Vctrl points | 54.3, 66.1, 69.6 dB | 35.1, 48.1, 51.9 dB |
 
@@ -192,15 +193,15 @@ The sizer is the package `paltrim/sizer/`, one module for each part of the circu
 
 `python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
 
-| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit cfa2968, SG13G2 at 2025724) | SKY130 | SG13G2 |
+| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit 2727d9e, SG13G2 at 2025724) | SKY130 | SG13G2 |
 |---|---|---|
 | gm_c16 | 0.993 to 33.2 uS, 33.4 times | 1.9 to 12.3 uS, 6.4 times |
 | refused below, term | 0.951 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
 | refused above, term | 34.7 µS, 'unit_mirror' | 12.8 µS, 'unit_mirror' |
 | input units, quad parts over the span | 18 to 3, 2 to 11 parts | 19 to 6, 2 to 4 parts |
-| supply current at code 31 over the span | 89.2 to 1218 µA | 107 to 355 µA |
-| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.86, 7.85 and 8.31 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
-| confirmation point's gm at code 16, over the span | −3.0 to −4.6 % | −2.0 to −3.4 % |
+| supply current at code 31 over the span | 89.8 to 1218 µA | 107 to 355 µA |
+| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.42, 7.39 and 7.87 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
+| confirmation point's gm at code 16, over the span | −2.7 to −4.3 % | −2.0 to −3.4 % |
 
 Below the span the mirror node's pole sets the limit on both kits. The unit current follows the target (`tail_per_quad_gm` times gm_c16 over 32, and the buffer's share), while the unit's gate area is set by its matching, which needs more area as gm/ID rises at low currents, so the pole of N·gm over (31 + N) unit gates falls with the target; more input units raise it only towards the unit's own gm over its gate capacitance. Above the span the unit's current outgrows the mismatch data's sizes: no unit of those sizes, up to 4 µm wide, holds 3.43 % of current sigma, in the tables or in its mismatch run, with room for its cascode under VCM less the swing, 0.5 V on SG13G2's 1.2 V supply against 0.8 V on SKY130. On SG13G2 the span is under the factor of 10 that the span work asked for; the pending list holds it as `paltrim:ota_sg13g2:sizing_span`. The figures are read from `doc/sizing_span_sky130.md` and `doc/sizing_span_ihp-sg13g2.md`.
 
@@ -244,42 +245,45 @@ The inputs of the ac bench sit on their own source at the VCM voltage, so that t
 
 `make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch, and the SKY130 `test_gm_against_scratch` at all 31 codes (`build/venv/bin/python -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
-On the schematic, `signoff run` on each configuration at commit cfa2968 measured, worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt):
+On the schematic, `signoff run` measured, SKY130 on the tree of commit 2727d9e and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
 | gm_ratio | at least 28 | 31.00 (ss_cold) | 31.01 (ss_hot) |
 | gm_dnl | at most 0.5 LSB | 3.0e-3 LSB (ss_cold) | 1.1e-3 LSB (ff_hot) |
-| gm_dnl_mismatch | at most 0.5 LSB | 0.117 LSB (sample 23) | 0.245 LSB (sample 16) |
-| vctrl_range | at least 4 | 5.39 (ss_hot) | 5.43 (tt_hot) |
-| gm_linearity | at most 5 % | 2.61 % (ss_cold) | 2.18 % (ss_hot) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.088 LSB (sample 26) | 0.245 LSB (sample 16) |
+| vctrl_range | at least 4 | 5.38 (ss_hot) | 5.43 (tt_hot) |
+| gm_linearity | at most 5 % | 2.62 % (ss_cold) | 2.18 % (ss_hot) |
 | dc_gain | at least 40 dB | 48.9 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
-| gm_bandwidth | at least 20 MHz | 28.3 MHz (ss_hot) | 27.2 MHz (ff_hot) |
-| cmfb_phase_margin | at least 45° | 52.7° (ss_cold) | 70.2° (ff_cold) |
-| pred_c1, pred_c16, pred_c31 | at most 15 % | 7.23 % | 5.94 % |
-| supply_current (stretch) | at most 60 µA | 153.6 µA (ff_hot) | 115.8 µA (ff_hot) |
-| input_noise (stretch) | printed | 2688 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
-| filter_code_step, filter_power_up, filter_low_start (project rows) | at most 25 mV | 9.3, 9.6 and 10.1 mV (ss_cold) | not built |
-| filter_power_up_mismatch (project row) | at most 20 mV | 10.6 mV (sample 4) | not built |
-| filter_power_up_mismatch_cm (project row) | at most 25 mV | 238 mV (sample 23, signoff sim at cc433fd), unmet on 9 of 40 samples | not built |
+| gm_bandwidth | at least 20 MHz | 28.2 MHz (ss_hot) | 27.2 MHz (ff_hot) |
+| cmfb_phase_margin | at least 45° | 52.2° (ss_cold) | 70.2° (ff_cold) |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 6.77 % | 5.94 % |
+| supply_current (stretch) | at most 60 µA | 154.2 µA (ff_hot) | 115.8 µA (ff_hot) |
+| input_noise (stretch) | printed | 2678 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
+| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 18.6 mV (ss_cold) | not built |
+| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 19.6 and 20.9 mV (ss_cold) | not built |
+| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 11.5 mV (sample 13) | not built |
+| filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 249 mV (sample 22), unmet on 14 of 40 samples | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
 ### The filter connection
 
-In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source until the tail runs out of drop (from about 1.1 V of input common mode at ss_cold), and the quad's current falls. The mirror nodes follow at once, while the PMOS sources' bias follows through the replica diode and the 13 pF of source gates on it. If the outputs are carried up there, by a code step or a power-up, the NMOS units lose current before the sources do and the outputs run to the rail, and the common mode can settle into a rail-to-rail oscillation. Four parts of the design keep the common-mode loop out of it. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that a starved quad turns the sources off while the units keep the buffers' share, and the OTA then pulls its outputs down by nearly the whole units' current (10.4 µA at code 16 and tt with the inputs and outputs at 1.7 V, in `test_starved_tail_turns_the_sources_off` at commit cfa2968). The buffers take their gate from their own copy of the cascode bias, so that the charge drawn by a group's cascode line when it switches on does not move a1 and a2. On SKY130 the trims carry 0.15 of each source group, which the fast CMFB node controls, and two replica units on each mirror node give the source diode twice the current, which halves the lag of the sources' bias.
+In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source toward VDD, and the tail device has little drop to spare: at ss_cold and the low Vctrl point the quad's current starts to fall at about 1.0 V of input common mode. Without a clamp the mirror nodes then fall at once, while the PMOS sources' bias follows only through the replica diode and the 13 pF of source gates on it, so the units lose their current before the sources do and the outputs run up to the rail. On the way down the sources lag again, and the outputs fall to VSS. A code step or a power-up that carries the common mode up there can leave it in that rail-to-rail relaxation.
 
-Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells.
+On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.595 of its current at VCM at tt and 0.577 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode`). The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
+
+Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. Both run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
 
 | Bench | Conditions | Figures, in mV |
 |---|---|---|
-| `filter.sp` | three sections at the nominal Vctrl point, every corner: the code stepped from 1 to 31 at 10 µs, a 100 ns supply ramp at code 31, and a start at code 31 with both outputs held at VSS in the operating point | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`step_cm_error_mv`, `power_up_cm_error_mv`, `low_start_cm_error_mv`) |
-| `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, powered up over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`) and its largest distance from VCM there (`cm_error_mv`) |
+| `filter.sp` | five sections, every corner: the code stepped from 1 to 31 at 10 µs at the nominal, low and high Vctrl points, a 100 ns supply ramp at code 31, and a start at code 31 with both outputs held at VSS in the operating point, the last two at the nominal point | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`step_cm_error_mv`, `step_low_cm_error_mv`, `step_high_cm_error_mv`, `power_up_cm_error_mv`, `low_start_cm_error_mv`) |
+| `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, with VDD, VCM and VCTRL rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`) and its largest distance from VCM there (`cm_error_mv`) |
 
-The rows `filter_code_step`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, `filter_power_up_mismatch` holds the swing at 20 mV and `filter_power_up_mismatch_cm` the distance at 25 mV. A settled section sits within the CMFB's static error of VCM, about 10 mV at ss_cold, while the oscillation moves the common mode by 0.8 V or more. Under mismatch a die may rest with its outputs apart and its common mode off VCM, so the swing row shows the oscillation on its own and the distance row shows where the common mode rests. Every row but the distance row holds on the schematic at every corner and on every sample (see the table above). The distance row misses on 9 of the 40 samples, each resting with its outputs 0.1 to 1.3 V apart: four with one output near 0.3 V, held by the offset and the fold-back of the quad's output current, and five with their outputs 0.1 to 0.2 V apart and the common mode 28 to 67 mV off VCM, which was not analysed further. So a die of this design comes back from a code step or a power-up without oscillating, but on about a quarter of the dies its outputs do not rest at VCM.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, `filter_power_up_mismatch` holds the swing at 20 mV and `filter_power_up_mismatch_cm` the distance at 25 mV. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit 2727d9e every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 18.6 mV at worst, the power-up 19.6 mV and the low start 20.9 mV, all at ss_cold, and 6.0 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. On the 40 samples the swing is 11.5 mV at worst (sample 13), so no die oscillates. The distance row misses on 14 samples, 249 mV at worst (sample 22). Nine of them rest with one output at 0.25 to 0.38 V and the other at 1.05 to 1.58 V, held by their offset and the fold-back of the quad's output current. Two rest with their outputs 0.23 and 0.26 V apart and the common mode 50 mV off VCM, and three with their outputs within 35 mV of each other and the common mode 25 to 32 mV off VCM. So a die of this design, with its mirror array as drawn, comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner, while on about a third of the 40 dies its outputs do not rest at VCM.
 
-`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine and a ramp. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the three sections in both orders, and checks that a deck without its bench parameters prints no figure. `test_starved_tail_turns_the_sources_off` holds the built SKY130 OTA, with its inputs and outputs at 1.7 V at code 16 and tt, to a pull-down of at least 0.6 of the units' current, code/N of the buffer current on each output.
+`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine and a ramp. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders, and checks that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits.
 
 ## Tuning range under mismatch
 
@@ -454,7 +458,7 @@ The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring 
 | wiring, summed from the extracted capacitors | 99.7 fF | 100.9 fF |
 | carried into the variant, with the allowance | 185.0 fF | 186.6 fF |
 
-The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` at commit 2e839d6, with two replica units on each mirror node and the 60 fF allowance, the ac bench on the variant gave a gm bandwidth of 20.37 MHz at worst (ss_hot), 22.24 MHz at tt and 25.08 MHz at best (ff_cold), against 28.3 MHz on the plain schematic, and every other binding row of the ac bench met as on the plain schematic. The row keeps 1.8 % of margin for the rest of the OTA's layout.
+The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` at commit 2727d9e, with two replica units on each mirror node, the tail clamp and the 60 fF allowance, the ac bench on the variant gave a gm bandwidth of 20.26 MHz at worst (ss_hot), 22.09 MHz at tt and 24.90 MHz at best (ff_cold), against 28.2 MHz on the plain schematic, and every other binding row of the ac bench met as on the plain schematic (the CMFB margin 52.1° at worst, ss_cold). The row keeps 1.3 % of margin for the rest of the OTA's layout; the tail clamp's leakage at VCM took 0.11 MHz of it at ss_hot.
 
 The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica units (30.1 fF, two unit gates of the schematic). The sizer counts 31 + N unit gates from its tables, 475.3 fF, which gives 558.4 fF in that convention, against 719.2 fF extracted, 28.8 % more. The schematic's own devices read 7.5 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replicas, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
 
