@@ -208,19 +208,46 @@ def test_tail_clamp_holds_the_common_mode(sky130, built_sizing, tmp_path, proces
     assert clamp_holds(level, pushed, tail, sizing["vcm"], sizing["choice"]["clamp_share"]) == []
 
 
-def test_without_the_bypass_the_tail_starves(sky130, built_sizing, tmp_path):
-    # Deliberate test bug: a copy of the built netlist without the clamp's bypass pair, so that the same sweep shows
-    # the starved tail that the clamp prevents; the check above must find it at ss_cold
+def without_bypass(folder):
+    """A copy of the built SKY130 netlist without the clamp's bypass pair."""
     text = (BUILD / "sky130" / "ota.spice").read_text()
     kept = [line for line in text.splitlines() if not re.match(r"XMPX[12]\b", line)]
     assert len(kept) == len(text.splitlines()) - 2, "the built netlist has no bypass pair XMPX1 and XMPX2"
-    netlist = tmp_path / "without_bypass.spice"
+    netlist = folder / "without_bypass.spice"
     netlist.write_text("\n".join(kept) + "\n")
-    level, pushed, tail, _ = common_mode_sweep(sky130, netlist, tmp_path, "ss", 0.0)
+    return netlist
+
+
+def test_without_the_bypass_the_tail_starves(sky130, built_sizing, tmp_path):
+    # Deliberate test bug: the copy without the bypass pair, so that the same sweep shows the starved tail that the
+    # clamp prevents; the check above must find it at ss_cold
+    level, pushed, tail, _ = common_mode_sweep(sky130, without_bypass(tmp_path), tmp_path, "ss", 0.0)
     sizing = built_sizing["sky130"]
     faults = clamp_holds(level, pushed, tail, sizing["vcm"], sizing["choice"]["clamp_share"])
     print(faults)
     assert any(fault.startswith("the tail keeps") for fault in faults)
+
+
+def test_starved_tail_turns_the_sources_off(sky130, built_sizing, tmp_path):
+    # Behind the clamp the PMOS sources still follow the quad's share alone. On the copy without the bypass pair,
+    # inputs and outputs held together at 1.7 V starve the quad's tail at code 16. The units keep the buffers' share
+    # of their current, code/N of the buffer current on each output, so the OTA must pull its outputs down by most
+    # of the units' current.
+    sizing = built_sizing["sky130"]
+    units = 2 * 16 / sizing["input_units"] * sizing["currents"]["buffer"]
+    circuit = [f".include {without_bypass(tmp_path)}", f".include {BUILD / 'sky130' / 'bench.params'}",
+               f"Vdd vdd 0 {sky130.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_nom}", "Ibias ib 0 {ibias}",
+               *(f"Vb{bit} b{bit} 0 {sky130.supply if bit == 4 else 0}" for bit in range(5)),
+               "Vo vo 0 1.7", "Vop outp vo 0", "Von outn vo 0",
+               "Xdut vdd 0 vo vo outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"]
+    result = spice.run(sky130, "starved_tail", "\n".join(circuit), ["op"], [["i(vop)", "i(von)", "v(xdut.tail)"]], build=tmp_path)
+    plot = result.plots[0]
+    pushed = float(np.real(plot["i(vop)"][0] + plot["i(von)"][0]))
+    tail = float(np.real(plot["v(xdut.tail)"][0]))
+    print(f"tail node {tail:.4f} V, the OTA pushes {pushed * 1e6:.3f} uA into its outputs against "
+          f"{-units * 1e6:.3f} uA from the units alone")
+    assert tail > sky130.supply - 0.02
+    assert pushed < -0.6 * units
 
 
 @pytest.mark.parametrize("case, expected", [
