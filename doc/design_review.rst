@@ -26,7 +26,7 @@ Findings
      - Covered. The tables carry a Vsb axis, ``test_tables.py::test_threshold_rises_with_source_bulk_voltage`` shows the threshold rising over it, and the sizer solves each level shifter at its own source voltage. The confirmation operating point in ``sizing.json`` gives Vb within 1.6 % (SKY130) and 0.3 % (SG13G2) at the nominal Vctrl point, and ``test_sizer.py::test_confirmation_point_agrees`` holds it within 15 %.
    * - D4
      - The CI budget was over the limit before install and build
-     - Covered on the schematic. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit a5dae91 under ``taskset -c 0,1`` with an empty HOME and the distribution's Python first in PATH, ``.ci/run`` took 970 s: the virtual environment and its packages 15 s, tables 168 s, sizing 26 s, pytest 143 s and the sign-offs 598 s (SKY130) and 611 s (SG13G2) side by side. With the machine's default PATH it took 971 s, on two other cores at the same time. That is inside the 25 minutes for ``.ci/run`` and the 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA can still fit the plan's 50 and 40. The extracted OTA is not drawn yet, so its share is not measured. With the mirror array and its structure check, faults, characterisation and wiring variant, two ``.ci/run`` of commit 14a757a on clean clones, each on two cores of its own and side by side, took 1309 and 1282 s: pytest 238.7 and 224.8 s, the sign-offs 669 and 665 s (SKY130) and 687 and 694 s (SG13G2), ``make characterise`` 82 and 80 s. R17 gives the measured allowance for extraction.
+     - Covered on the schematic. ``make test`` depends on the build and runs both ``signoff run`` side by side (``make signoff``), each with its wall time, ``.ci/run`` prints every step's time, and pytest runs one worker per core. On a clean clone of commit a5dae91 under ``taskset -c 0,1`` with an empty HOME and the distribution's Python first in PATH, ``.ci/run`` took 970 s: the virtual environment and its packages 15 s, tables 168 s, sizing 26 s, pytest 143 s and the sign-offs 598 s (SKY130) and 611 s (SG13G2) side by side. With the machine's default PATH it took 971 s, on two other cores at the same time. That is inside the 25 minutes for ``.ci/run`` and the 15 for the two sign-offs that the schematic benches must reach, so that the extracted OTA can still fit the plan's 50 and 40. The extracted OTA is not drawn yet, so its share is not measured. With the mirror array and its structure check, faults, characterisation and wiring variant, two ``.ci/run`` of commit 14a757a on clean clones, each on two cores of its own and side by side, took 1309 and 1282 s: pytest 238.7 and 224.8 s, the sign-offs 669 and 665 s (SKY130) and 687 and 694 s (SG13G2), ``make characterise`` 82 and 80 s. With the filter benches on the extracted mirror array, the ``.ci/run`` of commit 7c1f6db on a clean clone (``taskset -c 0,1``, empty HOME) took 2257 s: pytest 248.6 s, the sign-offs 1624 s (SKY130) and 776 s (SG13G2) side by side, ``make characterise`` 143 s. That is inside the plan's 50 minutes for ``.ci/run`` and 40 for the sign-offs, but past the 15 minutes that the schematic benches were to reach, and pytest is 9 s over the plan's four minutes. R17 gives the measured allowance for extraction.
    * - D5
      - Stepping codes with ``alterparam`` and ``reset`` is too slow
      - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch, every code and Vctrl point) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point and from scratch at codes 1, 15, 16 and 31 and every Vctrl point; ``make bench-starts`` at all 31 codes, outside CI) hold the gm bench to ``.ac`` points within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch) and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (SG13G2, codes 1, 15, 16 and 31 at every Vctrl point, from the start point and from scratch) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
