@@ -66,8 +66,8 @@ class Bias:
         current, and the bypass pair, the diode copied for the tail's kept share, joins the tail node to d1 and
         d2. The diode and the bypass run at four times the reference copies' current density at half the bias
         length, because the bypass's capacitance on the tail node lets a fast rise of the inputs starve the quad
-        for as long as the tail current takes to charge it: at the bias length the code step at the low Vctrl
-        point still oscillated at ff_cold.
+        for as long as the tail current takes to charge it: at the bias length, with a share of 0.9, the code
+        step at the low Vctrl point still oscillated at ff_cold.
 
         The bypass is drawn in parts of the diode's width, one for each reference current of its half of the
         tail, because a narrower PMOS carries more current for its width: with parts twice the diode's width the
