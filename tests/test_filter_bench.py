@@ -66,7 +66,7 @@ def run_deck(kit, folder, lines, params=True):
 
 def sectioned(lines, sections):
     """The filter deck with the stand-in's parameters given to each of its sections s, l, h, r and v."""
-    names = "offset swing slope".split()
+    names = "offset swing slope ctrl".split()
     heading = ".subckt filter_section supply code0 code1 outp outn vcm vctrl"
     instance = "Xdut supply 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
     for section in sections:
@@ -142,6 +142,19 @@ def test_swing(sky130, tmp_path, changes, expected, distance):
     print(f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {distance:.4f} mV")
     assert figures["cm_error_mv"] == pytest.approx(distance, rel=SINE_REL, abs=1e-3)
     assert (figures["cm_error_mv"] <= ERROR_LIMIT) == (distance <= ERROR_LIMIT)
+
+
+def test_each_step_section_has_its_vctrl_point(sky130, built_sizing, tmp_path):
+    # the stand-in moves its common mode by a tenth of VCTRL less VCM, so each step section reads its own Vctrl point
+    sections = {section: {"ctrl": 0.1} for section in "slhrv"}
+    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections))
+    assert code == 0
+    sizing = built_sizing["sky130"]
+    points = {"s": "nominal", "l": "low", "h": "high", "r": "nominal", "v": "nominal"}
+    for name, section in FIGURES:
+        expected = 100 * abs(sizing["vctrl"][points[section]] - sizing["vcm"])
+        print(f"{name} = {figures[name]:.4f} mV against {expected:.4f} mV")
+        assert figures[name] == pytest.approx(expected, abs=1e-3)
 
 
 @pytest.mark.parametrize("deck", [FILTER, MISMATCH], ids=["filter", "filter_mismatch"])

@@ -52,8 +52,8 @@ Xv vdd_v high high outp_v outn_v vcm vctrl filter_section
 set num_threads=1
 tran 100n 100u
 
-* Judge the output common mode over the last 20 us. A settled section stays within the CMFB's
-* static error of VCM, while the oscillation of a starved quad tail swings from rail to rail.
+* Judge the output common mode over the last 20 us. A settled section stays within a few tens of
+* mV of VCM, while the rail-to-rail oscillation moves it by 0.8 V or more.
 let error_s = abs(0.5 * (v(outp_s) + v(outn_s)) - vcm_level)
 let error_l = abs(0.5 * (v(outp_l) + v(outn_l)) - vcm_level)
 let error_h = abs(0.5 * (v(outp_h) + v(outn_h)) - vcm_level)

@@ -3,7 +3,7 @@
 {%- if array_cell %}
 * The mirrors' units, switches and inverters are an instance of the drawn cell mirror_array, so that a bench
 * that runs this subcircuit under signoff gets the array's extraction; the schematic definition below serves
-* a bench run by hand and signoff sim --schematic
+* a bench run outside signoff
 {%- endif %}
 {%- from "macros.j2" import mos with context %}
 {%- include "subcircuits.j2" %}

@@ -283,7 +283,7 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 
 The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, `filter_power_up_mismatch` holds the swing at 20 mV and `filter_power_up_mismatch_cm` the distance at 25 mV. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit 2727d9e every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 18.6 mV at worst, the power-up 19.6 mV and the low start 20.9 mV, all at ss_cold, and 6.0 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. On the 40 samples the swing is 11.5 mV at worst (sample 13), so no die oscillates. The distance row misses on 14 samples, 249 mV at worst (sample 22). Nine of them rest with one output at 0.25 to 0.38 V and the other at 1.05 to 1.58 V, held by their offset and the fold-back of the quad's output current. Two rest with their outputs 0.23 and 0.26 V apart and the common mode 50 mV off VCM, and three with their outputs within 35 mV of each other and the common mode 25 to 32 mV off VCM. So a die of this design, with its mirror array as drawn, comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner, while on about a third of the 40 dies its outputs do not rest at VCM.
 
-`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine and a ramp. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders, and checks that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (10.43 µA against 10.67 µA).
+`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine, a ramp and a share of VCTRL less VCM. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders, that each code-step section runs at its own Vctrl point, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (10.43 µA against 10.67 µA).
 
 ## Tuning range under mismatch
 
