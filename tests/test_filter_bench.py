@@ -14,7 +14,9 @@ from conftest import BUILD, CASES, ROOT
 
 FILTER = ROOT / "benches" / "sky130" / "filter.sp"
 MISMATCH = ROOT / "benches" / "sky130" / "filter_mismatch.sp"
+OFFSET = ROOT / "benches" / "sky130" / "offset.sp"
 STANDIN = CASES / "benches" / "filter_standin.sp"
+OFFSET_STANDIN = CASES / "benches" / "offset_standin.sp"
 PARAMS = ".include $ROOT/build/sky130/bench.params"
 OTA = ".include $ROOT/build/sky130/ota_with_array.spice"
 CELLS = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -24,13 +26,14 @@ VCM = 0.9
 # Each figure's row limit in mV, from signoff/ota_sky130.toml
 ERROR_LIMIT = 25
 SWING_LIMIT = 20
+DISTANCE_LIMIT = 240
 
 # The 250 kHz sine is sampled every 100 ns, so its peaks read within 0.4 % of the amplitude
 SINE_REL = 4e-3
 
 
-def run_deck(kit, folder, lines, params=True):
-    """Run a bench deck at tt with the stand-in in place of the OTA, as signoff does, and return its
+def run_deck(kit, folder, lines, params=True, standin=STANDIN):
+    """Run a bench deck at tt with a stand-in in place of the OTA, as signoff does, and return its
     exit code, its figures and its log."""
     body = [line.replace("$ROOT", str(ROOT)) for line in lines]
     if params:
@@ -52,7 +55,7 @@ def run_deck(kit, folder, lines, params=True):
     assert body.count(CELLS) == 1, f"no line {CELLS!r} in the deck"
     body = [f".include {folder / 'buffer.spice'}" if line == CELLS else line for line in body]
     deck = "\n".join([body[0], *kit.model_lines("tt"), ".option seed=1", f".param vdd={kit.supply}",
-                      f".include {STANDIN}", *body[1:], ""])
+                      f".include {standin}", *body[1:], ""])
     (folder / "bench.sp").write_text(deck)
     (folder / ".spiceinit").write_text("\n".join(kit.spice_init) + "\n")
     print(f"running ngspice -b {folder / 'bench.sp'}")
@@ -142,6 +145,70 @@ def test_swing(sky130, tmp_path, changes, expected, distance):
     print(f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {distance:.4f} mV")
     assert figures["cm_error_mv"] == pytest.approx(distance, rel=SINE_REL, abs=1e-3)
     assert (figures["cm_error_mv"] <= ERROR_LIMIT) == (distance <= ERROR_LIMIT)
+    print(f"out_distance_mv = {figures['out_distance_mv']:.4f} mV against {distance:.4f} mV")
+    assert figures["out_distance_mv"] == pytest.approx(distance, rel=SINE_REL, abs=1e-3)
+
+
+# OTA stand-in parameters, and the distance of the farther output from VCM and of the common mode, in mV
+@pytest.mark.parametrize("changes, distance, error", [
+    ({"split": 0.4805}, 240.25, 0.0),
+    ({"split": -0.4795}, 239.75, 0.0),
+    ({"offset": -0.05, "split": 0.2}, 150.0, 50.0),
+])
+def test_output_distance(sky130, tmp_path, changes, distance, error):
+    # outputs apart by split about a common mode offset from VCM: the farther output counts, whichever it is,
+    # on either side of the row's limit
+    lines = MISMATCH.read_text().splitlines()
+    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
+    assert lines.count(instance) == 1
+    lines = [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
+             for line in lines]
+    code, figures, _ = run_deck(sky130, tmp_path, lines)
+    assert code == 0
+    print(f"out_distance_mv = {figures['out_distance_mv']:.4f} mV against {distance} mV, "
+          f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {error} mV")
+    assert figures["out_distance_mv"] == pytest.approx(distance, abs=1e-3)
+    assert (figures["out_distance_mv"] <= DISTANCE_LIMIT) == (distance <= DISTANCE_LIMIT)
+    assert figures["cm_error_mv"] == pytest.approx(error, abs=1e-3)
+    assert figures["cm_swing_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_offset_deck_draws_as_the_filter_deck():
+    # the kit devices and the OTA stand in the same order in both decks, so that a sample draws the same mismatch
+    def instances(deck):
+        return [line for line in deck.read_text().splitlines() if line.startswith("X")]
+    print("\n".join(instances(OFFSET)))
+    assert instances(OFFSET) == instances(MISMATCH)
+
+
+def offset_lines(changes):
+    """The offset deck with the stand-in's parameters on its OTA instance."""
+    lines = OFFSET.read_text().splitlines()
+    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
+    assert lines.count(instance) == 1
+    return [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
+            for line in lines]
+
+
+# The offset in either sign and at two gm values, with and without a current common to both outputs
+@pytest.mark.parametrize("changes", [
+    {"offset": 0.123},
+    {"offset": -0.0457, "gm": 6.4e-6, "common": 2e-6},
+    {"offset": 0.123, "gm": 1.6e-6, "common": -3e-6},
+])
+def test_offset_reads_the_stand_in(sky130, tmp_path, changes):
+    code, figures, _ = run_deck(sky130, tmp_path, offset_lines(changes), standin=OFFSET_STANDIN)
+    assert code == 0
+    expected = 1000 * changes["offset"]
+    print(f"offset_mv = {figures['offset_mv']:.4f} mV against {expected:.4f} mV")
+    assert figures["offset_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_offset_without_gm_fails(sky130, tmp_path):
+    # an OTA whose output current falls as the input rises has no offset to read
+    code, figures, log = run_deck(sky130, tmp_path, offset_lines({"gm": -3.2e-6, "offset": 0.01}), standin=OFFSET_STANDIN)
+    print(f"exit code {code}, figures {figures}")
+    assert code != 0 and "offset_mv" not in figures
 
 
 def test_each_step_section_has_its_vctrl_point(sky130, built_sizing, tmp_path):
@@ -157,10 +224,11 @@ def test_each_step_section_has_its_vctrl_point(sky130, built_sizing, tmp_path):
         assert figures[name] == pytest.approx(expected, abs=1e-3)
 
 
-@pytest.mark.parametrize("deck", [FILTER, MISMATCH], ids=["filter", "filter_mismatch"])
-def test_missing_parameters_fail(sky130, tmp_path, deck):
+@pytest.mark.parametrize("deck, standin", [(FILTER, STANDIN), (MISMATCH, STANDIN), (OFFSET, OFFSET_STANDIN)],
+                         ids=["filter", "filter_mismatch", "offset"])
+def test_missing_parameters_fail(sky130, tmp_path, deck, standin):
     # without the bench parameters VCM is unknown, and the run must not print a figure
-    code, figures, log = run_deck(sky130, tmp_path, deck.read_text().splitlines(), params=False)
+    code, figures, log = run_deck(sky130, tmp_path, deck.read_text().splitlines(), params=False, standin=standin)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 or not any(name.endswith("_mv") for name in figures)
 

@@ -42,6 +42,14 @@ meas tran cm_high max cm from=110u to=130u
 meas tran worst max error from=110u to=130u
 let cm_swing_mv = 1000 * (cm_high - cm_low)
 let cm_error_mv = 1000 * worst
-print cm_swing_mv cm_error_mv
+
+* Take the largest distance of either output from VCM over the same window. A die at its operating
+* point rests with each output half its offset from VCM, and a latched die holds one output near 0.3 V.
+let outp_distance = abs(v(outp) - vcm_level)
+let outn_distance = abs(v(outn) - vcm_level)
+meas tran outp_worst max outp_distance from=110u to=130u
+meas tran outn_worst max outn_distance from=110u to=130u
+let out_distance_mv = 1000 * max(outp_worst, outn_worst)
+print cm_swing_mv cm_error_mv out_distance_mv
 .endc
 .end
