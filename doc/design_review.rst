@@ -104,7 +104,10 @@ Findings
      - Covered for now. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate.
    * - F1
      - In its filter connection, a code step or a power-up left the output common mode oscillating from rail to rail
-     - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no filter section oscillates at any corner, Vctrl point or sample; the distance row misses on 14 (signoff run at 2727d9e).
+     - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no section of the sign-off's decks oscillates (signoff run at 2727d9e), but 3 of 40 dies do at code 31 (trials at 9378a6c).
+   * - F2
+     - Under mismatch, dies latched in the filter connection with one output near VSS
+     - Open. An input below about 0.7 V cuts its shifters off. Floor followers broke linearity; gate pull-ups and strong-inversion CMFB pairs latched more dies. 9 of 40 latch, offset sigma 127 mV (signoff run at 9378a6c).
    * - R11
      - The span work would break the pytest budget and judge the pred rows itself
      - Covered. ``make span`` (outside CI) runs the gm bench at tt on the schematic of the least, a middle and the greatest target of each kit's span under ``signoff sim``, on the kit's sign-off configuration with its ``[vars]`` entries ``build`` and ``decks`` pointed at the target's build folder, and writes pred_c1, pred_c16 and pred_c31 into ``doc/sizing_span_KIT.md``; the project runs no gm deck of its own for them. In CI, ``test_span.py::test_second_target_is_sized`` sizes one second target of each kit from ``tests/cases/designs/`` and holds the sizer's confirmation point (gm at code 16 against one ``.ac`` point) within 15 %, and the targets just outside each end of the span are sized without the confirmation runs. See the section "Span of targets" below for the figures and the pytest time.

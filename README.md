@@ -4,7 +4,7 @@ Paltrim sizes, draws and proves one circuit: the fully differential, digitally p
 
 You give Paltrim a design file and a kit. It writes the SPICE netlist with Jinja2 and the layout with gdstk into `build/KIT/`, and `signoff` proves the result on SKY130 (1.8 V) and, later, SG13G2 (1.2 V).
 
-This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. Two more SKY130 benches run the OTA in its filter connection through code steps and power-ups, with the extracted mirror array in place of its schematic. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four, a sampler of the layout primitives and the mirror array, which holds both mirrors' units in common centroid inside a dummy ring and a guard ring, and `signoff` proves these cells in DRC, LVS and extraction. A structure check of the project's own proves the array's guard ring, dummies and group centroids. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off; the filter rows that `signoff run` counts as met ran the extracted mirror array with the rest of the OTA as its schematic. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the trim study and the later releases.
+This release builds the device tables and mismatch data of both kits, sizes the OTA on both and writes its schematic, and measures the schematic with four benches (gm, linearity, ac and noise) at the seven corners of the specification and over 40 mismatch samples. Three more SKY130 benches run the OTA in its filter connection through code steps and power-ups and read its offset, with the extracted mirror array in place of its schematic. On SKY130 it also draws the unit output stage of the mirrors, with a tile of four, a sampler of the layout primitives and the mirror array, which holds both mirrors' units in common centroid inside a dummy ring and a guard ring, and `signoff` proves these cells in DRC, LVS and extraction. A structure check of the project's own proves the array's guard ring, dummies and group centroids. Every binding row holds on the SKY130 schematic, and every one but the DC gain on the SG13G2 schematic (see the table under Benches). No layout of the whole OTA is drawn yet, so no row is signed off; the filter rows that `signoff run` counts as met ran the extracted mirror array with the rest of the OTA as its schematic. `signoff/pending` lists every open item with its best figure and reason, among them the OTA layouts, the trim study and the later releases.
 
 ## What you need
 
@@ -245,7 +245,7 @@ The inputs of the ac bench sit on their own source at the VCM voltage, so that t
 
 `make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch, and the SKY130 `test_gm_against_scratch` at all 31 codes (`build/venv/bin/python -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
-On the schematic, `signoff run` measured, SKY130 on the tree of commit 2727d9e and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
+On the schematic, `signoff run` measured, SKY130 on the tree of commit 2727d9e and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array, and the last three of them are from `signoff run` at commit 9378a6c, whose OTA is that of 2727d9e:
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -265,6 +265,8 @@ On the schematic, `signoff run` measured, SKY130 on the tree of commit 2727d9e a
 | filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 19.6 and 20.9 mV (ss_cold) | not built |
 | filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 11.5 mV (sample 13) | not built |
 | filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 249 mV (sample 22), unmet on 14 of 40 samples | not built |
+| filter_power_up_mismatch_rails (project row, extracted mirror array) | at most 240 mV | 683 mV (sample 30), unmet on 9 of 40 samples | not built |
+| filter_offset_mismatch (project stretch row, extracted mirror array) | printed | sigma 127 mV | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
@@ -274,16 +276,35 @@ In the filter every OTA input is driven by another OTA's output, so the input co
 
 On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.595 of its current at VCM at tt and 0.577 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit 2727d9e). The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
 
-Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. Both run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
+Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. A third bench reads the offset of the same OTA with its outputs held at VCM. All three run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
 
 | Bench | Conditions | Figures, in mV |
 |---|---|---|
 | `filter.sp` | five sections, every corner: the code stepped from 1 to 31 at 10 µs at the nominal, low and high Vctrl points, a 100 ns supply ramp at code 31, and a start at code 31 with both outputs held at VSS in the operating point, the last two at the nominal point | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`step_cm_error_mv`, `step_low_cm_error_mv`, `step_high_cm_error_mv`, `power_up_cm_error_mv`, `low_start_cm_error_mv`) |
-| `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, with VDD, VCM and VCTRL rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`) and its largest distance from VCM there (`cm_error_mv`) |
+| `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, with VDD, VCM and VCTRL rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`), its largest distance from VCM there (`cm_error_mv`), and the largest distance of either output from VCM there (`out_distance_mv`) |
+| `offset.sp` | the OTA alone at code 16 and the nominal Vctrl point, its inputs at VCM ± Vid/2 and its outputs held at VCM, on the same 40 samples | the input at which the output current is zero, from Vid = 0 and 10 mV (`offset_mv`) |
 
-The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV, `filter_power_up_mismatch` holds the swing at 20 mV and `filter_power_up_mismatch_cm` the distance at 25 mV. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit 2727d9e every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 18.6 mV at worst, the power-up 19.6 mV and the low start 20.9 mV, all at ss_cold, and 6.0 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. On the 40 samples the swing is 11.5 mV at worst (sample 13), so no die oscillates. The distance row misses on 14 samples, 249 mV at worst (sample 22). Nine of them rest with one output at 0.25 to 0.38 V and the other at 1.05 to 1.58 V, held by their offset and the fold-back of the quad's output current. Two rest with their outputs 0.23 and 0.26 V apart and the common mode 50 mV off VCM, and three with their outputs within 35 mV of each other and the common mode 25 to 32 mV off VCM. So a die of this design, with its mirror array as drawn, comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner, while on about a third of the 40 dies its outputs do not rest at VCM.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit 2727d9e every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 18.6 mV at worst, the power-up 19.6 mV and the low start 20.9 mV, all at ss_cold, and 6.0 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
 
-`tests/test_filter_bench.py` runs both decks at tt on a behavioural stand-in (`tests/cases/benches/filter_standin.sp`) whose outputs sit at VCM plus an offset, a sine, a ramp and a share of VCTRL less VCM. It checks each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders, that each code-step section runs at its own Vctrl point, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (10.43 µA against 10.67 µA).
+#### Under mismatch
+
+On the 40 samples (`signoff run` at commit 9378a6c) the swing is 11.5 mV at worst (sample 13), so no die oscillates at code 16. Nine dies latch. Each rests with one output at 0.25 to 0.38 V and the other at 1.0 to 1.6 V, and the rails row misses on them, 683 mV at worst (sample 30). The distance row misses on those nine and on five more. Two rest at their offsets of 229 and 263 mV with the common mode 50 mV off VCM, and three rest with their outputs within 35 mV of each other and the common mode 25 to 32 mV off VCM, the CMFB's static error under mismatch. The offset has a sigma of 127 mV and reaches 276 mV (samples 5 and 30). On the 31 dies that come to rest within 240 mV of VCM, the offset bench reads minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run). On the schematic at code 16, 100 mV of the offset's sigma comes from the mirror gain, with three input units against the 16-unit group, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on seeds 1 to 40, whose draws differ from the sign-off's).
+
+A die latches because its input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone. With the outputs held at VCM at tt without mismatch, the output current falls from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V. A die whose output has gone there stays. That output's NMOS stack is in its triode region, and each CMFB pair is steered fully, so the loop reads no error while the outputs straddle VCM. The latch does not follow the offset: sample 23 latches with 9 mV of offset, while the dies with 229 to 265 mV come to rest. The power-up decides. While VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS through the inputs' dead range with no gm to hold them together. The offset decides only where a die rests, and whether it has a rest point at all, which past about 270 mV lies beyond the fold.
+
+Three changes were tried on copies of the decks, and none removed the latch (the message of commit 9378a6c gives the runs). Floor followers from a reference below VCM held the quad's gates but raised gm_linearity to 7.5 to 18.6 % wherever they acted. Pull-up currents into the M3 and M4 gates latched 16 to 21 of 40 dies, and CMFB pairs in strong inversion 38. An ideal switch across the outputs until VDD was up left only the die whose rest point lies past the fold, so a power-on equaliser, which this OTA does not have, would stop the power-up from carrying a die there but would not remove the latch.
+
+A die of this design cannot be expected to work in a closed loop at any code and Vctrl point. The table counts the dies of the 40 samples that come to rest after the power-up of `filter_mismatch.sp`, with both outputs within 240 mV of VCM and the common mode's swing within 20 mV (trial copies of the decks of commit 9378a6c, with the code and Vctrl sources changed).
+
+| Code | Low Vctrl point | Nominal | High |
+|---|---|---|---|
+| 1 | 4 of 40 | 23 | 23 |
+| 16 | 16 | 31 | 32 |
+| 31 | 18 | 26, 3 oscillate | 28, 2 oscillate |
+
+Most dies work at code 16 at the nominal and high Vctrl points, about four in five. At the low point fewer than half do, because gm and the quad's peak current there are about four times smaller than at the nominal point while the mirrors' offset current is not. At code 31 a few dies oscillate from rail to rail after the power-up, which `filter.sp` does not show without mismatch.
+
+`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (10.43 µA against 10.67 µA).
 
 ## Tuning range under mismatch
 
