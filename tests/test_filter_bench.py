@@ -89,6 +89,15 @@ def sectioned(lines, sections):
     return edited
 
 
+def with_changes(deck, changes):
+    """A deck of one OTA instance with the stand-in's parameters on that instance."""
+    lines = deck.read_text().splitlines()
+    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
+    assert lines.count(instance) == 1
+    return [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
+            for line in lines]
+
+
 # Each figure of the filter deck and the section that it reads
 FIGURES = (("step_cm_error_mv", "s"), ("step_low_cm_error_mv", "l"), ("step_high_cm_error_mv", "h"),
            ("power_up_cm_error_mv", "r"), ("low_start_cm_error_mv", "v"))
@@ -132,12 +141,7 @@ def test_each_section_has_its_figure(sky130, tmp_path, order):
 def test_swing(sky130, tmp_path, changes, expected, distance):
     # an offset adds no swing, and a drift of slope times the 20 us window falls either side of the limit;
     # the distance from VCM counts the offset in either sign, on either side of its own limit
-    lines = MISMATCH.read_text().splitlines()
-    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
-    assert lines.count(instance) == 1
-    lines = [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
-             for line in lines]
-    code, figures, _ = run_deck(sky130, tmp_path, lines)
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(MISMATCH, changes))
     assert code == 0
     print(f"cm_swing_mv = {figures['cm_swing_mv']:.4f} mV against {expected} mV")
     assert figures["cm_swing_mv"] == pytest.approx(expected, rel=SINE_REL, abs=1e-3)
@@ -158,12 +162,7 @@ def test_swing(sky130, tmp_path, changes, expected, distance):
 def test_output_distance(sky130, tmp_path, changes, distance, error):
     # outputs apart by split about a common mode offset from VCM: the farther output counts, whichever it is,
     # on either side of the row's limit
-    lines = MISMATCH.read_text().splitlines()
-    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
-    assert lines.count(instance) == 1
-    lines = [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
-             for line in lines]
-    code, figures, _ = run_deck(sky130, tmp_path, lines)
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(MISMATCH, changes))
     assert code == 0
     print(f"out_distance_mv = {figures['out_distance_mv']:.4f} mV against {distance} mV, "
           f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {error} mV")
@@ -181,15 +180,6 @@ def test_offset_deck_draws_as_the_filter_deck():
     assert instances(OFFSET) == instances(MISMATCH)
 
 
-def offset_lines(changes):
-    """The offset deck with the stand-in's parameters on its OTA instance."""
-    lines = OFFSET.read_text().splitlines()
-    instance = "Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
-    assert lines.count(instance) == 1
-    return [line + " " + " ".join(f"{name}={value}" for name, value in changes.items()) if line == instance else line
-            for line in lines]
-
-
 # The offset in either sign and at two gm values, with and without a current common to both outputs
 @pytest.mark.parametrize("changes", [
     {"offset": 0.123},
@@ -197,7 +187,7 @@ def offset_lines(changes):
     {"offset": 0.123, "gm": 1.6e-6, "common": -3e-6},
 ])
 def test_offset_reads_the_stand_in(sky130, tmp_path, changes):
-    code, figures, _ = run_deck(sky130, tmp_path, offset_lines(changes), standin=OFFSET_STANDIN)
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(OFFSET, changes), standin=OFFSET_STANDIN)
     assert code == 0
     expected = 1000 * changes["offset"]
     print(f"offset_mv = {figures['offset_mv']:.4f} mV against {expected:.4f} mV")
@@ -206,7 +196,7 @@ def test_offset_reads_the_stand_in(sky130, tmp_path, changes):
 
 def test_offset_without_gm_fails(sky130, tmp_path):
     # an OTA whose output current falls as the input rises has no offset to read
-    code, figures, log = run_deck(sky130, tmp_path, offset_lines({"gm": -3.2e-6, "offset": 0.01}), standin=OFFSET_STANDIN)
+    code, figures, log = run_deck(sky130, tmp_path, with_changes(OFFSET, {"gm": -3.2e-6, "offset": 0.01}), standin=OFFSET_STANDIN)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 and "offset_mv" not in figures
 
