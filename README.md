@@ -294,15 +294,15 @@ A die latches because its input range ends about 0.2 V below VCM. The level shif
 
 Three changes were tried on copies of the decks, and none removed the latch (the message of commit 9378a6c gives the runs). Floor followers from a reference below VCM held the quad's gates but raised gm_linearity to 7.5 to 18.6 % wherever they acted. Pull-up currents into the M3 and M4 gates latched 16 to 21 of 40 dies, and CMFB pairs in strong inversion 38. An ideal switch across the outputs until VDD was up left only the die whose rest point lies past the fold, so a power-on equaliser, which this OTA does not have, would stop the power-up from carrying a die there but would not remove the latch.
 
-A die of this design cannot be expected to work in a closed loop at any code and Vctrl point. The table counts the dies of the 40 samples that come to rest after the power-up of `filter_mismatch.sp`, with both outputs within 240 mV of VCM and the common mode's swing within 20 mV (trial copies of the decks of commit 9378a6c, with the code and Vctrl sources changed).
+A die of this design cannot be expected to work in a closed loop at any code and Vctrl point. The table counts the dies of the 40 samples that come to rest after the power-up of `filter_mismatch.sp`, with both outputs within 240 mV of VCM and the common mode's swing within 20 mV, and gives the sigma of the offset from `offset.sp` on the same samples (trial copies of the decks of commit 9378a6c, with the code and Vctrl sources changed).
 
 | Code | Low Vctrl point | Nominal | High |
 |---|---|---|---|
-| 1 | 4 of 40 | 23 | 23 |
-| 16 | 16 | 31 | 32 |
-| 31 | 18 | 26, 3 oscillate | 28, 2 oscillate |
+| 1 | 4 of 40, sigma 1090 mV | 23, 246 mV | 23, 165 mV |
+| 16 | 16, 556 mV | 31, 127 mV | 32, 86 mV |
+| 31 | 18, 522 mV | 26, 117 mV, 3 oscillate | 28, 79 mV, 2 oscillate |
 
-Most dies work at code 16 at the nominal and high Vctrl points, about four in five. At the low point fewer than half do, because gm and the quad's peak current there are about four times smaller than at the nominal point while the mirrors' offset current is not. At code 31 a few dies oscillate from rail to rail after the power-up, which `filter.sp` does not show without mismatch.
+Most dies work at code 16 at the nominal and high Vctrl points, about four in five. At the low point fewer than half do, because gm there is about four times smaller than at the nominal point while the mirrors' offset current is not, so the offset grows about four times. At code 1 it is twice that at code 16, because the one-unit group and the three input units set the mirror gain's error. At code 31 a few dies oscillate from rail to rail after the power-up, which `filter.sp` does not show without mismatch.
 
 `tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (10.43 µA against 10.67 µA).
 
