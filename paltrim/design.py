@@ -24,13 +24,16 @@ SECTIONS = {"target": TARGET, "choice": CHOICE}
 
 # Choices that a design file may leave out, with the value that the sizer then takes. A choice left
 # out stays out of the span record's fingerprint.
-OPTIONAL_CHOICE = {"replica_units": (int, 1), "clamp_share": (float, 0.0)}
+OPTIONAL_CHOICE = {"replica_units": (int, 1), "clamp_share": (float, 0.0), "cmfb_sense_share": (float, 0.5)}
 
 # A zero length stacks no second cascode, a zero floor draws no floor sinks and a zero clamp share no tail clamp
 MAY_BE_ZERO = {"top_cascode_length", "floor_ratio", "clamp_share"}
 
-# The clamp share is a share of a current, below one
-BELOW_ONE = {"clamp_share"}
+# The clamp share and the CMFB's sense share are shares of a current, below one
+BELOW_ONE = {"clamp_share", "cmfb_sense_share"}
+
+# The sense side of the CMFB pairs takes at least half of their tails
+HALF_OR_MORE = {"cmfb_sense_share"}
 
 
 def optional_choice(choice, key):
@@ -55,6 +58,8 @@ def _hand_value(table, key, kind, where):
         raise DesignError(f"{where}: '{key}' must be positive, not {value}")
     if key in BELOW_ONE and value >= 1:
         raise DesignError(f"{where}: '{key}' is a share of a current and must be below 1, not {value}")
+    if key in HALF_OR_MORE and value < 0.5:
+        raise DesignError(f"{where}: '{key}' must be at least 0.5, not {value}")
     if not isinstance(reason, str) or not reason.strip():
         raise DesignError(f"{where}: '{key}' needs a one-line reason")
     return value

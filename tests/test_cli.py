@@ -240,6 +240,27 @@ def test_clamp_share_just_below_one_and_zero(tmp_path):
     assert optional_choice(load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")["choice"], "clamp_share") == 0.0
 
 
+@pytest.mark.parametrize("value, message", [("0.49", "must be at least 0.5, not 0.49"),
+                                            ("1.0", "is a share of a current and must be below 1, not 1.0"),
+                                            ("0", "must be positive"), ('"most"', "must be a number")])
+def test_cmfb_sense_share_checked(tmp_path, value, message):
+    # the sense side takes at least half of the pairs' tails, and less than all of them
+    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
+    written = tmp_path / "ota.toml"
+    written.write_text(text + f'\n[choice.cmfb_sense_share]\nvalue = {value}\nreason = "the sense side"\n')
+    with pytest.raises(DesignError, match=f"'cmfb_sense_share' {message}"):
+        load_design(written)
+
+
+def test_cmfb_sense_share_at_its_ends(tmp_path):
+    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
+    for value in ("0.5", "0.99"):
+        written = tmp_path / f"ota_{value}.toml"
+        written.write_text(text + f'\n[choice.cmfb_sense_share]\nvalue = {value}\nreason = "the sense side"\n')
+        assert load_design(written)["choice"]["cmfb_sense_share"] == float(value)
+    assert optional_choice(load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")["choice"], "cmfb_sense_share") == 0.5
+
+
 def test_clamp_drawn_only_where_chosen(built_sizing):
     # SKY130 chooses the clamp and SG13G2 leaves it out, so only the SKY130 sizing and netlist hold its devices
     for kit, drawn in (("sky130", True), ("ihp-sg13g2", False)):

@@ -279,6 +279,73 @@ def test_tail_clamp_holds_the_common_mode(sky130, built_sizing, tmp_path, proces
     assert clamp_holds(level, pushed, tail, sizing["vcm"], sizing["choice"]["clamp_share"]) == []
 
 
+def cmfb_reading(kit, netlist, folder, process, temp):
+    """The current of the CMFB's VCM-side load with both outputs held at VCM, and with OUTP held at VCM + 0.6 V and
+    OUTN at VCM - 0.6 V, at code 16 and the nominal Vctrl point with the inputs at VCM. The load's drain goes through
+    a 0 V source in a copy of the netlist, so that its current is read."""
+    text = Path(netlist).read_text()
+    device = re.compile(r"(?m)^(XMCL2 )cmfb( cmfb VDD VDD .*)$")
+    assert len(device.findall(text)) == 1, f"{netlist} has no one VCM-side CMFB load XMCL2"
+    metered = folder / "metered.spice"
+    metered.write_text(device.sub(r"\1cmfb_meter\2\nVmeter cmfb_meter cmfb 0", text))
+    circuit = [f".include {metered}", f".include {BUILD / 'sky130' / 'bench.params'}",
+               f"Vdd vdd 0 {kit.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_nom}", "Ibias ib 0 {ibias}",
+               *(f"Vb{bit} b{bit} 0 0" for bit in range(4)), f"Vb4 b4 0 {kit.supply}",
+               "Vsplit split 0 0", "Eop outp vcm split 0 0.5", "Eon outn vcm split 0 -0.5",
+               "Xdut vdd 0 vcm vcm outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota"]
+    result = spice.run(kit, "cmfb_reading", "\n".join(circuit), ["dc vsplit 0 1.2 1.2"], [["i(v.xdut.vmeter)"]],
+                       process=process, temp=temp, build=folder)
+    load = np.abs(np.real(result.plots[0]["i(v.xdut.vmeter)"]))
+    return float(load[0]), float(load[-1])
+
+
+def reads_low(rest, apart, share):
+    """Whether the VCM-side load carries 2 SHARE times its current at rest, within 10 %, with the outputs apart: a
+    list of what fails. At rest it carries 1 - SHARE of both tails and the sink's 2 SHARE - 1 of one tail; with the
+    outputs apart each pair is wholly on one side, so it carries one whole tail and the sink's current."""
+    expected = 2 * share
+    ratio = apart / rest
+    if abs(ratio / expected - 1) > 0.1:
+        return [f"the VCM-side load carries {ratio:.3f} of its current at rest with the outputs apart, not {expected:.3f}"]
+    return []
+
+
+@pytest.mark.parametrize("process, temp", [("tt", 27.0), ("ss", 0.0)], ids=["tt", "ss_cold"])
+def test_cmfb_reads_outputs_apart_as_low(sky130, built_sizing, tmp_path, process, temp):
+    # With the outputs apart at the rails each CMFB pair is wholly on one side, so the VCM side's load carries one whole
+    # tail besides the sink's current, more than at rest, and the loop lifts the common mode and the low output with it
+    rest, apart = cmfb_reading(sky130, BUILD / "sky130" / "ota.spice", tmp_path, process, temp)
+    share = built_sizing["sky130"]["choice"]["cmfb_sense_share"]
+    print(f"VCM-side load: {rest * 1e6:.4f} uA at rest, {apart * 1e6:.4f} uA apart, ratio {apart / rest:.4f} "
+          f"against {2 * share:.4f}")
+    assert reads_low(rest, apart, share) == []
+
+
+def test_with_equal_pairs_the_cmfb_reads_no_error(sky130, built_sizing, tmp_path):
+    # Deliberate test bug: a copy whose CMFB pairs are equal, as before the sense share, so that the loop reads
+    # outputs apart at the rails as no error; the check above must find it
+    text = (BUILD / "sky130" / "ota.spice").read_text()
+    equal = re.sub(r"(?m)^(XMC[13] sense OUT[PN] ct[12] VSS \S+) w=\S+ l=(\S+)$",
+                   lambda match: f"{match.group(1)} w={built_sizing['sky130']['devices']['cmfb_pair']['w']:g} l={match.group(2)}",
+                   text)
+    assert equal.count("\n") == text.count("\n") and equal != text, "the built netlist has no sense pair XMC1 and XMC3"
+    netlist = tmp_path / "equal_pairs.spice"
+    netlist.write_text(equal)
+    rest, apart = cmfb_reading(sky130, netlist, tmp_path, "tt", 27.0)
+    print(f"VCM-side load with equal pairs: {rest * 1e6:.4f} uA at rest, {apart * 1e6:.4f} uA apart")
+    assert reads_low(rest, apart, built_sizing["sky130"]["choice"]["cmfb_sense_share"]) != []
+
+
+@pytest.mark.parametrize("rest, apart, expected", [(2e-6, 2e-6 * 1.3 * 1.099, []), (2e-6, 2e-6 * 1.3 * 0.901, []),
+                                                   (2e-6, 2e-6 * 1.3 * 1.101, ["not 1.300"]),
+                                                   (2e-6, 2e-6 * 1.3 * 0.899, ["not 1.300"])])
+def test_cmfb_check_cases(rest, apart, expected):
+    # just inside and just past 10 % either side of the ratio that a share of 0.65 gives
+    faults = reads_low(rest, apart, 0.65)
+    print(faults)
+    assert len(faults) == len(expected) and all(text in fault for text, fault in zip(expected, faults))
+
+
 def without_bypass(folder):
     """A copy of the built SKY130 netlist without the clamp's bypass pair."""
     text = (BUILD / "sky130" / "ota.spice").read_text()

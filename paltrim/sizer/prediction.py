@@ -33,7 +33,8 @@ def predict(circuit, bias, quad, mirror, vctrl, choice):
     tail = input_units * 2 * high - 2 * bias.buffer
     supply = (4 * bias.reference + tail + bias.steering + extra + 4 * bias.follower + 2 * extra
               + 2 * bias.buffer + 2 * 31 * high + 2 * optional_choice(choice, "replica_units") * high
-              + 2 * bias.cmfb + optional_choice(choice, "clamp_share") * bias.reference)
+              + 2 * bias.cmfb + (2 * optional_choice(choice, "cmfb_sense_share") - 1) * bias.cmfb
+              + optional_choice(choice, "clamp_share") * bias.reference)
     # Each output carries gm times Vid, so the differential output is twice gm over one output's conductance
     gain = {name: 20 * math.log10(2 * gm[name]["1"] / output_conductance(circuit, mirror, choice, units[name]))
             for name in POINTS}

@@ -11,7 +11,8 @@ from .common import FORMAT, GROUPS, POINTS
 SIZING_KEYS = ("vcm", "ibias", "vctrl", "devices", "input_units", "groups", "compensation", "unit_stage",
                "predicted", "budget", "vb_offset", "confirmation")
 
-# Devices that the netlist always draws; the floor sinks, the second cascodes and the tail clamp are drawn only where sized
+# Devices that the netlist always draws; the floor sinks, the second cascodes, the tail clamp and the CMFB's wider
+# sense side with its sink are drawn only where sized
 ROLES = ("bias_p", "bias_copy_p", "bias_n", "tail", "follower_sink", "steer_tail", "steer_diode_p", "steer_diode_n",
          "steer_sink", "buffer_source", "cascode_source", "pcascode_sink", "cmfb_tail", "follower", "steer_pair",
          "switch", "discharge", "inverter_n", "inverter_p", "top_switch", "unit_mirror", "unit_cascode", "quad",
@@ -19,6 +20,7 @@ ROLES = ("bias_p", "bias_copy_p", "bias_n", "tail", "follower_sink", "steer_tail
          "pcascode_diode", *(f"{role}_{bit}" for role in ("source_main", "source_trim", "source_cascode")
                              for bit in range(len(GROUPS))))
 CLAMP_ROLES = ("clamp_source", "clamp_sink", "clamp_diode", "clamp_bypass")
+CMFB_SENSE_ROLES = ("cmfb_sense_pair", "cmfb_sense_load", "cmfb_sink")
 STACK_ROLES = ("top_cascode", "top_cascode_diode", "top_cascode_foot", "top_cascode_source",
                *(f"top_cascode_{bit}" for bit in range(len(GROUPS))))
 
@@ -132,7 +134,8 @@ def check(sizing, supply):
     # Devices, each drawn as parts of equal width
     devices = checker.get("devices")
     if isinstance(devices, dict):
-        needed = ROLES + (STACK_ROLES if "top_cascode" in devices else ()) + (CLAMP_ROLES if "clamp_bypass" in devices else ())
+        needed = ROLES + (STACK_ROLES if "top_cascode" in devices else ()) + (CLAMP_ROLES if "clamp_bypass" in devices else ()) \
+            + (CMFB_SENSE_ROLES if "cmfb_sense_pair" in devices else ())
         for role in needed:
             if role not in devices:
                 checker.problems.append(f"devices.{role} is missing")

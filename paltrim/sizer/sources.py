@@ -46,11 +46,7 @@ class Sources:
             self.size_group(bit, stages, width, length, trim, vsg)
         circuit.add("pull_up", "pmos", circuit.width_range[0], circuit.length_range[0])
 
-        # CMFB loads at the replica diode's gate voltage for their balanced current, so that the balanced pairs put the trim gates there
-        load = circuit.width_for("cmfb_load", "pmos", self.bias.cmfb, NOMINAL_CORNER, trim, vsg, vsg,
-                                 circuit.width_range[0], 64 * width)
-        circuit.add("cmfb_load", "pmos", load, trim)
-        circuit.add("cmfb_pair", "nmos", choice["steering_width"], choice["bias_length"] / 2)
+        self.size_cmfb(trim, vsg, width)
 
         # The cascodes' n-well sits on VDD, so their threshold carries the source drop as body bias
         top = circuit.devices["source_cascode_0"]
@@ -59,6 +55,39 @@ class Sources:
         width, length, share = self.diode("pmos", NOMINAL_CORNER, choice["bias_length"], circuit.vdd - self.vcascp)
         circuit.add("pcascode_diode", "pmos", width, length)
         circuit.add("pcascode_sink", "nmos", choice["nmos_reference_width"] * share, choice["bias_length"])
+
+    def size_cmfb(self, trim, vsg, width):
+        """The CMFB pairs and their diode loads, each load at the replica diode's gate voltage for its current with
+        both outputs at VCM, so that the pairs put the trim gates there at rest.
+
+        Where the design gives cmfb_sense_share, the output side of each pair is wider and takes that share of its
+        tail at rest, and a sink on the trim gates makes up the VCM side's load to the current of equal pairs, so
+        that the loop's gain and the pole of the trim gates stay as they were. A die whose outputs sit apart at the
+        rails steers each pair wholly to one side, so the VCM side's load then carries twice the share of its
+        current at rest, and the loop lifts both outputs. With equal pairs it carried the same as at rest, and the
+        loop read no error while one output held the inputs of its level shifters below their range."""
+        circuit, choice = self.circuit, self.choice
+        share = optional_choice(choice, "cmfb_sense_share")
+        load = circuit.width_for("cmfb_load", "pmos", self.bias.cmfb, NOMINAL_CORNER, trim, vsg, vsg,
+                                 circuit.width_range[0], 64 * width)
+        circuit.add("cmfb_load", "pmos", load, trim)
+        pair_width, pair_length = choice["steering_width"], choice["bias_length"] / 2
+        circuit.add("cmfb_pair", "nmos", pair_width, pair_length)
+        if share == 0.5:
+            return
+
+        # Solve the output side at the VCM side's gate voltage, from the drains at the loads' gate voltage
+        sense_load = circuit.width_for("cmfb_sense_load", "pmos", 2 * share * self.bias.cmfb, NOMINAL_CORNER, trim,
+                                       vsg, vsg, circuit.width_range[0], 64 * width)
+        circuit.add("cmfb_sense_load", "pmos", sense_load, trim)
+        vgs = circuit.vgs("nmos", NOMINAL_CORNER, (1 - share) * self.bias.cmfb, pair_width, pair_length, 1.0, 0.0)
+        vds = circuit.vdd - vsg - (self.vcm - vgs)
+        vgs = circuit.vgs("nmos", NOMINAL_CORNER, (1 - share) * self.bias.cmfb, pair_width, pair_length, vds, 0.0)
+        sense = circuit.width_for("cmfb_sense_pair", "nmos", share * self.bias.cmfb, NOMINAL_CORNER, pair_length,
+                                  vgs, vds, circuit.width_range[0], 64 * pair_width)
+        circuit.add("cmfb_sense_pair", "nmos", sense, pair_length)
+        sink = (2 * share - 1) * self.bias.cmfb / self.bias.reference
+        circuit.add("cmfb_sink", "nmos", choice["nmos_reference_width"] * sink, choice["bias_length"])
 
     def add_in_parts(self, role, current, length, vsg, vsd, estimate, most=None):
         """A PMOS of ROLE that carries CURRENT, solved on the tables for one part at a fixed part count, from the

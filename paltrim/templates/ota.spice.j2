@@ -139,13 +139,26 @@ Xrep2{{ suffix }} a2 vcasc pbias VSS unit_stage
 {%- endfor %}
 {%- endfor %}
 
+{%- set sense_pair = "cmfb_sense_pair" if "cmfb_sense_pair" in devices else "cmfb_pair" %}
+{%- set sense_load = "cmfb_sense_load" if "cmfb_sense_load" in devices else "cmfb_load" %}
+{%- if "cmfb_sense_pair" in devices %}
+
+* CMFB: two pairs compare OUTP and OUTN with VCM on diode loads, and the VCM side drives the trim devices. The output
+* side of each pair is the wider and takes most of its tail at rest, and a sink makes up the VCM side's load, so that
+* outputs apart at the rails, which steer each pair wholly, read as a low common mode.
+{%- else %}
+
 * CMFB: two pairs compare OUTP and OUTN with VCM on equal diode loads, and the VCM side drives the trim devices
+{%- endif %}
 {{- mos("MCT1", "ct1", "vbn", "VSS", "VSS", "cmfb_tail") }}
 {{- mos("MCT2", "ct2", "vbn", "VSS", "VSS", "cmfb_tail") }}
-{{- mos("MC1", "sense", "OUTP", "ct1", "VSS", "cmfb_pair") }}
+{{- mos("MC1", "sense", "OUTP", "ct1", "VSS", sense_pair) }}
 {{- mos("MC2", "cmfb", "VCM", "ct1", "VSS", "cmfb_pair") }}
-{{- mos("MC3", "sense", "OUTN", "ct2", "VSS", "cmfb_pair") }}
+{{- mos("MC3", "sense", "OUTN", "ct2", "VSS", sense_pair) }}
 {{- mos("MC4", "cmfb", "VCM", "ct2", "VSS", "cmfb_pair") }}
-{{- mos("MCL1", "sense", "sense", "VDD", "VDD", "cmfb_load") }}
+{{- mos("MCL1", "sense", "sense", "VDD", "VDD", sense_load) }}
 {{- mos("MCL2", "cmfb", "cmfb", "VDD", "VDD", "cmfb_load") }}
+{%- if "cmfb_sink" in devices %}
+{{- mos("MCS", "cmfb", "vbn", "VSS", "VSS", "cmfb_sink") }}
+{%- endif %}
 .ends {{ name }}

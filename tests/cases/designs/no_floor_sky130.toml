@@ -56,8 +56,12 @@ value = 2
 reason = "two replica units on each mirror node feed the PMOS diode twice the current of one, which halves the lag of the sources' bias behind the mirror nodes; with one, 2 of 40 mismatch samples at tt kept the output common mode oscillating after a power-up in the filter connection, and three settled them too but took 5 % of the gm bandwidth at ss_hot"
 
 [choice.clamp_share]
-value = 0.6
-reason = "a bypass pair takes the tail current into both mirror inputs once the tail device would keep less than 0.6 of it"
+value = 0.7
+reason = "a bypass pair takes the tail current into both mirror inputs once the tail device would keep less than 0.7 of it"
+
+[choice.cmfb_sense_share]
+value = 0.65
+reason = "the output side of each CMFB pair takes 0.65 of its tail at rest, so that outputs apart at the rails read as a low common mode"
 
 [choice.buffer_ratio]
 value = 1.0
