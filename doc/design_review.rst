@@ -32,7 +32,7 @@ Findings
      - Covered. No bench uses ``reset``. Each bench visits the codes and Vctrl points as states of one source, which its own behavioural sources decode into B0 to B4 and VCTRL, and every operating point starts from the sizer's confirmation point, which ``bench.params`` carries as a ``.nodeset`` line. On SG13G2 the gm, lin and ac benches sweep the states in one DC sweep, the codes in Gray order. SKY130 runs ngspice in HSPICE compatibility, which solves every DC sweep point from scratch, so there gm comes from one ``.ac`` point a state and the lin bench steps Vid through a slow transient for each case. ``test_benches.py::test_gm_against_scratch`` (SKY130, points from scratch, every code and Vctrl point) and ``test_bench_starts.py::test_sg13g2_bench_against_ac_points`` (SG13G2, points from the start point and from scratch at codes 1, 15, 16 and 31 and every Vctrl point; ``make bench-starts`` at all 31 codes, outside CI) hold the gm bench to ``.ac`` points within 1e-4, and both read the bench's log for a start net that ngspice did not find and for gmin stepping at tt (``test_benches.py::test_gm_bench_takes_the_start`` on SKY130). ``test_benches.py::test_gm_against_dc_difference`` and ``test_lin_against_tight_sweep``, ``test_ac_second.py::test_gains_against_scratch`` (the gain of every code at the Vctrl point of the least gain against ``.ac`` points from scratch) and ``test_bench_starts.py::test_sg13g2_gains_against_ac_points`` (SG13G2, codes 1, 15, 16 and 31 at every Vctrl point, from the start point and from scratch) and both gm, lin and ac paths in ``test_bench_measures.py`` cover the rest. ``scripts/bench_benches`` measures the CPU time of each bench before and after a change on one core. On SKY130 a device of several parts is one instance with ``m`` and ``mult``, which took the SKY130 benches from 467 instances to 234; ``test_spice.py::test_multiplied_device_is_its_parts`` holds such an instance to its repeated parts in current and to half the mismatch shift of one part at four parts, and ``test_netlist.py::test_multipliers_only_as_the_kit_gives_them`` keeps multipliers off the project's own subcircuits.
    * - D6
      - A 1:1 mirror input puts the code-31 current near three times the stretch row
-     - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 154.2 µA (SKY130, signoff run at commit 2727d9e) and 115.8 µA (SG13G2, at commit cfa2968) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
+     - Partly. The mirror input is N unit devices (N = 3 on SKY130, 6 on SG13G2), so A = code/N. The ac bench measures the code-31 supply current with the CMFB loop closed, 154.9 µA (SKY130, signoff run at commit d67a7d9) and 115.8 µA (SG13G2, at commit cfa2968) at worst over the corners, above the 60 µA stretch row, which stands printed on the pending list. ``test_ac_second.py::test_supply_current_by_device`` sums the device currents against the bench's figure.
    * - D7
      - A tail current set from an absolute VCTRL spreads about 10 times over corners
      - Covered on the schematic. The tail is a fixed share of IBIAS, and VCTRL steers a share of an IBIAS-derived current against VCM into the level shifters that make Vb. The sizer picks the low Vctrl point as the highest one with a predicted tuning ratio of 4.6 at ss_cold and ff_hot that also holds 4 with a 3.7-sigma offset of Vb in either sign (R8). A floor current in the M1 and M2 shifters keeps Vb at the low point from following the steering pair's tail, which spread it 1.6 (SKY130) and 3.4 times (SG13G2) between ss_cold and ff_hot. The ``.ci/run`` of commit 912e9cc measured ``vctrl_range`` at 5.39 (SKY130, ss_hot) and 5.43 (SG13G2, tt_hot) at worst.
@@ -53,7 +53,7 @@ Findings
      - Covered. ``benches/KIT/NAME.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values, the start point and the switch ``dc_restarts`` into ``bench.params``. The pred rows are measured at tt on both kits. ``test_netlist.py::test_bench_start_point`` and ``test_dc_restarts_follow_the_start_up`` check the start point and the switch, and ``test_netlist_without_a_start_net_is_refused`` a netlist that lacks a start net.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
-     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 52.2° (SKY130, ss_cold, signoff run at commit 2727d9e) and 70.2° (SG13G2, ff_cold, at commit cfa2968) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
+     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 52.8° (SKY130, ss_cold, signoff run at commit d67a7d9) and 70.2° (SG13G2, ff_cold, at commit cfa2968) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
    * - R1
      - The filter's capacitors give the CMFB loops no common-mode load
      - Open, and it holds for the plan. See the next section.
@@ -80,10 +80,10 @@ Findings
      - Covered on the schematic. The sizer predicts sigma(Vb) at each Vctrl point from the mismatch data at the drawn sizes (``paltrim/offset.py``), and picks the low Vctrl point as the highest one at which the code-16 ratio holds at ss_cold and ff_hot both without an offset (at the design's 4.6) and as (Vb_high ± 3.7σ)/(Vb_low ± 3.7σ) ≥ 4, the lower of the two signs, and refuses a design whose Vb there is under five sigma at tt, ss_cold or ff_hot. ``test_offset.py`` holds the rule with each sign giving the lower ratio, a case just past 4 and an offset past the low point, and ``test_built_sizing_holds_both_rules`` both kits' sizings. Because larger quad devices load the gate nodes that set the low-point gm bandwidth, the sizer also estimates their pole (the shifter's gm over the quad device's gate capacitance) at ss_cold and ff_hot and refuses one below 40 MHz; it reads 53.6 MHz (SKY130) and 78.0 MHz (SG13G2) at the slowest, g3 at ff_hot, in a ``make build`` of commit 9211298 with the check added (the sizing is otherwise unchanged), and ``test_offset.py`` holds it to the formula on the tables and to a case just past 40 MHz. The estimate leaves out the sinks' drains and reads high; ``gm_bandwidth`` in ``signoff run`` is the measurement. See the section "Vb clear of its offset" below.
    * - R9
      - The low-Vctrl gm bandwidth rests on g1 matching g3, which the layout did not match
-     - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (28.2 MHz on SKY130, signoff run at commit 2727d9e, and 27.2 MHz on SG13G2 at commit cfa2968, at worst).
+     - Open for the layout (step 5). On the schematic, off copies of the steered and floor sinks load g3 and g4 as those sinks load g1 and g2, and ``gm_bandwidth`` holds at every corner of both kits (28.1 MHz on SKY130, signoff run at commit d67a7d9, and 27.2 MHz on SG13G2 at commit cfa2968, at worst).
    * - R10
      - A 20 % tolerance on the a1 load was looser than the bandwidth margin
-     - Covered for the mirror array, open for the routes still to come. ``python -m paltrim.wiring`` measures a1 and a2 on the extracted array and on its schematic and loads the OTA schematic's mirror nodes with the difference, 125.0 and 126.6 fF, plus an allowance of 60 fF for the routes between the buffers and the array (100 um at the 0.6 fF/um of the array's own a1); ``make characterise`` runs the ac bench on that variant at every corner under ``signoff sim``, which fails on a missed row. The gm bandwidth was 20.26 MHz at worst (ss_hot) at commit 2727d9e, with two replica units on each mirror node and the tail clamp, 1.3 % over the row, so the routes still to come have little room. The extracted a1 load in the sizer's convention with Cc and the replica units is 719.2 fF against the sizer's 558.4 fF, 28.8 % more, as a diagnostic of the load model; the model was not changed. ``tests/test_wiring.py`` holds the simulated wiring to the summed extracted capacitors and the schematic's node to its unit gates measured alone. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
+     - Covered for the mirror array, open for the routes still to come. ``python -m paltrim.wiring`` measures a1 and a2 on the extracted array and on its schematic and loads the OTA schematic's mirror nodes with the difference, 125.0 and 126.6 fF, plus an allowance of 60 fF for the routes between the buffers and the array (100 um at the 0.6 fF/um of the array's own a1); ``make characterise`` runs the ac bench on that variant at every corner under ``signoff sim``, which fails on a missed row. The gm bandwidth was 20.18 MHz at worst (ss_hot) at commit d67a7d9, with two replica units on each mirror node and the tail clamp at a share of 0.7, 0.9 % over the row, so the routes still to come have little room. The extracted a1 load in the sizer's convention with Cc and the replica units is 719.2 fF against the sizer's 558.4 fF, 28.8 % more, as a diagnostic of the load model; the model was not changed. ``tests/test_wiring.py`` holds the simulated wiring to the summed extracted capacitors and the schematic's node to its unit gates measured alone. Since the span work the sizer holds its own estimate of the mirror node's pole, N·gm of the input units over the table gate capacitance of 31 + N units at tt, at 16 MHz or more, taking more input units or another unit where it falls short (``paltrim/sizer/mirror.py``, ``NODE_POLE_MIN``). The 16 MHz is the 20 MHz row over the smaller of the two kits' ratios of measured to estimated bandwidth, 1.29 (SKY130, 29.1 MHz at ss_hot against 22.6 MHz) and 1.38 (SG13G2, 27.1 MHz at ff_hot against 19.7 MHz), from the ``.ci/run`` of commit 912e9cc. ``test_span.py`` holds the estimate to the formula on the tables and to a case just past 16 MHz. The ratio was measured at the design files' own targets only; ``gm_bandwidth`` has not been run at the ends of the span.
    * - R12
      - An odd column count can never pass the joint-centroid rule
      - Covered. ``paltrim/layout/placement.py`` refuses an odd count with a message, and the layout step chooses among even counts only (6 x 15 on SKY130). In ``tests/test_layout_check.py`` an array of 7 columns, built from a placement that the test writes, fails naming the pair G1 and G2 B0, whose joint centroid is 0.5 pitch off.
@@ -104,10 +104,10 @@ Findings
      - Covered for now. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate.
    * - F1
      - In its filter connection, a code step or a power-up left the output common mode oscillating from rail to rail
-     - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no section of the sign-off's decks oscillates (signoff run at 2727d9e), but 3 of 40 dies do at code 31 (trials at 9378a6c).
+     - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no section of the sign-off's decks oscillates (signoff run at d67a7d9), but a few dies do at codes 1 and 31 under mismatch (trials at d67a7d9).
    * - F2
      - Under mismatch, dies latched in the filter connection with one output near VSS
-     - Open. An input below about 0.7 V cuts its shifters off. Floor followers broke linearity; gate pull-ups and strong-inversion CMFB pairs latched more dies. 9 of 40 latch, offset sigma 127 mV (signoff run at 9378a6c).
+     - Covered at code 16: the CMFB pairs' wider sense side reads a latched die as a low common mode and lifts it; all 40 rest within 219 mV of VCM (signoff run at d67a7d9). Floor followers, gate pull-ups and strong-inversion pairs failed.
    * - R11
      - The span work would break the pytest budget and judge the pred rows itself
      - Covered. ``make span`` (outside CI) runs the gm bench at tt on the schematic of the least, a middle and the greatest target of each kit's span under ``signoff sim``, on the kit's sign-off configuration with its ``[vars]`` entries ``build`` and ``decks`` pointed at the target's build folder, and writes pred_c1, pred_c16 and pred_c31 into ``doc/sizing_span_KIT.md``; the project runs no gm deck of its own for them. In CI, ``test_span.py::test_second_target_is_sized`` sizes one second target of each kit from ``tests/cases/designs/`` and holds the sizer's confirmation point (gm at code 16 against one ``.ac`` point) within 15 %, and the targets just outside each end of the span are sized without the confirmation runs. See the section "Span of targets" below for the figures and the pytest time.
@@ -187,7 +187,7 @@ Attempts, in order:
 3. A level-shifter scale that tracked the quad's width exactly: a scale a hair over 1 drew the 32 µm copies as five parts instead of four and moved Vb by 0.9 %, so the default sizing changed. The scale is since taken in quarter steps.
 4. Extending the mismatch data to 8 µm wide units for the high end: the SG13G2 tables run failed on a PMOS point at 8/8 µm in weak inversion (dynamic gmin and source stepping failed, transient operating point), so the data was left as it is.
 
-The spans (``make span``, commits c8b17cf and 2025724, alike): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times, and 0.993 to 33.2 µS, 33.4 times, since the filter-connection repair (``python -m paltrim span --kit sky130 --bench`` at commits 2e839d6, cfa2968 and 2727d9e, alike); SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 (6.86, 7.85 and 8.31 % at commits 2e839d6 and cfa2968, 6.42, 7.39 and 7.87 % with the tail clamp at 2727d9e) and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
+The spans (``make span``, commits c8b17cf and 2025724, alike): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times, and 0.993 to 33.2 µS, 33.4 times, since the filter-connection repair (``python -m paltrim span --kit sky130 --bench`` at commits 2e839d6, cfa2968, 2727d9e and d67a7d9, alike); SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 (6.86, 7.85 and 8.31 % at commits 2e839d6 and cfa2968, 6.42, 7.39 and 7.87 % with the tail clamp at 2727d9e, 6.26, 7.23 and 7.72 % with the CMFB's sense share at d67a7d9) and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
 
 Checks. ``test_span.py`` sizes and confirms one second target of each kit (SKY130 at 6.4 µS; SG13G2 as the gm range 0.12 to 14 µS), sizes the first refused target beyond each end of each span and holds its message to the target, the term and the span, holds the span records to the design files' choices and the README to the records, the unit-count and part rules just past each limit, the pole estimate to its formula, and the gate area to a sum over the written netlist's transistors. That sum found the sizer's count leaving out the input units, which the first span reports carried. ``test_sizing_file.py`` runs the netlist step on a sizing with each kind of fault of ``tests/cases/sizing/`` and holds the earlier netlist in place. The whole of pytest took 305 s on two cores (``taskset -c 0,1``, two workers, the tree of commit c8b17cf with the span reports of ``make span``), over the plan's 240 s. Of the 546 s that its tests took in all, ``test_bench_starts.py`` took 218 s (the SG13G2 gm and ac sweeps against ``.ac`` points at every state, which it was before this work) and the span tests 45 s; the pytest step of the ``.ci/run`` of commit 912e9cc took 268 s. The time stood on the pending list as ``paltrim:pytest_time`` until the mirror array work moved the full bench-start sweep out of pytest (R17).
 

@@ -113,7 +113,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.6 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.6 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on equal PMOS diode loads, and the VCM side's diode drives the trim devices. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.7 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.7 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on PMOS diode loads, and the VCM side's diode drives the trim devices. On SKY130 the output side of each pair is the wider and takes 0.65 of its tail with both outputs at VCM (`cmfb_sense_share`), and an NMOS sink from the reference on the trim gates makes the VCM side's load up to the current that it carries with equal pairs, so that the loop gain and the pole of the trim gates stay as they are with equal pairs. Outputs apart at the rails steer each pair wholly to one side, and the VCM side's load then carries 1.3 times its current at rest, which the loop reads as a low common mode. On SG13G2 the pairs are equal. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 A device wider than the widest part of the tables (8 µm on both kits) is drawn as equal parts in parallel, and the kit file says how the netlist gives them (`parallel` in `[devices]`). On SKY130 it is one instance with ngspice's multiplier and the models' own `mult`, `m=N mult=N`: the MOS subcircuits of the SKY130 models divide their threshold mismatch by sqrt(l·w·mult), so the instance draws the mismatch of its whole area. `test_spice.py::test_multiplied_device_is_its_parts` checks both: the instance carries the current of four repeated parts within 1e-9, and at one seed its mismatch moves its current by 0.4997 times as much as that of one part. The SKY130 OTA thus has 234 instances in place of 467, and one gm bench run at tt took 4.3 s of CPU against 11.7 s with every part repeated (`ngspice -b` of the same deck on one core), with every figure at the seven corners within 1e-4 of the repeated netlist's (`signoff sim signoff/ota_sky130.toml gm lin ac noise --schematic --samples 0` on both). The 40 mismatch samples draw other values, and the offset of Vb that they show, read from gm at code 16 at the low and nominal Vctrl points, has a sigma of 3.41 mV against 3.33 mV with the parts repeated. The SG13G2 subcircuits also take a multiplier, but they draw the width and length mismatch once for all copies, so a multiplied SG13G2 device would vary more than the parts that it stands for. On SG13G2 each part stays an instance of its own. No subcircuit of the project carries a multiplier, because ngspice can drop one silently: the unit stages are repeated instances.
 
@@ -160,7 +160,8 @@ Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of
 | units' drain voltage, second cascode's source | 0.290 V, 0.561 V | 0.207 V, 0.368 V |
 | PMOS source unit, trim share | 6.7/4 µm, 0.15 | 8/8 µm, a tenth |
 | replica units on each mirror node | 2 | 1 |
-| tail clamp: share kept, diode and bypass pair | 0.6, 2.4/2 µm and 2 x 9.6/2 µm in parts of 2.4 µm | none |
+| tail clamp: share kept, diode and bypass pair | 0.7, 2.8/2 µm and 2 x 11.2/2 µm in parts of 2.8 µm | none |
+| CMFB pairs: sense share, output and VCM sides, sink on the trim gates | 0.65, 3.55/2 and 2/2 µm, 9.6/4 µm | 0.5, 2/2 µm on both sides, none |
 | unit current at the low Vctrl point | 1.64 µA | 0.99 µA |
 | unit sigma, 100 instances | 2.99 % (3.43 % allowed) | 3.41 % (3.43 % allowed) |
 | mirror-node load, 31 + N gates | 0.48 pF | 0.65 pF |
@@ -193,15 +194,15 @@ The sizer is the package `paltrim/sizer/`, one module for each part of the circu
 
 `python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
 
-| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit 2727d9e, SG13G2 at 2025724) | SKY130 | SG13G2 |
+| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit d67a7d9, SG13G2 at 2025724) | SKY130 | SG13G2 |
 |---|---|---|
 | gm_c16 | 0.993 to 33.2 uS, 33.4 times | 1.9 to 12.3 uS, 6.4 times |
 | refused below, term | 0.951 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
 | refused above, term | 34.7 µS, 'unit_mirror' | 12.8 µS, 'unit_mirror' |
 | input units, quad parts over the span | 18 to 3, 2 to 11 parts | 19 to 6, 2 to 4 parts |
-| supply current at code 31 over the span | 89.8 to 1218 µA | 107 to 355 µA |
-| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.42, 7.39 and 7.87 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
-| confirmation point's gm at code 16, over the span | −2.7 to −4.3 % | −2.0 to −3.4 % |
+| supply current at code 31 over the span | 90.5 to 1219 µA | 107 to 355 µA |
+| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.26, 7.23 and 7.72 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
+| confirmation point's gm at code 16, over the span | −2.5 to −4.1 % | −2.0 to −3.4 % |
 
 Below the span the mirror node's pole sets the limit on both kits. The unit current follows the target (`tail_per_quad_gm` times gm_c16 over 32, and the buffer's share), while the unit's gate area is set by its matching, which needs more area as gm/ID rises at low currents, so the pole of N·gm over (31 + N) unit gates falls with the target; more input units raise it only towards the unit's own gm over its gate capacitance. Above the span the unit's current outgrows the mismatch data's sizes: no unit of those sizes, up to 4 µm wide, holds 3.43 % of current sigma, in the tables or in its mismatch run, with room for its cascode under VCM less the swing, 0.5 V on SG13G2's 1.2 V supply against 0.8 V on SKY130. On SG13G2 the span is under the factor of 10 that the span work asked for; the pending list holds it as `paltrim:ota_sg13g2:sizing_span`. The figures are read from `doc/sizing_span_sky130.md` and `doc/sizing_span_ihp-sg13g2.md`.
 
@@ -245,7 +246,7 @@ The inputs of the ac bench sit on their own source at the VCM voltage, so that t
 
 `make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch, and the SKY130 `test_gm_against_scratch` at all 31 codes (`build/venv/bin/python -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
-On the schematic, `signoff run` measured, SKY130 on the tree of commit 2727d9e and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array, and the last three of them are from `signoff run` at commit 9378a6c, whose OTA is that of 2727d9e:
+On the schematic, `signoff run` measured, SKY130 on the tree of commit d67a7d9 and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -256,16 +257,16 @@ On the schematic, `signoff run` measured, SKY130 on the tree of commit 2727d9e a
 | vctrl_range | at least 4 | 5.38 (ss_hot) | 5.43 (tt_hot) |
 | gm_linearity | at most 5 % | 2.62 % (ss_cold) | 2.18 % (ss_hot) |
 | dc_gain | at least 40 dB | 48.9 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
-| gm_bandwidth | at least 20 MHz | 28.2 MHz (ss_hot) | 27.2 MHz (ff_hot) |
-| cmfb_phase_margin | at least 45° | 52.2° (ss_cold) | 70.2° (ff_cold) |
-| pred_c1, pred_c16, pred_c31 | at most 15 % | 6.77 % | 5.94 % |
-| supply_current (stretch) | at most 60 µA | 154.2 µA (ff_hot) | 115.8 µA (ff_hot) |
-| input_noise (stretch) | printed | 2678 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
-| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 18.6 mV (ss_cold) | not built |
-| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 19.6 and 20.9 mV (ss_cold) | not built |
-| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 11.5 mV (sample 13) | not built |
-| filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 249 mV (sample 22), unmet on 14 of 40 samples | not built |
-| filter_power_up_mismatch_rails (project row, extracted mirror array) | at most 240 mV | 683 mV (sample 30), unmet on 9 of 40 samples | not built |
+| gm_bandwidth | at least 20 MHz | 28.1 MHz (ss_hot) | 27.2 MHz (ff_hot) |
+| cmfb_phase_margin | at least 45° | 52.8° (ss_cold) | 70.2° (ff_cold) |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 6.61 % | 5.94 % |
+| supply_current (stretch) | at most 60 µA | 154.9 µA (ff_hot) | 115.8 µA (ff_hot) |
+| input_noise (stretch) | printed | 2675 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
+| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 20.2 mV (ss_cold) | not built |
+| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 21.2 and 22.3 mV (ss_cold) | not built |
+| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 4.3 mV (sample 15) | not built |
+| filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 90 mV (sample 26), unmet on 11 of 40 samples | not built |
+| filter_power_up_mismatch_rails (project row, extracted mirror array) | at most 240 mV | 219 mV (sample 26) | not built |
 | filter_offset_mismatch (project stretch row, extracted mirror array) | printed | sigma 127 mV | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
@@ -274,7 +275,7 @@ Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows m
 
 In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source toward VDD, and the tail device has little drop to spare: at ss_cold, code 31 and the low Vctrl point the quad's current starts to fall at about 1.0 V of input common mode (a DC sweep of the common mode on the design of commit b8e7519). Without a clamp the mirror nodes then fall at once, while the PMOS sources' bias follows only through the replica diode and the 13 pF of source gates on it, so the units lose their current before the sources do and the outputs run up to the rail. On the way down the sources lag again, and the outputs fall to VSS. A code step or a power-up that carries the common mode up there can leave it in that rail-to-rail relaxation.
 
-On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.595 of its current at VCM at tt and 0.577 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit 2727d9e). The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
+On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.705 of its current at VCM at tt and 0.690 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit d67a7d9). The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
 
 Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. A third bench reads the offset of the same OTA with its outputs held at VCM. All three run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
 
@@ -284,27 +285,25 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 | `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point, with VDD, VCM and VCTRL rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`), its largest distance from VCM there (`cm_error_mv`), and the largest distance of either output from VCM there (`out_distance_mv`) |
 | `offset.sp` | the OTA alone at code 16 and the nominal Vctrl point, its inputs at VCM ± Vid/2 and its outputs held at VCM, on the same 40 samples | the input at which the output current is zero, from Vid = 0 and 10 mV (`offset_mv`) |
 
-The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit 2727d9e every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 18.6 mV at worst, the power-up 19.6 mV and the low start 20.9 mV, all at ss_cold, and 6.0 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit d67a7d9 every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 20.2 mV at worst, the power-up 21.2 mV and the low start 22.3 mV, all at ss_cold, and 6.1 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
 
 #### Under mismatch
 
-On the 40 samples (`signoff run` at commit 9378a6c) the swing is 11.5 mV at worst (sample 13), so no die oscillates at code 16. Nine dies latch. Each rests with one output at 0.25 to 0.38 V and the other at 1.0 to 1.6 V, and the rails row misses on them, 683 mV at worst (sample 30). The distance row misses on those nine and on five more. Two rest at their offsets of 229 and 263 mV with the common mode 50 mV off VCM, and three rest with their outputs within 35 mV of each other and the common mode 25 to 32 mV off VCM, the CMFB's static error under mismatch. The offset has a sigma of 127 mV and reaches 276 mV (samples 5 and 30). On the 31 dies that come to rest within 240 mV of VCM, the offset bench reads minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run). On the schematic at code 16, 100 mV of the offset's sigma comes from the mirror gain, with three input units against the 16-unit group, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on seeds 1 to 40, whose draws differ from the sign-off's).
+On the 40 samples (`signoff run` at commit d67a7d9) every die comes to rest. The farther output sits at most 219 mV from VCM (sample 26), and the swing is 4.3 mV at worst (sample 15). The distance row misses on 11 samples, 90 mV at worst (sample 26). Seven of them have offsets of 133 to 276 mV, and their common mode rests 27 to 90 mV above VCM, because the CMFB's wider sense side reads part of the outputs' difference as common mode. The other four have offsets under 90 mV and rest 26 to 36 mV off VCM, the CMFB's static error under mismatch. The offset has a sigma of 127 mV and reaches 276 mV (samples 5 and 30). At commit 9378a6c, on the 31 dies that came to rest within 240 mV of VCM, the offset bench read minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run). On the schematic at code 16, 100 mV of the offset's sigma comes from the mirror gain, with three input units against the 16-unit group, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on seeds 1 to 40 at commit 9378a6c, whose draws differ from the sign-off's).
 
-A die latches because its input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone. With the outputs held at VCM at tt without mismatch, the output current falls from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V. A die whose output has gone there stays. That output's NMOS stack is in its triode region, and each CMFB pair is steered fully, so the loop reads no error while the outputs straddle VCM. The latch does not follow the offset: sample 23 latches with 9 mV of offset, while the dies with 229 to 265 mV come to rest. The power-up decides. While VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS through the inputs' dead range with no gm to hold them together. The offset decides only where a die rests, and whether it has a rest point at all, which past about 270 mV lies beyond the fold.
+A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone. With the outputs held at VCM at tt without mismatch, the output current falls from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V. A power-up can carry a die there, whatever its offset. While VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS through the inputs' dead range with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. With equal pairs the loop read that as no error, and 9 of the 40 dies stayed there (commit 9378a6c), sample 23 among them with 9 mV of offset. The wider sense side makes the loop read it as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). A die has a rest point in the filter connection only while its offset stays inside the quad's range, about 270 mV at code 16 and the nominal Vctrl point.
 
-Three changes were tried on copies of the decks, and none removed the latch (the message of commit 9378a6c gives the runs). Floor followers from a reference below VCM held the quad's gates but raised gm_linearity to 7.5 to 18.6 % wherever they acted. Pull-up currents into the M3 and M4 gates latched 16 to 21 of 40 dies, and CMFB pairs in strong inversion 38. An ideal switch across the outputs until VDD was up left only the die whose rest point lies past the fold, so a power-on equaliser, which this OTA does not have, would stop the power-up from carrying a die there but would not remove the latch.
-
-A die of this design cannot be expected to work in a closed loop at any code and Vctrl point. The table counts the dies of the 40 samples that come to rest after the power-up of `filter_mismatch.sp`, with both outputs within 240 mV of VCM and the common mode's swing within 20 mV, and gives the sigma of the offset from `offset.sp` on the same samples (trial copies of the decks of commit 9378a6c, with the code and Vctrl sources changed).
+A die of this design cannot be expected to work in a closed loop at every code and Vctrl point. The table counts the dies of the 40 samples that come to rest after the power-up of `filter_mismatch.sp`, with both outputs within 240 mV of VCM and the common mode's swing within 20 mV, and gives the sigma of the offset from `offset.sp` on the same samples (trial copies of the decks of commit d67a7d9, with the code and Vctrl sources changed).
 
 | Code | Low Vctrl point | Nominal | High |
 |---|---|---|---|
-| 1 | 4 of 40, sigma 1090 mV | 23, 246 mV | 23, 165 mV |
-| 16 | 16, 556 mV | 31, 127 mV | 32, 86 mV |
-| 31 | 18, 522 mV | 26, 117 mV, 3 oscillate | 28, 79 mV, 2 oscillate |
+| 1 | 3 of 40, sigma 1087 mV | 29, 245 mV, 2 oscillate | 32, 165 mV, 2 oscillate |
+| 16 | 16, 556 mV | 40, 127 mV | 40, 86 mV |
+| 31 | 19, 522 mV | 38, 117 mV, 2 oscillate | 39, 79 mV, 1 oscillates |
 
-Most dies work at code 16 at the nominal and high Vctrl points, about four in five. At the low point fewer than half do, because gm there is about four times smaller than at the nominal point while the mirrors' offset current is not, so the offset grows about four times. At code 1 it is twice that at code 16, because the one-unit group and the three input units set the mirror gain's error. At code 31 a few dies oscillate from rail to rail after the power-up, which `filter.sp` does not show without mismatch.
+At code 16 every die works at the nominal and high Vctrl points, and at code 31 every die but those that oscillate. At code 1 the offset is about twice that at code 16, because the one-unit group and the three input units set the mirror gain's error, and a die works only where its offset stays inside the quad's range. At the low Vctrl point fewer than half of the dies work at any code, because gm there is about four times smaller than at the nominal point while the mirrors' offset current is not, so the offset grows about four times. At codes 1 and 31 a few dies oscillate from rail to rail after the power-up (a swing of the common mode of 0.13 to 1.0 V), which `filter.sp` does not show without mismatch.
 
-`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (10.43 µA against 10.67 µA).
+`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit d67a7d9). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (8.85 µA against 10.67 µA at commit d67a7d9, where the sink of the CMFB's VCM side keeps the trims partly on).
 
 ## Tuning range under mismatch
 
@@ -479,7 +478,7 @@ The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring 
 | wiring, summed from the extracted capacitors | 99.7 fF | 100.9 fF |
 | carried into the variant, with the allowance | 185.0 fF | 186.6 fF |
 
-The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. In `make characterise` at commit 2727d9e, with two replica units on each mirror node, the tail clamp and the 60 fF allowance, the ac bench on the variant gave a gm bandwidth of 20.26 MHz at worst (ss_hot), 22.09 MHz at tt and 24.90 MHz at best (ff_cold), against 28.2 MHz on the plain schematic, and every other binding row of the ac bench met as on the plain schematic (the CMFB margin 52.1° at worst, ss_cold). The row keeps 1.3 % of margin for the rest of the OTA's layout; the tail clamp's leakage at VCM took 0.11 MHz of it at ss_hot.
+The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. With two replica units on each mirror node, the tail clamp at a share of 0.7 and the 60 fF allowance, the ac bench on the variant gave a gm bandwidth of 20.18 MHz at worst (ss_hot), 21.99 MHz at tt and 24.80 MHz at best (ff_cold), against 28.1 MHz on the plain schematic, and every other binding row of the ac bench met as on the plain schematic (the CMFB margin 52.8° at worst, ss_cold), in the steps of `make characterise` at commit d67a7d9. The row keeps 0.9 % of margin for the rest of the OTA's layout; the tail clamp's leakage at VCM takes 0.19 MHz of it at ss_hot.
 
 The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica units (30.1 fF, two unit gates of the schematic). The sizer counts 31 + N unit gates from its tables, 475.3 fF, which gives 558.4 fF in that convention, against 719.2 fF extracted, 28.8 % more. The schematic's own devices read 7.5 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replicas, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
 
