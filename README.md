@@ -275,7 +275,7 @@ Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows m
 
 In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source toward VDD, and the tail device has little drop to spare: at ss_cold, code 31 and the low Vctrl point the quad's current starts to fall at about 1.0 V of input common mode (a DC sweep of the common mode on the design of commit b8e7519). Without a clamp the mirror nodes then fall at once, while the PMOS sources' bias follows only through the replica diode and the 13 pF of source gates on it, so the units lose their current before the sources do and the outputs run up to the rail. On the way down the sources lag again, and the outputs fall to VSS. A code step or a power-up that carries the common mode up there can leave it in that rail-to-rail relaxation.
 
-On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.705 of its current at VCM at tt and 0.690 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit d67a7d9). The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
+On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.705 of its current at VCM at tt and 0.690 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit d67a7d9). At a share of 0.7 the clamp already takes part of the tail current at ss_cold with both inputs 75 mV above VCM, where the tail device keeps 136 mV of drop against the 113 mV of the sizer's budget term, which leaves the clamp out (a listed miss of `test_headroom_terms_at_ss_cold`). The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
 
 Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. A third bench reads the offset of the same OTA with its outputs held at VCM. All three run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
 
