@@ -219,46 +219,34 @@ def test_odd_fingers_refused(built_sizing):
         unit_stage(load_kit("sky130"), unit)
 
 
-@pytest.mark.parametrize("value, message", [("1.0", "is a share of a current and must be below 1, not 1.0"),
-                                            ("1.01", "is a share of a current and must be below 1, not 1.01"),
-                                            ("-0.1", "must be positive"), ('"most"', "must be a number")])
-def test_clamp_share_checked(tmp_path, value, message):
-    # a share of a current: zero draws no clamp, and one or more is refused
+def with_share(tmp_path, choice, value):
+    """The SG13G2 design file with CHOICE set to VALUE, written under TMP_PATH."""
+    written = tmp_path / f"ota_{choice}_{value}.toml"
     text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
-    written = tmp_path / "ota.toml"
-    written.write_text(text + f'\n[choice.clamp_share]\nvalue = {value}\nreason = "the clamp"\n')
-    with pytest.raises(DesignError, match=f"'clamp_share' {message}"):
-        load_design(written)
+    written.write_text(text + f'\n[choice.{choice}]\nvalue = {value}\nreason = "the share"\n')
+    return written
 
 
-def test_clamp_share_just_below_one_and_zero(tmp_path):
-    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
-    for value in ("0.99", "0"):
-        written = tmp_path / f"ota_{value}.toml"
-        written.write_text(text + f'\n[choice.clamp_share]\nvalue = {value}\nreason = "the clamp"\n')
-        assert load_design(written)["choice"]["clamp_share"] == float(value)
-    assert optional_choice(load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")["choice"], "clamp_share") == 0.0
+# Shares of a current: zero draws no clamp, the CMFB's sense side takes at least half of its pairs' tails,
+# and neither reaches one
+@pytest.mark.parametrize("choice, value, message", [
+    ("clamp_share", "1.0", "is a share of a current and must be below 1, not 1.0"),
+    ("clamp_share", "1.01", "is a share of a current and must be below 1, not 1.01"),
+    ("clamp_share", "-0.1", "must be positive"), ("clamp_share", '"most"', "must be a number"),
+    ("cmfb_sense_share", "0.49", "must be at least 0.5, not 0.49"),
+    ("cmfb_sense_share", "1.0", "is a share of a current and must be below 1, not 1.0"),
+    ("cmfb_sense_share", "0", "must be positive"), ("cmfb_sense_share", '"most"', "must be a number")])
+def test_share_checked(tmp_path, choice, value, message):
+    with pytest.raises(DesignError, match=f"'{choice}' {message}"):
+        load_design(with_share(tmp_path, choice, value))
 
 
-@pytest.mark.parametrize("value, message", [("0.49", "must be at least 0.5, not 0.49"),
-                                            ("1.0", "is a share of a current and must be below 1, not 1.0"),
-                                            ("0", "must be positive"), ('"most"', "must be a number")])
-def test_cmfb_sense_share_checked(tmp_path, value, message):
-    # the sense side takes at least half of the pairs' tails, and less than all of them
-    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
-    written = tmp_path / "ota.toml"
-    written.write_text(text + f'\n[choice.cmfb_sense_share]\nvalue = {value}\nreason = "the sense side"\n')
-    with pytest.raises(DesignError, match=f"'cmfb_sense_share' {message}"):
-        load_design(written)
-
-
-def test_cmfb_sense_share_at_its_ends(tmp_path):
-    text = (ROOT / "designs" / "ota_ihp-sg13g2.toml").read_text()
-    for value in ("0.5", "0.99"):
-        written = tmp_path / f"ota_{value}.toml"
-        written.write_text(text + f'\n[choice.cmfb_sense_share]\nvalue = {value}\nreason = "the sense side"\n')
-        assert load_design(written)["choice"]["cmfb_sense_share"] == float(value)
-    assert optional_choice(load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")["choice"], "cmfb_sense_share") == 0.5
+@pytest.mark.parametrize("choice, values, default", [("clamp_share", ("0.99", "0"), 0.0),
+                                                      ("cmfb_sense_share", ("0.5", "0.99"), 0.5)])
+def test_share_at_its_ends(tmp_path, choice, values, default):
+    for value in values:
+        assert load_design(with_share(tmp_path, choice, value))["choice"][choice] == float(value)
+    assert optional_choice(load_design(ROOT / "designs" / "ota_ihp-sg13g2.toml")["choice"], choice) == default
 
 
 def test_clamp_drawn_only_where_chosen(built_sizing):

@@ -223,16 +223,23 @@ def test_missing_parameters_fail(sky130, tmp_path, deck, standin):
     assert code != 0 or not any(name.endswith("_mv") for name in figures)
 
 
+def with_meter(netlist, folder, device, drain, rest):
+    """A copy of NETLIST in which the drain of its one DEVICE (its other pins REST) reaches DRAIN through the 0 V
+    source Vmeter."""
+    text = Path(netlist).read_text()
+    line = re.compile(rf"(?m)^({device} ){drain}({re.escape(rest)}.*)$")
+    assert len(line.findall(text)) == 1, f"{netlist} has no one device {device} on {drain}"
+    metered = folder / "metered.spice"
+    metered.write_text(line.sub(rf"\1{drain}_meter\2\nVmeter {drain}_meter {drain} 0", text))
+    return metered
+
+
 def common_mode_sweep(kit, netlist, folder, process, temp):
     """The OTA's inputs and outputs held together at V from 0.1 V to VDD - 0.05 V, as the filter connection holds
     them in common mode, at code 31 and the low Vctrl point: the current that it pushes into its outputs, the
     current of the tail device and a1 at each V. The tail device's drain goes through a 0 V source in a copy of
     the netlist, so that its current is read."""
-    text = Path(netlist).read_text()
-    device = re.compile(r"(?m)^(XMPT )tail( IBIAS VDD VDD .*)$")
-    assert len(device.findall(text)) == 1, f"{netlist} has no one tail device XMPT"
-    metered = folder / "metered.spice"
-    metered.write_text(device.sub(r"\1tail_meter\2\nVmeter tail_meter tail 0", text))
+    metered = with_meter(netlist, folder, "XMPT", "tail", " IBIAS VDD VDD ")
     circuit = [f".include {metered}", f".include {BUILD / 'sky130' / 'bench.params'}",
                f"Vdd vdd 0 {kit.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_low}", "Ibias ib 0 {ibias}",
                *(f"Vb{bit} b{bit} 0 {kit.supply}" for bit in range(5)),
@@ -283,11 +290,7 @@ def cmfb_reading(kit, netlist, folder, process, temp):
     """The current of the CMFB's VCM-side load with both outputs held at VCM, and with OUTP held at VCM + 0.6 V and
     OUTN at VCM - 0.6 V, at code 16 and the nominal Vctrl point with the inputs at VCM. The load's drain goes through
     a 0 V source in a copy of the netlist, so that its current is read."""
-    text = Path(netlist).read_text()
-    device = re.compile(r"(?m)^(XMCL2 )cmfb( cmfb VDD VDD .*)$")
-    assert len(device.findall(text)) == 1, f"{netlist} has no one VCM-side CMFB load XMCL2"
-    metered = folder / "metered.spice"
-    metered.write_text(device.sub(r"\1cmfb_meter\2\nVmeter cmfb_meter cmfb 0", text))
+    metered = with_meter(netlist, folder, "XMCL2", "cmfb", " cmfb VDD VDD ")
     circuit = [f".include {metered}", f".include {BUILD / 'sky130' / 'bench.params'}",
                f"Vdd vdd 0 {kit.supply}", "Vcm vcm 0 {vcm}", "Vctrl vctrl 0 {vctrl_nom}", "Ibias ib 0 {ibias}",
                *(f"Vb{bit} b{bit} 0 0" for bit in range(4)), f"Vb4 b4 0 {kit.supply}",
