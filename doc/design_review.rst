@@ -17,7 +17,7 @@ Findings
      - Covered by
    * - D1
      - The PMOS quad has no headroom with its gates at VDD/2
-     - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. Its tail term is a listed miss since the clamp share of 0.7 (commit d67a7d9): with both inputs 75 mV up the clamp already takes part of the tail current, which the term leaves out, so the tail keeps 136 mV where the term puts 113 mV. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
+     - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. Its tail term is a listed miss since the clamp share of 0.7 (commit d67a7d9): with both inputs 75 mV up the clamp already takes part of the tail current, which the term leaves out, so the tail keeps 136 mV where the term puts 113 mV. ``test_tail_term_without_the_clamp`` holds the term on a copy without the bypass pair, where the tail keeps 113.8 mV. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
    * - D2
      - The quad in weak inversion is linear only to about ±15 mV
      - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. The sign-offs of the ``.ci/run`` of commit 28d25f9 measured ``gm_linearity`` at 1.33 % (SKY130, ff_cold) and 1.83 % (SG13G2, ss_hot) at worst over ±150 mV. After the Vb offset repair, a SKY130 steered sink at one reference width for 4 µA gave 7.0 % at ss_cold and the high point, and four reference widths brought it back; the ``.ci/run`` of commit 912e9cc measured 2.61 % (SKY130, ss_cold) and 2.18 % (SG13G2, ss_hot).

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -174,6 +175,27 @@ def test_headroom_terms_at_ss_cold(sky130, built_sizing, ss_cold, term):
           f"{1000 * row['needed']:.1f} mV needed")
     assert rows["mirror input"]["available"] == built_sizing["sky130"]["unit_drain"]
     assert measured[term] == pytest.approx(row["available"], abs=NODE_TOLERANCE), term
+
+
+def test_tail_term_without_the_clamp(sky130, built_sizing, tmp_path):
+    # The sizer's tail term assumes that the quad takes the whole tail current, so it is held to the same operating
+    # point on a copy of the netlist without the clamp's bypass pair, where nothing else takes that current
+    sizing = built_sizing["sky130"]
+    netlist = built_netlist(sky130, sizing)
+    kept = [line for line in netlist.splitlines() if not re.match(r"XMPX[12]\b", line)]
+    assert len(kept) == len(netlist.splitlines()) - 2, "the built netlist has no bypass pair XMPX1 and XMPX2"
+    vcm = sizing["vcm"]
+    vectors = ["v(xota.tail)"]
+    control = [*spice.save_lines(vectors), f"alter vip dc={vcm + SWING}", f"alter vin dc={vcm + SWING}", "op"]
+    process, temp = sky130.tables.points["ss_cold"]
+    result = spice.run(sky130, "tail_without_clamp", _bench(sky130, sizing, "\n".join(kept) + "\n", 16,
+                                                            sizing["vctrl"]["low"]),
+                       control, [vectors], process=process, temp=temp, build=tmp_path)
+    available = sky130.supply - float(np.real(result.plots[0]["v(xota.tail)"][0]))
+    row = next(row for row in sizing["budget"]
+               if row["corner"] == "ss_cold" and row["vctrl"] == "low" and row["term"] == "tail")
+    print(f"tail without the bypass pair: ngspice {1000 * available:.1f} mV available, sizer {1000 * row['available']:.1f} mV")
+    assert available == pytest.approx(row["available"], abs=NODE_TOLERANCE)
 
 
 # Budget refusals

@@ -62,10 +62,12 @@ class Sources:
 
         Where the design gives cmfb_sense_share, the output side of each pair is wider and takes that share of its
         tail at rest, and a sink on the trim gates makes up the VCM side's load to the current of equal pairs, so
-        that the loop's gain and the pole of the trim gates are those of equal pairs. A die whose outputs sit apart
-        at the rails steers each pair wholly to one side, so the VCM side's load then carries 2 x share times its
-        current at rest, and the loop lifts both outputs. With equal pairs that load carries its current at rest,
-        and the loop reads no error while one output holds the inputs of its level shifters below their range."""
+        that the load and the pole of the trim gates are those of equal pairs. The pairs' transconductance at their
+        operating point, and so the loop gain, is about 4 share (1 - share) of that of equal pairs in weak inversion.
+        A die whose outputs sit apart at the rails steers each pair wholly to one side, so the VCM side's load then
+        carries 2 share times its current at rest, and the loop lifts both outputs. With equal pairs that load
+        carries its current at rest, and the loop reads no error while one output holds the inputs of its level
+        shifters below their range."""
         circuit, choice = self.circuit, self.choice
         share = optional_choice(choice, "cmfb_sense_share")
         load = circuit.width_for("cmfb_load", "pmos", self.bias.cmfb, NOMINAL_CORNER, trim, vsg, vsg,
