@@ -214,6 +214,40 @@ def test_each_step_section_has_its_vctrl_point(sky130, built_sizing, tmp_path):
         assert figures[name] == pytest.approx(expected, abs=1e-3)
 
 
+def at_point(lines, point):
+    """The deck with a row's conditions after its own defaults, where signoff puts them."""
+    end = lines.index(".end")
+    return lines[:end] + [f".param {name}={value}" for name, value in point.items()] + lines[end:]
+
+
+# The rows' points, each with a code that reads in every bit and the Vctrl point that it names; the stand-ins move
+# their figure by 1 mV for each step of the code that their bits give and by a tenth of VCTRL less VCM
+@pytest.mark.parametrize("point, code, vctrl", [({}, 16, "nominal"), ({"code": 1}, 1, "nominal"), ({"code": 31}, 31, "nominal"),
+                                                ({"low": 1}, 16, "low"), ({"code": 10, "low": 1}, 10, "low")],
+                         ids=["default", "c1", "c31", "low", "c10_low"])
+@pytest.mark.parametrize("deck, standin, figure", [(MISMATCH, STANDIN, "cm_error_mv"), (OFFSET, OFFSET_STANDIN, "offset_mv")],
+                         ids=["filter_mismatch", "offset"])
+def test_each_point_has_its_code_and_vctrl(sky130, built_sizing, tmp_path, deck, standin, figure, point, code, vctrl):
+    sizing = built_sizing["sky130"]
+    changes = {"step": 1e-3, "ctrl": 0.1}
+    code_run, figures, _ = run_deck(sky130, tmp_path, at_point(with_changes(deck, changes), point), standin=standin)
+    assert code_run == 0
+    expected = code + 100 * (sizing["vctrl"][vctrl] - sizing["vcm"])
+    expected = abs(expected) if figure == "cm_error_mv" else expected
+    print(f"{figure} = {figures[figure]:.4f} mV against {expected:.4f} mV")
+    assert figures[figure] == pytest.approx(expected, abs=1e-3)
+
+
+# Codes just outside 1 to 31 and between two codes, and a Vctrl point between the two
+@pytest.mark.parametrize("point", [{"code": 0}, {"code": 32}, {"code": 1.5}, {"low": 0.5}], ids=["c0", "c32", "c1.5", "low0.5"])
+@pytest.mark.parametrize("deck, standin", [(MISMATCH, STANDIN), (OFFSET, OFFSET_STANDIN)], ids=["filter_mismatch", "offset"])
+def test_point_outside_fails(sky130, tmp_path, deck, standin, point):
+    code, figures, log = run_deck(sky130, tmp_path, at_point(deck.read_text().splitlines(), point), standin=standin)
+    print(f"exit code {code}, figures {figures}")
+    assert code != 0 and not any(name.endswith("_mv") for name in figures)
+    assert "the point needs a whole code from 1 to 31" in log
+
+
 @pytest.mark.parametrize("deck, standin", [(FILTER, STANDIN), (MISMATCH, STANDIN), (OFFSET, OFFSET_STANDIN)],
                          ids=["filter", "filter_mismatch", "offset"])
 def test_missing_parameters_fail(sky130, tmp_path, deck, standin):
