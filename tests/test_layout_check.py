@@ -61,6 +61,14 @@ def sizing(sky130):
     return load_sizing(SIZING, sky130)
 
 
+def case_sizing(sizing, name):
+    """The built sizing with the input units that a case's grid was written for; an edited case takes its base's."""
+    case = read_case(name)
+    while "grid" not in case:
+        case = read_case(case["base"])
+    return dict(sizing, input_units=case["input_units"])
+
+
 # GDS edits, each on a library read from the base case's GDS
 
 
@@ -157,7 +165,7 @@ def built(sky130, sizing, tmp_path_factory):
         extra = None
         if "grid" in case:
             print(f"building {name} from its grid")
-            library, _ = mirror_array(sky130, sizing, parse_grid(case["grid"]))
+            library, _ = mirror_array(sky130, case_sizing(sizing, name), parse_grid(case["grid"]))
             library.write_gds(str(path))
         else:
             base, _ = build(case["base"])
@@ -179,7 +187,7 @@ def checked(built, sky130, sizing):
     def run(name):
         if name not in cache:
             path, extra = built(name)
-            cache[name] = (check(sky130, path, sizing), extra)
+            cache[name] = (check(sky130, path, case_sizing(sizing, name)), extra)
         return cache[name]
 
     return run
@@ -208,12 +216,21 @@ def test_case(name, checked, sizing):
     assert report.failed_parts() == case["fails"]
     assert report.status == (0 if case["verdict"] == "pass" else 1)
     if "grid" in case:
-        assert_figures(report, parse_grid(case["grid"]), sizing)
+        assert_figures(report, parse_grid(case["grid"]), case_sizing(sizing, name))
     if case.get("edit") == "drop_ring_cuts":
         count, run = report.ring[(case["side"], case["layer"])]
         print(f"{case['layer']} run on the {case['side']} side: {run:.3f} um, made {extra:.3f} um, "
               f"limit {CONTACT_RUN_LIMIT:g} um")
         assert math.isclose(run, extra, abs_tol=1e-6)
+
+
+def test_grid_of_other_input_units_fails(built, sky130, sizing):
+    # the generator's placement at three input units a mirror, checked against a sizing of four
+    path, _ = built("even_6")
+    report = check(sky130, path, dict(sizing, input_units=4))
+    print(report.text())
+    assert report.failed_parts() == ["G1 input units", "G2 input units"]
+    assert report.status == 1
 
 
 def test_quarter_cases_straddle_the_limit(checked):

@@ -45,11 +45,13 @@ def test_quad_pair_part_against_hand_calculation(sky130, built_tables, built_mis
     sizer = sized(sky130, built_tables["sky130"], synthetic(built_mismatch["sky130"]), sizing)
     result = offset.vb_sigma(sizer, sizing["vctrl"]["nominal"])
 
-    # gm/ID of M1 and M3 at the sizer's own quad point, which sizing.json records at tt and nominal Vctrl
+    # gm/ID of M1 and M3 at the sizer's own quad point, which sizing.json records at tt and nominal Vctrl, read
+    # at the width of one drawn part
     quad, point = sizing["devices"]["quad"], sizing["predicted"]["quad"]
     tables = built_tables["sky130"]
-    levels = [tables.value("pmos", "gm", "tt", quad["l"], quad["w"], vsg, point["vds"], 0.0)
-              / tables.value("pmos", "id", "tt", quad["l"], quad["w"], vsg, point["vds"], 0.0)
+    part = quad["w"] / quad["parts"]
+    levels = [tables.value("pmos", "gm", "tt", quad["l"], part, vsg, point["vds"], 0.0)
+              / tables.value("pmos", "id", "tt", quad["l"], part, vsg, point["vds"], 0.0)
               for vsg in (point["vsg1"], point["vsg3"])]
 
     # Pelgrom: sigma(Vgs) = (A + B gm/ID) / sqrt(W L), gm/ID held to the data's grid of 6 to 24
@@ -57,7 +59,7 @@ def test_quad_pair_part_against_hand_calculation(sky130, built_tables, built_mis
     sigmas = [(PMOS_A + PMOS_B * min(max(level, 6.0), 24.0)) / math.sqrt(area) for level in levels]
     # M1 and M3 of one side, and the mean of the two sides, which halves the variance
     hand = math.hypot(*sigmas) / math.sqrt(2)
-    print(f"quad {quad['w']}/{quad['l']} um, gm/ID {levels[0]:.2f} and {levels[1]:.2f}: "
+    print(f"quad {quad['w']}/{quad['l']} um in {quad['parts']} parts, gm/ID {levels[0]:.2f} and {levels[1]:.2f}: "
           f"{hand:.4f} mV from the formula, {1000 * result['parts']['quad pairs']:.4f} mV from the sum")
     assert 1000 * result["parts"]["quad pairs"] == pytest.approx(hand, rel=1e-3)
 
@@ -199,8 +201,9 @@ def test_missing_runs_are_refused(tmp_path):
 def test_design_without_floor_is_refused(sky130, built_tables, built_mismatch):
     # The built SKY130 choices with the floor taken away: Vb at the low point follows the steering
     # pair's tail, which spreads too far between ss_cold and ff_hot for both rules at once. Sized at
-    # the design's own three input units and one quad part; the sizer, free to take more units, finds
-    # the choices at eight units with a quad of three parts, whose larger area lowers sigma(Vb)
+    # three input units and one quad part it is refused; the sizer, free to take more units than the
+    # design's own six, finds the choices at eight units with a quad of three parts, whose larger area
+    # lowers sigma(Vb)
     design = load_design(CASES / "designs" / "no_floor_sky130.toml")
     real = load_design(ROOT / "designs" / "ota_sky130.toml")
     assert {key for key in real["choice"] if design["choice"][key] != real["choice"][key]} == {"floor_ratio"}
@@ -211,7 +214,7 @@ def test_design_without_floor_is_refused(sky130, built_tables, built_mismatch):
     sizing = size(sky130, design, built_tables["sky130"], built_mismatch["sky130"])
     quad = sizing["devices"]["quad"]
     print(f"without the floor: {sizing['input_units']} input units, quad {quad['parts']} x {quad['part_w']:g}/{quad['l']:g} um")
-    assert sizing["input_units"] > 3
+    assert sizing["input_units"] > design["choice"]["input_units"]
 
 
 # The quad gate nodes' pole at the low Vctrl point

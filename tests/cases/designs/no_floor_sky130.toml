@@ -28,8 +28,8 @@ value = 1.0e-6
 reason = "reference current of the bench and of the trim study"
 
 [choice.input_units]
-value = 3
-reason = "three input units put the mirror node's pole near 24 MHz, because they add input gm at little more gate load than the 31 output units already give"
+value = 6
+reason = "six input units halve the mirror gain's share of the offset"
 
 [choice.tail_per_quad_gm]
 value = 13.333333333333334
@@ -56,8 +56,8 @@ value = 2
 reason = "two replica units on each mirror node feed the PMOS diode twice the current of one, which halves the lag of the sources' bias behind the mirror nodes; with one, 2 of 40 mismatch samples at tt kept the output common mode oscillating after a power-up in the filter connection, and three settled them too but took 5 % of the gm bandwidth at ss_hot"
 
 [choice.clamp_share]
-value = 0.7
-reason = "a bypass pair takes the tail current into both mirror inputs once the tail device would keep less than 0.7 of it"
+value = 0.8
+reason = "a bypass pair takes the tail current into both mirror inputs once the tail device would keep less than 0.8 of it"
 
 [choice.cmfb_sense_share]
 value = 0.65

@@ -1,4 +1,5 @@
-# The generator's own placement of 15 rows and 6 columns
+# The generator's own placement of 15 rows and 6 columns for three input units a mirror
+input_units = 3
 grid = [
     "1B4 2B4 1B3 2B4 1B4 ---",
     "--- 2B3 1B4 2B4 1B4 2B4",

@@ -1,4 +1,5 @@
 # Ten rows of 8 columns
+input_units = 3
 grid = [
     "--- 2B3 1B2 2B2 1B4 2B4 1B3 ---",
     "--- 2B3 1B3 2B2 1B2 2B3 1B3 ---",

@@ -1,4 +1,5 @@
 # G1 B2 moved up by one row, the units above it moved down into its place
+input_units = 3
 grid = [
     "1B4 2B4 1B3 2B4 1B4 ---",
     "1B2 2B3 1B4 2B4 1B4 2B4",

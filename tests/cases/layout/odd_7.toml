@@ -1,4 +1,5 @@
 # Thirteen rows of 7 columns, G1 in the 4 even columns and G2 in the 3 odd ones
+input_units = 3
 grid = [
     "--- 2B4 --- 2B3 --- --- ---",
     "--- --- --- 2B3 --- 2B2 ---",

@@ -1,4 +1,5 @@
 # One unit of G1 B2 moved up one row, its centroid exactly a quarter pitch from the centre
+input_units = 3
 grid = [
     "1B4 2B4 1B3 2B4 1B4 ---",
     "--- 2B3 1B4 2B4 1B4 2B4",

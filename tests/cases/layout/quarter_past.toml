@@ -1,4 +1,5 @@
 # Two units of G1 B4 moved to dummy positions, its centroid 0.258 pitch from the centre
+input_units = 3
 grid = [
     "1B4 2B4 1B3 2B4 1B4 ---",
     "--- 2B3 1B4 2B4 1B4 2B4",

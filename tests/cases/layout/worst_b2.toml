@@ -1,4 +1,5 @@
 # G1 B2 at 0.75 pitch and G1 B3 at 0.5 pitch from the centre
+input_units = 3
 grid = [
     "1B4 2B4 1B3 2B4 1B4 ---",
     "--- 2B3 1B4 2B4 1B4 2B4",

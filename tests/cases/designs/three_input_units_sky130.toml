@@ -1,0 +1,148 @@
+# SKY130 design with three input units, as the design file had them before six: copied from the kit's design file with only the input units changed
+kit = "sky130"
+
+# Target and load
+[target.gm_c16]
+value = 3.2e-6
+reason = "the trim study's 500 kHz sections need gm = 2 pi f0 C/2 with 2.04 pF on each line, so the filter sits at code 16 at the nominal Vctrl point"
+
+[target.line_capacitance]
+value = 2.04e-12
+reason = "two OTA outputs meet at each integrator line, and each needs at least 1 pF to ground"
+
+[target.load_capacitance]
+value = 1.0e-12
+reason = "the load on each output for the CMFB phase-margin row"
+
+[target.output_swing]
+value = 0.1
+reason = "each output line swings 100 mV either way around VCM at the filter's largest signal"
+
+# Hand choices of the sizer
+[choice.vcm]
+value = 0.9
+reason = "the quad gates sit one level-shifter drop below VCM; 0.9 V leaves the tail its drop at the far end of the linear range at ss_cold with the larger quad and shifters that the Vb offset needs, and the shifter sinks still saturate there (gm 2.6 % off at ss_cold in the lin bench of trial designs)"
+
+[choice.ibias]
+value = 1.0e-6
+reason = "reference current of the bench and of the trim study"
+
+[choice.input_units]
+value = 3
+reason = "three input units, whose quad of one part is not square, so that a K function that swaps W and L changes its sizing"
+
+[choice.tail_per_quad_gm]
+value = 13.333333333333334
+reason = "the tail takes 13.3 A for each S of the quad pair's gm at code 16 and the nominal Vctrl point, the target gm_c16 times the input units over 16 (16 uA at 3.2 uS and six input units), so that the quad keeps its overdrive at every target; at three input units 8 uA kept M3 and M4 0.2 V over threshold at the high Vctrl point at ss_cold and left the tail its drop at the low point, and 9 uA closed the budget only with the gates 40 mV lower"
+
+[choice.follower_ratio]
+value = 1.0
+reason = "1 uA keeps the level shifters near weak inversion, where Vb follows the log of the current ratio"
+
+[choice.floor_ratio]
+value = 0.3
+reason = "a fixed 0.3 of the follower current in the M1 and M2 shifters sets Vb at the low Vctrl point by a current ratio, which keeps it five sigma above zero at ss_cold while the ratio holds at ff_hot; without it the steering pair's tail spread Vb at the low point 1.6 times between those corners"
+
+[choice.steering_ratio]
+value = 4.0
+reason = "the VCTRL side adds up to 4 uA to the M1 and M2 shifters, which puts Vb near 70 mV at the high point at ss_cold, about 36 sigma of its offset, so that the tuning ratio holds with a 3.7-sigma offset in either sign"
+
+[choice.steered_sink_scale]
+value = 4.0
+reason = "the steered sinks and their diode take the follower sinks' width for each uA of the 4 uA steered current; at one reference width they left saturation at the far end of the linear range at ss_cold and the high Vctrl point, and gm fell 7 % there"
+
+[choice.replica_units]
+value = 2
+reason = "two replica units on each mirror node feed the PMOS diode twice the current of one, which halves the lag of the sources' bias behind the mirror nodes; with one, 2 of 40 mismatch samples at tt kept the output common mode oscillating after a power-up in the filter connection, and three settled them too but took 5 % of the gm bandwidth at ss_hot"
+
+[choice.clamp_share]
+value = 0.8
+reason = "a bypass pair takes the tail current into both mirror inputs once the tail device would keep less than 0.8 of it, so that a high input common mode in the filter connection no longer drops the mirror nodes ahead of the sources' lagging bias; with six input units and 0.7, 14 of 40 mismatch samples cycled from rail to rail after the power-up at code 31, and with 0.8 none did (trials at commit bdcf25f); at three input units, with the CMFB's sense share of 0.65, the code step at the low Vctrl point at ff_cold oscillated with 0.6 and settled with 0.7 and 0.8 (trials at commit 9378a6c)"
+
+[choice.cmfb_sense_share]
+value = 0.65
+reason = "the output side of each CMFB pair is the wider and takes 0.65 of its tail with both outputs at VCM, and a sink makes up the VCM side's load to the current of equal pairs, so that a die whose outputs sit apart at the rails, which steers each pair wholly, gives that load 1.3 times its current at rest and the loop lifts the low output back into its inputs' range; after the filter connection's power-up 9 of 40 mismatch samples latched with equal pairs, 1 with 0.6 and none with 0.65, and with 0.75 two oscillated from rail to rail (trials at commit 9378a6c)"
+
+[choice.buffer_ratio]
+value = 1.0
+reason = "the buffer device of each mirror input carries 1 uA at all codes"
+
+[choice.cmfb_ratio]
+value = 2.0
+reason = "each CMFB pair runs at 2 uA"
+
+[choice.quad_length]
+value = 4.5
+reason = "the quad takes 4.5 um, and longer where its area would otherwise fall short; 3.2 um quads, as at twice the target gm at a fixed area, lost the tuning ratio at ss_cold and ff_hot to mobility degradation"
+
+[choice.quad_width]
+value = 2.239
+reason = "each quad device is at least 2.239 um wide, and a wider one is drawn as parallel parts of 2.239 to 4.478 um, so that the quad pairs' share of sigma(Vb) is 1.2 mV at most and the current density stays as at 3.2 uS; a target that needs a narrower quad takes more input units instead"
+
+[choice.follower_width]
+value = 9.0
+reason = "9/3 um shifters keep the W/L of the first 3/1 um ones and so their drop, with nine times the area, which brings their share of sigma(Vb) from 2.1 mV to 0.7 mV"
+
+[choice.follower_length]
+value = 3.0
+reason = "three times the first 1 um, with the width, for the area that the Vb offset needs"
+
+[choice.steering_width]
+value = 2.0
+reason = "the steering pair moves its whole tail over about 0.2 V of VCTRL"
+
+[choice.bias_length]
+value = 4.0
+reason = "long bias devices keep the sinks saturated at 0.1 V and the mirror ratios exact"
+
+[choice.nmos_reference_width]
+value = 16.0
+reason = "16 um for each 1 uA keeps the NMOS sinks deep in weak inversion, so the level-shifter sinks stay saturated with the quad gates 150 mV down at ss_cold"
+
+[choice.pmos_reference_width]
+value = 32.0
+reason = "32 um for each 1 uA keeps the PMOS copies deep in weak inversion, so the 8 uA tail needs only about 0.11 V below VDD"
+
+[choice.source_reference_width]
+value = 4.0
+reason = "the PMOS output sources take 4 um for each 1 uA at the bias length, so each still saturates at about 0.15 V with little gate area"
+
+[choice.source_length]
+value = 4.0
+reason = "the PMOS output sources take the bias length, because their output conductance counts as much as the units' in the DC gain; the trim devices still load the CMFB node with under 0.3 pF"
+
+[choice.trim_share]
+value = 0.15
+reason = "the CMFB trims 0.15 of each source group. In the filter connection a tenth let a code step or a power-up leave the output common mode in a rail-to-rail oscillation at the cold corners, because the replica-biased main sources lag the mirror nodes when the inputs starve the quad's tail; 0.2 cut the CMFB phase margin to 41 deg at ss_cold"
+
+[choice.cascode_length]
+value = 2.0
+reason = "2 um cascodes raise the output resistance by about 2.5 dB over 1 um at little headroom cost"
+
+[choice.top_cascode_length]
+value = 1.0
+reason = "a second NMOS cascode above each group multiplies the units' output resistance by its own gm/gds, so the DC gain holds 40 dB at the low Vctrl point, where the fixed tail leaves gm/I five times smaller than at the high point"
+
+[choice.unit_drain_margin]
+value = 0.05
+reason = "the units and the input units sit 50 mV above their saturation voltage at the worse of ss_cold and ff_hot, which leaves the two stacked cascodes their drops below VCM less the swing"
+
+[choice.source_drain_voltage]
+value = 0.3
+reason = "drop across each PMOS output source below its cascode"
+
+[choice.vctrl_high_offset]
+value = 0.2
+reason = "at VCM + 0.2 V the steering pair has moved nearly all of its tail"
+
+[choice.tune_target]
+value = 4.6
+reason = "the sizer predicts the code-16 tuning ratio; 4.6 leaves 15 % over the row's 4 for the prediction's error"
+
+[choice.strong_inversion]
+value = 0.2
+reason = "M3 and M4 keep 0.2 V over threshold at the far end of the linear range; in lin-bench runs of trial quads at ss_cold on the schematic, 0.13 V there deviated 6 % from gm at rest and 0.24 V about 1 %"
+
+[choice.compensation_side]
+value = 5.0
+reason = "a 5 by 5 um MIM capacitor on each mirror node, about 50 fF beside the units' gates"
