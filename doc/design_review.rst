@@ -17,7 +17,7 @@ Findings
      - Covered by
    * - D1
      - The PMOS quad has no headroom with its gates at VDD/2
-     - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. Its tail term is a listed miss since the clamp share of 0.7 (commit d67a7d9): with both inputs 75 mV up the clamp already takes part of the tail current, which the term leaves out, so the tail keeps 136 mV where the term puts 113 mV. ``test_tail_term_without_the_clamp`` holds the term on a copy without the bypass pair, where the tail keeps 113.8 mV. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
+     - Covered on the schematic. The quad's gates sit one NMOS level shifter below VCM, and the sizer's headroom budget (``sizing.json``, key ``budget``) holds at ss_cold and ff_hot at both Vctrl ends, or ``python -m paltrim size`` exits 2 naming the term. ``test_sizer.py::test_budget_rows_close`` checks every row of both kits, ``test_open_budget_is_refused_before_any_run`` a target that cannot close, and ``test_headroom_terms_at_ss_cold`` compares the tail, strong-inversion, level-shifter and mirror-input terms with an ngspice operating point at ss_cold. Its tail term is a listed miss since the clamp share of 0.7 (commit d67a7d9), now 0.8: with both inputs 75 mV up the clamp already takes part of the tail current, which the term leaves out, so the tail keeps 142.3 mV where the term puts 111.7 mV (commit 49df167). ``test_tail_term_without_the_clamp`` holds the term on a copy without the bypass pair, where the tail keeps 112.5 mV. The lin bench holds ``gm_linearity`` on the schematic at every corner of both kits in ``signoff run``.
    * - D2
      - The quad in weak inversion is linear only to about ±15 mV
      - Covered on the schematic. The budget's term ``quad strong inversion`` keeps M3 and M4 at least 0.2 V (SKY130) or 0.15 V (SG13G2) over threshold with 75 mV of input on the shifters. A budget that closed by only 4 mV at ss_cold with the shifter sinks near their edge gave 6.9 % on SKY130 in the lin bench, so the NMOS copies were widened to keep those sinks deeper in weak inversion. The sign-offs of the ``.ci/run`` of commit 28d25f9 measured ``gm_linearity`` at 1.33 % (SKY130, ff_cold) and 1.83 % (SG13G2, ss_hot) at worst over ±150 mV. After the Vb offset repair, a SKY130 steered sink at one reference width for 4 µA gave 7.0 % at ss_cold and the high point, and four reference widths brought it back; the ``.ci/run`` of commit 912e9cc measured 2.61 % (SKY130, ss_cold) and 2.18 % (SG13G2, ss_hot).
@@ -68,7 +68,7 @@ Findings
      - Covered. W is a table axis, and the mismatch data span W and L separately (``test_tables.py::test_width_axis_resolves_current_density``, ``test_mismatch.py::test_narrow_device_matches_worse_than_its_area``). The sizer keeps the unit's width on the mismatch data's own widths and confirms it with 100 instances at the drawn size. On SKY130 at commit a429389 that run refused 1/1.9 µm (3.61 % against 3.43 % allowed) and 1/2 µm (3.44 %), and kept 1/2.41 µm (2.86 %).
    * - R5
      - The inverted-K fault stops at the headroom budget
-     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term; on SG13G2 since the Vb offset repair, before which its near-square quad let the patched sizer complete (D9). Since the span work the quad is counted in parts of the chosen width, up to 32 of them, so the patched SKY130 sizer, which needs a quad about 9 µm wide at 4.5 µm, draws it in four parts and reaches the budget rather than stopping at the width; ``python -m paltrim size`` under the patch still stops at ``quad strong inversion`` (ss_cold, high Vctrl point, margin −99 mV), run on a copy with the patch applied. ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
+     - Covered. On both kits the patched sizer stops at ``quad strong inversion``, so ``sizer_k_inverted`` is a command fault on ``python -m paltrim size`` that names that term; on SG13G2 since the Vb offset repair, before which its near-square quad let the patched sizer complete (D9). Since six input units (commit 49df167) the SKY130 design's quad is square (2 x 2.249/4.5 µm), where the patch changes nothing, so the SKY130 fault sizes ``tests/cases/designs/three_input_units_sky130.toml``, the design file with three input units and a quad of 2.239/4.5 µm. Since the span work the quad is counted in parts of the chosen width, up to 32 of them, so the patched SKY130 sizer, which needs a quad about 9 µm wide at 4.5 µm, draws it in four parts and reaches the budget rather than stopping at the width; ``python -m paltrim size`` under the patch still stops at ``quad strong inversion`` (ss_cold, high Vctrl point, margin −99 mV), run on a copy with the patch applied. ``sizer_k_inverted_fixed_quad`` checks K·Vb on the fixed quad and fails under the patch on both kits in ``signoff run``.
    * - R6
      - Fault builds would remake the tables
      - Covered. The tables of each kit depend only on ``paltrim/tables.py``, ``paltrim/mismatch.py``, ``paltrim/spice.py``, ``paltrim/lookup.py``, the kit loader ``paltrim/kit.py`` and the kit file. ``test_make.py`` touches every other file under ``paltrim/``, the design file and ``pyproject.toml`` and finds no table run in ``make -n``, and finds one after touching each table source.
@@ -104,10 +104,13 @@ Findings
      - Covered for now. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate.
    * - F1
      - In its filter connection, a code step or a power-up left the output common mode oscillating from rail to rail
-     - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no section of the sign-off's decks oscillates (signoff run at d67a7d9), but a few dies do at codes 1 and 31 under mismatch (trials at d67a7d9).
+     - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no section of ``filter.sp`` oscillates, and under mismatch no die cycles at codes 16 and 31 (signoff run at 49df167); see F3 for code 1.
    * - F2
      - Under mismatch, dies latched in the filter connection with one output near VSS
-     - Covered at code 16: the CMFB pairs' wider sense side reads a latched die as a low common mode and lifts it; all 40 rest within 219 mV of VCM (signoff run at d67a7d9). Floor followers, gate pull-ups and strong-inversion pairs failed.
+     - Covered at codes 16 and 31: the CMFB pairs' wider sense side reads a latched die as a low common mode and lifts it; all 40 rest within 147 mV of VCM (signoff run at 49df167). Floor followers, gate pull-ups and strong-inversion pairs failed.
+   * - F3
+     - Under mismatch, dies rested at rails or cycled at codes 1, 31 and low Vctrl
+     - Code 31 covered by six input units and clamp share 0.8; code 1 and low Vctrl unmet, out of reach (signoff run at 49df167).
    * - R11
      - The span work would break the pytest budget and judge the pred rows itself
      - Covered. ``make span`` (outside CI) runs the gm bench at tt on the schematic of the least, a middle and the greatest target of each kit's span under ``signoff sim``, on the kit's sign-off configuration with its ``[vars]`` entries ``build`` and ``decks`` pointed at the target's build folder, and writes pred_c1, pred_c16 and pred_c31 into ``doc/sizing_span_KIT.md``; the project runs no gm deck of its own for them. In CI, ``test_span.py::test_second_target_is_sized`` sizes one second target of each kit from ``tests/cases/designs/`` and holds the sizer's confirmation point (gm at code 16 against one ``.ac`` point) within 15 %, and the targets just outside each end of the span are sized without the confirmation runs. See the section "Span of targets" below for the figures and the pytest time.

@@ -149,11 +149,11 @@ def ss_cold(sky130, built_sizing, tmp_path_factory):
     return rest, raised, split, rows
 
 
-# The tail clamp at a share of 0.7 already takes part of the tail current at ss_cold with both inputs 75 mV up,
+# The tail clamp at a share of 0.8 already takes part of the tail current at ss_cold with both inputs 75 mV up,
 # which the sizer's tail term leaves out, so the quad's common source sits lower than the sizer puts it
 CLAMPED_TAIL = pytest.mark.xfail(strict=True, raises=AssertionError,
                                  reason="listed miss: the tail clamp takes part of the tail current at ss_cold with both "
-                                        "inputs 75 mV up, and the tail keeps 136 mV where the sizer's term puts 113 mV")
+                                        "inputs 75 mV up, and the tail keeps 142 mV where the sizer's term puts 112 mV")
 
 
 @pytest.mark.parametrize("term", [pytest.param("tail", marks=CLAMPED_TAIL), "quad strong inversion", "level shifters",
@@ -396,8 +396,8 @@ def test_dc_gain_estimate_against_open_loop(sky130, built_sizing, tmp_path):
 
 # Mirror-node pole estimate against the gm bandwidth of an AC sweep. With equal loads on the four
 # quad gates the mirror node sets the bandwidth at the high Vctrl point, where Vb is largest.
-@pytest.mark.xfail(strict=True, reason="the sweep falls 3 dB at 25 MHz (SKY130) and near 60 MHz (SG13G2) against "
-                                       "estimates of 17.4 and 21.2 MHz, which take the whole table cgg of every gate "
+@pytest.mark.xfail(strict=True, reason="the sweep falls 3 dB at 50.1 MHz (SKY130) and 42.2 MHz (SG13G2) against "
+                                       "estimates of 28.2 and 19.7 MHz, which take the whole table cgg of every gate "
                                        "on the mirror node")
 @pytest.mark.parametrize("kit", KITS)
 def test_mirror_pole_against_gm_bandwidth(kit, built_sizing, tmp_path):

@@ -144,33 +144,33 @@ gm is defined as half the difference of the two output currents over Vid, gm = K
 | top cascode | VCM minus the swing minus the second cascode's source voltage | saturation voltage of the second cascode |
 | output sources | VDD minus VCM minus the swing | saturation voltages of a PMOS source and its cascode at the unit current |
 
-Saturation voltages are estimated as 2/(gm/ID) from the tables. In the sizing of commit 912e9cc the budget closed with at least 2.3 mV of margin on SKY130 (tail, ss_cold, low Vctrl point) and 0.9 mV on SG13G2 (buffer, ff_hot, low Vctrl point).
+Saturation voltages are estimated as 2/(gm/ID) from the tables. The budget closed with at least 1.0 mV of margin on SKY130 in the sizing of commit 49df167 (tail, ss_cold, low Vctrl point) and 0.9 mV on SG13G2 in that of commit 912e9cc (buffer, ff_hot, low Vctrl point).
 
-| Sizing of commit 912e9cc | SKY130 | SG13G2 |
+| Sizing, SKY130 at commit 49df167 and SG13G2 at 912e9cc | SKY130 | SG13G2 |
 |---|---|---|
 | VCM | 0.9 V | 0.6 V |
-| Vctrl low, nominal, high | 0.655, 0.9, 1.1 V | 0.38, 0.6, 0.8 V |
-| tail | 8 µA | 10 µA |
-| steered current at most, floor | 4 µA, 0.3 µA | 5 µA, 0.35 µA |
-| level shifters | 9/3 µm | 6/2 µm |
-| quad W/L | 2.239/4.5 µm | 1.88/3 µm |
-| input units N | 3 | 6 |
+| Vctrl low, nominal, high | 0.68, 0.9, 1.1 V | 0.38, 0.6, 0.8 V |
+| tail | 16 µA | 10 µA |
+| steered current at most, floor | 8 µA, 0.6 µA | 5 µA, 0.35 µA |
+| level shifters | 18/3 µm in parts of 6 µm | 6/2 µm |
+| quad W/L | 2 x 2.249/4.5 µm | 1.88/3 µm |
+| input units N | 6 | 6 |
 | unit M7a, M7b | 1/2.41 µm, 1/2 µm, 2 fingers each | 1/2.52 µm, 1/1 µm, 2 fingers each |
 | second cascode of each group | 4/1 µm for each unit | 4/1 µm for each unit |
-| units' drain voltage, second cascode's source | 0.290 V, 0.561 V | 0.207 V, 0.368 V |
-| PMOS source unit, trim share | 6.7/4 µm, 0.15 | 8/8 µm, a tenth |
+| units' drain voltage, second cascode's source | 0.274 V, 0.533 V | 0.207 V, 0.368 V |
+| PMOS source unit, trim share | 4.78/4 µm, 0.15 | 8/8 µm, a tenth |
 | replica units on each mirror node | 2 | 1 |
-| tail clamp: share kept, diode and bypass pair | 0.7, 2.8/2 µm and 2 x 11.2/2 µm in parts of 2.8 µm | none |
+| tail clamp: share kept, diode and bypass pair | 0.8, 3.2/2 µm and 2 x 25.6/2 µm in parts of 3.2 µm | none |
 | CMFB pairs: sense share, output and VCM sides, sink on the trim gates | 0.65, 3.55/2 and 2/2 µm, 9.6/4 µm | 0.5, 2/2 µm on both sides, none |
-| unit current at the low Vctrl point | 1.64 µA | 0.99 µA |
-| unit sigma, 100 instances | 2.99 % (3.43 % allowed) | 3.41 % (3.43 % allowed) |
-| mirror-node load, 31 + N gates | 0.48 pF | 0.65 pF |
+| unit current at the low Vctrl point | 1.47 µA | 0.99 µA |
+| unit sigma, 100 instances | 3.13 % (3.43 % allowed) | 3.41 % (3.43 % allowed) |
+| mirror-node load, 31 + N gates | 0.52 pF | 0.65 pF |
 | predicted gm at code 16, nominal Vctrl | 3.20 µS | 3.20 µS |
-| predicted code-31 supply current | 147 µA | 108 µA |
-| predicted input noise of the quad at 500 kHz | 561 nV/√Hz | 330 nV/√Hz |
-| estimated DC gain at the low, nominal and high Vctrl points | 54.3, 66.1, 69.6 dB | 35.1, 48.1, 51.9 dB |
+| predicted code-31 supply current | 164 µA | 108 µA |
+| predicted input noise of the quad at 500 kHz | 397 nV/√Hz | 330 nV/√Hz |
+| estimated DC gain at the low, nominal and high Vctrl points | 55.6, 67.0, 70.5 dB | 35.1, 48.1, 51.9 dB |
 
-The tail does not follow Vb, so at the low Vctrl point gm falls about five times while the output current stays, and the DC gain falls with it. The second cascode of each group carries the gain there: the sizer's estimate moved from 34 dB to 54 dB on SKY130 with it, and an open-loop run at code 16 and the low point gives 52.7 dB (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop`). A tail that follows Vb in part was tried in the sizer and gained only 1.5 dB, because the quad's strong-inversion term fixes most of the tail at the low point as well. Equation 7 covers the quad alone, and the noise bench measures about five times more (see below), most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The sizer's mirror-node pole, N·gm of the input units over the table gate capacitance of 31 + N units, reads 16.4 MHz (SKY130) and 19.7 MHz (SG13G2) against 25 MHz and more measured at the high Vctrl point at tt, a listed miss of `test_mirror_pole_against_gm_bandwidth`.
+The tail does not follow Vb, so at the low Vctrl point gm falls about five times while the output current stays, and the DC gain falls with it. The second cascode of each group carries the gain there: the sizer's estimate moved from 34 dB to 54 dB on SKY130 with it (at three input units), and at six an open-loop run at code 16 and the low point gives 53.9 dB against the estimate's 55.6 dB (`tests/test_sizer.py::test_dc_gain_estimate_against_open_loop`). A tail that follows Vb in part was tried in the sizer and gained only 1.5 dB, because the quad's strong-inversion term fixes most of the tail at the low point as well. Equation 7 covers the quad alone, and the noise bench measures about five times more (see below), most of it from the mirror input units, so the noise prediction is a listed miss of `tests/test_sizer.py`. The sizer's mirror-node pole, N·gm of the input units over the table gate capacitance of 31 + N units, reads 28.2 MHz (SKY130) and 19.7 MHz (SG13G2) against 50.1 and 42.2 MHz measured at the high Vctrl point at tt, a listed miss of `test_mirror_pole_against_gm_bandwidth`.
 
 The sizer is the package `paltrim/sizer/`, one module for each part of the circuit, each reading its own choices:
 
@@ -246,28 +246,31 @@ The inputs of the ac bench sit on their own source at the VCM voltage, so that t
 
 `make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch, and the SKY130 `test_gm_against_scratch` at all 31 codes (`build/venv/bin/python -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
-On the schematic, `signoff run` measured, SKY130 on the tree of commit d67a7d9 and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
+On the schematic, `signoff run` measured, SKY130 at commit 49df167 and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
 | gm_monotonic | at most 0 | 0 | 0 |
-| gm_ratio | at least 28 | 31.00 (ss_cold) | 31.01 (ss_hot) |
-| gm_dnl | at most 0.5 LSB | 3.0e-3 LSB (ss_cold) | 1.1e-3 LSB (ff_hot) |
-| gm_dnl_mismatch | at most 0.5 LSB | 0.088 LSB (sample 26) | 0.245 LSB (sample 16) |
-| vctrl_range | at least 4 | 5.38 (ss_hot) | 5.43 (tt_hot) |
-| gm_linearity | at most 5 % | 2.62 % (ss_cold) | 2.18 % (ss_hot) |
-| dc_gain | at least 40 dB | 48.9 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
-| gm_bandwidth | at least 20 MHz | 28.1 MHz (ss_hot) | 27.2 MHz (ff_hot) |
-| cmfb_phase_margin | at least 45° | 52.8° (ss_cold) | 70.2° (ff_cold) |
-| pred_c1, pred_c16, pred_c31 | at most 15 % | 6.61 % | 5.94 % |
-| supply_current (stretch) | at most 60 µA | 154.9 µA (ff_hot) | 115.8 µA (ff_hot) |
-| input_noise (stretch) | printed | 2675 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
-| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 20.2 mV (ss_cold) | not built |
-| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 21.2 and 22.3 mV (ss_cold) | not built |
-| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 4.3 mV (sample 15) | not built |
-| filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 90 mV (sample 26), unmet on 11 of 40 samples | not built |
-| filter_power_up_mismatch_rails (project row, extracted mirror array) | at most 240 mV | 219 mV (sample 26) | not built |
-| filter_offset_mismatch (project stretch row, extracted mirror array) | printed | sigma 127 mV | not built |
+| gm_ratio | at least 28 | 31.00 (ff_cold) | 31.01 (ss_hot) |
+| gm_dnl | at most 0.5 LSB | 2.4e-4 LSB (ss_cold) | 1.1e-3 LSB (ff_hot) |
+| gm_dnl_mismatch | at most 0.5 LSB | 0.142 LSB (sample 4) | 0.245 LSB (sample 16) |
+| vctrl_range | at least 4 | 4.96 (ss_hot) | 5.43 (tt_hot) |
+| gm_linearity | at most 5 % | 2.25 % (ss_cold) | 2.18 % (ss_hot) |
+| dc_gain | at least 40 dB | 49.7 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
+| gm_bandwidth | at least 20 MHz | 45.3 MHz (ss_hot) | 27.2 MHz (ff_hot) |
+| cmfb_phase_margin | at least 45° | 55.5° (ss_cold) | 70.2° (ff_cold) |
+| pred_c1, pred_c16, pred_c31 | at most 15 % | 6.57 % | 5.94 % |
+| supply_current (stretch) | at most 60 µA | 171.6 µA (ff_hot) | 115.8 µA (ff_hot) |
+| input_noise (stretch) | printed | 1923 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
+| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 10.4 mV (ss_cold) | not built |
+| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 13.3 and 12.0 mV (ss_cold) | not built |
+| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 0.24 mV (sample 1) | not built |
+| filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 49.7 mV (sample 33), unmet on 8 of 40 samples | not built |
+| filter_power_up_mismatch_rails (project row, extracted mirror array) | at most 240 mV | 147 mV (sample 33) | not built |
+| filter_power_up_mismatch_c31, _c31_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 0.03 mV (sample 12), 128 mV (sample 33) | not built |
+| filter_power_up_mismatch_c1, _c1_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 203 mV (sample 33) and 721 mV (sample 11), unmet on 5 and 11 of 40 samples | not built |
+| filter_power_up_mismatch_low, _low_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 11.2 mV (sample 2), and 649 mV (sample 33), unmet on 15 of 40 samples | not built |
+| filter_offset_mismatch, _c1, _c31, _low (project stretch rows, extracted mirror array) | printed | sigma 94, 206, 73 and 355 mV | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
@@ -275,7 +278,7 @@ Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows m
 
 In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source toward VDD, and the tail device has little drop to spare: at ss_cold, code 31 and the low Vctrl point the quad's current starts to fall at about 1.0 V of input common mode (a DC sweep of the common mode on the design of commit b8e7519). Without a clamp the mirror nodes then fall at once, while the PMOS sources' bias follows only through the replica diode and the 13 pF of source gates on it, so the units lose their current before the sources do and the outputs run up to the rail. On the way down the sources lag again, and the outputs fall to VSS. A code step or a power-up that carries the common mode up there can leave it in that rail-to-rail relaxation.
 
-On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.705 of its current at VCM at tt and 0.690 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit d67a7d9). At a share of 0.7 the clamp already takes part of the tail current at ss_cold with both inputs 75 mV above VCM, where the tail device keeps 136 mV of drop against the 113 mV of the sizer's budget term, which leaves the clamp out (a listed miss of `test_headroom_terms_at_ss_cold`). On a copy without the bypass pair the same operating point keeps 113.8 mV, and `test_tail_term_without_the_clamp` holds the term there. The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
+On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.813 of its current at VCM at tt and 0.802 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit 49df167). At a share of 0.8 the clamp already takes part of the tail current at ss_cold with both inputs 75 mV above VCM, where the tail device keeps 142.3 mV of drop against the 111.7 mV of the sizer's budget term, which leaves the clamp out (a listed miss of `test_headroom_terms_at_ss_cold`). On a copy without the bypass pair the same operating point keeps 112.5 mV, and `test_tail_term_without_the_clamp` holds the term there. The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
 
 Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. A third bench reads the offset of the same OTA with its outputs held at VCM. All three run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
 
@@ -285,37 +288,50 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 | `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point unless a row sets `code` or `low = 1` (the low Vctrl point), with VDD, VCM, VCTRL and the code bits rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`), its largest distance from VCM there (`cm_error_mv`), and the largest distance of either output from VCM there (`out_distance_mv`) |
 | `offset.sp` | the OTA alone at the same points, its inputs at VCM ± Vid/2 and its outputs held at VCM, on the same 40 samples | the input at which the output current is zero, from Vid = 0 and 10 mV (`offset_mv`) |
 
-The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). Either deck stops without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` on the tree of commit d67a7d9 every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 20.2 mV at worst, the power-up 21.2 mV and the low start 22.3 mV, all at ss_cold, and 6.1 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point, which the common-mode sweep puts about 4 mV from VCM. While the outputs recover, the cascode-gate lines of the groups that have switched on are lifted to about 1.46 V, above vcasc (1.11 V), and they drain back only through their group switch, whose NMOS is below threshold at that voltage. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). Either deck stops without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit 49df167 every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 10.4 mV at worst, the power-up 13.3 mV and the low start 12.0 mV, all at ss_cold, and 1.9 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
 
 #### Under mismatch
 
-On the 40 samples (`signoff run` at commit d67a7d9) every die comes to rest. The farther output sits at most 219 mV from VCM (sample 26), and the swing is 4.3 mV at worst (sample 15). The distance row misses on 11 samples, 90 mV at worst (sample 26). Seven of them have offsets of 133 to 276 mV, and their common mode rests 27 to 90 mV above VCM, because the CMFB's wider sense side reads part of the outputs' difference as common mode. The other four have offsets under 90 mV and rest 26 to 36 mV off VCM, the CMFB's static error under mismatch. The offset has a sigma of 127 mV and reaches 276 mV (samples 5 and 30). At commit 9378a6c, on the 31 dies that came to rest within 240 mV of VCM, the offset bench read minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run). On the schematic at code 16, 100 mV of the offset's sigma comes from the mirror gain, with three input units against the 16-unit group, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on seeds 1 to 40 at commit 9378a6c, whose draws differ from the sign-off's).
+The power-up of `filter_mismatch.sp` runs on 40 fixed-seed samples at tt at code 16 and the nominal Vctrl point and, through the rows' `at`, at codes 1 and 31 at the nominal point and at code 16 at the low point, and `offset.sp` reads each sample's offset at the same points. A die counts as at rest with both outputs within 240 mV of VCM and the common mode's swing within 20 mV (`signoff run` at commit 49df167, on the extracted mirror array):
 
-A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone. With the outputs held at VCM at tt without mismatch, the output current falls from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V. A power-up can carry a die there, whatever its offset. While VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS through the inputs' dead range with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. With equal pairs the loop read that as no error, and 9 of the 40 dies stayed there (commit 9378a6c), sample 23 among them with 9 mV of offset. The wider sense side makes the loop read it as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). A die has a rest point in the filter connection only while its offset stays inside the quad's range, about 270 mV at code 16 and the nominal Vctrl point.
+| Point | Dies at rest | Farther output, worst | Offset sigma | Offsets at rest, largest; failing, least |
+|---|---|---|---|---|
+| code 16, nominal Vctrl | 40 of 40 | 147 mV (sample 33) | 94 mV | 203 mV; none fail |
+| code 31, nominal | 40 | 128 mV (sample 33) | 73 mV | 175 mV; none fail |
+| code 1, nominal | 29 | 721 mV (sample 11) | 206 mV | 240 mV; 20 mV |
+| code 16, low | 25 | 649 mV (sample 33) | 355 mV | 342 mV; 287 mV |
 
-A die of this design cannot be expected to work in a closed loop at every code and Vctrl point. The table counts the dies of the 40 samples that come to rest after the power-up of `filter_mismatch.sp`, with both outputs within 240 mV of VCM and the common mode's swing within 20 mV, and gives the sigma of the offset from `offset.sp` on the same samples (trial copies of the decks of commit d67a7d9, with the code and Vctrl sources changed).
+At code 16 the common-mode distance row misses on 8 samples, 49.7 mV at worst (sample 33). Four of them have offsets of 129 to 203 mV and rest above VCM, because the CMFB's wider sense side reads part of the outputs' difference as common mode; the other four have offsets under 94 mV and rest 26 to 33 mV off VCM, the CMFB's static error under mismatch. At commit 9378a6c, on the 31 dies that came to rest within 240 mV of VCM, the offset bench read minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run).
+
+The offset's parts scale differently with the point. The input units and the quad pass their current error through the mirror ratio, so they count at any code through the quad's gm alone, while the error of the code's own group and its PMOS sources grows as the square root of the code and gm as the code. With three input units against the groups, 100 mV of the offset's 127 mV sigma at code 16 came from the mirror gain, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on the schematic at commit 9378a6c, seeds 1 to 40). Six input units halve the input units' share, and took the sigma at code 16, code 31, code 1 and the low point from 127, 117, 245 and 556 mV to 94, 73, 206 and 355 mV (the same rows on the design of commit c5a5d37 and on that of 49df167). At code 1 the one-unit group and its source set most of what is left; the unit is drawn as two fingers of 0.5 µm, which by the kit's models spread about 1.2 times as much as the schematic's one device 1 µm wide (a scratch DC deck of 300 samples at 1.5 µA and tt, not committed: 3.44 % against 2.88 %). At the low Vctrl point gm is about four times smaller than at the nominal one while the currents are not, so every part grows about four times.
+
+A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone, so the quad's output current folds back: with the outputs held at VCM at tt without mismatch it fell from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V (commit 9378a6c, three input units). A die has a rest point in the filter connection only while its offset stays inside that range, and a power-up can carry a die out of it whatever its offset: while VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. The wider sense side makes the loop read that as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). At code 1 the trims that lift it carry a sixteenth of their current at code 16, and five dies with offsets of 20 to 197 mV are still apart at the end of the window; in a 300 µs trial of a variant with a sense share of 0.7 on the array's schematic, one such die came back between 100 and 150 µs after VDD settled.
+
+At the low Vctrl point every die off the rails has an offset of 287 mV or more, past the range, and at code 1 six of the eleven have offsets of 305 to 582 mV. For every die of 40 to rest, the largest offset, about 2.3 sigma, has to stay inside the range, which asks for a sigma of about 125 mV at the low point, against 355 mV. More input units do not reach it, since the groups, their sources and the quad keep their shares (twelve gave 267 mV against 295 mV for six on the schematic), and units of four times the area gave 182 mV while the gm bandwidth fell to 9.9 MHz at ss_hot, against the row's 20 MHz (trials in the message of commit 49df167). So the rows `filter_power_up_mismatch_c1_rails` and `filter_power_up_mismatch_low_rails`, with the swing row at code 1, stay unmet on the pending list.
+
+A die of this design cannot be expected to work in a closed loop at every code and Vctrl point. The table counts the dies of the 40 samples at rest, as above, and gives the offset's sigma on the same samples: the nominal column and code 16 at the low point from the sign-off rows, the other points from `signoff sim` of trial copies of both decks with the high Vctrl point added as a parameter (commit 49df167).
 
 | Code | Low Vctrl point | Nominal | High |
 |---|---|---|---|
-| 1 | 3 of 40, sigma 1087 mV | 29, 245 mV, 2 oscillate | 32, 165 mV, 2 oscillate |
-| 16 | 16, 556 mV | 40, 127 mV | 40, 86 mV |
-| 31 | 19, 522 mV | 38, 117 mV, 2 oscillate | 39, 79 mV, 1 oscillates |
+| 1 | 8 of 40, sigma 830 mV | 29, 206 mV | 30, 139 mV |
+| 16 | 25, 355 mV | 40, 94 mV | 40, 64 mV |
+| 31 | 31, 276 mV, 1 oscillates | 40, 73 mV | 40, 50 mV |
 
-At code 16 every die works at the nominal and high Vctrl points, and at code 31 every die but those that oscillate. At code 1 the offset is about twice that at code 16, because the one-unit group and the three input units set the mirror gain's error, and a die works only where its offset stays inside the quad's range. At the low Vctrl point fewer than half of the dies work at any code, because gm there is about four times smaller than at the nominal point while the mirrors' offset current is not, so the offset grows about four times. At codes 1 and 31 a few dies oscillate from rail to rail after the power-up (a swing of the common mode of 0.13 to 1.0 V), which `filter.sp` does not show without mismatch.
+At codes 16 and 31 every die works at the nominal and high Vctrl points. At code 1 about a quarter do not, and at the low Vctrl point fewer work the lower the code, down to 8 of 40 at code 1. One die cycles from rail to rail after the power-up at code 31 and the low point. With three input units and a clamp share of 0.7 the same counts were 3, 29 and 32 at code 1, 16, 40 and 40 at code 16 and 19, 38 and 39 at code 31, with seven dies cycling at codes 1 and 31 (trial copies at commit d67a7d9).
 
-`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit d67a7d9). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (8.85 µA against 10.67 µA at commit d67a7d9, where the sink of the CMFB's VCM side keeps the trims partly on).
+`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
 
 ## Tuning range under mismatch
 
-Vb adds to the threshold mismatch of M1 and M3 (and M2 and M4) and to the offsets of the level shifters, their sinks and the steering copies, so on each die the whole tuning range moves by a common offset. The sizer predicts its sigma at each Vctrl point from the mismatch data at the drawn sizes and writes it with its parts into `sizing.json` (key `vb_offset`), and picks the low Vctrl point so that the code-16 tuning ratio holds with an offset of 3.7 sigma in either sign and Vb there stays five sigma above zero (see Sizing). In the sizing of commit 912e9cc:
+Vb adds to the threshold mismatch of M1 and M3 (and M2 and M4) and to the offsets of the level shifters, their sinks and the steering copies, so on each die the whole tuning range moves by a common offset. The sizer predicts its sigma at each Vctrl point from the mismatch data at the drawn sizes and writes it with its parts into `sizing.json` (key `vb_offset`), and picks the low Vctrl point so that the code-16 tuning ratio holds with an offset of 3.7 sigma in either sign and Vb there stays five sigma above zero (see Sizing). In the sizing of commit 49df167 (SKY130) and of commit 912e9cc (SG13G2):
 
 | At tt | SKY130 | SG13G2 |
 |---|---|---|
-| Vb at the low, nominal and high Vctrl points | 12.0, 49.5, 73.4 mV | 12.8, 55.9, 86.1 mV |
-| predicted sigma of Vb at the low point | 1.94 mV | 1.57 mV |
-| its parts: quad pairs, level shifters, shifter sinks, steered sinks, steering copies | 1.75, 0.69, 0.46, 0.01, 0.08 mV | 1.03, 1.04, 0.54, 0.03, 0.17 mV |
-| Vb at the low point over sigma, least of tt, ss_cold and ff_hot | 5.67 (ss_cold) | 6.57 (ss_cold) |
-| tuning ratio with a 3.7-sigma offset, least of ss_cold and ff_hot | 4.03 (ff_hot) | 4.05 (ff_hot) |
+| Vb at the low, nominal and high Vctrl points | 12.7, 49.3, 73.2 mV | 12.8, 55.9, 86.1 mV |
+| predicted sigma of Vb at the low point | 1.51 mV | 1.57 mV |
+| its parts: quad pairs, level shifters, shifter sinks, steered sinks, steering copies | 1.39, 0.49, 0.32, 0.01, 0.10 mV | 1.03, 1.04, 0.54, 0.03, 0.17 mV |
+| Vb at the low point over sigma, least of tt, ss_cold and ff_hot | 7.34 (ss_cold) | 6.57 (ss_cold) |
+| tuning ratio with a 3.7-sigma offset, least of ss_cold and ff_hot | 4.00 (ff_hot) | 4.05 (ff_hot) |
 
 ```
 make tuning-mismatch    # the gm bench on 300 mismatch samples at tt on each kit's schematic, side by side
@@ -411,7 +427,7 @@ It prints every figure, exits 1 naming each part that fails, and exits 2 for a m
 The bench `benches/sky130/unit_stage.sp` drives one unit stage from a cascoded diode made of another, with the unit current `iunit` into the diode and 0.9 V on CASC and OUT. It prints the mirror error at 0.9 V (`ratio_err_pct`), the output resistance from a 10 Hz small-signal point (`rout_mohm`, in MOhm) and the lowest output voltage that keeps the current within 1 % of its value at 0.9 V (`vout_min_v`). No row of the specification reads these figures, so `signoff run` does not run the bench. You run it on the extracted cell with
 
 ```
-make characterise    # every corner, at 1 uA and 2 uA, around the sized unit current of 1.65 uA
+make characterise    # every corner, at 1 uA and 2 uA, around the sized unit current of 1.5 uA
 make mismatch        # 300 mismatch samples at tt, at 1 uA and 2 uA
 ```
 
@@ -470,19 +486,19 @@ The extracted currents lie above the schematic ones at the tt and ff corners and
 
 The gm bandwidth row rests on the mirror nodes a1 and a2, so the array's wiring on them is carried back into the OTA's schematic before any more of the OTA is drawn. `python -m paltrim.wiring --kit sky130` reads the flat extracted array that `signoff extract signoff/ota_sky130.toml mirror_array` writes (`build/extracted/mirror_array.spice`) and measures the capacitance of a1 and of a2 at tt and code 31, each with a 1 V AC drive at 1 MHz, the units at the sizer's bias and the other node held, once on the extracted netlist and once on the schematic. The difference is the wiring, the extraction less the schematic's devices. It writes a variant of the OTA schematic, `build/variants/array_wiring/sky130/ota.spice`, with each mirror node loaded to VSS by its wiring and an allowance of 60 fF for the routes still to come between the buffers and the array: 100 um on each node at the 0.6 fF/um that the array's own a1 shows (125 fF over its three tracks of 60 um and its 30 um line). `make characterise` then runs the ac bench at every corner on that variant (`signoff sim signoff/ota_sky130.toml ac -D build=build/variants/array_wiring`), and `signoff sim` fails if the gm bandwidth or any other binding row is missed there.
 
-| Mirror node, at tt and code 31 | a1 | a2 |
+| Mirror node, at tt and code 31 (`make characterise` at commit 49df167) | a1 | a2 |
 |---|---|---|
-| extracted array | 636.1 fF | 637.6 fF |
-| schematic | 511.1 fF | 511.1 fF |
-| wiring, the difference | 125.0 fF | 126.6 fF |
-| wiring, summed from the extracted capacitors | 99.7 fF | 100.9 fF |
-| carried into the variant, with the allowance | 185.0 fF | 186.6 fF |
+| extracted array | 678.8 fF | 680.4 fF |
+| schematic | 544.4 fF | 544.4 fF |
+| wiring, the difference | 134.4 fF | 136.0 fF |
+| wiring, summed from the extracted capacitors | 105.4 fF | 106.6 fF |
+| carried into the variant, with the allowance | 194.4 fF | 196.0 fF |
 
-The simulated wiring reads 25 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. With two replica units on each mirror node, the tail clamp at a share of 0.7 and the 60 fF allowance, the ac bench on the variant gave a gm bandwidth of 20.18 MHz at worst (ss_hot), 21.99 MHz at tt and 24.80 MHz at best (ff_cold), against 28.1 MHz on the plain schematic, and every other binding row of the ac bench met as on the plain schematic (the CMFB margin 52.8° at worst, ss_cold), in the steps of `make characterise` at commit d67a7d9. The row keeps 0.9 % of margin for the rest of the OTA's layout; the tail clamp's leakage at VCM takes 0.19 MHz of it at ss_hot.
+The simulated wiring reads 28 % above the summed capacitors. About 8 fF of that comes from the units being drawn as two fingers of 0.5 um where the schematic has one device 1 um wide, and most of the rest from the coupling to the groups' output lines, which move against a1. The variant carries the simulated figure. With six input units, two replica units on each mirror node, the tail clamp at a share of 0.8 and the 60 fF allowance, the ac bench on the variant gave a gm bandwidth of 36.25 MHz at worst (ss_hot), 40.14 MHz at tt and 43.76 MHz at best (ff_cold), against 45.3 MHz on the plain schematic, and every other binding row of the ac bench met as on the plain schematic (the CMFB margin 55.5° at worst, ss_cold), in the steps of `make characterise` at commit 49df167. With three input units and a clamp share of 0.7 the same steps gave 20.18 MHz at ss_hot (commit d67a7d9).
 
-The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica units (30.1 fF, two unit gates of the schematic). The sizer counts 31 + N unit gates from its tables, 475.3 fF, which gives 558.4 fF in that convention, against 719.2 fF extracted, 28.8 % more. The schematic's own devices read 7.5 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replicas, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
+The same run compares the extracted load with the sizer's load model in one convention, both with Cc (53.0 fF from the kit's model) and the replica units (29.4 fF, two unit gates of the schematic). The sizer counts 31 + N unit gates from its tables, 519.3 fF, which gives 601.7 fF in that convention, against 761.3 fF extracted, 26.5 % more. The schematic's own devices read 4.8 % above the tables' gate capacitance at the operating point, and the wiring does the rest. The sizer's model leaves out the wiring as it leaves out Cc and the replicas, and its 16 MHz pole rule was set from bandwidths measured on the plain schematic; the model was not changed in this work.
 
-`tests/test_wiring.py` holds the tool to written netlists in `tests/cases/wiring/` (a good one, a garbled value, a node without a capacitor, a truncated file and a missing one), holds the schematic's node to 31 + N unit gates measured alone (within 15 %; 511.1 fF against 34 x 14.15 fF), Cc to its area at 2 fF/um2 (53.0 against 50.0 fF), and the simulated wiring to the summed capacitors (between 1.0 and 1.4 times).
+`tests/test_wiring.py` holds the tool to written netlists in `tests/cases/wiring/` (a good one, a garbled value, a node without a capacitor, a truncated file and a missing one), holds the schematic's node to 31 + N unit gates measured alone (within 15 %; 544.4 fF against 37 unit gates at commit 49df167), Cc to its area at 2 fF/um2 (53.0 against 50.0 fF), and the simulated wiring to the summed capacitors (between 1.0 and 1.4 times).
 
 ## The design file
 
@@ -525,7 +541,7 @@ The layout primitives in `paltrim/layout/primitives.py` are plain functions of t
 | `msb_group_halved_ratio`, `msb_group_halved_dnl` | `tests/faults/msb_group_halved.patch` gives the 16-stage group 8 stages in the group table | size and netlist of the kit, and on SKY130 the layout, whose mirror array then holds 8 units in that group | `spec:gm_ratio` and `spec:gm_dnl` |
 | `guard_ring_missing` (SKY130) | `tests/faults/guard_ring_missing.patch` leaves the mirror array's guard ring out of the layout generator | the layout step | the command `build/venv/bin/python -m paltrim.layout.check --kit sky130 build/sky130/gds/mirror_array.gds`, which must print `no closed ring of tap diffusion` |
 | `dummies_missing` (SKY130) | `tests/faults/dummies_missing.patch` leaves every ring position of the mirror array empty | the layout step | the same command, which must name the dummy ring's positions (`dummy ring: row`) |
-| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none on SKY130, size and netlist on SG13G2 | on SKY130 the command `build/venv/bin/python -m paltrim size --kit sky130`, which stops at the budget term `quad strong inversion`; on SG13G2 `spec:pred_c16` |
+| `sizer_k_inverted` | `tests/faults/sizer_k_inverted.patch` inverts W/L in the K function | none | the command `build/venv/bin/python -m paltrim size --kit KIT`, which must stop at the budget term `quad strong inversion`; on SKY130 with `--design tests/cases/designs/three_input_units_sky130.toml`, the design file with three input units, because the design's quad of six input units is square (2 x 2.249/4.5 µm) and the patch changes nothing there |
 | `sizer_k_inverted_fixed_quad` | the same patch | none | the command `build/venv/bin/python -m paltrim.quadcheck tests/cases/quad/wl4_KIT.toml` |
 
 Under the inverted K function the sizer draws the inverse W/L at the same tail, which leaves the quad (W/L 0.50 on SKY130, 0.63 on SG13G2) without its strong-inversion margin, so on both kits the patched sizer refuses its own quad and builds nothing to measure, and the entry is a command fault on the size step that names the term. Before the Vb offset repair the SG13G2 quad was near square (W/L 0.98), the patched sizer completed there, and the entry was a listed miss. The second entry shows on both kits that the patched K function misses a fixed W/L = 4 quad's operating point.
