@@ -220,8 +220,8 @@ def at_point(lines, point):
     return lines[:end] + [f".param {name}={value}" for name, value in point.items()] + lines[end:]
 
 
-# The rows' points, each with a code that reads in every bit and the Vctrl point that it names; the stand-ins move
-# their figure by 1 mV for each step of the code that their bits give and by a tenth of VCTRL less VCM
+# The rows' points and code 10 at the low point, whose codes between them set each bit; the stand-ins move their
+# figure by 1 mV for each step of the code that their bits give and by a tenth of VCTRL less VCM
 @pytest.mark.parametrize("point, code, vctrl", [({}, 16, "nominal"), ({"code": 1}, 1, "nominal"), ({"code": 31}, 31, "nominal"),
                                                 ({"low": 1}, 16, "low"), ({"code": 10, "low": 1}, 10, "low")],
                          ids=["default", "c1", "c31", "low", "c10_low"])

@@ -29,7 +29,7 @@ reason = "reference current of the bench and of the trim study"
 
 [choice.input_units]
 value = 6
-reason = "six input units halve the mirror gain's share of the offset"
+reason = "six input units lower the mirror gain's share of the offset"
 
 [choice.tail_per_quad_gm]
 value = 13.333333333333334

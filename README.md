@@ -303,7 +303,7 @@ The power-up of `filter_mismatch.sp` runs on 40 fixed-seed samples at tt at code
 
 At code 16 the common-mode distance row misses on 8 samples, 49.7 mV at worst (sample 33). Four of them have offsets of 129 to 203 mV and rest above VCM, because the CMFB's wider sense side reads part of the outputs' difference as common mode; the other four have offsets under 94 mV and rest 26 to 33 mV off VCM, the CMFB's static error under mismatch. At commit 9378a6c, on the 31 dies that came to rest within 240 mV of VCM, the offset bench read minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run).
 
-The offset's parts scale differently with the point. The input units and the quad pass their current error through the mirror ratio, so they count at any code through the quad's gm alone, while the error of the code's own group and its PMOS sources grows as the square root of the code and gm as the code. With three input units against the groups, 100 mV of the offset's 127 mV sigma at code 16 came from the mirror gain, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on the schematic at commit 9378a6c, seeds 1 to 40). Six input units halve the input units' share, and took the sigma at code 16, code 31, code 1 and the low point from 127, 117, 245 and 556 mV to 94, 73, 206 and 355 mV (the same rows on the design of commit c5a5d37 and on that of 49df167). At code 1 the one-unit group and its source set most of what is left; the unit is drawn as two fingers of 0.5 µm, which by the kit's models spread about 1.2 times as much as the schematic's one device 1 µm wide (a scratch DC deck of 300 samples at 1.5 µA and tt, not committed: 3.44 % against 2.88 %). At the low Vctrl point gm is about four times smaller than at the nominal one while the currents are not, so every part grows about four times.
+The offset's parts scale differently with the point. The input units and the quad pass their current error through the mirror ratio, so they count at any code through the quad's gm alone, while the error of the code's own group and its PMOS sources grows as the square root of the code and gm as the code. With three input units against the groups, 100 mV of the offset's 127 mV sigma at code 16 came from the mirror gain, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on the schematic at commit 9378a6c, seeds 1 to 40). Six input units cut the input units' share by the square root of two, and took the sigma at code 16, code 31, code 1 and the low point from 127, 117, 245 and 556 mV to 94, 73, 206 and 355 mV (the same rows on the design of commit c5a5d37 and on that of 49df167). At code 1 the one-unit group and its source set most of what is left; the unit is drawn as two fingers of 0.5 µm, which by the kit's models spread about 1.2 times as much as the schematic's one device 1 µm wide (a scratch DC deck of 300 samples at 1.5 µA and tt, not committed: 3.44 % against 2.88 %). At the low Vctrl point gm is about four times smaller than at the nominal one while the currents are not, so every part grows about four times.
 
 A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone, so the quad's output current folds back: with the outputs held at VCM at tt without mismatch it fell from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V (commit 9378a6c, three input units). A die has a rest point in the filter connection only while its offset stays inside that range, and a power-up can carry a die out of it whatever its offset: while VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. The wider sense side makes the loop read that as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). At code 1 the trims that lift it carry a sixteenth of their current at code 16, and five dies with offsets of 20 to 197 mV are still apart at the end of the window; in a 300 µs trial of a variant with a sense share of 0.7 on the array's schematic, one such die came back between 100 and 150 µs after VDD settled.
 
