@@ -17,6 +17,7 @@ MISMATCH = ROOT / "benches" / "sky130" / "filter_mismatch.sp"
 OFFSET = ROOT / "benches" / "sky130" / "offset.sp"
 STANDIN = CASES / "benches" / "filter_standin.sp"
 OFFSET_STANDIN = CASES / "benches" / "offset_standin.sp"
+KIT_STANDIN = CASES / "benches" / "kit_standin.sp"
 PARAMS = ".include $ROOT/build/sky130/bench.params"
 OTA = ".include $ROOT/build/sky130/ota_with_array.spice"
 CELLS = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -32,9 +33,11 @@ DISTANCE_LIMIT = 240
 SINE_REL = 4e-3
 
 
-def run_deck(kit, folder, lines, params=True, standin=STANDIN):
+def run_deck(kit, folder, lines, params=True, standin=STANDIN, models=True):
     """Run a bench deck at tt with a stand-in in place of the OTA, as signoff does, and return its
-    exit code, its figures and its log."""
+    exit code, its figures and its log. Without MODELS the kit's buffer cell and NMOS are behavioural
+    stand-ins too, which spares each run the kit's model files; the test of missing parameters runs
+    each deck with the kit's own."""
     body = [line.replace("$ROOT", str(ROOT)) for line in lines]
     if params:
         assert body.count(PARAMS.replace("$ROOT", str(ROOT))) == 1, f"no line {PARAMS!r} in the deck"
@@ -53,8 +56,9 @@ def run_deck(kit, folder, lines, params=True, standin=STANDIN):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "buffer.spice").write_text(cell.group(0) + "\n")
     assert body.count(CELLS) == 1, f"no line {CELLS!r} in the deck"
-    body = [f".include {folder / 'buffer.spice'}" if line == CELLS else line for line in body]
-    deck = "\n".join([body[0], *kit.model_lines("tt"), ".option seed=1", f".param vdd={kit.supply}",
+    cells = folder / "buffer.spice" if models else KIT_STANDIN
+    body = [f".include {cells}" if line == CELLS else line for line in body]
+    deck = "\n".join([body[0], *(kit.model_lines("tt") if models else []), ".option seed=1", f".param vdd={kit.supply}",
                       f".include {standin}", *body[1:], ""])
     (folder / "bench.sp").write_text(deck)
     (folder / ".spiceinit").write_text("\n".join(kit.spice_init) + "\n")
@@ -107,7 +111,7 @@ def test_error_just_at_the_limit(sky130, tmp_path):
     # the five sections on either side of the limit, above and below VCM
     offsets = {"s": 0.0249, "l": -0.0249, "h": 0.0251, "r": 0.0251, "v": -0.0251}
     lines = sectioned(FILTER.read_text().splitlines(), {section: {"offset": value} for section, value in offsets.items()})
-    code, figures, _ = run_deck(sky130, tmp_path, lines)
+    code, figures, _ = run_deck(sky130, tmp_path, lines, models=False)
     assert code == 0
     for name, section in FIGURES:
         offset = offsets[section]
@@ -121,7 +125,7 @@ def test_each_section_has_its_figure(sky130, tmp_path, order):
     # unequal errors in both orders, one an oscillation, so that no figure reads another section
     values = [{"offset": 0.004}, {"offset": -0.012}, {"offset": 0.007}, {"offset": -0.019}, {"swing": 0.3}]
     sections = dict(zip(order, values))
-    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections))
+    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections), models=False)
     assert code == 0
     expected = {section: 1000 * (abs(values.get("offset", 0)) + values.get("swing", 0))
                 for section, values in sections.items()}
@@ -141,7 +145,7 @@ def test_each_section_has_its_figure(sky130, tmp_path, order):
 def test_swing(sky130, tmp_path, changes, expected, distance):
     # an offset adds no swing, and a drift of slope times the 20 us window falls either side of the limit;
     # the distance from VCM counts the offset in either sign, on either side of its own limit
-    code, figures, _ = run_deck(sky130, tmp_path, with_changes(MISMATCH, changes))
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(MISMATCH, changes), models=False)
     assert code == 0
     print(f"cm_swing_mv = {figures['cm_swing_mv']:.4f} mV against {expected} mV")
     assert figures["cm_swing_mv"] == pytest.approx(expected, rel=SINE_REL, abs=1e-3)
@@ -162,7 +166,7 @@ def test_swing(sky130, tmp_path, changes, expected, distance):
 def test_output_distance(sky130, tmp_path, changes, distance, error):
     # outputs apart by split about a common mode offset from VCM: the farther output counts, whichever it is,
     # on either side of the row's limit
-    code, figures, _ = run_deck(sky130, tmp_path, with_changes(MISMATCH, changes))
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(MISMATCH, changes), models=False)
     assert code == 0
     print(f"out_distance_mv = {figures['out_distance_mv']:.4f} mV against {distance} mV, "
           f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {error} mV")
@@ -187,7 +191,7 @@ def test_offset_deck_draws_as_the_filter_deck():
     {"offset": 0.123, "gm": 1.6e-6, "common": -3e-6},
 ])
 def test_offset_reads_the_stand_in(sky130, tmp_path, changes):
-    code, figures, _ = run_deck(sky130, tmp_path, with_changes(OFFSET, changes), standin=OFFSET_STANDIN)
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(OFFSET, changes), standin=OFFSET_STANDIN, models=False)
     assert code == 0
     expected = 1000 * changes["offset"]
     print(f"offset_mv = {figures['offset_mv']:.4f} mV against {expected:.4f} mV")
@@ -196,7 +200,8 @@ def test_offset_reads_the_stand_in(sky130, tmp_path, changes):
 
 def test_offset_without_gm_fails(sky130, tmp_path):
     # an OTA whose output current falls as the input rises has no offset to read
-    code, figures, log = run_deck(sky130, tmp_path, with_changes(OFFSET, {"gm": -3.2e-6, "offset": 0.01}), standin=OFFSET_STANDIN)
+    code, figures, log = run_deck(sky130, tmp_path, with_changes(OFFSET, {"gm": -3.2e-6, "offset": 0.01}), standin=OFFSET_STANDIN,
+                                  models=False)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 and "offset_mv" not in figures
 
@@ -204,7 +209,7 @@ def test_offset_without_gm_fails(sky130, tmp_path):
 def test_each_step_section_has_its_vctrl_point(sky130, built_sizing, tmp_path):
     # the stand-in moves its common mode by a tenth of VCTRL less VCM, so each step section reads its own Vctrl point
     sections = {section: {"ctrl": 0.1} for section in "slhrv"}
-    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections))
+    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections), models=False)
     assert code == 0
     sizing = built_sizing["sky130"]
     points = {"s": "nominal", "l": "low", "h": "high", "r": "nominal", "v": "nominal"}
@@ -230,7 +235,8 @@ def at_point(lines, point):
 def test_each_point_has_its_code_and_vctrl(sky130, built_sizing, tmp_path, deck, standin, figure, point, code, vctrl):
     sizing = built_sizing["sky130"]
     changes = {"step": 1e-3, "ctrl": 0.1}
-    code_run, figures, _ = run_deck(sky130, tmp_path, at_point(with_changes(deck, changes), point), standin=standin)
+    code_run, figures, _ = run_deck(sky130, tmp_path, at_point(with_changes(deck, changes), point), standin=standin,
+                                    models=False)
     assert code_run == 0
     expected = code + 100 * (sizing["vctrl"][vctrl] - sizing["vcm"])
     expected = abs(expected) if figure == "cm_error_mv" else expected
@@ -242,7 +248,8 @@ def test_each_point_has_its_code_and_vctrl(sky130, built_sizing, tmp_path, deck,
 @pytest.mark.parametrize("point", [{"code": 0}, {"code": 32}, {"code": 1.5}, {"low": 0.5}], ids=["c0", "c32", "c1.5", "low0.5"])
 @pytest.mark.parametrize("deck, standin", [(MISMATCH, STANDIN), (OFFSET, OFFSET_STANDIN)], ids=["filter_mismatch", "offset"])
 def test_point_outside_fails(sky130, tmp_path, deck, standin, point):
-    code, figures, log = run_deck(sky130, tmp_path, at_point(deck.read_text().splitlines(), point), standin=standin)
+    code, figures, log = run_deck(sky130, tmp_path, at_point(deck.read_text().splitlines(), point), standin=standin,
+                                  models=False)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 and not any(name.endswith("_mv") for name in figures)
     assert "the point needs a whole code from 1 to 31" in log

@@ -319,7 +319,7 @@ A die of this design cannot be expected to work in a closed loop at every code a
 
 At codes 16 and 31 every die works at the nominal and high Vctrl points. At code 1 about a quarter do not, and at the low Vctrl point fewer work the lower the code, down to 8 of 40 at code 1. One die cycles from rail to rail after the power-up at code 31 and the low point. With three input units and a clamp share of 0.7 the same counts were 3, 29 and 32 at code 1, 16, 40 and 40 at code 16 and 19, 38 and 39 at code 31, with seven dies cycling at codes 1 and 31 (trial copies at commit d67a7d9).
 
-`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
+`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. Every test but that of missing parameters also puts the behavioural buffer and NMOS of `tests/cases/benches/kit_standin.sp` in place of the kit's cells, so that it loads no kit model; the sign-off runs the decks with the kit's own. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
 
 ## Tuning range under mismatch
 
@@ -548,7 +548,7 @@ Under the inverted K function the sizer draws the inverse W/L at the same tail, 
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays just inside the plan's four minutes: 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
+`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays just inside the plan's four minutes: 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
 
 The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
