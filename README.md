@@ -307,7 +307,7 @@ The offset's parts scale differently with the point. The input units and the qua
 
 A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone, so the quad's output current folds back: with the outputs held at VCM at tt without mismatch it fell from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V (commit 9378a6c, three input units). A die has a rest point in the filter connection only while its offset stays inside that range, and a power-up can carry a die out of it whatever its offset: while VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. The wider sense side makes the loop read that as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). At code 1 the trims that lift it carry a sixteenth of their current at code 16, and five dies with offsets of 20 to 197 mV are still apart at the end of the window; in a 300 µs trial of a variant with a sense share of 0.7 on the array's schematic, one such die came back between 100 and 150 µs after VDD settled.
 
-At the low Vctrl point every die off the rails has an offset of 287 mV or more, past the range, and at code 1 six of the eleven have offsets of 305 to 582 mV. For every die of 40 to rest, the largest offset, about 2.3 sigma, has to stay inside the range, which asks for a sigma of about 125 mV at the low point, against 355 mV. More input units do not reach it, since the groups, their sources and the quad keep their shares (twelve gave 267 mV against 295 mV for six on the schematic), and units of four times the area gave 182 mV while the gm bandwidth fell to 9.9 MHz at ss_hot, against the row's 20 MHz (trials in the message of commit 49df167). So the rows `filter_power_up_mismatch_low_rails` and `filter_power_up_mismatch_c1_rails` stay unmet on the pending list, the first out of reach, the second for its six dies past the range and for its five latched dies, whose slow lift at code 1 is not mended; the swing row at code 1 misses on five of those eleven dies.
+At the low Vctrl point every die off the rails has an offset of 287 mV or more, where the range ends (dies rest with up to 342 mV), and at code 1 six of the eleven have offsets of 305 to 582 mV. For every die of 40 to rest, the largest offset, about 2.3 sigma, has to stay inside the range, which asks for a sigma of about 125 mV at the low point, against 355 mV. More input units do not reach it, since the groups and their sources keep their shares (twelve gave 267 mV against 295 mV for six on the schematic), and units of four times the area gave 182 mV while the gm bandwidth fell to 9.9 MHz at ss_hot, against the row's 20 MHz (trials in the message of commit 49df167). So the rows `filter_power_up_mismatch_low_rails` and `filter_power_up_mismatch_c1_rails` stay unmet on the pending list, the first out of reach, the second for its six dies past the range and for its five latched dies, whose slow lift at code 1 is not mended; the swing row at code 1 misses on five of those eleven dies.
 
 A die of this design cannot be expected to work in a closed loop at every code and Vctrl point. The table counts the dies of the 40 samples at rest, as above, and gives the offset's sigma on the same samples: the nominal column and code 16 at the low point from the sign-off rows, the other points from `signoff sim` of trial copies of both decks with the high Vctrl point added as a parameter (commit 49df167).
 
