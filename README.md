@@ -548,7 +548,7 @@ Under the inverted K function the sizer draws the inverse W/L at the same tail, 
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays just inside the plan's four minutes: 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
+`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays near the plan's four minutes, and is just over them now: 242.6 s in the `.ci/run` of commit 8ffea3c on a clean clone (`taskset -c 0,1`, empty `HOME`), which `signoff/pending` holds as `paltrim:pytest_time`. That run ended green after 2844 s, with the sign-offs at 2243 s (SKY130) and 724 s (SG13G2) side by side and `make characterise` at 106 s. Before six input units it took 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
 
 The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
