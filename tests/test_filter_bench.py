@@ -71,28 +71,6 @@ def run_deck(kit, folder, lines, params=True, standin=STANDIN, models=True):
     return done.returncode, figures, log
 
 
-def sectioned(lines, sections):
-    """The filter deck with the stand-in's parameters given to each of its sections s, l, h, r and v."""
-    names = "offset swing slope ctrl".split()
-    heading = ".subckt filter_section supply code0 code1 outp outn vcm vctrl"
-    instance = "Xdut supply 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array"
-    for section in sections:
-        assert sum(line.startswith(f"X{section} ") and line.endswith(" filter_section") for line in lines) == 1
-    assert lines.count(heading) == 1 and lines.count(instance) == 1
-    edited = []
-    for line in lines:
-        if line == heading:
-            line += " " + " ".join(f"{name}=0" for name in names)
-        elif line == instance:
-            line += " " + " ".join(f"{name}={{{name}}}" for name in names)
-        else:
-            for section, values in sections.items():
-                if line.startswith(f"X{section} ") and line.endswith(" filter_section"):
-                    line += " " + " ".join(f"{name}={values.get(name, 0)}" for name in names)
-        edited.append(line)
-    return edited
-
-
 def with_changes(deck, changes):
     """A deck of one OTA instance with the stand-in's parameters on that instance."""
     lines = deck.read_text().splitlines()
@@ -102,36 +80,70 @@ def with_changes(deck, changes):
             for line in lines]
 
 
-# Each figure of the filter deck and the section that it reads
-FIGURES = (("step_cm_error_mv", "s"), ("step_low_cm_error_mv", "l"), ("step_high_cm_error_mv", "h"),
-           ("power_up_cm_error_mv", "r"), ("low_start_cm_error_mv", "v"))
+# An offset on either side of the limit, above and below VCM, and an oscillation about an offset
+@pytest.mark.parametrize("changes, expected", [({"offset": 0.0249}, 24.9), ({"offset": -0.0249}, 24.9),
+                                               ({"offset": 0.0251}, 25.1), ({"offset": -0.0251}, 25.1),
+                                               ({"offset": 0.004, "swing": 0.3}, 304.0)])
+def test_error_just_at_the_limit(sky130, tmp_path, changes, expected):
+    code, figures, _ = run_deck(sky130, tmp_path, with_changes(FILTER, changes), models=False)
+    assert code == 0
+    print(f"cm_error_mv = {figures['cm_error_mv']:.4f} mV against {expected:.4f} mV")
+    assert figures["cm_error_mv"] == pytest.approx(expected, rel=SINE_REL, abs=1e-3)
+    assert (figures["cm_error_mv"] <= ERROR_LIMIT) == (expected <= ERROR_LIMIT)
 
 
-def test_error_just_at_the_limit(sky130, tmp_path):
-    # the five sections on either side of the limit, above and below VCM
-    offsets = {"s": 0.0249, "l": -0.0249, "h": 0.0251, "r": 0.0251, "v": -0.0251}
-    lines = sectioned(FILTER.read_text().splitlines(), {section: {"offset": value} for section, value in offsets.items()})
+def probed(lines, supply):
+    """The filter deck with the supply, the code that the buffers give, VCTRL and OUTP printed at the moments that
+    tell the starts apart: the supply at 0 and 200 ns, the code at 5 and 15 us, VCTRL at 50 us, and OUTP at 0 and
+    50 us."""
+    index = lines.index("tran 100n 100u")
+    probes = [f"let code = (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3) + 16 * v(b4)) / {supply}",
+              "meas tran vdd_start find v(vdd) at=0", "meas tran vdd_ramped find v(vdd) at=200n",
+              "meas tran code_early find code at=5u", "meas tran code_late find code at=15u",
+              "meas tran vctrl_level find v(vctrl) at=50u",
+              "meas tran outp_start find v(outp) at=0", "meas tran outp_late find v(outp) at=50u",
+              "print vdd_start vdd_ramped code_early code_late vctrl_level outp_start outp_late"]
+    return lines[:index + 1] + probes + lines[index + 1:]
+
+
+# Each row's point and the power-up at the low Vctrl point: the supply at 0 and once ramped, the code before and
+# after 10 us, the Vctrl point, OUTP at the start, and each a common-mode offset of its own
+@pytest.mark.parametrize("point, supply_start, codes, vctrl, held, offset", [
+    ({}, 1, (1, 31), "nominal", False, 0.004),
+    ({"low": 1}, 1, (1, 31), "low", False, -0.012),
+    ({"high": 1}, 1, (1, 31), "high", False, 0.007),
+    ({"ramp": 1}, 0, (31, 31), "nominal", False, -0.019),
+    ({"vss": 1}, 1, (31, 31), "nominal", True, 0.011),
+    ({"ramp": 1, "low": 1}, 0, (31, 31), "low", False, -0.015),
+], ids=["step", "step_low", "step_high", "power_up", "low_start", "power_up_low"])
+def test_each_point_sets_its_start(sky130, built_sizing, tmp_path, point, supply_start, codes, vctrl, held, offset):
+    # The stand-in's outputs sit behind 10 kOhm here, so that the hold of a low start pulls OUTP to VSS; the 1 GOhm
+    # of the opposite input then takes 1e-5 of each output's level, 9 uV at VCM
+    sizing = built_sizing["sky130"]
+    lines = at_point(probed(with_changes(FILTER, {"offset": offset, "rout": 10e3}), sky130.supply), point)
     code, figures, _ = run_deck(sky130, tmp_path, lines, models=False)
     assert code == 0
-    for name, section in FIGURES:
-        offset = offsets[section]
-        print(f"{name} = {figures[name]:.4f} mV against {1000 * abs(offset):.4f} mV")
-        assert figures[name] == pytest.approx(1000 * abs(offset), abs=1e-3)
-        assert (figures[name] <= ERROR_LIMIT) == (abs(offset) < 0.025)
+    for name in ("vdd_start", "vdd_ramped", "code_early", "code_late", "vctrl_level", "outp_start", "outp_late",
+                 "cm_error_mv"):
+        print(f"{name} = {figures[name]:.5g}")
+    assert figures["vdd_start"] == pytest.approx(supply_start * sky130.supply, abs=1e-6)
+    assert figures["vdd_ramped"] == pytest.approx(sky130.supply, abs=1e-6)
+    assert (figures["code_early"], figures["code_late"]) == pytest.approx(codes, abs=1e-6)
+    assert figures["vctrl_level"] == pytest.approx(sizing["vctrl"][vctrl], abs=1e-6)
+    assert figures["outp_start"] == pytest.approx(0 if held else sizing["vcm"] + offset, abs=2e-4)
+    assert figures["outp_late"] == pytest.approx(sizing["vcm"] + offset, abs=2e-5)
+    assert figures["cm_error_mv"] == pytest.approx(1000 * abs(offset), abs=0.02)
 
 
-@pytest.mark.parametrize("order", ["slhrv", "vrhls"])
-def test_each_section_has_its_figure(sky130, tmp_path, order):
-    # unequal errors in both orders, one an oscillation, so that no figure reads another section
-    values = [{"offset": 0.004}, {"offset": -0.012}, {"offset": 0.007}, {"offset": -0.019}, {"swing": 0.3}]
-    sections = dict(zip(order, values))
-    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections), models=False)
-    assert code == 0
-    expected = {section: 1000 * (abs(values.get("offset", 0)) + values.get("swing", 0))
-                for section, values in sections.items()}
-    for name, section in FIGURES:
-        print(f"{name} = {figures[name]:.3f} mV against {expected[section]:.3f} mV")
-        assert figures[name] == pytest.approx(expected[section], rel=SINE_REL)
+# A setting between 0 and 1, past 1 or below 0, both Vctrl points, and both starts
+@pytest.mark.parametrize("point", [{"low": 0.5}, {"high": 2}, {"vss": -1}, {"ramp": 0.5}, {"low": 1, "high": 1},
+                                   {"ramp": 1, "vss": 1}],
+                         ids=["low0.5", "high2", "vss-1", "ramp0.5", "low_high", "ramp_vss"])
+def test_start_outside_fails(sky130, tmp_path, point):
+    code, figures, log = run_deck(sky130, tmp_path, at_point(FILTER.read_text().splitlines(), point), models=False)
+    print(f"exit code {code}, figures {figures}")
+    assert code != 0 and "cm_error_mv" not in figures
+    assert "low, high, ramp and vss take 0 or 1" in log
 
 
 # The window runs from 110 to 130 us, so a ramp's distance from VCM is largest at its end
@@ -204,19 +216,6 @@ def test_offset_without_gm_fails(sky130, tmp_path):
                                   models=False)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 and "offset_mv" not in figures
-
-
-def test_each_step_section_has_its_vctrl_point(sky130, built_sizing, tmp_path):
-    # the stand-in moves its common mode by a tenth of VCTRL less VCM, so each step section reads its own Vctrl point
-    sections = {section: {"ctrl": 0.1} for section in "slhrv"}
-    code, figures, _ = run_deck(sky130, tmp_path, sectioned(FILTER.read_text().splitlines(), sections), models=False)
-    assert code == 0
-    sizing = built_sizing["sky130"]
-    points = {"s": "nominal", "l": "low", "h": "high", "r": "nominal", "v": "nominal"}
-    for name, section in FIGURES:
-        expected = 100 * abs(sizing["vctrl"][points[section]] - sizing["vcm"])
-        print(f"{name} = {figures[name]:.4f} mV against {expected:.4f} mV")
-        assert figures[name] == pytest.approx(expected, abs=1e-3)
 
 
 def at_point(lines, point):

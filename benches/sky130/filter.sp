@@ -1,74 +1,69 @@
-* OTA in its filter connection: output common mode after code steps, a power-up and a low start (sky130)
+* OTA in its filter connection: output common mode after a code step, a power-up or a low start (sky130)
 .include $ROOT/build/sky130/bench.params
 .include $ROOT/build/sky130/ota_with_array.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* Each section is the OTA as a biquad's damping element: each output drives the opposite input
-* through 1 kOhm, with 1 pF from each output to ground. Its code bits come from buffer cells. The OTA
-* is ota_with_array, whose mirror units are an instance of the drawn cell mirror_array, so that
-* signoff simulates the array's extraction and signoff sim --schematic its schematic.
-.param cload = 1p
-.subckt filter_section supply code0 code1 outp outn vcm vctrl
-Iref supply nref {ibias}
+* The OTA as a biquad's damping element: each output drives the opposite input through 1 kOhm, with
+* 1 pF from each output to ground. Its code bits come from buffer cells: B0 from c0, and B1 to B4 from
+* c1. The OTA is ota_with_array, whose mirror units are an instance of the drawn cell mirror_array, so
+* that signoff simulates the array's extraction and signoff sim --schematic its schematic.
+* One start a run, each in a circuit of its own, as a row sets it:
+*   default   the code steps from 1 to 31 at 10 us;
+*   ramp = 1  the supply ramps up in 100 ns at code 31, and the code bits follow it;
+*   vss = 1   a start at code 31 with both outputs held at VSS in the operating point;
+* at the nominal Vctrl point, or at the low one with low = 1 or the high one with high = 1.
+.param low = 0 high = 0 ramp = 0 vss = 0
+Vdd vdd 0 pwl(0 {vdd * (1 - ramp)} 100n {vdd})
+Vcm vcm 0 {vcm}
+Vctrl vctrl 0 {low * vctrl_low + high * vctrl_high + (1 - low - high) * vctrl_nom}
+Vc0 c0 0 pwl(0 {vdd * (1 - ramp)} 100n {vdd})
+Vc1 c1 0 pwl(0 {vdd * vss} 100n {vdd * (ramp + vss)} 10u {vdd * (ramp + vss)} 10.001u {vdd})
+Iref vdd nref {ibias}
 Xref nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4
 Xsink ib nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4
-Xbuf0 code0 0 0 supply supply b0 sky130_fd_sc_hd__buf_2
-Xbuf1 code1 0 0 supply supply b1 sky130_fd_sc_hd__buf_2
-Xbuf2 code1 0 0 supply supply b2 sky130_fd_sc_hd__buf_2
-Xbuf3 code1 0 0 supply supply b3 sky130_fd_sc_hd__buf_2
-Xbuf4 code1 0 0 supply supply b4 sky130_fd_sc_hd__buf_2
-Xdut supply 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array
+Xbuf0 c0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+Xbuf1 c1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+Xbuf2 c1 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+Xbuf3 c1 0 0 vdd vdd b3 sky130_fd_sc_hd__buf_2
+Xbuf4 c1 0 0 vdd vdd b4 sky130_fd_sc_hd__buf_2
+Xdut vdd 0 inp inn outp outn vcm vctrl ib b0 b1 b2 b3 b4 ota_with_array
 Rp outp inn 1k
 Rn outn inp 1k
-Cp outp 0 {cload}
-Cn outn 0 {cload}
-.ends filter_section
+Cp outp 0 1p
+Cn outn 0 1p
+* With vss = 1 a switch from each output to VSS holds it there in the operating point and lets it go
+* at 0.5 ns; otherwise the switches stay open. The kit's models do not load in a deck that has a
+* .if, so that no .ic can be left to a row.
+Vhold hold 0 pwl(0 {vss} 1n 0)
+Sholdp outp 0 hold 0 hold_switch
+Sholdn outn 0 hold 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0 ron=1 roff=1e12
 
-* shared references and code levels
+* bring VCM and the start into the control block
 .csparam vcm_level = {vcm}
-Vcm vcm 0 {vcm}
-Vctrl vctrl 0 {vctrl_nom}
-Vctrl_low vctrl_low 0 {vctrl_low}
-Vctrl_high vctrl_high 0 {vctrl_high}
-Vhigh high 0 {vdd}
-Vstep step 0 pwl(0 0 10u 0 10.001u {vdd})
-
-* Sections s, l and h step the code from 1 to 31 at 10 us at the nominal, low and high Vctrl
-* points, r powers up at code 31 with a 100 ns supply ramp, and v starts at code 31 with both
-* outputs held at VSS in the operating point
-Vdd_s vdd_s 0 {vdd}
-Vdd_l vdd_l 0 {vdd}
-Vdd_h vdd_h 0 {vdd}
-Vdd_r vdd_r 0 pwl(0 0 100n {vdd})
-Vdd_v vdd_v 0 {vdd}
-Xs vdd_s high step outp_s outn_s vcm vctrl filter_section
-Xl vdd_l high step outp_l outn_l vcm vctrl_low filter_section
-Xh vdd_h high step outp_h outn_h vcm vctrl_high filter_section
-Xr vdd_r vdd_r vdd_r outp_r outn_r vcm vctrl filter_section
-Xv vdd_v high high outp_v outn_v vcm vctrl filter_section
-.ic v(outp_v)=0 v(outn_v)=0
+.csparam low_point = {low}
+.csparam high_point = {high}
+.csparam ramp_start = {ramp}
+.csparam vss_start = {vss}
 
 .control
 set num_threads=1
+* Each setting is 0 or 1, with one Vctrl point and one start at most
+if (low_point ne 0 and low_point ne 1) or (high_point ne 0 and high_point ne 1) or low_point + high_point gt 1
+  echo "Error: low, high, ramp and vss take 0 or 1, with one of low and high and one of ramp and vss at most"
+  quit 1
+end
+if (ramp_start ne 0 and ramp_start ne 1) or (vss_start ne 0 and vss_start ne 1) or ramp_start + vss_start gt 1
+  echo "Error: low, high, ramp and vss take 0 or 1, with one of low and high and one of ramp and vss at most"
+  quit 1
+end
 tran 100n 100u
 
-* Judge the output common mode over the last 20 us. A settled section stays within a few tens of
-* mV of VCM, while the rail-to-rail oscillation moves it by 0.8 V or more.
-let error_s = abs(0.5 * (v(outp_s) + v(outn_s)) - vcm_level)
-let error_l = abs(0.5 * (v(outp_l) + v(outn_l)) - vcm_level)
-let error_h = abs(0.5 * (v(outp_h) + v(outn_h)) - vcm_level)
-let error_r = abs(0.5 * (v(outp_r) + v(outn_r)) - vcm_level)
-let error_v = abs(0.5 * (v(outp_v) + v(outn_v)) - vcm_level)
-meas tran worst_s max error_s from=80u to=100u
-meas tran worst_l max error_l from=80u to=100u
-meas tran worst_h max error_h from=80u to=100u
-meas tran worst_r max error_r from=80u to=100u
-meas tran worst_v max error_v from=80u to=100u
-let step_cm_error_mv = 1000 * worst_s
-let step_low_cm_error_mv = 1000 * worst_l
-let step_high_cm_error_mv = 1000 * worst_h
-let power_up_cm_error_mv = 1000 * worst_r
-let low_start_cm_error_mv = 1000 * worst_v
-print step_cm_error_mv step_low_cm_error_mv step_high_cm_error_mv power_up_cm_error_mv low_start_cm_error_mv
+* Judge the output common mode over the last 20 us. A settled OTA stays within a few tens of mV of
+* VCM, while the rail-to-rail oscillation moves it by 0.8 V or more.
+let error = abs(0.5 * (v(outp) + v(outn)) - vcm_level)
+meas tran worst max error from=80u to=100u
+let cm_error_mv = 1000 * worst
+print cm_error_mv
 .endc
 .end

@@ -284,11 +284,11 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 
 | Bench | Conditions | Figures, in mV |
 |---|---|---|
-| `filter.sp` | five sections, every corner: the code stepped from 1 to 31 at 10 µs at the nominal, low and high Vctrl points, a 100 ns supply ramp at code 31, and a start at code 31 with both outputs held at VSS in the operating point, the last two at the nominal point | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`step_cm_error_mv`, `step_low_cm_error_mv`, `step_high_cm_error_mv`, `power_up_cm_error_mv`, `low_start_cm_error_mv`) |
+| `filter.sp` | one section a run, every corner: the code stepped from 1 to 31 at 10 µs at the nominal Vctrl point, at the low one with `low = 1` or at the high one with `high = 1`; a 100 ns supply ramp at code 31 with `ramp = 1`; or a start at code 31 with both outputs held at VSS in the operating point with `vss = 1` | the largest distance of the output common mode from VCM over the last 20 µs of 100 µs (`cm_error_mv`) |
 | `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point unless a row sets `code` or `low = 1` (the low Vctrl point), with VDD, VCM, VCTRL and the code bits rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`), its largest distance from VCM there (`cm_error_mv`), and the largest distance of either output from VCM there (`out_distance_mv`) |
 | `offset.sp` | the OTA alone at the same points, its inputs at VCM ± Vid/2 and its outputs held at VCM, on the same 40 samples | the input at which the output current is zero, from Vid = 0 and 10 mV (`offset_mv`) |
 
-The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold each figure of `filter.sp` at 25 mV. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). Either deck stops without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit 49df167 every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 10.4 mV at worst, the power-up 13.3 mV and the low start 12.0 mV, all at ss_cold, and 1.9 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold the figure of `filter.sp` at 25 mV, each at its own point (`at` in the row: none, `low = 1`, `high = 1`, `ramp = 1` and `vss = 1`). For the low start a switch from each output to VSS holds it there in the operating point and opens at 0.5 ns, since the kit's models do not load in a deck with a `.if` around an `.ic`. The deck stops without a figure for a setting other than 0 or 1, for both Vctrl points or for both starts. Until commit 2c861d1 the deck ran the five sections in one circuit, where ngspice took every section through every time step of the others. A run of that deck at ss_cold took 122.7 s of CPU and 3.35 GB, against 9.6 to 12.4 s and 0.69 GB for each of the five runs of one section (one after another on one core under `/usr/bin/time`, on the extracted array of commit 2c861d1's build). Seven corners side by side took more memory than eight cores leave: in a `.ci/run` on all eight cores of a 23 GB machine, with the two sign-offs side by side, the kernel stopped the ss_cold run of the old deck. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). The mismatch and offset decks stop without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit 49df167 every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 10.4 mV at worst, the power-up 13.3 mV and the low start 12.0 mV, all at ss_cold, and 1.9 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
 
 #### Under mismatch
 
@@ -319,7 +319,7 @@ A die of this design cannot be expected to work in a closed loop at every code a
 
 At codes 16 and 31 every die works at the nominal and high Vctrl points. At code 1 about a quarter do not, and at the low Vctrl point fewer work the lower the code, down to 8 of 40 at code 1. One die cycles from rail to rail after the power-up at code 31 and the low point. With three input units and a clamp share of 0.7 the same counts were 3, 29 and 32 at code 1, 16, 40 and 40 at code 16 and 19, 38 and 39 at code 31, with seven dies cycling at codes 1 and 31 (trial copies at commit d67a7d9).
 
-`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. Every test but that of missing parameters also puts the behavioural buffer and NMOS of `tests/cases/benches/kit_standin.sp` in place of the kit's cells, so that it loads no kit model; the sign-off runs the decks with the kit's own. The tests check each figure against its closed form on either side of its limit, above and below VCM, with unequal errors given to the five sections in both orders and either output the farther one, that each code-step section runs at its own Vctrl point, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
+`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. Every test but that of missing parameters also puts the behavioural buffer and NMOS of `tests/cases/benches/kit_standin.sp` in place of the kit's cells, so that it loads no kit model; the sign-off runs the decks with the kit's own. The tests check each figure against its closed form on either side of its limit, above and below VCM, with either output the farther one, that each point of `filter.sp` sets its own supply at the start, code before and after 10 µs, Vctrl point and hold of the outputs, and that a setting outside stops it, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
 
 ## Tuning range under mismatch
 
