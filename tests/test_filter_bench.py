@@ -36,8 +36,8 @@ SINE_REL = 4e-3
 def run_deck(kit, folder, lines, params=True, standin=STANDIN, models=True):
     """Run a bench deck at tt with a stand-in in place of the OTA, as signoff does, and return its
     exit code, its figures and its log. Without MODELS the kit's buffer cell and NMOS are behavioural
-    stand-ins too, which spares each run the kit's model files; the test of missing parameters runs
-    each deck with the kit's own."""
+    stand-ins too, which spares each run the kit's model files; one point of the filter deck and one of
+    the mismatch deck run with the kit's own."""
     body = [line.replace("$ROOT", str(ROOT)) for line in lines]
     if params:
         assert body.count(PARAMS.replace("$ROOT", str(ROOT))) == 1, f"no line {PARAMS!r} in the deck"
@@ -50,13 +50,15 @@ def run_deck(kit, folder, lines, params=True, standin=STANDIN, models=True):
     body = [line for line in body if line != OTA.replace("$ROOT", str(ROOT))]
 
     # Take the one buffer cell from the kit's library, whose whole text took most of each run
-    library = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    cell = re.search(rf"(?ms)^\.subckt {BUFFER} .*?^\.ends", library)
-    assert cell, f"no {BUFFER} in the kit's cell library"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "buffer.spice").write_text(cell.group(0) + "\n")
+    cells = KIT_STANDIN
+    if models:
+        library = (Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+        cell = re.search(rf"(?ms)^\.subckt {BUFFER} .*?^\.ends", library)
+        assert cell, f"no {BUFFER} in the kit's cell library"
+        cells = folder / "buffer.spice"
+        cells.write_text(cell.group(0) + "\n")
     assert body.count(CELLS) == 1, f"no line {CELLS!r} in the deck"
-    cells = folder / "buffer.spice" if models else KIT_STANDIN
     body = [f".include {cells}" if line == CELLS else line for line in body]
     deck = "\n".join([body[0], *(kit.model_lines("tt") if models else []), ".option seed=1", f".param vdd={kit.supply}",
                       f".include {standin}", *body[1:], ""])
@@ -118,17 +120,19 @@ def probed(lines, supply):
 ], ids=["step", "step_low", "step_high", "power_up", "low_start", "power_up_low"])
 def test_each_point_sets_its_start(sky130, built_sizing, tmp_path, point, supply_start, codes, vctrl, held, offset):
     # The stand-in's outputs sit behind 10 kOhm here, so that the hold of a low start pulls OUTP to VSS; the 1 GOhm
-    # of the opposite input then takes 1e-5 of each output's level, 9 uV at VCM
+    # of the opposite input then takes 1e-5 of each output's level, 9 uV at VCM. The code step at the nominal point
+    # runs the kit's buffer cells and NMOS, so that their pins are read as the sign-off wires them.
     sizing = built_sizing["sky130"]
     lines = at_point(probed(with_changes(FILTER, {"offset": offset, "rout": 10e3}), sky130.supply), point)
-    code, figures, _ = run_deck(sky130, tmp_path, lines, models=False)
+    code, figures, _ = run_deck(sky130, tmp_path, lines, models=not point)
     assert code == 0
     for name in ("vdd_start", "vdd_ramped", "code_early", "code_late", "vctrl_level", "outp_start", "outp_late",
                  "cm_error_mv"):
         print(f"{name} = {figures[name]:.5g}")
     assert figures["vdd_start"] == pytest.approx(supply_start * sky130.supply, abs=1e-6)
     assert figures["vdd_ramped"] == pytest.approx(sky130.supply, abs=1e-6)
-    assert (figures["code_early"], figures["code_late"]) == pytest.approx(codes, abs=1e-6)
+    # with the kit's buffers the code read 30.974 at 15 us, so a code holds to 0.05, a twentieth of a step
+    assert (figures["code_early"], figures["code_late"]) == pytest.approx(codes, abs=0.05)
     assert figures["vctrl_level"] == pytest.approx(sizing["vctrl"][vctrl], abs=1e-6)
     assert figures["outp_start"] == pytest.approx(0 if held else sizing["vcm"] + offset, abs=2e-4)
     assert figures["outp_late"] == pytest.approx(sizing["vcm"] + offset, abs=2e-5)
@@ -225,7 +229,10 @@ def at_point(lines, point):
 
 
 # The rows' points and code 10 at the low point, whose codes between them set each bit; the stand-ins move their
-# figure by 1 mV for each step of the code that their bits give and by a tenth of VCTRL less VCM
+# figure by 1 mV for each step of the code that their bits give and by a tenth of VCTRL less VCM. Code 10 at the low
+# point of the mismatch deck runs the kit's buffer cells and NMOS, which the offset deck holds in the same order, so
+# that their pins are read as the sign-off wires them; the kit's buffers settle short of VDD (the filter deck's probe
+# read code 31 as 30.974), so the figure there holds to 0.05 mV, a twentieth of a code step.
 @pytest.mark.parametrize("point, code, vctrl", [({}, 16, "nominal"), ({"code": 1}, 1, "nominal"), ({"code": 31}, 31, "nominal"),
                                                 ({"low": 1}, 16, "low"), ({"code": 10, "low": 1}, 10, "low")],
                          ids=["default", "c1", "c31", "low", "c10_low"])
@@ -234,13 +241,14 @@ def at_point(lines, point):
 def test_each_point_has_its_code_and_vctrl(sky130, built_sizing, tmp_path, deck, standin, figure, point, code, vctrl):
     sizing = built_sizing["sky130"]
     changes = {"step": 1e-3, "ctrl": 0.1}
+    models = deck == MISMATCH and point == {"code": 10, "low": 1}
     code_run, figures, _ = run_deck(sky130, tmp_path, at_point(with_changes(deck, changes), point), standin=standin,
-                                    models=False)
+                                    models=models)
     assert code_run == 0
     expected = code + 100 * (sizing["vctrl"][vctrl] - sizing["vcm"])
     expected = abs(expected) if figure == "cm_error_mv" else expected
     print(f"{figure} = {figures[figure]:.4f} mV against {expected:.4f} mV")
-    assert figures[figure] == pytest.approx(expected, abs=1e-3)
+    assert figures[figure] == pytest.approx(expected, abs=0.05 if models else 1e-3)
 
 
 # Codes just outside 1 to 31 and between two codes, and a Vctrl point between the two
@@ -258,7 +266,8 @@ def test_point_outside_fails(sky130, tmp_path, deck, standin, point):
                          ids=["filter", "filter_mismatch", "offset"])
 def test_missing_parameters_fail(sky130, tmp_path, deck, standin):
     # without the bench parameters VCM is unknown, and the run must not print a figure
-    code, figures, log = run_deck(sky130, tmp_path, deck.read_text().splitlines(), params=False, standin=standin)
+    code, figures, log = run_deck(sky130, tmp_path, deck.read_text().splitlines(), params=False, standin=standin,
+                                  models=False)
     print(f"exit code {code}, figures {figures}")
     assert code != 0 or not any(name.endswith("_mv") for name in figures)
 

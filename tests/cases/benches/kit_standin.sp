@@ -1,7 +1,8 @@
 * Behavioural stand-ins for the kit devices of the filter-connection decks
 
-* Test fixture only, for the tests of a deck's points, which need no kit model: the buffer cell copies
-* its input to its output, and the NMOS reference device is a resistor from drain to source.
+* Test fixture only, for the stand-in tests of the filter-connection decks that load no kit model:
+* the buffer cell copies its input to its output, and the NMOS reference device is a resistor from
+* drain to source.
 .subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
 Bx X VGND V = V(A, VGND)
 .ends sky130_fd_sc_hd__buf_2

@@ -319,7 +319,7 @@ A die of this design cannot be expected to work in a closed loop at every code a
 
 At codes 16 and 31 every die works at the nominal and high Vctrl points. At code 1 about a quarter do not, and at the low Vctrl point fewer work the lower the code, down to 8 of 40 at code 1. One die cycles from rail to rail after the power-up at code 31 and the low point. With three input units and a clamp share of 0.7 the same counts were 3, 29 and 32 at code 1, 16, 40 and 40 at code 16 and 19, 38 and 39 at code 31, with seven dies cycling at codes 1 and 31 (trial copies at commit d67a7d9).
 
-`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. Every test but that of missing parameters also puts the behavioural buffer and NMOS of `tests/cases/benches/kit_standin.sp` in place of the kit's cells, so that it loads no kit model; the sign-off runs the decks with the kit's own. The tests check each figure against its closed form on either side of its limit, above and below VCM, with either output the farther one, that each point of `filter.sp` sets its own supply at the start, code before and after 10 µs, Vctrl point and hold of the outputs, and that a setting outside stops it, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
+`tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. Every test but two also puts the behavioural buffer and NMOS of `tests/cases/benches/kit_standin.sp` in place of the kit's cells, so that it loads no kit model. The code step of `filter.sp` at the nominal point and code 10 at the low point of `filter_mismatch.sp` run the kit's own cells, so that their pins are read as the sign-off wires them; the offset deck holds the same devices in the same order. The tests check each figure against its closed form on either side of its limit, above and below VCM, with either output the farther one, that each point of `filter.sp` sets its own supply at the start, code before and after 10 µs, Vctrl point and hold of the outputs, and that a setting outside stops it, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
 
 ## Tuning range under mismatch
 
