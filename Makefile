@@ -82,11 +82,16 @@ bench-starts: $(SG13G2_SPICE) $(SKY130_SPICE) | $(STAMP)
 	$(TIMED) "bench starts" $(TOOL) -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch \
 	  --all-codes -n 2 --dist loadgroup -rA
 
-# Both sign-offs side by side, each with its own log and wall time; either failing fails the target
+# Both sign-offs side by side, each with its own log and wall time; either failing fails the target. Each takes
+# as many runs at once as there are cores, but no more than one for each 2 GB of the memory then free: the
+# largest runs, filter.sp and filter_mismatch.sp on the extracted array, take 0.69 GB each.
 signoff: build
-	@status=0; \
-	$(TIMED) "signoff ota_sky130" signoff run signoff/ota_sky130.toml > $(BUILD)/signoff_sky130.out 2>&1 & sky130=$$!; \
-	$(TIMED) "signoff ota_sg13g2" signoff run signoff/ota_sg13g2.toml > $(BUILD)/signoff_sg13g2.out 2>&1 & sg13g2=$$!; \
+	@jobs=$$(awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 2097152); print (jobs < 1 ? 1 : jobs < cores ? jobs : cores) }' /proc/meminfo); \
+	test -n "$$jobs" || { echo "no MemAvailable line in /proc/meminfo"; exit 1; }; \
+	echo "== each sign-off takes up to $$jobs runs at once"; \
+	status=0; \
+	$(TIMED) "signoff ota_sky130" signoff run signoff/ota_sky130.toml -j $$jobs > $(BUILD)/signoff_sky130.out 2>&1 & sky130=$$!; \
+	$(TIMED) "signoff ota_sg13g2" signoff run signoff/ota_sg13g2.toml -j $$jobs > $(BUILD)/signoff_sg13g2.out 2>&1 & sg13g2=$$!; \
 	wait $$sky130 || status=1; wait $$sg13g2 || status=1; \
 	cat $(BUILD)/signoff_sky130.out $(BUILD)/signoff_sg13g2.out; \
 	exit $$status
