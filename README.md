@@ -288,7 +288,7 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 | `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point unless a row sets `code` or `low = 1` (the low Vctrl point), with VDD, VCM, VCTRL and the code bits rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`), its largest distance from VCM there (`cm_error_mv`), and the largest distance of either output from VCM there (`out_distance_mv`) |
 | `offset.sp` | the OTA alone at the same points, its inputs at VCM ± Vid/2 and its outputs held at VCM, on the same 40 samples | the input at which the output current is zero, from Vid = 0 and 10 mV (`offset_mv`) |
 
-The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold the figure of `filter.sp` at 25 mV, each at its own point (`at` in the row: none, `low = 1`, `high = 1`, `ramp = 1` and `vss = 1`). For the low start a switch from each output to VSS holds it there in the operating point and opens at 0.5 ns, since the kit's models do not load in a deck with a `.if` around an `.ic`. The deck stops without a figure for a setting other than 0 or 1, for both Vctrl points or for both starts. Until commit 2c861d1 the deck ran the five sections in one circuit, where ngspice took every section through every time step of the others. A run of that deck at ss_cold took 122.7 s of CPU and 3.35 GB, against 9.6 to 12.4 s and 0.69 GB for each of the five runs of one section (one after another on one core under `/usr/bin/time`, on the extracted array of commit 2c861d1's build). Seven corners side by side took more memory than eight cores leave: in a `.ci/run` on all eight cores of a 23 GB machine, with the two sign-offs side by side, the kernel stopped the ss_cold run of the old deck. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). The mismatch and offset decks stop without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit 762be85, with one start a run, every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 10.38 mV at worst, the power-up 13.31 mV and the low start 11.93 mV, all at ss_cold, and 1.85 mV or less at the other corners (at commit 49df167, five sections in one circuit: 10.4, 13.3 and 12.0 mV, and 1.9 mV or less). The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold the figure of `filter.sp` at 25 mV, each at its own point (`at` in the row: none, `low = 1`, `high = 1`, `ramp = 1` and `vss = 1`). For the low start a switch from each output to VSS holds it there in the operating point and opens at 0.5 ns, since the kit's models do not load in a deck with a `.if` around an `.ic`. The deck stops without a figure for a setting other than 0 or 1, for both Vctrl points or for both starts. At ss_cold each run takes 0.69 GB and 9.6 to 12.4 s of CPU (the five run one after another on one core under `/usr/bin/time`, on the extracted array of commit 2c861d1's build); a circuit of all five sections took 3.35 GB and 122.7 s there, because ngspice takes each section through every time step of the others. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). The mismatch and offset decks stop without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit 762be85, with one start a run, every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 10.38 mV at worst, the power-up 13.31 mV and the low start 11.93 mV, all at ss_cold, and 1.85 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
 
 #### Under mismatch
 
