@@ -24,13 +24,15 @@ SECTIONS = {"target": TARGET, "choice": CHOICE}
 
 # Choices that a design file may leave out, with the value that the sizer then takes. A choice left
 # out stays out of the span record's fingerprint.
-OPTIONAL_CHOICE = {"replica_units": (int, 1), "clamp_share": (float, 0.0), "cmfb_sense_share": (float, 0.5)}
+OPTIONAL_CHOICE = {"replica_units": (int, 1), "clamp_share": (float, 0.0), "cmfb_sense_share": (float, 0.5),
+                   "trim_least_units": (float, 0.0), "trim_part_units": (float, 0.0)}
 
 # A zero length stacks no second cascode, a zero floor draws no floor sinks and a zero clamp share no tail clamp
-MAY_BE_ZERO = {"top_cascode_length", "floor_ratio", "clamp_share"}
+MAY_BE_ZERO = {"top_cascode_length", "floor_ratio", "clamp_share", "trim_least_units", "trim_part_units"}
 
-# The clamp share and the CMFB's sense share are shares of a current, below one
-BELOW_ONE = {"clamp_share", "cmfb_sense_share"}
+# The clamp share and the CMFB's sense share are shares of a current, and the least trim and a trim's part are shares
+# of the one-unit group's current, below one
+BELOW_ONE = {"clamp_share", "cmfb_sense_share", "trim_least_units", "trim_part_units"}
 
 # The sense side of the CMFB pairs takes at least half of their tails
 HALF_OR_MORE = {"cmfb_sense_share"}

@@ -235,14 +235,20 @@ def with_share(tmp_path, choice, value):
     ("clamp_share", "-0.1", "must be positive"), ("clamp_share", '"most"', "must be a number"),
     ("cmfb_sense_share", "0.49", "must be at least 0.5, not 0.49"),
     ("cmfb_sense_share", "1.0", "is a share of a current and must be below 1, not 1.0"),
-    ("cmfb_sense_share", "0", "must be positive"), ("cmfb_sense_share", '"most"', "must be a number")])
+    ("cmfb_sense_share", "0", "must be positive"), ("cmfb_sense_share", '"most"', "must be a number"),
+    ("trim_least_units", "1.0", "is a share of a current and must be below 1, not 1.0"),
+    ("trim_least_units", "-0.01", "must be positive"), ("trim_least_units", '"most"', "must be a number"),
+    ("trim_part_units", "1.0", "is a share of a current and must be below 1, not 1.0"),
+    ("trim_part_units", "-0.01", "must be positive")])
 def test_share_checked(tmp_path, choice, value, message):
     with pytest.raises(DesignError, match=f"'{choice}' {message}"):
         load_design(with_share(tmp_path, choice, value))
 
 
 @pytest.mark.parametrize("choice, values, default", [("clamp_share", ("0.99", "0"), 0.0),
-                                                      ("cmfb_sense_share", ("0.5", "0.99"), 0.5)])
+                                                      ("cmfb_sense_share", ("0.5", "0.99"), 0.5),
+                                                      ("trim_least_units", ("0.99", "0"), 0.0),
+                                                      ("trim_part_units", ("0.99", "0"), 0.0)])
 def test_share_at_its_ends(tmp_path, choice, values, default):
     for value in values:
         assert load_design(with_share(tmp_path, choice, value))["choice"][choice] == float(value)

@@ -110,17 +110,37 @@ class Sources:
                 parts += 1
         circuit.add(role, "pmos", parts * part, length, parts=parts)
 
+    def group_share(self, stages):
+        """The share of a group of STAGES units that its trim carries: trim_share, and at least trim_least_units of
+        one unit's current, so that the CMFB keeps that much of a unit's current in hand at the lowest codes."""
+        return max(self.choice["trim_share"], optional_choice(self.choice, "trim_least_units") / stages)
+
+    def trim_parts(self, stages):
+        """How many parts the trim of a group of STAGES units is drawn as: one where it carries trim_share of its
+        group, and else as many as its current takes at trim_part_units of a unit's current each (trim_share where
+        the design leaves that out), the last part no smaller than the others."""
+        share = self.group_share(stages)
+        if share <= self.choice["trim_share"]:
+            return 1
+        part_units = optional_choice(self.choice, "trim_part_units") or self.choice["trim_share"]
+        return math.ceil(share * stages / part_units - 1e-9)
+
     def size_group(self, bit, stages, width, length, trim, vsg):
         """The main device, trim and cascode of the source group of bit BIT, solved on the tables at the
         diode's gate, because current per width moves with the width."""
         circuit, current = self.circuit, self.current
-        drop, share = self.choice["source_drain_voltage"], self.choice["trim_share"]
+        drop, share = self.choice["source_drain_voltage"], self.group_share(stages)
 
         # The trim is solved on the tables, and one narrower than the kit allows takes a longer channel instead.
         # At the longest channel a trim of the narrowest width may still carry more than its share, as at
-        # low unit currents, and the main device then carries the rest of the group's current.
+        # low unit currents, and the main device then carries the rest of the group's current. A trim that
+        # carries more than trim_share of its group, as trim_least_units gives the small groups, is drawn as
+        # parts that each carry trim_part_units of one unit's current (trim_share where the design leaves it
+        # out), so that its current spreads as its parts' do and not as one short device's.
         role = f"source_trim_{bit}"
         wanted, main = share * stages * current, (1 - share) * stages * current
+        parts = self.trim_parts(stages)
+        drawn = parts if parts > 1 else None
         narrowest, longest = circuit.width_range[0], circuit.length_range[1]
 
         def trim_current(device_width, channel):
@@ -128,18 +148,18 @@ class Sources:
 
         def trim_error(log_size, narrow=False):
             size = math.exp(log_size)
-            return math.log(trim_current(*((narrowest, size) if narrow else (size, trim)))) - math.log(wanted)
+            return math.log(trim_current(*((narrowest, size) if narrow else (size, trim)))) - math.log(wanted / parts)
 
         if trim_error(math.log(narrowest)) <= 0:
-            circuit.add(role, "pmos", math.exp(solve(trim_error, math.log(narrowest), math.log(4 * stages * width), role,
-                                                     quantity="width")), trim)
+            part = math.exp(solve(trim_error, math.log(narrowest), math.log(4 * stages * width), role, quantity="width"))
+            circuit.add(role, "pmos", parts * part, trim, parts=drawn)
         elif trim_error(math.log(longest), narrow=True) <= 0:
             channel = math.exp(solve(lambda size: trim_error(size, narrow=True), math.log(trim), math.log(longest),
                                      role, quantity="length"))
-            circuit.add(role, "pmos", narrowest, channel)
+            circuit.add(role, "pmos", parts * narrowest, channel, parts=drawn)
         else:
-            circuit.add(role, "pmos", narrowest, longest)
-            carried = trim_current(narrowest, longest)
+            circuit.add(role, "pmos", parts * narrowest, longest, parts=drawn)
+            carried = parts * trim_current(narrowest, longest)
             if carried >= 0.5 * stages * current:
                 raise BudgetError(f"term '{role}': the narrowest trim at the longest channel, {narrowest:g}/{longest:g} um, "
                                   f"carries {carried:.3g} A, half or more of the group's {stages * current:.3g} A", role)

@@ -115,6 +115,14 @@ reason = "the PMOS output sources take the bias length, because their output con
 value = 0.15
 reason = "the CMFB trims 0.15 of each source group. In the filter connection a tenth let a code step or a power-up leave the output common mode in a rail-to-rail oscillation at the cold corners, because the replica-biased main sources lag the mirror nodes when the inputs starve the quad's tail; 0.2 cut the CMFB phase margin to 41 deg at ss_cold"
 
+[choice.trim_least_units]
+value = 0.6
+reason = "each group's trim carries at least 0.6 of a unit's current, so 0.6 in the one-unit group and 0.3 in the two-unit group; with 0.15 the CMFB held 0.15 of a unit in hand at code 1, and after the filter connection's power-up 5 of 40 mismatch samples were still apart or drifting at the end of the window, two of them latched for good; with 0.6 none drifts, and the 4 that rest more than 240 mV from VCM have offsets of 300 mV or more (trials at commit 58f1cc7); 0.3 left one drifting and 5 apart"
+
+[choice.trim_part_units]
+value = 0.3
+reason = "a trim above trim_share is drawn as parts that each carry 0.3 of a unit's current; one device at 0.6 raised the offset's sigma at code 1 from 206 to 266 mV, and parts of 0.15 put so much gate area on the CMFB node that its phase margin fell to 34 deg at ss_cold; with parts of 0.3 the margin is 50.3 deg and the least DC gain, at code 1 and ss_cold, 42.9 dB against 49.7 dB, since the shorter trims conduct more below their cascodes (trials at commit 58f1cc7)"
+
 [choice.cascode_length]
 value = 2.0
 reason = "2 um cascodes raise the output resistance by about 2.5 dB over 1 um at little headroom cost"
