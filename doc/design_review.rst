@@ -53,13 +53,13 @@ Findings
      - Covered. ``benches/KIT/NAME.sp`` include ``build/KIT/bench.params`` and a body in ``benches/common/``, and ``python -m paltrim netlist`` writes the nine predicted gm values, the start point and the switch ``dc_restarts`` into ``bench.params``. The pred rows are measured at tt on both kits. ``test_netlist.py::test_bench_start_point`` and ``test_dc_restarts_follow_the_start_up`` check the start point and the switch, and ``test_netlist_without_a_start_net_is_refused`` a netlist that lacks a start net.
    * - D13
      - Supply current and CMFB stability were measured where they cannot be seen
-     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 52.8° (SKY130, ss_cold, signoff run at commit d67a7d9) and 70.2° (SG13G2, ff_cold, at commit cfa2968) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
+     - Covered on the schematic. The ac bench closes the CMFB loop with 1 pF from each output to ground and reads ``idd_c31_ua`` there and ``cmfb_pm_deg`` from the loop gain at codes 1, 16 and 31 at the three Vctrl points, on both kits at every corner in ``signoff run``. The margin was 50.3° (SKY130, ss_cold, signoff run at commit dba4b77) and 70.2° (SG13G2, ff_cold, at commit cfa2968) at worst. ``test_ac_second.py::test_supply_current_by_device`` sums the drain currents of every device on VDD in an operating point against ``idd_c31_ua``, and ``test_cmfb_margin_against_overshoot`` compares the margin with the overshoot of a common-mode step. ``test_bench_measures.py`` holds the bench's reading to hand values on behavioural stand-ins, a loop of the wrong sign among them. The filter sections must also load the CMFB in common mode (R1).
    * - R1
      - The filter's capacitors give the CMFB loops no common-mode load
      - Open, and it holds for the plan. See the next section.
    * - R2
      - A tail that follows Vb cannot hold linearity and headroom at ss_cold
-     - Covered on SKY130, open on SG13G2. The tail is fixed at 8 µA (SKY130) or 10 µA (SG13G2) since the Vb offset repair (9 and 12 µA before) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 49.7 dB (SKY130, ff_cold) at worst in the ``.ci/run`` of commit 912e9cc, and SG13G2 reaches 27.4 dB (ff_hot) to 34.3 dB there, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The section "SG13G2 DC gain on the schematic" below gives every attempt and figure.
+     - Covered on SKY130, open on SG13G2. The tail is fixed at 8 µA (SKY130) or 10 µA (SG13G2) since the Vb offset repair (9 and 12 µA before) and does not follow Vb. The budget holds at both Vctrl ends, and ``gm_linearity`` holds at every corner. A tail that follows the steered current in part was tried in the sizer and gained 1.5 dB at the low Vctrl point, because the strong-inversion term fixes most of the tail there too. The gain lost at the low point is instead made up by a second cascode above each unit group: ``dc_gain`` holds at 42.9 dB (SKY130, ss_cold, code 1 at the low Vctrl point, where the trims of at least 0.6 of a unit conduct more below their cascodes) at worst in ``signoff run`` at commit dba4b77, and SG13G2 reaches 27.4 dB (ff_hot) to 34.3 dB there, unmet. Off groups leaked into the outputs at ff_hot (16.8 dB at commit d3c5d9c) until their second cascodes' sources were pulled up to VDD; now the active units and their PMOS sources fall short at every code, because gm over the output current is small at the low Vctrl point. ``test_sizer.py::test_dc_gain_estimate_against_open_loop`` holds the sizer's estimate within 3 dB of an open-loop run, and ``test_ac_second.py::test_gain_against_gm_and_rout`` holds the bench within 1 dB of gm times an output resistance from a DC step. A study on copies of the SG13G2 netlist of commit bdefbdc, run with the ac bench at every corner and not committed, sank 3 µA of each quad drain's 7 µA before the mirror input: the least gain rose to 36.4 to 38.2 dB at tt, tt_cold and ss_cold and to 40.4 to 41.4 dB with the low Vctrl point at 0.49 V as well, but stayed between 28.3 and 35.6 dB at the hot corners in both variants, where off devices on the outputs hold code 1. The section "SG13G2 DC gain on the schematic" below gives every attempt and figure.
    * - R3
      - The CMFB loop cannot be broken in the extracted cell
      - Covered on the schematic. The ac bench reads T = H/(1 − H) at the VCM port, with the OTA's inputs on their own source, and takes the phase at the unity crossing within one turn. ``test_ac_second.py::test_cmfb_loop_against_loop_break`` writes a test-only variant of the SKY130 schematic whose CMFB sense gates are broken out through a large inductor and driven through a large capacitor, and holds the bench's unity frequency within 10 % and its margin within 3° of it at code 31 (at commit a429389, 6.17 MHz and 67.1° from the bench against 5.89 MHz and 68.7° at the break). VCM also drives the gate of the Vctrl steering device, which cost up to 2° in the reading, on the safe side. Since the Vb offset repair the two part by 4.4° at code 31, the low point and tt (65.5° from the bench against 69.9° at the break), so the margin test is a listed miss (strict xfail); the unity-frequency test still holds. The CMFB pairs' finite common-mode rejection lifts H about 1 % above 1 at low frequency on SKY130, where T exceeds 100, so the reading is good only near the crossing, which is where the margin is read.
@@ -101,7 +101,7 @@ Findings
      - Open until an SG13G2 cell is drawn. No SG13G2 cell has a layout, so no SG13G2 LVS has run; the README says that ``signoff``'s LVS runs Magic and netgen on both kits and that the kit's KLayout LVS deck is not run.
    * - R17
      - The CI budget had no owner while every item must close within it
-     - Open by 2.6 s: pytest took 242.6 s in the ``.ci/run`` of commit 8ffea3c against the plan's 240 s, and 237.3 s alone on the same two cores (``paltrim:pytest_time`` on the pending list); that run ended green after 2844 s, inside the plan's 50 minutes. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate. On all eight cores of this machine (23 GB) the ``.ci/run`` of commit 0bc4f30 ended green after 943 s, pytest 85.6 s, the sign-offs 629.9 s and 239.0 s, with at most 7.7 GB in use: ``filter.sp`` runs one start a run (0.69 GB) and ``make signoff`` caps each sign-off at one run for each 2 GB free.
+     - Covered: pytest took 218.8 s in the ``.ci/run`` of commit 58f1cc7 on two cores, under the plan's 240 s (242.6 s at commit 8ffea3c), and that run ended green after 2874 s, inside the plan's 50 minutes. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate. On all eight cores of this machine (23 GB) the ``.ci/run`` of commit 0bc4f30 ended green after 943 s, pytest 85.6 s, the sign-offs 629.9 s and 239.0 s, with at most 7.7 GB in use: ``filter.sp`` runs one start a run (0.69 GB) and ``make signoff`` caps each sign-off at one run for each 2 GB free.
    * - F1
      - In its filter connection, a code step or a power-up left the output common mode oscillating from rail to rail
      - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no start of ``filter.sp`` oscillates (signoff run at 49df167, and ``make signoff`` at 762be85 with one start a run), and under mismatch no die cycles at codes 16 and 31 (signoff run at 49df167); see F3 for code 1.
@@ -110,7 +110,7 @@ Findings
      - Covered at codes 16 and 31: the CMFB pairs' wider sense side reads a latched die as a low common mode and lifts it; all 40 rest within 147 mV of VCM (signoff run at 49df167). Floor followers, gate pull-ups and strong-inversion pairs failed.
    * - F3
      - Under mismatch, dies rested at rails or cycled at codes 1, 31 and low Vctrl
-     - Code 31 covered by six input units and clamp share 0.8; code 1 and low Vctrl unmet, out of reach (signoff run at 49df167).
+     - Code 31 covered by six input units and clamp share 0.8, code 1's drifting dies by trims of at least 0.6 unit (signoff run at dba4b77); code 1 and low-Vctrl rails unmet, offsets past the range, out of reach.
    * - R11
      - The span work would break the pytest budget and judge the pred rows itself
      - Covered. ``make span`` (outside CI) runs the gm bench at tt on the schematic of the least, a middle and the greatest target of each kit's span under ``signoff sim``, on the kit's sign-off configuration with its ``[vars]`` entries ``build`` and ``decks`` pointed at the target's build folder, and writes pred_c1, pred_c16 and pred_c31 into ``doc/sizing_span_KIT.md``; the project runs no gm deck of its own for them. In CI, ``test_span.py::test_second_target_is_sized`` sizes one second target of each kit from ``tests/cases/designs/`` and holds the sizer's confirmation point (gm at code 16 against one ``.ac`` point) within 15 %, and the targets just outside each end of the span are sized without the confirmation runs. See the section "Span of targets" below for the figures and the pytest time.
@@ -190,7 +190,7 @@ Attempts, in order:
 3. A level-shifter scale that tracked the quad's width exactly: a scale a hair over 1 drew the 32 µm copies as five parts instead of four and moved Vb by 0.9 %, so the default sizing changed. The scale is since taken in quarter steps.
 4. Extending the mismatch data to 8 µm wide units for the high end: the SG13G2 tables run failed on a PMOS point at 8/8 µm in weak inversion (dynamic gmin and source stepping failed, transient operating point), so the data was left as it is.
 
-The spans (``make span``, commits c8b17cf and 2025724, alike): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times, and 0.993 to 33.2 µS, 33.4 times, since the filter-connection repair (``python -m paltrim span --kit sky130 --bench`` at commits 2e839d6, cfa2968, 2727d9e and d67a7d9, alike); SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 (6.86, 7.85 and 8.31 % at commits 2e839d6 and cfa2968, 6.42, 7.39 and 7.87 % with the tail clamp at 2727d9e, 6.26, 7.23 and 7.72 % with the CMFB's sense share at d67a7d9) and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
+The spans (``make span``, commits c8b17cf and 2025724, alike): SKY130 0.872 to 33.2 µS at gm_c16, 38.1 times, and 0.993 to 33.2 µS, 33.4 times, since the filter-connection repair (``python -m paltrim span --kit sky130 --bench`` at commits 2e839d6, cfa2968, 2727d9e and d67a7d9, alike), and 1.6 to 34.7 µS, 21.7 times, since the trims of at least 0.6 of a unit (commit dba4b77), whose one-unit group's main source falls under the kit's least width below it; SG13G2 1.90 to 12.3 µS, 6.4 times, under the factor of 10 that the span work asked for and on the pending list. Below both spans the mirror node's pole refuses, because the unit current follows the target while the unit's matching sets its gate area; above them the unit's current outgrows the mismatch data's sizes with room for its cascode. The gm bench at tt on the schematic of the least, a middle and the greatest target gave pred rows of 6.59, 7.85 and 8.31 % on SKY130 (6.86, 7.85 and 8.31 % at commits 2e839d6 and cfa2968, 6.42, 7.39 and 7.87 % with the tail clamp at 2727d9e, 6.26, 7.23 and 7.72 % with the CMFB's sense share at d67a7d9) and at most 2.21, 2.45 and 5.38 % on SG13G2, each within 15 % (``doc/sizing_span_KIT.md``). Only the gm bench was run at those targets: the lin, ac and noise benches and the mismatch samples were not, so the other rows are proven at the design files' own targets alone.
 
 Checks. ``test_span.py`` sizes and confirms one second target of each kit (SKY130 at 6.4 µS; SG13G2 as the gm range 0.12 to 14 µS), sizes the first refused target beyond each end of each span and holds its message to the target, the term and the span, holds the span records to the design files' choices and the README to the records, the unit-count and part rules just past each limit, the pole estimate to its formula, and the gate area to a sum over the written netlist's transistors. That sum found the sizer's count leaving out the input units, which the first span reports carried. ``test_sizing_file.py`` runs the netlist step on a sizing with each kind of fault of ``tests/cases/sizing/`` and holds the earlier netlist in place. The whole of pytest took 305 s on two cores (``taskset -c 0,1``, two workers, the tree of commit c8b17cf with the span reports of ``make span``), over the plan's 240 s. Of the 546 s that its tests took in all, ``test_bench_starts.py`` took 218 s (the SG13G2 gm and ac sweeps against ``.ac`` points at every state, which it was before this work) and the span tests 45 s; the pytest step of the ``.ci/run`` of commit 912e9cc took 268 s. The time stood on the pending list as ``paltrim:pytest_time`` until the mirror array work moved the full bench-start sweep out of pytest (R17).
 

@@ -113,7 +113,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.8 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.8 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on PMOS diode loads, and the VCM side's diode drives the trim devices. On SKY130 the output side of each pair is the wider and takes 0.65 of its tail with both outputs at VCM (`cmfb_sense_share`), and an NMOS sink from the reference on the trim gates makes the VCM side's load up to the current that it carries with equal pairs, so that the load and the pole of the trim gates stay as they are with equal pairs, while the pairs' transconductance at their operating point, and so the loop gain, falls by about a tenth. Outputs apart at the rails steer each pair wholly to one side, and the VCM side's load then carries 1.3 times its current at rest, which the loop reads as a low common mode. On SG13G2 the pairs are equal. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.8 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.8 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. On SKY130 each trim carries at least 0.6 of a unit's current (`trim_least_units`), so that the CMFB holds that much in hand at codes 1 and 2: the one- and two-unit groups' trims carry 0.6 and 0.3 of their group, each drawn as two parts of 0.3 of a unit's current (`trim_part_units`), the two-unit group's trim at 0.15. One device at 0.6 spread more, and parts of 0.15 put enough gate area on the CMFB node to cost 16 degrees of its phase margin; the shorter parts conduct more below their cascodes, so the least DC gain, at code 1, is 42.9 dB (ss_cold, `signoff run` at commit dba4b77). The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on PMOS diode loads, and the VCM side's diode drives the trim devices. On SKY130 the output side of each pair is the wider and takes 0.65 of its tail with both outputs at VCM (`cmfb_sense_share`), and an NMOS sink from the reference on the trim gates makes the VCM side's load up to the current that it carries with equal pairs, so that the load and the pole of the trim gates stay as they are with equal pairs, while the pairs' transconductance at their operating point, and so the loop gain, falls by about a tenth. Outputs apart at the rails steer each pair wholly to one side, and the VCM side's load then carries 1.3 times its current at rest, which the loop reads as a low common mode. On SG13G2 the pairs are equal. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 A device wider than the widest part of the tables (8 µm on both kits) is drawn as equal parts in parallel, and the kit file says how the netlist gives them (`parallel` in `[devices]`). On SKY130 it is one instance with ngspice's multiplier and the models' own `mult`, `m=N mult=N`: the MOS subcircuits of the SKY130 models divide their threshold mismatch by sqrt(l·w·mult), so the instance draws the mismatch of its whole area. `test_spice.py::test_multiplied_device_is_its_parts` checks both: the instance carries the current of four repeated parts within 1e-9, and at one seed its mismatch moves its current by 0.4997 times as much as that of one part. The SKY130 OTA thus has 234 instances in place of 467, and one gm bench run at tt took 4.3 s of CPU against 11.7 s with every part repeated (`ngspice -b` of the same deck on one core), with every figure at the seven corners within 1e-4 of the repeated netlist's (`signoff sim signoff/ota_sky130.toml gm lin ac noise --schematic --samples 0` on both). The 40 mismatch samples draw other values, and the offset of Vb that they show, read from gm at code 16 at the low and nominal Vctrl points, has a sigma of 3.41 mV against 3.33 mV with the parts repeated. The SG13G2 subcircuits also take a multiplier, but they draw the width and length mismatch once for all copies, so a multiplied SG13G2 device would vary more than the parts that it stands for. On SG13G2 each part stays an instance of its own. No subcircuit of the project carries a multiplier, because ngspice can drop one silently: the unit stages are repeated instances.
 
@@ -194,17 +194,17 @@ The sizer is the package `paltrim/sizer/`, one module for each part of the circu
 
 `python -m paltrim span --kit KIT` sizes the design file's choices at a grid of targets gm_c16, the file's own target times 2^(k/2) for k from -8 to 8 (17 points over a factor of 256), each sized and confirmed as `python -m paltrim size` does, in its own build folder under `build/span/KIT/`. It then bisects each end of the span three times on the log scale, to a step of 2^(1/16), 4.4 %. The span is the run of sized targets around the file's own. It writes the span record `designs/span_KIT.json` (the choices' fingerprint, the commit, the span and the first refused target at each end with its term) and the generated report `doc/sizing_span_KIT.md`, which gives for each target the predicted gm at the nine points, the supply current at code 31, the least margin of every headroom term, the gate area and the confirmation point's error, or the refusing term. With `--design FILE` it writes both into `build/span/KIT/` instead. With `--bench` it also runs the gm bench at tt on the schematic of the least, a middle and the greatest target of the span under `signoff sim`, on the kit's sign-off configuration with `-D build=...` and `-D decks=...` naming the target's build folder and a deck there that includes its bench parameters, and adds pred_c1, pred_c16 and pred_c31 to the report. `make span` runs it with `--bench` on both kits; it is not part of CI.
 
-| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit 49df167, SG13G2 at 2025724) | SKY130 | SG13G2 |
+| Span of the design file's choices (`python -m paltrim span --bench`, SKY130 at commit dba4b77, SG13G2 at 2025724) | SKY130 | SG13G2 |
 |---|---|---|
-| gm_c16 | 0.993 to 34.7 uS, 34.9 times | 1.9 to 12.3 uS, 6.4 times |
-| refused below, term | 0.951 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
+| gm_c16 | 1.6 to 34.7 uS, 21.7 times | 1.9 to 12.3 uS, 6.4 times |
+| refused below, term | 1.53 µS, 'mirror pole' | 1.82 µS, 'mirror pole' |
 | refused above, term | 36.2 µS, 'unit_mirror' | 12.8 µS, 'unit_mirror' |
-| input units, quad parts over the span | 18 to 6, 2 to 22 parts | 19 to 6, 2 to 4 parts |
-| supply current at code 31 over the span | 90.6 to 1555 µA | 107 to 355 µA |
-| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.06, 6.54 and 7.66 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
+| input units, quad parts over the span | 11 to 6, 2 to 22 parts | 19 to 6, 2 to 4 parts |
+| supply current at code 31 over the span | 109 to 1555 µA | 107 to 355 µA |
+| gm bench at tt, pred_c1, pred_c16 and pred_c31 at the least, middle and greatest target | 6.00, 6.54 and 7.66 % (each row alike) | 2.21, 2.45 and 5.38 % at worst of the three rows |
 | confirmation point's gm at code 16, over the span | −2.3 to −3.8 % | −2.0 to −3.4 % |
 
-Below the span the mirror node's pole sets the limit on both kits. The unit current follows the target (`tail_per_quad_gm` times gm_c16 over 32, and the buffer's share), while the unit's gate area is set by its matching, which needs more area as gm/ID rises at low currents, so the pole of N·gm over (31 + N) unit gates falls with the target; more input units raise it only towards the unit's own gm over its gate capacitance. Above the span the unit's current outgrows the mismatch data's sizes: no unit of those sizes, up to 4 µm wide, holds 3.43 % of current sigma, in the tables or in its mismatch run, with room for its cascode under VCM less the swing, 0.5 V on SG13G2's 1.2 V supply against 0.8 V on SKY130. On SG13G2 the span is under the factor of 10 that the span work asked for; the pending list holds it as `paltrim:ota_sg13g2:sizing_span`. The figures are read from `doc/sizing_span_sky130.md` and `doc/sizing_span_ihp-sg13g2.md`.
+Below the span the mirror node's pole sets the limit on both kits, and on SKY130 also the one-unit group's main source, which carries 0.4 of a unit beside its trim and falls under the kit's least width at 1.13 and 1.35 µS (term 'source_main_0'). The unit current follows the target (`tail_per_quad_gm` times gm_c16 over 32, and the buffer's share), while the unit's gate area is set by its matching, which needs more area as gm/ID rises at low currents, so the pole of N·gm over (31 + N) unit gates falls with the target; more input units raise it only towards the unit's own gm over its gate capacitance. Above the span the unit's current outgrows the mismatch data's sizes: no unit of those sizes, up to 4 µm wide, holds 3.43 % of current sigma, in the tables or in its mismatch run, with room for its cascode under VCM less the swing, 0.5 V on SG13G2's 1.2 V supply against 0.8 V on SKY130. On SG13G2 the span is under the factor of 10 that the span work asked for; the pending list holds it as `paltrim:ota_sg13g2:sizing_span`. The figures are read from `doc/sizing_span_sky130.md` and `doc/sizing_span_ihp-sg13g2.md`.
 
 A target that the sizer refuses stops `python -m paltrim size` with exit status 2 and one message that names the target, the limiting term, and the span of the design file's choices as the span record gives it, or says that the record is missing or of other choices. Every inner solver names the device or term that it was sizing in the same form (`term 'source_main_0': no width between ...`).
 
@@ -246,7 +246,7 @@ The inputs of the ac bench sit on their own source at the VCM voltage, so that t
 
 `make bench-starts`, which is not part of CI, runs the SG13G2 checks of `tests/test_bench_starts.py` at all 31 codes and the three Vctrl points, 93 states of each bench from the start point and from scratch, and the SKY130 `test_gm_against_scratch` at all 31 codes (`build/venv/bin/python -m pytest tests/test_bench_starts.py tests/test_benches.py::test_gm_against_scratch --all-codes -n 2 --dist loadgroup -rA`). It prints each state's gm or gain from the bench and from its `.ac` point, and fails where they differ by more than the tests allow (1e-4 of gm, 5e-3 dB of gain). pytest holds only codes 1, 15, 16 and 31, the ends of the range and the two codes either side of the step that switches every group. `taskset -c 4,5 make bench-starts` at commit e00bc95 with the change passed in 529 s, with pytest on two other cores for the first 215 s. The largest difference in gm was 4.0e-6 from the start point and 4.9e-6 from scratch (code 14, low Vctrl point), and in gain 1.42e-3 and 1.43e-3 dB (code 28, low Vctrl point).
 
-On the schematic, `signoff run` measured, SKY130 at commit 49df167 and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
+On the schematic, `signoff run` measured, SKY130 at commit dba4b77 and SG13G2 at commit cfa2968 (its netlist has not changed since), worst over the seven corners (the pred rows at tt, the mismatch rows over 40 samples at tt); the filter rows run the schematic with the extracted mirror array:
 
 | Row | Limit | SKY130 | SG13G2 |
 |---|---|---|---|
@@ -256,21 +256,21 @@ On the schematic, `signoff run` measured, SKY130 at commit 49df167 and SG13G2 at
 | gm_dnl_mismatch | at most 0.5 LSB | 0.142 LSB (sample 4) | 0.245 LSB (sample 16) |
 | vctrl_range | at least 4 | 4.96 (ss_hot) | 5.43 (tt_hot) |
 | gm_linearity | at most 5 % | 2.25 % (ss_cold) | 2.18 % (ss_hot) |
-| dc_gain | at least 40 dB | 49.7 dB (ff_cold) | 27.4 dB (ff_hot), unmet |
+| dc_gain | at least 40 dB | 42.9 dB (ss_cold) | 27.4 dB (ff_hot), unmet |
 | gm_bandwidth | at least 20 MHz | 45.3 MHz (ss_hot) | 27.2 MHz (ff_hot) |
-| cmfb_phase_margin | at least 45° | 55.5° (ss_cold) | 70.2° (ff_cold) |
+| cmfb_phase_margin | at least 45° | 50.3° (ss_cold) | 70.2° (ff_cold) |
 | pred_c1, pred_c16, pred_c31 | at most 15 % | 6.57 % | 5.94 % |
 | supply_current (stretch) | at most 60 µA | 171.6 µA (ff_hot) | 115.8 µA (ff_hot) |
 | input_noise (stretch) | printed | 1923 nV/√Hz (tt) | 1181 nV/√Hz (tt) |
-| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 10.4 mV (ss_cold) | not built |
-| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 13.3 and 12.0 mV (ss_cold) | not built |
-| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 0.24 mV (sample 1) | not built |
+| filter_code_step, filter_code_step_low, filter_code_step_high (project rows, extracted mirror array) | at most 25 mV | 9.6 mV (ss_cold) | not built |
+| filter_power_up, filter_low_start (project rows, extracted mirror array) | at most 25 mV | 12.2 and 11.0 mV (ss_cold) | not built |
+| filter_power_up_mismatch (project row, extracted mirror array) | at most 20 mV | 0.26 mV (sample 1) | not built |
 | filter_power_up_mismatch_cm (project row, extracted mirror array) | at most 25 mV | 49.7 mV (sample 33), unmet on 8 of 40 samples | not built |
 | filter_power_up_mismatch_rails (project row, extracted mirror array) | at most 240 mV | 147 mV (sample 33) | not built |
-| filter_power_up_mismatch_c31, _c31_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 0.03 mV (sample 12), 128 mV (sample 33) | not built |
-| filter_power_up_mismatch_c1, _c1_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 203 mV (sample 33) and 721 mV (sample 11), unmet on 5 and 11 of 40 samples | not built |
+| filter_power_up_mismatch_c31, _c31_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 0.03 mV (sample 12), 126 mV (sample 33) | not built |
+| filter_power_up_mismatch_c1, _c1_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 6.0 mV (sample 11), and 595 mV (sample 3), unmet on 4 of 40 samples | not built |
 | filter_power_up_mismatch_low, _low_rails (project rows, extracted mirror array) | at most 20 and 240 mV | 11.2 mV (sample 2), and 649 mV (sample 33), unmet on 15 of 40 samples | not built |
-| filter_offset_mismatch, _c1, _c31, _low (project stretch rows, extracted mirror array) | printed | sigma 94, 206, 73 and 355 mV | not built |
+| filter_offset_mismatch, _c1, _c31, _low (project stretch rows, extracted mirror array) | printed | sigma 94, 220, 73 and 355 mV | not built |
 
 Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows moved as follows. SKY130: vctrl_range from 4.53 to 5.39, because the low point is now chosen for the ratio with a 3.7-sigma offset; gm_bandwidth from 23.3 to 29.1 MHz; dc_gain from 48.7 to 49.7 dB; gm_linearity from 1.33 % to 2.61 %, now at ss_cold, where the lower VCM leaves the shifter sinks less room; the CMFB margin from 65.3° to 63.2°. SG13G2: gm_bandwidth from 44.0 to 27.1 MHz, with the larger shifters and Vb; gm_linearity from 1.83 % to 2.18 %; the mismatch DNL from 0.180 to 0.214 LSB; the unmet DC gain from 27.6 to 27.4 dB at ff_hot, although the sizer's Vb at the low point there rose from 16.7 to 22.2 mV.
 
@@ -278,7 +278,7 @@ Against the sign-offs of commit a5dae91, before the Vb offset repair, the rows m
 
 In the filter every OTA input is driven by another OTA's output, so the input common mode follows the output common mode. Above VCM the inputs raise the quad's common source toward VDD, and the tail device has little drop to spare: at ss_cold, code 31 and the low Vctrl point the quad's current starts to fall at about 1.0 V of input common mode (a DC sweep of the common mode on the design of commit b8e7519). Without a clamp the mirror nodes then fall at once, while the PMOS sources' bias follows only through the replica diode and the 13 pF of source gates on it, so the units lose their current before the sources do and the outputs run up to the rail. On the way down the sources lag again, and the outputs fall to VSS. A code step or a power-up that carries the common mode up there can leave it in that rail-to-rail relaxation.
 
-On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.813 of its current at VCM at tt and 0.802 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit 49df167). At a share of 0.8 the clamp already takes part of the tail current at ss_cold with both inputs 75 mV above VCM, where the tail device keeps 142.3 mV of drop against the 111.7 mV of the sizer's budget term, which leaves the clamp out (a listed miss of `test_headroom_terms_at_ss_cold`). On a copy without the bypass pair the same operating point keeps 112.5 mV, and `test_tail_term_without_the_clamp` holds the term there. The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and two replica units on each mirror node feed the source diode.
+On SKY130 the tail clamp (see "The OTA") keeps the tail current flowing into both mirror inputs when the common source nears VDD, so that the mirror nodes, the units and the sources' bias hold, and the CMFB alone moves the common mode. With its inputs and outputs held together at code 31 and the low Vctrl point, the OTA pushes current into its outputs below VCM and pulls it out above, at every level from 0.1 to 1.75 V, and the tail device keeps at least 0.813 of its current at VCM at tt and 0.802 at ss_cold, where without the bypass pair it keeps 0.001 (`test_tail_clamp_holds_the_common_mode` and `test_without_the_bypass_the_tail_starves` at commit 49df167). At a share of 0.8 the clamp already takes part of the tail current at ss_cold with both inputs 75 mV above VCM, where the tail device keeps 142.3 mV of drop against the 111.7 mV of the sizer's budget term, which leaves the clamp out (a listed miss of `test_headroom_terms_at_ss_cold`). On a copy without the bypass pair the same operating point keeps 112.5 mV, and `test_tail_term_without_the_clamp` holds the term there. The clamp's diode and bypass pair are drawn at half the bias length, because their capacitance on the tail node lets a fast rise of the inputs starve the quad while the tail current charges it: at the bias length, with a share of 0.9, the code step at the low Vctrl point still oscillated at ff_cold. The PMOS source diode carries the replicas' current less a copy of the buffers' share, so that the sources follow the quad's share. The buffers take their gate from their own copy of the cascode bias, because a group's cascode line draws charge when it switches on, which would otherwise move a1 and a2. The trims carry 0.15 of each source group on the fast CMFB node, and at least 0.6 of a unit's current, and two replica units on each mirror node feed the source diode.
 
 Two benches of the sign-off configuration connect the OTA as a biquad's damping element, each output driving the opposite input through 1 kΩ, with 1 pF from each output to ground, IBIAS sunk by an NMOS mirror and the code bits driven by the kit's `sky130_fd_sc_hd__buf_2` cells. A third bench reads the offset of the same OTA with its outputs held at VCM. All three run `ota_with_array` from `build/sky130/ota_with_array.spice`, the OTA's schematic with its mirror units, switches and inverters as one instance of `mirror_array`, so that `signoff run` simulates the array's extraction there (and the unit stage's in the replicas) and the rest of the OTA from its schematic. `signoff` notes these decks among those with kit devices that are in no layout. `signoff sim ... --schematic` runs the same decks on the array's schematic. `test_netlist.py::test_ota_with_array_is_the_ota` holds `ota_with_array`, with the array's subcircuit written out in place of its instance, to the `ota` subcircuit line for line.
 
@@ -288,36 +288,36 @@ Two benches of the sign-off configuration connect the OTA as a biquad's damping 
 | `filter_mismatch.sp` | one section at code 16 and the nominal Vctrl point unless a row sets `code` or `low = 1` (the low Vctrl point), with VDD, VCM, VCTRL and the code bits rising together from 0 over 100 µs, 40 fixed-seed samples at tt | the swing of the output common mode over the last 20 µs of 130 µs (`cm_swing_mv`), its largest distance from VCM there (`cm_error_mv`), and the largest distance of either output from VCM there (`out_distance_mv`) |
 | `offset.sp` | the OTA alone at the same points, its inputs at VCM ± Vid/2 and its outputs held at VCM, on the same 40 samples | the input at which the output current is zero, from Vid = 0 and 10 mV (`offset_mv`) |
 
-The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold the figure of `filter.sp` at 25 mV, each at its own point (`at` in the row: none, `low = 1`, `high = 1`, `ramp = 1` and `vss = 1`). For the low start a switch from each output to VSS holds it there in the operating point and opens at 0.5 ns, since the kit's models do not load in a deck with a `.if` around an `.ic`. The deck stops without a figure for a setting other than 0 or 1, for both Vctrl points or for both starts. At ss_cold each run takes 0.69 GB and 9.6 to 12.4 s of CPU (the five run one after another on one core under `/usr/bin/time`, on the extracted array of commit 2c861d1's build); a circuit of all five sections took 3.35 GB and 122.7 s there, because ngspice takes each section through every time step of the others. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). The mismatch and offset decks stop without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit 762be85, with one start a run, every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 10.38 mV at worst, the power-up 13.31 mV and the low start 11.93 mV, all at ss_cold, and 1.85 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
+The rows `filter_code_step`, `filter_code_step_low`, `filter_code_step_high`, `filter_power_up` and `filter_low_start` hold the figure of `filter.sp` at 25 mV, each at its own point (`at` in the row: none, `low = 1`, `high = 1`, `ramp = 1` and `vss = 1`). For the low start a switch from each output to VSS holds it there in the operating point and opens at 0.5 ns, since the kit's models do not load in a deck with a `.if` around an `.ic`. The deck stops without a figure for a setting other than 0 or 1, for both Vctrl points or for both starts. At ss_cold each run takes 0.69 GB and 9.6 to 12.4 s of CPU (the five run one after another on one core under `/usr/bin/time`, on the extracted array of commit 2c861d1's build); a circuit of all five sections took 3.35 GB and 122.7 s there, because ngspice takes each section through every time step of the others. `filter_power_up_mismatch` holds the swing at 20 mV, `filter_power_up_mismatch_cm` the distance at 25 mV, and `filter_power_up_mismatch_rails` the farther output's distance at 240 mV. 240 mV below VCM is just above 0.657 V, where the lower output's second NMOS cascode leaves saturation at ss_cold in the sizer's budget. `filter_offset_mismatch` prints the offset's sigma over the samples. The rows with the suffixes `_c1`, `_c31` and `_low` hold the swing and the farther output's distance to the same limits, and print the offset's sigma, at code 1 and code 31 at the nominal Vctrl point and at code 16 at the low point (`at` in the row). The mismatch and offset decks stop without a figure for a code outside 1 to 31 or between two codes, or a `low` other than 0 or 1. The oscillation moves the common mode by 0.8 V or more. In `signoff run` at commit dba4b77 every row of `filter.sp` holds at every corner: the code steps at the three Vctrl points 9.63 mV at worst, the power-up 12.23 mV and the low start 11.04 mV, all at ss_cold, and 4.27 mV or less at the other corners. The ss_cold figures are a slow creep toward the operating point. In trials of commit 2727d9e, with three input units, the common-mode sweep put that point about 4 mV from VCM, and while the outputs recovered, the cascode-gate lines of the groups that had switched on were lifted to about 1.46 V, above vcasc (1.11 V), and drained back only through their group switch, whose NMOS is below threshold at that voltage; this was not measured again with six. So a die without mismatch comes back from a code step at every Vctrl point and from a power-up without oscillating, at every corner.
 
 #### Under mismatch
 
-The power-up of `filter_mismatch.sp` runs on 40 fixed-seed samples at tt at code 16 and the nominal Vctrl point and, through the rows' `at`, at codes 1 and 31 at the nominal point and at code 16 at the low point, and `offset.sp` reads each sample's offset at the same points. A die counts as at rest with both outputs within 240 mV of VCM and the common mode's swing within 20 mV (`signoff run` at commit 49df167, on the extracted mirror array):
+The power-up of `filter_mismatch.sp` runs on 40 fixed-seed samples at tt at code 16 and the nominal Vctrl point and, through the rows' `at`, at codes 1 and 31 at the nominal point and at code 16 at the low point, and `offset.sp` reads each sample's offset at the same points. A die counts as at rest with both outputs within 240 mV of VCM and the common mode's swing within 20 mV (`signoff run` at commit dba4b77, on the extracted mirror array):
 
 | Point | Dies at rest | Farther output, worst | Offset sigma | Offsets at rest, largest; failing, least |
 |---|---|---|---|---|
 | code 16, nominal Vctrl | 40 of 40 | 147 mV (sample 33) | 94 mV | 203 mV; none fail |
-| code 31, nominal | 40 | 128 mV (sample 33) | 73 mV | 175 mV; none fail |
-| code 1, nominal | 29 | 721 mV (sample 11) | 206 mV | 240 mV; 20 mV |
+| code 31, nominal | 40 | 126 mV (sample 33) | 73 mV | 178 mV; none fail |
+| code 1, nominal | 36 | 595 mV (sample 3) | 220 mV | 258 mV; 316 mV |
 | code 16, low | 25 | 649 mV (sample 33) | 355 mV | 342 mV; 287 mV |
 
 At code 16 the common-mode distance row misses on 8 samples, 49.7 mV at worst (sample 33). Four of them have offsets of 129 to 203 mV and rest above VCM, because the CMFB's wider sense side reads part of the outputs' difference as common mode; the other four have offsets under 94 mV and rest 26 to 33 mV off VCM, the CMFB's static error under mismatch. At commit 9378a6c, on the 31 dies that came to rest within 240 mV of VCM, the offset bench read minus the rest value of OUTP − OUTN of the same sample within 7.7 mV (trial copies of both decks of that run).
 
-The offset's parts scale differently with the point. The input units and the quad pass their current error through the mirror ratio, so they count at any code through the quad's gm alone, while the error of the code's own group and its PMOS sources grows as the square root of the code and gm as the code. With three input units against the groups, 100 mV of the offset's 127 mV sigma at code 16 came from the mirror gain, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on the schematic at commit 9378a6c, seeds 1 to 40). Six input units cut the input units' share by the square root of two, and took the sigma at code 16, code 31, code 1 and the low point from 127, 117, 245 and 556 mV to 94, 73, 206 and 355 mV (the same rows on the design of commit c5a5d37 and on that of 49df167). At code 1 the one-unit group and its source set most of what is left; the unit is drawn as two fingers of 0.5 µm, which by the kit's models spread about 1.2 times as much as the schematic's one device 1 µm wide (a scratch DC deck of 300 samples at 1.5 µA and tt, not committed: 3.44 % against 2.88 %). At the low Vctrl point gm is about four times smaller than at the nominal one while the currents are not, so every part grows about four times.
+The offset's parts scale differently with the point. The input units and the quad pass their current error through the mirror ratio, so they count at any code through the quad's gm alone, while the error of the code's own group and its PMOS sources grows as the square root of the code and gm as the code. With three input units against the groups, 100 mV of the offset's 127 mV sigma at code 16 came from the mirror gain, 35 mV from the quad's current imbalance, 30 mV from the trim devices and 18 mV from the main sources (a DC deck on the schematic at commit 9378a6c, seeds 1 to 40). Six input units cut the input units' share by the square root of two, and took the sigma at code 16, code 31, code 1 and the low point from 127, 117, 245 and 556 mV to 94, 73, 206 and 355 mV (the same rows on the design of commit c5a5d37 and on that of 49df167). At code 1 the one-unit group and its source set most of what is left, and the trims' 0.6 of a unit in two short parts add to it: the sigma there is 220 mV, against 206 mV with trims at 0.15 (`signoff run` at commits dba4b77 and 49df167); the unit is drawn as two fingers of 0.5 µm, which by the kit's models spread about 1.2 times as much as the schematic's one device 1 µm wide (a scratch DC deck of 300 samples at 1.5 µA and tt, not committed: 3.44 % against 2.88 %). At the low Vctrl point gm is about four times smaller than at the nominal one while the currents are not, so every part grows about four times.
 
-A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone, so the quad's output current folds back: with the outputs held at VCM at tt without mismatch it fell from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V (commit 9378a6c, three input units). A die has a rest point in the filter connection only while its offset stays inside that range, and a power-up can carry a die out of it whatever its offset: while VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. The wider sense side makes the loop read that as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). At code 1 the trims that lift it carry a sixteenth of their current at code 16, and five dies with offsets of 20 to 197 mV are still apart at the end of the window; in a 300 µs trial of a variant with a sense share of 0.7 on the array's schematic, one such die came back between 100 and 150 µs after VDD settled.
+A die's input range ends about 0.2 V below VCM. The level shifters put the quad's gates about 0.67 V below their input, and at VCM the gates sit only 0.23 V above VSS, which the tail's headroom at ss_cold sets. Below about 0.7 V of input the shifters of that side cut off, both of its gates fall to VSS, and Vb between them is gone, so the quad's output current folds back: with the outputs held at VCM at tt without mismatch it fell from its peak of 1.20 µA at ±0.45 V of Vid to 0.19 µA at 0.8 V and 0.017 µA at 1.0 V (commit 9378a6c, three input units). A die has a rest point in the filter connection only while its offset stays inside that range, and a power-up can carry a die out of it whatever its offset: while VDD is below about 1.5 V the quad's tail has little drop, but the mirrors and sources already run, and the outputs rise from VSS with no gm to hold them together. The die then rests with one output in its NMOS stack's triode region and the other near the top of its range, and each CMFB pair is steered wholly to one side. The wider sense side makes the loop read that as a low common mode and lift both outputs until the low one is back in its inputs' range (see "The OTA"). At code 1 the trims that lift it carry 0.6 of a unit's current (see "The OTA"), and every die comes to rest within the window; each that rests more than 240 mV from VCM has an offset past the range.
 
-At the low Vctrl point every die off the rails has an offset of 287 mV or more, where the range ends (dies rest with up to 342 mV), and at code 1 six of the eleven have offsets of 305 to 582 mV. For every die of 40 to rest, the largest offset, about 2.3 sigma, has to stay inside the range, which asks for a sigma of about 125 mV at the low point, against 355 mV. More input units do not reach it, since the groups and their sources keep their shares (twelve gave 267 mV against 295 mV for six on the schematic), and units of four times the area gave 182 mV while the gm bandwidth fell to 9.9 MHz at ss_hot, against the row's 20 MHz (trials in the message of commit 49df167). So the rows `filter_power_up_mismatch_low_rails` and `filter_power_up_mismatch_c1_rails` stay unmet on the pending list, the first out of reach, the second for its six dies past the range and for its five latched dies, whose slow lift at code 1 is not mended; the swing row at code 1 misses on five of those eleven dies.
+At the low Vctrl point every die off the rails has an offset of 287 mV or more, where the range ends (dies rest with up to 342 mV), and at code 1 the four have offsets of 316 to 626 mV (dies rest with up to 258 mV). For every die of 40 to rest, the largest offset, about 2.3 sigma, has to stay inside the range, which asks for a sigma of about 125 mV at the low point, against 355 mV, and of about 115 mV at code 1, against 220 mV. More input units do not reach it, since the groups and their sources keep their shares (twelve gave 267 mV against 295 mV for six on the schematic), and units of four times the area gave 182 mV while the gm bandwidth fell to 9.9 MHz at ss_hot, against the row's 20 MHz (trials in the message of commit 49df167). So the rows `filter_power_up_mismatch_low_rails` and `filter_power_up_mismatch_c1_rails` stay unmet on the pending list, out of reach: every die that misses has an offset past the range.
 
-A die of this design cannot be expected to work in a closed loop at every code and Vctrl point. The table counts the dies of the 40 samples at rest, as above, and gives the offset's sigma on the same samples: the nominal column and code 16 at the low point from the sign-off rows, the other points from `signoff sim` of trial copies of both decks with the high Vctrl point added as a parameter (commit 49df167).
+A die of this design cannot be expected to work in a closed loop at every code and Vctrl point. The table counts the dies of the 40 samples at rest, as above, and gives the offset's sigma on the same samples: the nominal column and code 16 at the low point from the sign-off rows, the other points from `signoff sim` of trial copies of both decks with the high Vctrl point added as a parameter (commit dba4b77 at codes 1 and 31; code 16 at the high point at commit 49df167, whose circuit differs only in the one- and two-unit groups' trims, which are off at code 16).
 
 | Code | Low Vctrl point | Nominal | High |
 |---|---|---|---|
-| 1 | 8 of 40, sigma 830 mV | 29, 206 mV | 30, 139 mV |
+| 1 | 5 of 40, sigma 904 mV | 36, 220 mV | 38, 148 mV |
 | 16 | 25, 355 mV | 40, 94 mV | 40, 64 mV |
-| 31 | 31, 276 mV, 1 oscillates | 40, 73 mV | 40, 50 mV |
+| 31 | 33, 277 mV | 40, 73 mV | 40, 50 mV |
 
-At codes 16 and 31 every die works at the nominal and high Vctrl points. At code 1 about a quarter do not, and at the low Vctrl point fewer work the lower the code, down to 8 of 40 at code 1. One die cycles from rail to rail after the power-up at code 31 and the low point. With three input units and a clamp share of 0.7 the same counts were 3, 29 and 32 at code 1, 16, 40 and 40 at code 16 and 19, 38 and 39 at code 31, with seven dies cycling at codes 1 and 31 (trial copies at commit d67a7d9).
+At codes 16 and 31 every die works at the nominal and high Vctrl points. At code 1 four do not at the nominal point and two at the high one, and at the low Vctrl point fewer work the lower the code, down to 5 of 40 at code 1, where the offset's sigma is about three times the range (8 of 40 with the trims at 0.15, sigma 830 mV). No die cycles from rail to rail. With three input units and a clamp share of 0.7 the same counts were 3, 29 and 32 at code 1, 16, 40 and 40 at code 16 and 19, 38 and 39 at code 31, with seven dies cycling at codes 1 and 31 (trial copies at commit d67a7d9).
 
 `tests/test_filter_bench.py` runs the three decks at tt on behavioural stand-ins. In `tests/cases/benches/filter_standin.sp` the outputs sit at VCM plus an offset, a sine, a ramp, a share of VCTRL less VCM, a share of the code that the bits give and, apart, half of a split each. In `tests/cases/benches/offset_standin.sp` the output current is gm times Vid less an offset, with a current common to both outputs, and the offset takes the same shares of VCTRL less VCM and of the code. Every test but two also puts the behavioural buffer and NMOS of `tests/cases/benches/kit_standin.sp` in place of the kit's cells, so that it loads no kit model. The code step of `filter.sp` at the nominal point and code 10 at the low point of `filter_mismatch.sp` run the kit's own cells, so that their pins are read as the sign-off wires them; the offset deck holds the same devices in the same order. The tests check each figure against its closed form on either side of its limit, above and below VCM, with either output the farther one, that each point of `filter.sp` sets its own supply at the start, code before and after 10 µs, Vctrl point and hold of the outputs, and that a setting outside stops it, that each row's point reaches the code bits and VCTRL of both decks under mismatch, at codes 1, 10, 16 and 31, and that a point outside stops either deck, that the offset deck reads the offset at two gm values and in either sign and fails where the output current falls as Vid rises, that it keeps the filter deck's devices in order, and that a deck without its bench parameters prints no figure. `test_tail_clamp_holds_the_common_mode` sweeps the built SKY130 OTA's common mode as above at tt and ss_cold, with the tail device's drain read through a 0 V source in a copy of the netlist. It fails where the current does not restore beyond 50 mV either side of VCM, or where the tail device keeps less than the clamp share, less 0.05, of its current at VCM. The bypass settles a little off the diode that it copies, at another drain voltage. `test_without_the_bypass_the_tail_starves` runs the same sweep at ss_cold on a copy without the bypass pair, a deliberate test bug, which the check finds, and `test_clamp_check_cases` holds the check to made-up sweeps just past each of its limits. `test_cmfb_reads_outputs_apart_as_low` holds the CMFB's reading of a latched die: with the outputs held 0.6 V either side of VCM at code 16, the VCM side's load must carry twice the sense share times its current at rest, within 10 %, at tt and ss_cold (1.290 and 1.312 against 1.3 at commit 49df167). `test_with_equal_pairs_the_cmfb_reads_no_error` runs it on a copy with equal pairs, a deliberate test bug, which reads 1.00, and `test_cmfb_check_cases` holds the check just inside and past its limits. `test_starved_tail_turns_the_sources_off` holds the sources' bias behind the clamp. On the same copy, with the inputs and outputs at 1.7 V at code 16 and tt, the tail node reaches VDD, and the OTA must pull its outputs down by at least 0.6 of the units' current, code/N of the buffer current on each output (3.79 µA against 5.33 µA at commit 49df167, where the sink of the CMFB's VCM side keeps the trims partly on).
 
@@ -548,7 +548,7 @@ Under the inverted K function the sizer draws the inverse W/L at the same tail, 
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays near the plan's four minutes, and is just over them now: 242.6 s in the `.ci/run` of commit 8ffea3c on a clean clone (`taskset -c 0,1`, empty `HOME`), which `signoff/pending` holds as `paltrim:pytest_time`. That run ended green after 2844 s, with the sign-offs at 2243 s (SKY130) and 724 s (SG13G2) side by side and `make characterise` at 106 s. Before six input units it took 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
+`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays under the plan's four minutes: 218.8 s in the `.ci/run` of commit 58f1cc7 on a clean clone (`taskset -c 0,1`, empty `HOME`). That run ended green after 2874 s, with the sign-offs at 2254 s (SKY130) and 795 s (SG13G2) side by side and `make characterise` at 125 s, while trials ran on five other cores during its sign-offs. On all eight cores the `.ci/run` of commit 0bc4f30 ended green after 943 s, with pytest at 85.6 s and the sign-offs at 630 s and 239 s. At commit 8ffea3c pytest took 242.6 s on two cores. Before six input units it took 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
 
 The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
