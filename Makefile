@@ -84,7 +84,7 @@ bench-starts: $(SG13G2_SPICE) $(SKY130_SPICE) | $(STAMP)
 
 # Both sign-offs side by side, each with its own log and wall time; either failing fails the target. Each takes
 # as many runs at once as there are cores, but no more than one for each 2 GB of the memory then free: the
-# largest runs, filter.sp and filter_mismatch.sp on the extracted array, take 0.69 GB each.
+# largest runs, filter.sp and filter_mismatch.sp on the extracted array, take about 0.7 GB each.
 signoff: build
 	@jobs=$$(awk -v cores=$$(nproc) '/^MemAvailable:/ { jobs = int($$2 / 2097152); print (jobs < 1 ? 1 : jobs < cores ? jobs : cores) }' /proc/meminfo); \
 	test -n "$$jobs" || { echo "no MemAvailable line in /proc/meminfo"; exit 1; }; \

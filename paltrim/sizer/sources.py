@@ -116,9 +116,9 @@ class Sources:
         return max(self.choice["trim_share"], optional_choice(self.choice, "trim_least_units") / stages)
 
     def trim_parts(self, stages):
-        """How many parts the trim of a group of STAGES units is drawn as: one where it carries trim_share of its
-        group, and else as many as its current takes at trim_part_units of a unit's current each (trim_share where
-        the design leaves that out), the last part no smaller than the others."""
+        """How many equal parts the trim of a group of STAGES units is drawn as: one where it carries trim_share of
+        its group, and else the fewest that carry its current at no more than trim_part_units of a unit's current
+        each (trim_share where the design leaves that out)."""
         share = self.group_share(stages)
         if share <= self.choice["trim_share"]:
             return 1
@@ -161,7 +161,8 @@ class Sources:
             circuit.add(role, "pmos", parts * narrowest, longest, parts=drawn)
             carried = parts * trim_current(narrowest, longest)
             if carried >= 0.5 * stages * current:
-                raise BudgetError(f"term '{role}': the narrowest trim at the longest channel, {narrowest:g}/{longest:g} um, "
+                drawn_as = f"{parts} parts of {narrowest:g}/{longest:g} um" if parts > 1 else f"{narrowest:g}/{longest:g} um"
+                raise BudgetError(f"term '{role}': the narrowest trim at the longest channel, {drawn_as}, "
                                   f"carries {carried:.3g} A, half or more of the group's {stages * current:.3g} A", role)
             main = stages * current - carried
 

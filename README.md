@@ -113,7 +113,7 @@ The OTA is the fully differential programmable transconductor of "A Field Progra
 | IBIAS | input | reference current sunk from the cell |
 | B0 to B4 | input | mirror code, B4 selects the 16-stage group, high is VDD |
 
-The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.8 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.8 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. On SKY130 each trim carries at least 0.6 of a unit's current (`trim_least_units`), so that the CMFB holds that much in hand at codes 1 and 2: the one- and two-unit groups' trims carry 0.6 and 0.3 of their group, each drawn as two parts of 0.3 of a unit's current (`trim_part_units`), the two-unit group's trim at 0.15. One device at 0.6 spread more, and parts of 0.15 put enough gate area on the CMFB node to cost 16 degrees of its phase margin; the shorter parts conduct more below their cascodes, so the least DC gain, at code 1, is 42.9 dB (ss_cold, `signoff run` at commit dba4b77). The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on PMOS diode loads, and the VCM side's diode drives the trim devices. On SKY130 the output side of each pair is the wider and takes 0.65 of its tail with both outputs at VCM (`cmfb_sense_share`), and an NMOS sink from the reference on the trim gates makes the VCM side's load up to the current that it carries with equal pairs, so that the load and the pole of the trim gates stay as they are with equal pairs, while the pairs' transconductance at their operating point, and so the loop gain, falls by about a tenth. Outputs apart at the rails steer each pair wholly to one side, and the VCM side's load then carries 1.3 times its current at rest, which the loop reads as a low common mode. On SG13G2 the pairs are equal. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
+The cross-coupled PMOS quad M1 to M4 sits in its own n-well, tied to its common source, and is fed by a tail that is a fixed share of IBIAS. On SKY130 a tail clamp keeps that current flowing when a high input common mode lifts the quad's common source toward VDD: a copy of the tail device feeds a PMOS diode that takes 0.8 of its current (`clamp_share`), so that the diode's source sits where the tail device would keep 0.8 of its current, and a bypass pair, the diode copied for the tail, joins the tail node to both mirror inputs alike once the node gets there. Its gates are driven by four NMOS level shifters, two on each input, which put the gates about one gate-source voltage below VCM. The shifters of M1 and M2 carry an extra current that VCTRL steers against VCM, so their gate-source voltage exceeds that of the M3 and M4 shifters by Vb, and the quad sees the inputs offset by the floating bias Vb without an absolute VCTRL setting any current. Each quad drain feeds a mirror input of N unit devices in a flipped-voltage-follower loop (the buffer device M5c and its source M5d), which holds the quad drain near 0.25 V and drives the mirror node a1 or a2 at low impedance. The buffer devices take their gate from a copy of the units' cascode bias, not from vcasc itself, because switching a group on charges its cascode-gate line from vcasc. A MIM capacitor Cc sits on each mirror node. Each mirror has 31 unit stages (M7a under the cascode M7b) in groups of 1, 2, 4, 8 and 16, switched on their cascode gates, with a discharge switch to VSS on each group line and inverters for the complements of B0 to B4. The units of each group share a second, wider cascode to the output, whose gate line is switched off with the group and whose source a PMOS pulls up to VDD while the group is off. The off second cascode then stands with its gate about 0.6 V below the output, and the off units' leakage comes from VDD, not from the output. With only its gate switched, each off second cascode leaked about 10 nA into its output at ff_hot on SG13G2, at −78 mV from gate to source, and the DC gain there was 16.8 dB (the sign-off at commit d3c5d9c); with the pull-up it is 27.6 dB (`signoff sim signoff/ota_sg13g2.toml ac --schematic` at commit 27276d1). The shifters of M1 and M2 also carry a fixed floor current, a share of their own sink's from the NMOS reference, so that Vb at the low Vctrl point is set by a current ratio, which only n·UT moves between corners, and not by the steering pair's tail current, which grows exponentially with temperature. Off copies of the steered and floor sinks load the M3 and M4 gates as those sinks load M1 and M2. At the low Vctrl point gm is a small difference of the M1 and M3 paths, so unequal gate loads there had set the gm bandwidth near 13 MHz. Each output has its own PMOS sources in the same groups of 1, 2, 4, 8 and 16 units, each group under a PMOS cascode that is switched with the group's bit, so that the sources carry the code's current at every code. Replica unit stages on both mirror nodes (two on each on SKY130, one on SG13G2) feed a PMOS diode whose gate biases the main device of every source group, so that the sources follow the unit current over corners and Vctrl. A copy of the buffers' share of the replicas' current, from the PMOS reference, feeds the same node, so that the diode carries the quad's share alone. The rest of each group, 0.15 of it on SKY130 and a tenth on SG13G2, is a trim device on the CMFB node. On SKY130 each trim carries at least 0.6 of a unit's current (`trim_least_units`), so that the CMFB holds that much in hand at codes 1 and 2: the one- and two-unit groups' trims carry 0.6 and 0.3 of their group, each drawn as two parts of 0.3 of a unit's current (`trim_part_units`), the two-unit group's trim at 0.15. One device at 0.6 spread more, and parts of 0.15 put enough gate area on the CMFB node to cost 16 degrees of its phase margin; the shorter parts conduct more below their cascodes, so the least DC gain, at code 1, is 42.9 dB (ss_cold, `signoff run` at commit dba4b77). `tests/test_sources.py` holds the share and part rules just past their limits and reads each trim's share in an operating point of the built netlist at code 31 and tt (0.590 against 0.6 in the one-unit group). The CMFB compares OUTP and OUTN with VCM in two NMOS pairs on PMOS diode loads, and the VCM side's diode drives the trim devices. On SKY130 the output side of each pair is the wider and takes 0.65 of its tail with both outputs at VCM (`cmfb_sense_share`), and an NMOS sink from the reference on the trim gates makes the VCM side's load up to the current that it carries with equal pairs, so that the load and the pole of the trim gates stay as they are with equal pairs, while the pairs' transconductance at their operating point, and so the loop gain, falls by about a tenth. Outputs apart at the rails steer each pair wholly to one side, and the VCM side's load then carries 1.3 times its current at rest, which the loop reads as a low common mode. On SG13G2 the pairs are equal. Because the trim share of every active group moves together, the loop's range and loop gain follow the code, while its crossover stays below the trim node's pole.
 
 A device wider than the widest part of the tables (8 µm on both kits) is drawn as equal parts in parallel, and the kit file says how the netlist gives them (`parallel` in `[devices]`). On SKY130 it is one instance with ngspice's multiplier and the models' own `mult`, `m=N mult=N`: the MOS subcircuits of the SKY130 models divide their threshold mismatch by sqrt(l·w·mult), so the instance draws the mismatch of its whole area. `test_spice.py::test_multiplied_device_is_its_parts` checks both: the instance carries the current of four repeated parts within 1e-9, and at one seed its mismatch moves its current by 0.4997 times as much as that of one part. The SKY130 OTA thus has 234 instances in place of 467, and one gm bench run at tt took 4.3 s of CPU against 11.7 s with every part repeated (`ngspice -b` of the same deck on one core), with every figure at the seven corners within 1e-4 of the repeated netlist's (`signoff sim signoff/ota_sky130.toml gm lin ac noise --schematic --samples 0` on both). The 40 mismatch samples draw other values, and the offset of Vb that they show, read from gm at code 16 at the low and nominal Vctrl points, has a sigma of 3.41 mV against 3.33 mV with the parts repeated. The SG13G2 subcircuits also take a multiplier, but they draw the width and length mismatch once for all copies, so a multiplied SG13G2 device would vary more than the parts that it stands for. On SG13G2 each part stays an instance of its own. No subcircuit of the project carries a multiplier, because ngspice can drop one silently: the unit stages are repeated instances.
 
