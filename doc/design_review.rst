@@ -101,7 +101,7 @@ Findings
      - Open until an SG13G2 cell is drawn. No SG13G2 cell has a layout, so no SG13G2 LVS has run; the README says that ``signoff``'s LVS runs Magic and netgen on both kits and that the kit's KLayout LVS deck is not run.
    * - R17
      - The CI budget had no owner while every item must close within it
-     - Covered: pytest took 218.8 s in the ``.ci/run`` of commit 58f1cc7 on two cores, under the plan's 240 s (242.6 s at commit 8ffea3c), and that run ended green after 2874 s, inside the plan's 50 minutes. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate. On all eight cores of this machine (23 GB) the ``.ci/run`` of commit 0bc4f30 ended green after 943 s, pytest 85.6 s, the sign-offs 629.9 s and 239.0 s, with at most 7.7 GB in use: ``filter.sp`` runs one start a run (0.69 GB) and ``make signoff`` caps each sign-off at one run for each 2 GB free.
+     - Covered: pytest took 225.7 s in the ``.ci/run`` of commit 770d09b on two cores, under the plan's 240 s (242.6 s at commit 8ffea3c), and that run ended green after 2369 s, inside the plan's 50 minutes. pytest holds the SG13G2 bench starts, and the SKY130 gm bench against ``.ac`` points from scratch, at codes 1, 15, 16 and 31 at each Vctrl point, and ``make bench-starts`` holds all 31 codes outside CI (529 s, passed, at commit e00bc95 with the change); two pytest runs on cores 6 and 7 took 214.8 and 215.2 s against 236.3 s before. ``scripts/extraction_allowance`` writes the SKY130 OTA schematic with every part repeated and the array's 68 dummy positions and six shorted input-unit devices added (716 flat devices against 307), and ``signoff run signoff/ota_sky130.toml --only spec`` on it took 594 and 618 s on two cores against 199 and 212 s for today's schematic. The 40 mismatch samples of the gm bench take 64 % of that time. Added to the 1620 core-seconds that both sign-offs take now, the estimate is 22 to 30 minutes for both with extraction, inside the plan's 40; parasitics, the whole OTA's DRC and LVS and SG13G2's own dummies are not in that estimate. On all eight cores of this machine (23 GB) the ``.ci/run`` of commit 770d09b ended green after 811 s, pytest 72.4 s, the sign-offs 538 s and 180 s, with at most 8.9 GB in use: ``filter.sp`` runs one start a run (0.69 GB) and ``make signoff`` caps each sign-off at one run for each 2 GB free.
    * - F1
      - In its filter connection, a code step or a power-up left the output common mode oscillating from rail to rail
      - Covered on the extracted array: a tail clamp keeps the quad's tail fed at a high input common mode; no start of ``filter.sp`` oscillates (signoff run at 49df167, and ``make signoff`` at 762be85 with one start a run), and under mismatch no die cycles at codes 16 and 31 (signoff run at 49df167); see F3 for code 1.

@@ -548,7 +548,7 @@ Under the inverted K function the sizer draws the inverse W/L at the same tail, 
 
 ## Tests and CI
 
-`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays under the plan's four minutes: 218.8 s in the `.ci/run` of commit 58f1cc7 on a clean clone (`taskset -c 0,1`, empty `HOME`). That run ended green after 2874 s, with the sign-offs at 2254 s (SKY130) and 795 s (SG13G2) side by side and `make characterise` at 125 s, while trials ran on five other cores during its sign-offs. On all eight cores the `.ci/run` of commit 0bc4f30 ended green after 943 s, with pytest at 85.6 s and the sign-offs at 630 s and 239 s. At commit 8ffea3c pytest took 242.6 s on two cores. Before six input units it took 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
+`make pytest` runs the unit tests in `tests/` with one pytest-xdist worker per core that the process may use (`nproc`), and the tests that share a bench run of a module fixture on one worker (a pytest-xdist group), so that each bench runs once. They read the built tables, so a missing or broken table file fails them. Inputs written for the tests are in `tests/cases/`. `.ci/run` installs what it uses, builds the tables (printing their wall time and their count of ngspice runs), runs `make test` and prints the wall time of each step and the pending list. It passes with an empty `HOME`. On two cores pytest stays under the plan's four minutes: 225.7 s in the `.ci/run` of commit 770d09b on a clean clone (`taskset -c 0,1`, empty `HOME`), which ended green after 2369 s, with the sign-offs at 1835 s (SKY130) and 727 s (SG13G2) side by side and `make characterise` at 101 s. On all eight cores the `.ci/run` of the same commit ended green after 811 s, with pytest at 72.4 s, the sign-offs at 538 s and 180 s, and at most 8.9 GB in use. At commit 8ffea3c pytest took 242.6 s on two cores. Before six input units it took 238.7 s and 224.8 s in two `.ci/run` of commit 14a757a on clean clones, each on two cores of its own (`taskset -c 0,1` and `taskset -c 2,3`, empty `HOME`), the two running side by side. Those runs ended green after 1309 s and 1282 s, with the sign-offs at 669 s and 665 s (SKY130) and 687 s and 694 s (SG13G2) and `make characterise` at 82 s and 80 s. Since the filter benches run the extracted mirror array, the `.ci/run` of commit 7c1f6db on a clean clone (`taskset -c 0,1`, empty `HOME`) ended green after 2257 s, with pytest at 248.6 s, the sign-offs at 1624 s (SKY130) and 776 s (SG13G2) and `make characterise` at 143 s. Before the mirror array work, 215 s in each of two runs of `taskset -c 6,7 build/venv/bin/python -m pytest -n 2 --dist loadgroup` at commit e00bc95 with the bench-start sweep moved out, against 236 s without that move on the same clone (305 s at commit c8b17cf); the array's own tests added the rest. With six input units and the tests of the rows' points, pytest alone on two cores (`taskset -c 0,1 build/venv/bin/python -m pytest -n 2 --dist loadgroup`) took 248.3 s at commit 1cbc78e, and 237.3 s on the tree of the commit that added `tests/cases/benches/kit_standin.sp`, whose stand-in tests load no kit model. `tests/test_bench_starts.py` holds the SG13G2 sweeps to `.ac` points at codes 1, 15, 16 and 31, and `make bench-starts` at every code (see Benches).
 
 The tables of a kit depend only on the table, mismatch, runner and lookup modules, the kit loader and the kit file, so a change elsewhere, a planted fault among them, never reruns the sweeps. `tests/test_make.py` checks this with `make -n`.
 
